@@ -1,0 +1,6 @@
+from daslice.cells import afa5, cma
+
+GENERATORS = {
+    "daslice_cma": cma.draw,
+    "daslice_afa5": afa5.draw,
+}

@@ -1,0 +1,94 @@
+from daslice import devices
+from daslice.cells.slice import Slice
+from daslice.devices import BREAK, Diffusion
+
+
+def draw(rules=None):
+    cell = Slice("daslice_cma", rules)
+    rules = cell.rules
+    gate = cell.gate
+    cell.strip([
+        Diffusion("COUT", "COUT", cross=True),
+        gate("COUTB", "MN13", "MP13"),          # g0
+        Diffusion("VSS", "VDD"),
+        gate("B", "MN2", "MP2"),                # g1
+        Diffusion(None, None),
+        gate("A", "MN1", "MP1"),                # g2
+        Diffusion("COUTB", "COUTB", cross=True),
+        gate("CIN", "MN3", "MP3"),              # g3
+        Diffusion("n2", "p2"),
+        gate("A", "MN4", "MP4"),                # g4
+        Diffusion("VSS", "VDD"),
+        gate("B", "MN5", "MP5"),                # g5
+        Diffusion("n2", "p2"),
+        BREAK,
+        Diffusion("VSS", "VDD"),
+        gate("A", "MN12", "MP12"),              # g6
+        Diffusion(None, None),
+        gate("B", "MN11", "MP11"),              # g7
+        Diffusion(None, None),
+        gate("CIN", "MN10", "MP10"),            # g8
+        Diffusion("SUMB", "SUMB", cross=True),
+        gate("COUTB", "MN6", "MP6"),            # g9
+        Diffusion("n3", "p3"),
+        gate("A", "MN7", "MP7"),                # g10
+        Diffusion("VSS", "VDD"),
+        gate("B", "MN8", "MP8"),                # g11
+        Diffusion("n3", "p3"),
+        gate("CIN", "MN9", "MP9"),              # g12
+        Diffusion("VSS", "VDD"),
+        gate("SUMB", "MN14", "MP14"),           # g13
+        Diffusion("S", "S", cross=True),
+    ])
+    canvas = cell.finish()
+    placed = cell.placed
+    r = rules.rules
+    width = r.met1_width
+    gate_y = rules.channel.gate_contact_y
+    n_local, p_local = rules.met1.n_local, rules.met1.p_local
+    coutb_track, sumb_track = rules.met1.p_tracks
+    gx = lambda index: cell.x("g", index)
+    sx = lambda index: cell.x("s", index)
+
+    # A and B from the pin tracks
+    for index in (2, 4, 6, 10):
+        cell.gate_input(index, track=0)
+    for index in (1, 5, 7, 11):
+        cell.gate_input(index, track=1)
+    cell.met3_track("A", 0, 0.0, gx(10) + rules.met3.width / 2)
+    cell.met3_track("B", 1, 0.0, gx(11) + rules.met3.width / 2)
+
+    # CIN from the carry track at the bottom edge, low across the cell on met2
+    half = rules.carry.width / 2
+    low, high = rules.met2.cin_y
+    canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
+    canvas.box("met2", rules.carry.track_x - half, low, gx(12) + r.met2_width / 2, high)
+    for index in (3, 8, 12):
+        devices.gate_mcon(canvas, gx(index))
+        devices.via1(canvas, gx(index), gate_y)
+        canvas.wire("met2", (gx(index), (low + high) / 2), (gx(index), gate_y), r.met2_width)
+
+    # internal nodes of the series-parallel stacks
+    for first, second in ((4, 6), (11, 13)):
+        for side, y in (("n", n_local), ("p", p_local)):
+            devices.contact_mcon(canvas, placed, first, side, y)
+            devices.contact_mcon(canvas, placed, second, side, y)
+            canvas.wire("met1", (sx(first), y), (sx(second), y), width)
+
+    # COUTB to the carry inverter and the sum stack
+    devices.contact_mcon(canvas, placed, 3, "p", coutb_track)
+    canvas.wire("met1", (gx(0), coutb_track), (gx(9), coutb_track), width)
+    for index in (0, 9):
+        devices.gate_mcon(canvas, gx(index))
+        canvas.wire("met1", (gx(index), gate_y), (gx(index), coutb_track), width)
+
+    # SUMB to the sum inverter
+    devices.contact_mcon(canvas, placed, 10, "p", sumb_track)
+    canvas.wire("met1", (sx(10), sumb_track), (gx(13), sumb_track), width)
+    devices.gate_mcon(canvas, gx(13))
+    canvas.wire("met1", (gx(13), gate_y), (gx(13), sumb_track), width)
+
+    # outputs
+    cell.carry_out(0, p_local)
+    cell.sum_out(15, "p", rules.met3.tracks[2])
+    return canvas

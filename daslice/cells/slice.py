@@ -1,0 +1,103 @@
+import math
+
+from daslice import devices
+from daslice.devices import Canvas, DrawError
+
+
+class Slice:
+    """A slice on the template: rails, well, implants and taps around one transistor strip."""
+
+    def __init__(self, name, rules=None, supply="VDD"):
+        self.canvas = Canvas(name, rules)
+        self.rules = self.canvas.rules
+        self.supply = supply
+        self.size = self.rules.size.get(name)
+        if self.size is None:
+            raise DrawError(f"{name}: the rule table has no [size.{name}] section")
+        self.placed = None
+
+    def width(self, device):
+        try:
+            return self.size[device]
+        except KeyError:
+            raise DrawError(f"{self.canvas.name}: the rule table gives no width for device {device}") from None
+
+    def gate(self, net, nfet, pfet):
+        return devices.Gate(net, self.width(nfet), self.width(pfet))
+
+    def strip(self, sequence):
+        self.placed = devices.strip(self.canvas, sequence, self.rules.carry.track_x, rails=("VSS", self.supply))
+        return self.placed
+
+    def x(self, kind, index):
+        return (self.placed.gates if kind == "g" else self.placed.contacts)[index][0]
+
+    def finish(self):
+        canvas, rules = self.canvas, self.rules
+        grid = rules.grid.width
+        width = math.ceil((self.placed.right + rules.rules.nwell_encl_pdiff) / grid - 1e-9) * grid
+        self.cell_width = width = round(width, 3)
+        height = rules.row.height
+
+        canvas.pin("VSS", "met1", 0.0, rules.rail.vss[0], width, rules.rail.vss[1])
+        canvas.pin(self.supply, "met1", 0.0, rules.rail.supply[0], width, rules.rail.supply[1])
+        canvas.box("nwell", 0.0, rules.band.nwell_bottom, width, height)
+
+        island = rules.tap.implant_x
+        canvas.box("nsdm", island, 0.0, width, rules.band.implant_edge)
+        canvas.box("psdm", island, rules.band.implant_edge, width, height)
+        canvas.box("psdm", 0.0, 0.0, island, rules.tap.island_top)
+        canvas.box("nsdm", 0.0, rules.tap.island_bottom, island, height)
+        vss_y, supply_y = rules.rail.contact_y
+        devices.tap(canvas, "ptap", *rules.tap.x, *rules.tap.ptap_y, vss_y)
+        devices.tap(canvas, "ntap", *rules.tap.x, *rules.tap.ntap_y, supply_y)
+        canvas.box("prBoundary", 0.0, 0.0, width, height)
+        return canvas
+
+    # ROUTING HELPERS
+
+    def met3_track(self, net, track, x0, x1):
+        y = self.rules.met3.tracks[track]
+        half = self.rules.met3.width / 2
+        self.canvas.pin(net, "met3", x0, y - half, x1, y + half)
+
+    def gate_input(self, index, track):
+        """A gate driven from a met3 pin track: mcon, via and via2 stacked over the gate pad."""
+        canvas, rules = self.canvas, self.rules
+        x = self.x("g", index)
+        y_gate = rules.channel.gate_contact_y
+        y_pin = rules.met3.tracks[track]
+        devices.gate_mcon(canvas, x, along="y")
+        devices.via1(canvas, x, y_gate)
+        devices.via2(canvas, x, y_pin)
+        pad = rules.rules.via2_size / 2 + rules.rules.met2_encl_via2
+        reach = rules.rules.via2_size / 2 + rules.rules.met2_encl_via2_end
+        via_reach = rules.rules.via_size / 2 + rules.rules.met2_encl_via_end
+        low = min(y_pin - reach, y_gate - via_reach)
+        high = max(y_pin + reach, y_gate + via_reach)
+        canvas.box("met2", x - pad, low, x + pad, high)
+
+    def carry_out(self, contact, y):
+        """COUT from a crossing contact up the carry track to the top edge."""
+        canvas, rules = self.canvas, self.rules
+        x = self.x("s", contact)
+        if abs(x - rules.carry.track_x) > 1e-9:
+            raise DrawError(f"{canvas.name}: COUT contact is at x = {x}, off the carry track")
+        devices.contact_mcon(canvas, self.placed, contact, "p", y, along="y")
+        devices.via1(canvas, x, y)
+        half = rules.carry.width / 2
+        bottom = y - rules.rules.via_size / 2 - rules.rules.met2_encl_via_end
+        canvas.pin("COUT", "met2", x - half, bottom, x + half, rules.row.height)
+
+    def sum_out(self, contact, side, y_mcon):
+        """S from a contact's li1 up to the S met3 track at the right edge."""
+        canvas, rules = self.canvas, self.rules
+        x = self.x("s", contact)
+        y_pin = rules.met3.tracks[2]
+        devices.contact_mcon(canvas, self.placed, contact, side, y_mcon, along="y")
+        if abs(y_mcon - y_pin) > 1e-9:
+            canvas.wire("met1", (x, y_mcon), (x, y_pin), rules.rules.met1_width)
+        devices.via1(canvas, x, y_pin)
+        devices.via2(canvas, x, y_pin)
+        span = max(rules.rules.met3_area / rules.met3.width, 0.0) + 0.1
+        self.met3_track("S", 2, round(min(x - rules.met3.width / 2, self.cell_width - span), 2), self.cell_width)

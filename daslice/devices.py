@@ -1,0 +1,401 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from daslice import rules as rule_table
+
+
+class DrawError(ValueError):
+    pass
+
+
+class Canvas:
+    """One GDS cell drawn in um on the rule table's grid."""
+
+    def __init__(self, name, rules=None):
+        self.rules = rules or rule_table.load()
+        self.layout = db.Layout()
+        self.layout.dbu = rule_table.DBU
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.index = {layer: self.layout.layer(*number) for layer, number in vars(self.rules.layers).items()}
+        self.pin_index = {layer: tuple(self.layout.layer(*number) for number in pair)
+                          for layer, pair in vars(self.rules.pin_layers).items()}
+        self.pins = []                 # (net, layer, box in um)
+        self.grid = round(self.rules.grid.manufacturing / rule_table.DBU)
+
+    def dbu(self, value):
+        units = round(value / rule_table.DBU)
+        if abs(units * rule_table.DBU - value) > 1e-7 or units % self.grid:
+            raise DrawError(f"{self.name}: {value} um is off the {self.rules.grid.manufacturing} um grid")
+        return units
+
+    def box(self, layer, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise DrawError(f"{self.name}: empty {layer} box ({x0}, {y0}) to ({x1}, {y1})")
+        self.cell.shapes(self.index[layer]).insert(db.Box(self.dbu(x0), self.dbu(y0), self.dbu(x1), self.dbu(y1)))
+        return (x0, y0, x1, y1)
+
+    def centred(self, layer, x, y, width, height):
+        return self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def wire(self, layer, start, end, width):
+        """A horizontal or vertical wire whose ends reach half a width past the points."""
+        (x0, y0), (x1, y1) = start, end
+        if x0 != x1 and y0 != y1:
+            raise DrawError(f"{self.name}: {layer} wire from {start} to {end} is not straight")
+        half = width / 2
+        return self.box(layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+    def pin(self, net, layer, x0, y0, x1, y1):
+        self.box(layer, x0, y0, x1, y1)
+        pin, label = self.pin_index[layer]
+        self.cell.shapes(pin).insert(db.Box(self.dbu(x0), self.dbu(y0), self.dbu(x1), self.dbu(y1)))
+        centre = db.Trans(db.Point(self.dbu((x0 + x1) / 2 // self.rules.grid.manufacturing
+                                            * self.rules.grid.manufacturing),
+                                   self.dbu((y0 + y1) / 2 // self.rules.grid.manufacturing
+                                            * self.rules.grid.manufacturing)))
+        self.cell.shapes(label).insert(db.Text(net, centre))
+        self.pins.append((net, layer, (x0, y0, x1, y1)))
+
+    def shapes(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.index[layer]))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def cut_span(low, high, size, space, from_high=False):
+    """Cuts of one size packed into [low, high], from one end."""
+    count = int((high - low + space + 1e-9) // (size + space))
+    if count < 1:
+        return []
+    pitch = size + space
+    if from_high:
+        return [(round(high - size - index * pitch, 3), round(high - index * pitch, 3)) for index in range(count)]
+    return [(round(low + index * pitch, 3), round(low + index * pitch + size, 3)) for index in range(count)]
+
+
+# CONTACTS AND VIAS
+
+def mcon(canvas, x, y, along="x"):
+    """mcon on li1 with its met1 pad; the pad's long sides run along x or y."""
+    rules = canvas.rules.rules
+    size = rules.mcon_size
+    canvas.centred("mcon", x, y, size, size)
+    canvas.centred("li1", x, y, size, size)
+    short, long = size + 2 * rules.met1_encl_mcon, size + 2 * rules.met1_encl_mcon_end
+    return canvas.centred("met1", x, y, *((long, short) if along == "x" else (short, long)))
+
+
+def via1(canvas, x, y, along="y"):
+    rules = canvas.rules.rules
+    size = rules.via_size
+    canvas.centred("via", x, y, size, size)
+    for metal, encl, end in (("met1", rules.met1_encl_via, rules.met1_encl_via_end),
+                             ("met2", rules.met2_encl_via, rules.met2_encl_via_end)):
+        short, long = size + 2 * encl, size + 2 * end
+        canvas.centred(metal, x, y, *((long, short) if along == "x" else (short, long)))
+
+
+def via2(canvas, x, y, along="y"):
+    rules = canvas.rules.rules
+    size = rules.via2_size
+    canvas.centred("via2", x, y, size, size)
+    short, long = size + 2 * rules.met2_encl_via2, size + 2 * rules.met2_encl_via2_end
+    canvas.centred("met2", x, y, *((long, short) if along == "x" else (short, long)))
+    pad = size + 2 * rules.met3_encl_via2
+    canvas.centred("met3", x, y, pad, pad)
+
+
+def via3(canvas, x, y, along="x"):
+    rules = canvas.rules.rules
+    size = rules.via3_size
+    canvas.centred("via3", x, y, size, size)
+    short, long = size + 2 * rules.met3_encl_via3, size + 2 * rules.met3_encl_via3_end
+    canvas.centred("met3", x, y, *((long, short) if along == "x" else (short, long)))
+    pad = size + 2 * rules.met4_encl_via3
+    canvas.centred("met4", x, y, pad, pad)
+
+
+def via_stack(canvas, x, y, top="met4"):
+    """From met1 up to met2, met3 or met4 at one point, every cut stacked."""
+    order = ["met2", "met3", "met4"]
+    if top not in order:
+        raise DrawError(f"{canvas.name}: a via stack ends on met2, met3 or met4, not {top}")
+    via1(canvas, x, y)
+    if top in order[1:]:
+        via2(canvas, x, y)
+    if top == "met4":
+        via3(canvas, x, y)
+
+
+# TAPS
+
+def tap(canvas, kind, x0, x1, y0, y1, rail_y):
+    """A ptap or ntap with licons, a li1 strip and an mcon under its rail."""
+    rules = canvas.rules.rules
+    if kind not in ("ptap", "ntap"):
+        raise DrawError(f"{canvas.name}: tap kind {kind} is neither ptap nor ntap")
+    size = rules.licon_size
+    if x1 - x0 + 1e-9 < size + 2 * rules.tap_encl_licon_end or y1 - y0 + 1e-9 < size + 2 * rules.diff_encl_licon_end:
+        raise DrawError(f"{canvas.name}: {kind} of {x1 - x0:.3f} x {y1 - y0:.3f} um holds no licon (licon.7)")
+    canvas.box("tap", x0, y0, x1, y1)
+    x = (x0 + x1) / 2
+    cuts = cut_span(y0 + rules.diff_encl_licon_end, y1 - rules.diff_encl_licon_end, size, rules.licon_space)
+    for low, high in cuts:
+        canvas.box("licon1", x - size / 2, low, x + size / 2, high)
+    bottom = min(cuts[0][0] - rules.li_encl_licon_end, rail_y - rules.mcon_size / 2)
+    top = max(cuts[-1][1] + rules.li_encl_licon_end, rail_y + rules.mcon_size / 2)
+    canvas.box("li1", x - rules.li_width / 2, bottom, x + rules.li_width / 2, top)
+    mcon(canvas, x, rail_y)
+    return (x0, y0, x1, y1)
+
+
+# TRANSISTOR STRIPS
+
+@dataclass
+class Gate:
+    net: str
+    wn: float                      # nfet width, um
+    wp: float                      # pfet width, um
+    contact: bool = True           # poly pad and licon in the channel
+
+
+@dataclass
+class Diffusion:
+    n: str | None                  # net of the n diffusion here; None leaves it uncontacted
+    p: str | None
+    cross: bool = False            # the li1 strip runs from the n band through the channel to the p band
+    clear: bool = False            # room beside the gate pads for a vertical met1 wire
+
+
+BREAK = "break"
+
+
+@dataclass
+class Placed:
+    gates: list                    # (x, Gate)
+    contacts: list                 # (x, Diffusion)
+    left: float                    # outer diffusion edges
+    right: float
+
+
+def check_width(canvas, kind, width):
+    rules = canvas.rules
+    low, high = rules.gate.nfet_width if kind == "nfet" else rules.gate.pfet_width
+    if width < low - 1e-9:
+        raise DrawError(f"{canvas.name}: {kind} width {width} um is under the least one-finger width {low} um")
+    if width > high + 1e-9:
+        raise DrawError(f"{canvas.name}: {kind} width {width} um exceeds the {high} um diffusion band")
+    canvas.dbu(width)
+
+
+def place(canvas, sequence, x0):
+    """Gate and contact x positions for a sequence of Diffusion, Gate and BREAK items."""
+    gate_rules = canvas.rules.gate
+    if not sequence or not isinstance(sequence[0], Diffusion) or not isinstance(sequence[-1], Diffusion):
+        raise DrawError(f"{canvas.name}: a strip starts and ends with a diffusion contact")
+    gates, contacts, x, previous = [], [], x0, None
+    for index, item in enumerate(sequence):
+        if isinstance(item, Gate):
+            if not isinstance(previous, Diffusion):
+                raise DrawError(f"{canvas.name}: gate {index} ({item.net}) does not follow a diffusion")
+            check_width(canvas, "nfet", item.wn)
+            check_width(canvas, "pfet", item.wp)
+            if gates and isinstance(sequence[index - 2], Gate):
+                # a width step needs poly.7's overhang on both gates, so it gets the wide pitch too
+                last = sequence[index - 2]
+                wide = previous.cross or previous.clear or (last.wn, last.wp) != (item.wn, item.wp)
+                x = gates[-1][0] + (gate_rules.crossing_pitch if wide else gate_rules.pitch)
+                contacts[-1] = (round((gates[-1][0] + x) / 2, 3), previous)
+            else:
+                x = contacts[-1][0] + (gate_rules.crossing_end if previous.cross or previous.clear else gate_rules.end)
+            gates.append((round(x, 3), item))
+        elif isinstance(item, Diffusion):
+            if isinstance(previous, Diffusion):
+                raise DrawError(f"{canvas.name}: two diffusion contacts at item {index} without a break")
+            if not gates:
+                contacts.append((x0, item))
+            elif previous is BREAK:
+                x = gates[-1][0] + gate_rules.break_pitch
+                contacts.append((round(x - gate_rules.end, 3), item))
+            else:
+                wide = item.cross or item.clear
+                contacts.append((round(gates[-1][0] + (gate_rules.crossing_end if wide else gate_rules.end), 3), item))
+        elif item is BREAK:
+            if not isinstance(previous, Diffusion) or not gates:
+                raise DrawError(f"{canvas.name}: a break at item {index} must follow a contact after a gate")
+            if item is previous:
+                raise DrawError(f"{canvas.name}: two breaks in a row at item {index}")
+        else:
+            raise DrawError(f"{canvas.name}: item {index} ({item!r}) is not a Gate, a Diffusion or BREAK")
+        previous = item
+    if len(gates) == 0:
+        raise DrawError(f"{canvas.name}: a strip needs at least one gate")
+    edge = canvas.rules.rules.licon_size / 2 + canvas.rules.rules.diff_encl_licon
+    return Placed(gates, contacts, contacts[0][0] - edge, contacts[-1][0] + edge)
+
+
+def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
+    """Both bands of a CMOS strip: diffusion, gates with their channel contacts, and li1 on every contact.
+
+    Returns the placement so that the cell can route between the contacts. Each diffusion contact's
+    li1 strip ends short of the gate pads; a crossing strip is drawn through the channel instead.
+    """
+    rules, band = canvas.rules.rules, canvas.rules.band
+    placed = place(canvas, sequence, x0)
+    segments, current = [], []
+    for item in sequence:
+        if item is BREAK:
+            segments.append(current)
+            current = []
+        else:
+            current.append(item)
+    segments.append(current)
+
+    # diffusion, one rectangle a gate, stepping at contact centres
+    gate_x = {id(gate): x for x, gate in placed.gates}
+    contact_x = [x for x, _ in placed.contacts]
+    edge = rules.licon_size / 2 + rules.diff_encl_licon
+    contact_index = 0
+    for segment in segments:
+        xs = contact_x[contact_index:contact_index + sum(isinstance(item, Diffusion) for item in segment)]
+        contact_index += len(xs)
+        gates_here = [item for item in segment if isinstance(item, Gate)]
+        for position, gate in enumerate(gates_here):
+            left = xs[position] - (edge if position == 0 else 0)
+            right = xs[position + 1] + (edge if position == len(gates_here) - 1 else 0)
+            canvas.box("diff", left, band.n[0], right, band.n[0] + gate.wn)
+            canvas.box("diff", left, band.p[1] - gate.wp, right, band.p[1])
+
+    # gates
+    y_contact = canvas.rules.channel.gate_contact_y
+    size = rules.licon_size
+    pad_x, pad_y = size + 2 * rules.poly_encl_licon, size + 2 * rules.poly_encl_licon_end
+    li_pad_y = max(size + 2 * rules.li_encl_licon_end, rules.li_area / rules.li_width + 2 * canvas.rules.grid.manufacturing)
+    li_pad_y = round(li_pad_y / (2 * canvas.rules.grid.manufacturing)) * 2 * canvas.rules.grid.manufacturing
+    for x, gate in placed.gates:
+        canvas.box("poly", x - canvas.rules.gate.length / 2, band.n[0] - rules.poly_endcap,
+                   x + canvas.rules.gate.length / 2, band.p[1] + rules.poly_endcap)
+        if gate.contact:
+            canvas.centred("poly", x, y_contact, pad_x, pad_y)
+            canvas.centred("licon1", x, y_contact, size, size)
+            canvas.centred("li1", x, y_contact, rules.li_width, li_pad_y)
+    contacted = [x for x, gate in placed.gates if gate.contact]
+    if contacted:
+        reach = size / 2 + rules.npc_encl_licon
+        canvas.box("npc", contacted[0] - reach, y_contact - reach, contacted[-1] + reach, y_contact + reach)
+
+    # diffusion contacts
+    li_pad_bottom = y_contact - li_pad_y / 2
+    li_pad_top = y_contact + li_pad_y / 2
+    n_top_li = li_pad_bottom - rules.li_space
+    p_bottom_li = li_pad_top + rules.li_space
+    vss_y, supply_y = canvas.rules.rail.contact_y
+    placed.li = {}
+    for index, (x, contact) in enumerate(placed.contacts):
+        neighbours = [gate for gx, gate in placed.gates if abs(gx - x) < canvas.rules.gate.crossing_end + 1e-6]
+        wn = min(gate.wn for gate in neighbours)
+        wp = min(gate.wp for gate in neighbours)
+        spans = {}
+        if contact.n:
+            cuts = cut_span(band.n[0] + rules.diff_encl_licon_end,
+                            min(band.n[0] + wn - rules.diff_encl_licon_end, n_top_li - rules.li_encl_licon_end),
+                            size, rules.licon_space)
+            if not cuts:
+                raise DrawError(f"{canvas.name}: n contact {index} ({contact.n}) holds no licon")
+            low = cuts[0][0] - rules.li_encl_licon_end
+            if contact.n == rails[0]:
+                low = min(low, vss_y - rules.mcon_size / 2)
+            spans["n"] = [low, cuts[-1][1] + rules.li_encl_licon_end, cuts]
+        if contact.p:
+            cuts = cut_span(max(band.p[1] - wp + rules.diff_encl_licon_end, p_bottom_li + rules.li_encl_licon_end),
+                            band.p[1] - rules.diff_encl_licon_end, size, rules.licon_space, from_high=True)
+            if not cuts:
+                raise DrawError(f"{canvas.name}: p contact {index} ({contact.p}) holds no licon")
+            high = cuts[0][1] + rules.li_encl_licon_end
+            if contact.p == rails[1]:
+                high = max(high, supply_y + rules.mcon_size / 2)
+            spans["p"] = [cuts[-1][0] - rules.li_encl_licon_end, high, cuts]
+        if contact.cross:
+            if not (contact.n and contact.p and contact.n == contact.p):
+                raise DrawError(f"{canvas.name}: contact {index} crosses the channel but its n and p nets differ")
+        for side, (low, high, cuts) in spans.items():
+            for cut_low, cut_high in cuts:
+                canvas.box("licon1", x - size / 2, cut_low, x + size / 2, cut_high)
+        if contact.cross:
+            canvas.box("li1", x - rules.li_width / 2, spans["n"][0], x + rules.li_width / 2, spans["p"][1])
+        else:
+            for side, (low, high, _) in spans.items():
+                canvas.box("li1", x - rules.li_width / 2, low, x + rules.li_width / 2, high)
+        for side, (low, high, _) in spans.items():
+            if (side == "n" and contact.n == rails[0]) or (side == "p" and contact.p == rails[1]):
+                mcon(canvas, x, vss_y if side == "n" else supply_y)
+        placed.li[index] = {side: (low, high) for side, (low, high, _) in spans.items()}
+    placed.n_top_li, placed.p_bottom_li = n_top_li, p_bottom_li
+    return placed
+
+
+def contact_mcon(canvas, placed, index, side, y, along="x"):
+    """An mcon on the li1 strip of one diffusion contact, growing the strip to cover it."""
+    x, contact = placed.contacts[index]
+    rules = canvas.rules.rules
+    low, high = placed.li[index][side] if not contact.cross else (placed.li[index]["n"][0], placed.li[index]["p"][1])
+    half = rules.mcon_size / 2
+    if not contact.cross:
+        limit_ok = (y + half <= placed.n_top_li + 1e-9) if side == "n" else (y - half >= placed.p_bottom_li - 1e-9)
+        if not limit_ok:
+            raise DrawError(f"{canvas.name}: mcon at y = {y} on contact {index} would reach the gate pads")
+        if y - half < low or y + half > high:
+            canvas.box("li1", x - rules.li_width / 2, min(low, y - half), x + rules.li_width / 2, max(high, y + half))
+    return mcon(canvas, x, y, along)
+
+
+def gate_mcon(canvas, x, along="y"):
+    return mcon(canvas, x, canvas.rules.channel.gate_contact_y, along)
+
+
+# STANDALONE DEVICES
+
+def mosfet(kind, width, fingers=1, length=None, name=None, rules=None):
+    """A fingered nfet_01v8 or pfet_01v8 on its own: shared diffusion, source and drain contacts with
+    li1 and mcon, and one contacted poly pad a finger in the channel above or below the diffusion."""
+    rules = rules or rule_table.load()
+    if kind not in ("nfet", "pfet"):
+        raise DrawError(f"device kind {kind} is neither nfet nor pfet")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise DrawError(f"{kind}: finger count {fingers!r} must be a whole number of at least 1")
+    length = rules.gate.length if length is None else length
+    if length < rules.rules.poly_width - 1e-9:
+        raise DrawError(f"{kind}: gate length {length} um is under poly.1a ({rules.rules.poly_width} um)")
+    if abs(length - rules.gate.length) > 1e-9:
+        raise DrawError(f"{kind}: the slice template draws L = {rules.gate.length} um only, not {length} um")
+    name = name or f"daslice_{kind}_w{round(width * 1000)}n_f{fingers}"
+    canvas = Canvas(name, rules)
+    check_width(canvas, kind, width)
+    other = rules.gate.pfet_width[0] if kind == "nfet" else rules.gate.nfet_width[0]
+    sequence = [Diffusion("S" if kind == "nfet" else None, "S" if kind == "pfet" else None)]
+    for finger in range(fingers):
+        wn, wp = (width, other) if kind == "nfet" else (other, width)
+        sequence.append(Gate("G", wn, wp))
+        net = "D" if finger % 2 == 0 else "S"
+        sequence.append(Diffusion(net if kind == "nfet" else None, net if kind == "pfet" else None))
+    # the strip draws both bands, so the other band and its poly are clipped away
+    placed = strip(canvas, sequence, 0.0, rails=("", ""))
+    pad = rules.channel.gate_contact_y
+    reach = rules.rules.licon_size / 2 + rules.rules.poly_encl_licon_end
+    low, high = (-1.0, pad + reach) if kind == "nfet" else (pad - reach, rules.row.height + 1.0)
+    window = db.Region(db.Box(canvas.dbu(-1.0), canvas.dbu(low), canvas.dbu(placed.right + 1.0), canvas.dbu(high)))
+    for layer in ("diff", "poly"):
+        shapes = canvas.cell.shapes(canvas.index[layer])
+        kept = db.Region(shapes) & window
+        shapes.clear()
+        shapes.insert(kept)
+    diffusion = db.Region(canvas.cell.shapes(canvas.index["diff"])).merged()
+    implant = "nsdm" if kind == "nfet" else "psdm"
+    canvas.cell.shapes(canvas.index[implant]).insert(diffusion.sized(canvas.dbu(rules.rules.implant_encl_diff)))
+    if kind == "pfet":
+        canvas.cell.shapes(canvas.index["nwell"]).insert(diffusion.sized(canvas.dbu(rules.rules.nwell_encl_pdiff)))
+    canvas.placed = placed
+    return canvas

@@ -1,0 +1,200 @@
+=============
+Design review
+=============
+
+Daslice is a SKY130 library of bit-slice cells that stack into approximate
+ripple-carry adders. The low bits can run on a reduced supply (VDDL), as in
+the voltage over-scaling study, behind level shifters and isolation cells. The
+plan for it, the Daslice architecture, was reviewed by three people who had
+not worked on it and were given only the requirements and the plan. One looked
+for faults in normal operation, one at limits, error cases and mode changes,
+and one against the budgets. Each finding rests on concrete cases worked with
+hand calculations and with small ngspice decks on the PDK models, at schematic
+level and without wiring. Every finding was checked, and the Daslice
+architecture now carries the fixes.
+
+R3 was rerun after the fix. With a latch cross-coupled through pfets alone,
+X drifts once VDDL falls and the cell draws 6.7 uA at ss after 43 us. With the
+nfet keepers in place, X holds at 1.60 V and the current stays below 2 nA over
+200 us.
+
+Findings
+========
+
+The last column names the test or signoff row that covers each finding. Where
+that test or row is not built yet, the finding is open, and the row of
+``signoff/pending`` that holds it open is given. This landing builds the rule
+table (``rules/slice.toml``), the device generators, the cells daslice_cma and
+daslice_afa5 with their layout generators, CDL, Verilog models and LEF,
+``signoff/daslice.toml`` for those two cells, and a generator test (pytest)
+that every n-well a generator draws contains a contacted tap on its own
+supply. Nothing else in this table exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Signoff treats each column (18 inputs) as a wide cell and applies 300
+       vectors of 6 ns at each corner. A 224-transistor proxy needed 205 s for
+       one corner on one thread. Fifteen columns would then take about 6,000
+       core-seconds for the logic check alone and about 13,000 with benches,
+       characterisation and faults. That is more than 27 minutes on 8 cores
+       and more than 100 minutes on 2. Parallel work runs four times slower on
+       2 cores than on 8, not three times.
+     - CI signs off the cells and three columns (exact, afa5_nab4 and
+       afa6_nab4). Every other column moves to
+       ``signoff/daslice_study.toml``, which ``make study`` runs at each review
+       and before a release. The CI budget is counted in core-seconds, with
+       6,000 as the ceiling, and CI prints the time of each step. The exact
+       slice is left out of the VDDL configuration.
+     - The split between CI and study is decided (the Daslice architecture,
+       section "The column"). Today ``signoff/daslice.toml`` holds only
+       daslice_cma and daslice_afa5, and the three columns join it under
+       ``column:daslice_rca8_*``. CI prints the wall time of each step from
+       this landing. Open under ``study:ci_two_cores`` is one ``make test``
+       timed under ``taskset -c 0,1`` and recorded in the results. The VDDL
+       configuration without the exact slice is not written yet and is open
+       under ``daslice_low:liberty:*``.
+   * - R2
+     - high
+     - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on
+       pfet_01v8 already reach 1877 ps at ss before wiring, and the kit's own
+       extracted chain takes 5148 ps. In afa6_nab4 the carry passes four VDDL
+       stages of 472 ps or 837 ps each (ss, 1.08 V), about 3.5 ns in all.
+     - The skew bounds now follow a per-stage budget after extraction (the
+       Daslice architecture, section "Verification"). They are 3000 ps for
+       the exact, AFA4, AFA5, LOA and nominal columns and 6000 ps for the AFA6
+       and AMA1 dual-supply columns, where the carry ripples through VDDL
+       rows. Designers may still alternate the carry polarity to beat the
+       budget.
+     - The COLUMN_skew rows at ss (exact_skew, afa5_nab4_skew and
+       afa6_nab4_skew in CI, the rest in the study), open under
+       ``column:daslice_rca8_*``, ``daslice:spec:*`` and
+       ``daslice_study:spec:*``. The hand calculation of stage delay times
+       stage count, set beside the bench figure of the exact column, is open
+       under ``study:column_bench``.
+   * - R3
+     - high
+     - The 20 nA bound on total VDD current ignored the normal leakage of the
+       powered rows. Seven exact rows at A = B = 0 leak 23.7 nA at ss. Worse,
+       with VDDL at 0 V both pull-downs of a pfet-latch level shifter are off
+       and the low node floats. At ss, X passes mid-rail after about 43 us
+       and the cell draws 6 uA.
+     - The level-shifter latch has nfet keepers and holds a valid state with
+       VDDL off. The current rows were rewritten to bound the DC current that
+       switching VDDL off adds at the same held vector (20 nA), the peak VDD
+       current in the 100 us after VDDL falls (500 nA for a column, 50 nA for
+       the level shifter) and the static current with every supply on
+       (500 nA).
+     - The COLUMN_vddl_off, COLUMN_vddl_off_peak, COLUMN_static and
+       ls_off_peak rows at both corners. The level shifter is open under
+       ``cell:daslice_lsbuf_lh``, the columns under ``column:daslice_rca8_*``
+       and the rows under ``daslice:spec:*`` and ``daslice_study:spec:*``.
+   * - R4
+     - high
+     - A single ntap at the left end of a cell cannot tap the level shifter's
+       VDD well, so that cell fails nwell.4 and LVS when checked alone. The
+       boundary row had one supply, so the input inverter of its level
+       shifter sat on VDD while driven by a 1.08 V swing, and drew about
+       1 uA.
+     - Every separate n-well contains an ntap on the supply of that well.
+       Every row that holds a level shifter has a split rail, and this
+       includes the boundary row.
+     - Taps are covered today by the generator test on n-well taps and by
+       signoff drc and lvs on each drawn cell (daslice_cma and daslice_afa5).
+       Signoff drc and lvs on daslice_lsbuf_lh alone is open under
+       ``cell:daslice_lsbuf_lh``. The split rail is covered by COLUMN_static
+       and is open under ``column:daslice_rca8_*``.
+   * - R5
+     - medium
+     - The plan claimed that the energy of the low bits falls to 0.44. A slice
+       at 1.20 V saves about 6 fJ per add, but a level shifter costs 18 to
+       70 fJ per output transition and a low sum toggles on about half of
+       random adds. Every dual-supply column therefore uses more energy than
+       the exact one, about 20 fJ more at NAB 1 and 50 to 250 fJ more at
+       NAB 4, on a base of about 80 to 96 fJ.
+     - The claim is withdrawn. Every approximate kind is also built as a
+       single-supply (nominal) column. Energy per add is a stretch row for the
+       exact, dual-supply and nominal columns. The level shifter is given an
+       energy target of half the kit's (60 fJ per rise and fall at tt). The
+       results state where VDDL pays off.
+     - The energy stretch rows, and a hand sum of slice and level-shifter
+       energies that must agree with the bench figure within a factor of 2.
+       The columns are open under ``column:daslice_rca8_*``, the level
+       shifter under ``cell:daslice_lsbuf_lh``, the rows under
+       ``daslice:spec:*`` and ``daslice_study:spec:*``, and the hand sum under
+       ``study:column_bench``. The case where VDDL is expected to pay off is
+       open under ``release2:multiplier_8x6``.
+   * - R6
+     - medium
+     - The isolation cell is NOR(ISO, not A). It has no complement of ISO that
+       a fault could exchange, and swapping its inputs changes nothing.
+       Cutting the gate of a level-shifter pfet in both layout and CDL leaves
+       a gate with no DC path. Ngspice then stops on a singular matrix, which
+       signoff counts as a crash, and X still switches.
+     - iso_enable_inverted adds an inverter on ISO, so the faulty cell gives
+       X = A and ISO. The level-shifter cut now opens a pfet drain from its
+       latch node, and the open piece is diffusion with a junction path to DC.
+       ls_cross_cut (layout only) must fail lvs and ls_cross_cut_schematic
+       (layout and CDL) must fail logic.
+     - The fault entries, with each patched copy simulated once and its log
+       checked for singular-matrix warnings. Open under
+       ``fault:iso_enable_inverted``, ``fault:ls_cross_cut``,
+       ``fault:ls_cross_cut_schematic`` and ``daslice:faults:*``.
+   * - R7
+     - medium
+     - The plan sized the level-shifter pull-downs at ss and 100 C. With the
+       cross-coupled pfet at 0.42 um, the smallest pull-down that switches
+       within 4 ns is 0.6 um at that corner. It must be 0.8 um at ss and
+       -40 C, 1.0 um at fs and -40 C, and 1.4 um at tt with VDDL at 0.90 V.
+     - The pull-downs are sized at fs and -40 C with VDD at its highest and
+       VDDL at its lowest, with margin for VDDL at 0.90 V at tt.
+     - A stretch row for switching with VDDL at 0.90 V, open under
+       ``cell:daslice_lsbuf_lh`` and ``daslice:spec:*``. Binding rows at the
+       sizing corner come with the corner sweep and are open under
+       ``release2:vddl_corner_sweep``.
+   * - R8
+     - medium
+     - Without Liberty, signoff waits 6 ns after each vector and samples the
+       outputs at 5.4 ns. An afa6_nab4 proxy reaches 50% on S7 5.03 ns after
+       the input edge at ss, before any wiring, so the logic check fails at
+       ss once the column is wired.
+     - Each column sets ``step_ns`` to at least 1.5 times the worst settling
+       delay that its own bench measures at ss. The CI budget includes the
+       longer steps.
+     - A test that compares the ``step_ns`` of each column with the settling
+       figure of its bench. Open under ``column:daslice_rca8_*`` and
+       ``study:column_bench``.
+   * - R9
+     - low
+     - At ss and 100 C, pfet_01v8 leaks about 1.7 nA per um of width. Bounds
+       on total current must therefore be built from a leakage budget rather
+       than from the figures of the kit's hvt cells.
+     - Every current bound is set as expected leakage plus margin, and stays
+       far below the current of a single contention path.
+     - As R3, together with ls_static. Open under ``cell:daslice_lsbuf_lh``,
+       ``column:daslice_rca8_*``, ``daslice:spec:*`` and
+       ``daslice_study:spec:*``.
+
+Not a fault
+===========
+
+The reviewers also checked the following and found that they hold as planned.
+
+- The vertical budget of the 3.40 um row. The n-diffusion band ends 0.34 um
+  below the n-well, the n-well encloses the p-diffusion by at least 0.18 um,
+  the n-wells of neighbouring rows are 1.38 um apart, and gate contacts sit
+  0.225 um from diffusion.
+- The met3 tracks and the via stacks from each rail to its own met4 strap,
+  with three pin tracks and two tracks kept for the stacks in every row.
+- The function and the error figures of every slice against Table 1 of the
+  approximate arithmetic paper.
+- The static current of the level shifter, which is 2.1 nA together with its
+  isolation cell at ss.
