@@ -359,8 +359,8 @@ def gate_mcon(canvas, x, along="y"):
 # STANDALONE DEVICES
 
 def mosfet(kind, width, fingers=1, length=None, name=None, rules=None):
-    """A fingered nfet_01v8 or pfet_01v8 on its own: shared diffusion, source and drain contacts with
-    li1 and mcon, and one contacted poly pad a finger in the channel above or below the diffusion."""
+    """A fingered nfet_01v8 or pfet_01v8 on its own: shared diffusion, source and drain contacts on li1,
+    one contacted poly pad a finger beside the diffusion, and a body tap labelled B."""
     rules = rules or rule_table.load()
     if kind not in ("nfet", "pfet"):
         raise DrawError(f"device kind {kind} is neither nfet nor pfet")
@@ -382,7 +382,9 @@ def mosfet(kind, width, fingers=1, length=None, name=None, rules=None):
         net = "D" if finger % 2 == 0 else "S"
         sequence.append(Diffusion(net if kind == "nfet" else None, net if kind == "pfet" else None))
     # the strip draws both bands, so the other band and its poly are clipped away
-    placed = strip(canvas, sequence, 0.0, rails=("", ""))
+    edge = rules.rules.licon_size / 2 + rules.rules.diff_encl_licon
+    tap_x = (0.0, rules.tap.x[1] - rules.tap.x[0])
+    placed = strip(canvas, sequence, tap_x[1] + rules.rules.difftap_space + edge, rails=("", ""))
     pad = rules.channel.gate_contact_y
     reach = rules.rules.licon_size / 2 + rules.rules.poly_encl_licon_end
     low, high = (-1.0, pad + reach) if kind == "nfet" else (pad - reach, rules.row.height + 1.0)
@@ -392,10 +394,22 @@ def mosfet(kind, width, fingers=1, length=None, name=None, rules=None):
         kept = db.Region(shapes) & window
         shapes.clear()
         shapes.insert(kept)
+
+    # body tap beside the first finger
+    tap_y = rules.tap.ptap_y if kind == "nfet" else rules.tap.ntap_y
+    tap(canvas, "ptap" if kind == "nfet" else "ntap", *tap_x, *tap_y, (tap_y[0] + tap_y[1]) / 2)
+    body = db.Region(canvas.cell.shapes(canvas.index["tap"])).merged()
+    contact = rules.rules.licon_size / 2 + rules.rules.met1_encl_mcon_end
+    middle = (tap_x[0] + tap_x[1]) / 2
+    canvas.pin("B", "met1", middle - contact, tap_y[0], middle + contact, tap_y[1])
+
     diffusion = db.Region(canvas.cell.shapes(canvas.index["diff"])).merged()
-    implant = "nsdm" if kind == "nfet" else "psdm"
-    canvas.cell.shapes(canvas.index[implant]).insert(diffusion.sized(canvas.dbu(rules.rules.implant_encl_diff)))
+    implant, other = ("nsdm", "psdm") if kind == "nfet" else ("psdm", "nsdm")
+    enclosure = canvas.dbu(rules.rules.implant_encl_diff)
+    canvas.cell.shapes(canvas.index[implant]).insert(diffusion.sized(enclosure))
+    canvas.cell.shapes(canvas.index[other]).insert(body.sized(enclosure))
     if kind == "pfet":
-        canvas.cell.shapes(canvas.index["nwell"]).insert(diffusion.sized(canvas.dbu(rules.rules.nwell_encl_pdiff)))
+        well = (diffusion + body).sized(canvas.dbu(rules.rules.nwell_encl_pdiff)).bbox()
+        canvas.cell.shapes(canvas.index["nwell"]).insert(well)
     canvas.placed = placed
     return canvas

@@ -23,8 +23,8 @@ Findings
 
 The last column names the test or signoff row that covers each finding. Where
 that test or row is not built yet, the finding is open, and the row of
-``signoff/pending`` that holds it open is given. This landing builds the rule
-table (``rules/slice.toml``), the device generators, the cells daslice_cma and
+``signoff/pending`` that holds it open is given. So far the project holds the rule table
+(``rules/slice.toml``), the device generators, the cells daslice_cma and
 daslice_afa5 with their layout generators, CDL, Verilog models and LEF,
 ``signoff/daslice.toml`` for those two cells, and a generator test (pytest)
 that every n-well a generator draws contains a contacted tap on its own
@@ -58,7 +58,7 @@ supply. Nothing else in this table exists yet.
        section "The column"). Today ``signoff/daslice.toml`` holds only
        daslice_cma and daslice_afa5, and the three columns join it under
        ``column:daslice_rca8_*``. CI prints the wall time of each step from
-       this landing. Open under ``study:ci_two_cores`` is one ``make test``
+       the start. Open under ``study:ci_two_cores`` is one ``make test``
        timed under ``taskset -c 0,1`` and recorded in the results. The VDDL
        configuration without the exact slice is not written yet and is open
        under ``daslice_low:liberty:*``.
@@ -146,8 +146,8 @@ supply. Nothing else in this table exists yet.
        (layout and CDL) must fail logic.
      - The fault entries, with each patched copy simulated once and its log
        checked for singular-matrix warnings. Open under
-       ``fault:iso_enable_inverted``, ``fault:ls_cross_cut``,
-       ``fault:ls_cross_cut_schematic`` and ``daslice:faults:*``.
+       ``fault:iso_enable_inverted``, ``fault:ls_cross_cut`` and
+       ``fault:ls_cross_cut_schematic``.
    * - R7
      - medium
      - The plan sized the level-shifter pull-downs at ss and 100 C. With the

@@ -1,0 +1,48 @@
+import pytest
+
+from daslice import rules as rule_table
+from daslice.rules import RuleError
+
+
+def write(tmp_path, text):
+    path = tmp_path / "slice.toml"
+    path.write_text(text)
+    return path
+
+
+def test_table_loads(rules):
+    assert rules.row.height == 3.40
+    assert rules.grid.width == 0.46
+    assert rules.layers.met1 == (68, 20)
+    assert rules.pin_layers.met3 == ((70, 16), (70, 5))
+    assert rules.size["daslice_cma"]["MN1"] > 0
+
+
+@pytest.mark.parametrize("old, new, entry", [
+    ("height = 3.40", "", "row.height is missing"),
+    ("height = 3.40", 'height = "tall"', "row.height"),
+    ("height = 3.40", "height = 3.403", "row.height: not on the 0.005 um grid"),
+    ("n = [0.34, 1.04]", "n = [1.04, 0.34]", "band.n: expected [low, high]"),
+    ("met1 = [68, 20]", "met1 = [68]", "layers.met1: expected [layer, datatype]"),
+    ("poly_space = 0.21 ", "poly_spacing = 0.21 ", "rules.poly_spacing: not a known entry"),
+    ("[strap]", "[straps]", "section [strap] is missing"),
+    ("MN1 = 0.70", "MN1 = 0.703", "size.daslice_afa5.MN1: not on the 0.005 um grid"),
+    ("nwell_bottom = 1.38", "nwell_bottom = 1.20", "n band is too close to the n well"),
+])
+def test_garbled_table_names_the_entry(tmp_path, table_text, old, new, entry):
+    assert old in table_text
+    with pytest.raises(RuleError, match=entry.replace("[", r"\[").replace("]", r"\]")):
+        rule_table.load(write(tmp_path, table_text.replace(old, new, 1)))
+
+
+def test_missing_and_unparsed_table_fail(tmp_path, table_text):
+    with pytest.raises(RuleError, match="is missing"):
+        rule_table.load(tmp_path / "absent.toml")
+    with pytest.raises(RuleError, match="does not parse"):
+        rule_table.load(write(tmp_path, table_text + "\n[grid\n"))
+
+
+def test_rails_just_inside_and_just_past_met1_spacing(tmp_path, table_text):
+    rule_table.load(write(tmp_path, table_text))
+    with pytest.raises(RuleError, match="rails of neighbouring rows"):
+        rule_table.load(write(tmp_path, table_text.replace("vss = [0.07, 0.55]", "vss = [0.065, 0.55]")))

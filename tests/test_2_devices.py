@@ -1,0 +1,109 @@
+import klayout.db as db
+import pytest
+
+from daslice import devices
+from daslice.devices import BREAK, Canvas, Diffusion, DrawError, Gate
+
+
+def region(canvas, layer):
+    return canvas.shapes(layer).merged()
+
+
+def gates(canvas):
+    return (region(canvas, "poly") & region(canvas, "diff")).merged()
+
+
+@pytest.mark.parametrize("kind, least, greatest", [("nfet", 0.42, 0.70), ("pfet", 0.42, 1.56)])
+def test_width_limits(rules, kind, least, greatest):
+    for width in (least, greatest):
+        device = devices.mosfet(kind, width, rules=rules)
+        assert gates(device).count() == 1
+        height = gates(device)[0].bbox().height() * device.layout.dbu
+        assert height == pytest.approx(width)
+    with pytest.raises(DrawError, match="under the least one-finger width"):
+        devices.mosfet(kind, least - 0.005, rules=rules)
+    with pytest.raises(DrawError, match="exceeds"):
+        devices.mosfet(kind, greatest + 0.005, rules=rules)
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_standalone_device_has_its_body_tap(rules, kind):
+    from daslice import wells
+    device = devices.mosfet(kind, 0.84 if kind == "pfet" else 0.5, fingers=2, rules=rules)
+    problems = wells.untapped_wells(device, supplies=("B",), ground="B")
+    if kind == "pfet":
+        assert problems == ["daslice_pfet_w840n_f2: the substrate holds no ptap"]
+    else:
+        assert problems == ["daslice_nfet_w500n_f2: no n well is drawn"]
+
+
+def test_width_off_grid_fails(rules):
+    with pytest.raises(DrawError, match="off the 0.005 um grid"):
+        devices.mosfet("nfet", 0.502, rules=rules)
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_fingers_share_diffusion(rules, fingers):
+    device = devices.mosfet("nfet", 0.50, fingers=fingers, rules=rules)
+    assert gates(device).count() == fingers
+    assert region(device, "diff").count() == 1
+    contacts = region(device, "licon1") & region(device, "diff")
+    columns = {round(piece.bbox().center().x) for piece in contacts.each()}
+    assert len(columns) == fingers + 1
+    pads = region(device, "licon1") & region(device, "poly")
+    assert pads.count() == fingers
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5])
+def test_finger_count_must_be_whole(rules, fingers):
+    with pytest.raises(DrawError, match="finger count"):
+        devices.mosfet("pfet", 1.0, fingers=fingers, rules=rules)
+
+
+def test_gate_length(rules):
+    with pytest.raises(DrawError, match="poly.1a"):
+        devices.mosfet("nfet", 0.5, length=0.145, rules=rules)
+    devices.mosfet("nfet", 0.5, length=0.15, rules=rules)
+
+
+def test_unknown_kind(rules):
+    with pytest.raises(DrawError, match="neither nfet nor pfet"):
+        devices.mosfet("nmos", 0.5, rules=rules)
+
+
+def test_tap_just_large_enough_and_just_too_small(rules):
+    canvas = Canvas("tap_test", rules)
+    devices.tap(canvas, "ptap", 0.0, 0.41, 0.0, 0.29, 0.31)
+    assert (region(canvas, "licon1") & region(canvas, "tap")).count() == 1
+    with pytest.raises(DrawError, match="licon.7"):
+        devices.tap(Canvas("tap_small", rules), "ptap", 0.0, 0.405, 0.0, 0.29, 0.31)
+
+
+def test_via_stack_reaches_met4(rules):
+    canvas = Canvas("stack_test", rules)
+    devices.via_stack(canvas, 1.0, 1.0)
+    for layer in ("met1", "via", "met2", "via2", "met3", "via3", "met4"):
+        assert region(canvas, layer).count() == 1, layer
+    with pytest.raises(DrawError, match="ends on met2, met3 or met4"):
+        devices.via_stack(canvas, 2.0, 1.0, top="met5")
+
+
+def test_strip_sequences_that_cannot_be_drawn(rules):
+    wide = Gate("A", 0.5, 1.0)
+    for sequence, message in (
+        ([wide, Diffusion("Y", "Y")], "starts and ends with a diffusion"),
+        ([Diffusion("Y", "Y"), Diffusion("Y", "Y"), wide, Diffusion("Y", "Y")], "without a break"),
+        ([Diffusion("Y", "Y"), BREAK, wide, Diffusion("Y", "Y")], "must follow a contact after a gate"),
+        ([Diffusion("Y", "Z", cross=True), wide, Diffusion("Y", "Y")], "n and p nets differ"),
+    ):
+        with pytest.raises(DrawError, match=message):
+            devices.strip(Canvas("bad_strip", rules), sequence, 1.0)
+
+
+def test_width_step_gets_the_wide_pitch(rules):
+    same = devices.place(Canvas("same", rules), [Diffusion("Y", "Y"), Gate("A", 0.5, 1.0), Diffusion(None, None),
+                                                   Gate("B", 0.5, 1.0), Diffusion("Y", "Y")], 1.0)
+    step = devices.place(Canvas("step", rules), [Diffusion("Y", "Y"), Gate("A", 0.5, 1.0), Diffusion(None, None),
+                                                   Gate("B", 0.6, 1.0), Diffusion("Y", "Y")], 1.0)
+    assert same.gates[1][0] - same.gates[0][0] == pytest.approx(rules.gate.pitch)
+    assert step.gates[1][0] - step.gates[0][0] == pytest.approx(rules.gate.crossing_pitch)
