@@ -16,8 +16,8 @@ SCHEMA = {
     "channel": {"gate_contact_y": "um"},
     "gate": {"length": "um", "pitch": "um", "crossing_pitch": "um", "break_pitch": "um", "end": "um",
              "crossing_end": "um", "nfet_width": "span", "pfet_width": "span"},
-    "tap": {"x": "span", "ptap_y": "span", "ntap_y": "span", "implant_x": "um", "island_top": "um",
-            "island_bottom": "um"},
+    "tap": {"x": "span", "ptap_y": "span", "ntap_y": "span", "implant_x": "um", "ptap_island": "span",
+            "ntap_island": "span"},
     "met1": {"n_local": "um", "p_tracks": "lengths", "p_local": "um"},
     "met2": {"cin_y": "span"},
     "met3": {"width": "um", "tracks": "lengths", "kept": "lengths"},
@@ -161,4 +161,7 @@ def _consistent(table):
     need(table.gate.nfet_width[1] - TOLERANCE <= table.band.n[1] - table.band.n[0], "nfet width exceeds the n band")
     need(table.gate.pfet_width[1] - TOLERANCE <= table.band.p[1] - table.band.p[0], "pfet width exceeds the p band")
     need(table.met3.width + TOLERANCE >= rules.met3_width, "met3 tracks are narrower than m3.1")
+    need(table.tap.ptap_island[0] + TOLERANCE >= rules.implant_space,
+         "the psdm around the ptap is closer to the psdm of the row below than psd.2")
+    need(abs(table.tap.ntap_island[1] - height) < TOLERANCE, "the nsdm around the ntap must reach the row top")
     need(table.strap.width + TOLERANCE >= rules.met4_width, "straps are narrower than m4.1")

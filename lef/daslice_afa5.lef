@@ -56,8 +56,8 @@ MACRO daslice_afa5
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.300 0.225 0.470 0.650 ;
       RECT 1.745 0.225 1.915 0.650 ;
+      RECT 0.300 0.225 0.470 0.815 ;
       RECT 2.905 0.320 3.075 0.990 ;
       RECT 1.405 1.180 1.575 1.520 ;
       RECT 2.085 1.180 2.255 1.520 ;

@@ -64,11 +64,11 @@ MACRO daslice_cma
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.300 0.225 0.470 0.650 ;
       RECT 1.745 0.225 1.915 0.650 ;
       RECT 4.965 0.225 5.135 0.650 ;
       RECT 7.565 0.225 7.735 0.650 ;
       RECT 8.625 0.225 8.795 0.650 ;
+      RECT 0.300 0.225 0.470 0.815 ;
       RECT 7.085 0.320 7.255 0.935 ;
       RECT 8.045 0.320 8.215 0.935 ;
       RECT 3.485 0.320 3.655 0.990 ;

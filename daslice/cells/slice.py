@@ -43,11 +43,14 @@ class Slice:
         canvas.pin(self.supply, "met1", 0.0, rules.rail.supply[0], width, rules.rail.supply[1])
         canvas.box("nwell", 0.0, rules.band.nwell_bottom, width, height)
 
+        # implants: the tap column is the opposite of the bands, and the nsdm under the ptap island
+        # keeps stacked rows free of implant corners that touch
         island = rules.tap.implant_x
         canvas.box("nsdm", island, 0.0, width, rules.band.implant_edge)
+        canvas.box("nsdm", 0.0, 0.0, island, rules.tap.ptap_island[0])
         canvas.box("psdm", island, rules.band.implant_edge, width, height)
-        canvas.box("psdm", 0.0, 0.0, island, rules.tap.island_top)
-        canvas.box("nsdm", 0.0, rules.tap.island_bottom, island, height)
+        canvas.box("psdm", 0.0, rules.tap.ptap_island[0], island, rules.tap.ptap_island[1])
+        canvas.box("nsdm", 0.0, rules.tap.ntap_island[0], island, rules.tap.ntap_island[1])
         vss_y, supply_y = rules.rail.contact_y
         devices.tap(canvas, "ptap", *rules.tap.x, *rules.tap.ptap_y, vss_y)
         devices.tap(canvas, "ntap", *rules.tap.x, *rules.tap.ntap_y, supply_y)
