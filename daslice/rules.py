@@ -29,7 +29,7 @@ SCHEMA = {
         "nwell_width nwell_space poly_width poly_space poly_to_diff diff_past_gate poly_endcap "
         "implant_width implant_space implant_encl_diff licon_size licon_space diff_encl_licon "
         "diff_encl_licon_end tap_encl_licon_end poly_encl_licon poly_encl_licon_end licon_to_gate "
-        "poly_licon_to_diff npc_encl_licon npc_to_gate npc_width li_width li_space li_encl_licon_end "
+        "poly_licon_to_diff poly_licon_to_psdm npc_encl_licon npc_to_gate npc_width li_width li_space li_encl_licon_end "
         "mcon_size mcon_space met1_width met1_space met1_encl_mcon met1_encl_mcon_end via_size "
         "via_space met1_encl_via met1_encl_via_end met2_width met2_space met2_encl_via "
         "met2_encl_via_end via2_size via2_space met2_encl_via2 met2_encl_via2_end met3_encl_via2 "
@@ -161,6 +161,11 @@ def _consistent(table):
     need(table.gate.nfet_width[1] - TOLERANCE <= table.band.n[1] - table.band.n[0], "nfet width exceeds the n band")
     need(table.gate.pfet_width[1] - TOLERANCE <= table.band.p[1] - table.band.p[0], "pfet width exceeds the p band")
     need(table.met3.width + TOLERANCE >= rules.met3_width, "met3 tracks are narrower than m3.1")
+    contact, half = table.channel.gate_contact_y, rules.licon_size / 2
+    need(contact - half - table.band.n[1] + TOLERANCE >= rules.poly_licon_to_diff,
+         "gate contacts are closer to the n band than licon.14")
+    need(table.band.p[0] - contact - half + TOLERANCE >= rules.poly_licon_to_psdm + rules.implant_encl_diff,
+         "gate contacts are closer to the p band than licon.9 with psdm.5a")
     need(table.tap.ptap_island[0] + TOLERANCE >= rules.implant_space,
          "the psdm around the ptap is closer to the psdm of the row below than psd.2")
     need(abs(table.tap.ntap_island[1] - height) < TOLERANCE, "the nsdm around the ntap must reach the row top")

@@ -1,0 +1,111 @@
+daslice_afa5 rise and fall balance
+.lib corners.lib tt
+
+* SIZES
+.param wmn1=0.55 wmn2=0.55 wmn3=0.42
+.param wmp1=0.80 wmp2=0.80 wmp3=0.84
+.param diff=0.29
+
+.csparam supply={supply}
+.csparam gate_area_a={0.15*(wmn1+wmp1)}
+.csparam gate_area_b={0.15*(wmn2+wmp2)}
+
+* CELL
+.subckt daslice_afa5 A B COUT S VDD VSS
+* nand
+XMN1 S A x VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn1}
++ ad={wmn1*diff} as={wmn1*diff} pd={2*(wmn1+diff)} ps={2*(wmn1+diff)}
+XMN2 x B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn2}
++ ad={wmn2*diff} as={wmn2*diff} pd={2*(wmn2+diff)} ps={2*(wmn2+diff)}
+XMP1 S A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp1}
++ ad={wmp1*diff} as={wmp1*diff} pd={2*(wmp1+diff)} ps={2*(wmp1+diff)}
+XMP2 S B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp2}
++ ad={wmp2*diff} as={wmp2*diff} pd={2*(wmp2+diff)} ps={2*(wmp2+diff)}
+
+* output inverter
+XMN3 COUT S VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn3}
++ ad={wmn3*diff} as={wmn3*diff} pd={2*(wmn3+diff)} ps={2*(wmn3+diff)}
+XMP3 COUT S VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp3}
++ ad={wmp3*diff} as={wmp3*diff} pd={2*(wmp3+diff)} ps={2*(wmp3+diff)}
+.ends
+
+* STIMULUS
+* One window of 6 ns per input change. The named input rises 2 ns into the window and falls
+* 2 ns later, while the other inputs hold the values listed in port order.
+* A    toggles with B = 0 1
+* B    toggles with A = 0 1
+VDD VDD 0 {supply}
+VSS VSS 0 0
+VA A 0 PWL(0 0 2n 0 2.05n {supply} 4n {supply} 4.05n 0 8n 0 8.05n {supply}
++ 10n {supply} 10.05n 0 18n 0 18.05n {supply})
+VB B 0 PWL(0 0 6n 0 6.05n {supply} 12n {supply} 12.05n 0 14n 0 14.05n {supply}
++ 16n {supply} 16.05n 0 20n 0 20.05n {supply} 22n {supply} 22.05n 0)
+
+* LOAD
+XDUT A B COUT S VDD VSS daslice_afa5
+CCOUT COUT 0 5f
+CS S 0 5f
+
+.tran 5p 24n
+
+.control
+set num_threads=1
+run
+
+let vhalf = supply/2
+let period = 2n
+let ramp = 50p
+let window = 0
+let worst_cout = 0
+let worst_s = 0
+
+foreach pin a b
+  let charge = 0
+  foreach side 0 1
+    let tup = (3*window+1)*period
+    let tdown = tup+period
+    meas tran qup integ i(v$pin) from=$&tup to=$&tdown
+    let charge = charge-qup
+
+    foreach out cout s
+      meas tran vbefore find v($out) at=$&tup
+      meas tran vafter find v($out) at=$&tdown
+      if (vbefore-vhalf)*(vafter-vhalf) < 0
+        meas tran tfirst when v($out)=$&vhalf cross=1 td=$&tup
+        meas tran tsecond when v($out)=$&vhalf cross=1 td=$&tdown
+        let dfirst = tfirst-tup-ramp/2
+        let dsecond = tsecond-tdown-ramp/2
+        if vafter > vhalf
+          let trise = dfirst
+          let tfall = dsecond
+        else
+          let trise = dsecond
+          let tfall = dfirst
+        end
+        let slowest = trise
+        if tfall > trise
+          let slowest = tfall
+        end
+        let mismatch = abs(trise-tfall)/slowest
+        if mismatch > worst_$out
+          let worst_$out = mismatch
+        end
+        echo "{$out}_{$pin}_{$side}_rise = $&trise"
+        echo "{$out}_{$pin}_{$side}_fall = $&tfall"
+        echo "{$out}_{$pin}_{$side}_mismatch = $&mismatch"
+      end
+    end
+
+    let window = window+1
+  end
+  let cin = charge/(2*supply)
+  echo "cin_$pin = $&cin"
+end
+
+echo "cout_mismatch = $&worst_cout"
+echo "s_mismatch = $&worst_s"
+echo "gate_area_a = $&gate_area_a"
+echo "gate_area_b = $&gate_area_b"
+.endc
+
+.end

@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+here="$(cd "$(dirname "$0")" && pwd)"
+work=/tmp/sizing_work
+decks="cma_sizing afa5_sizing cma_chain"
+corners="tt ss"
+mkdir -p "$work"
+
+# The two CMA decks carry their own copy of the widths, so they must agree.
+if ! diff <(grep '^\.param w' "$here/cma_sizing.sp") <(grep '^\.param w' "$here/cma_chain.sp") > /dev/null; then
+  echo "cma_sizing.sp and cma_chain.sp have different widths" >&2
+  exit 1
+fi
+
+# RUNS
+pids=()
+for deck in $decks; do
+  for corner in $corners; do
+    sed "s|^\.lib corners\.lib .*|.lib $here/corners.lib $corner|" "$here/$deck.sp" > "$work/${deck}_$corner.sp"
+    ngspice -b "$work/${deck}_$corner.sp" > "$work/${deck}_$corner.log" 2>&1 &
+    pids+=($!)
+  done
+done
+
+status=0
+for pid in "${pids[@]}"; do
+  wait "$pid" || status=1
+done
+
+# FIGURES
+for deck in $decks; do
+  for corner in $corners; do
+    log="$work/${deck}_$corner.log"
+    echo "== $deck $corner ($log)"
+    grep -E '^[a-z0-9_]+ = ' "$log" || true
+    if grep -qiE 'error|failed' "$log"; then
+      echo "ngspice reported an error, see $log" >&2
+      status=1
+    fi
+  done
+done
+exit $status
