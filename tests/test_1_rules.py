@@ -48,3 +48,19 @@ def test_rails_just_inside_and_just_past_met1_spacing(tmp_path, table_text):
     rule_table.load(write(tmp_path, table_text))
     with pytest.raises(RuleError, match="rails of neighbouring rows"):
         rule_table.load(write(tmp_path, table_text.replace("vss = [0.07, 0.55]", "vss = [0.065, 0.55]")))
+
+
+@pytest.mark.parametrize("cell, deck", [("daslice_cma", "cma_sizing.sp"), ("daslice_cma", "cma_chain.sp"),
+                                        ("daslice_afa5", "afa5_sizing.sp")])
+def test_sizing_decks_use_the_table_widths(rules, cell, deck):
+    import re
+    text = (rule_table.TABLE.parent.parent / "benches" / "sizing" / deck).read_text()
+    widths = {name.upper(): float(value)
+              for line in text.splitlines() if line.startswith(".param w")
+              for name, value in re.findall(r"w(m[np]\d+)=([\d.]+)", line)}
+    assert widths == rules.size[cell]
+
+
+def test_gate_contact_at_both_limits_loads(tmp_path, table_text):
+    for value in ("1.315", "1.34"):
+        rule_table.load(write(tmp_path, table_text.replace("gate_contact_y = 1.335", f"gate_contact_y = {value}")))

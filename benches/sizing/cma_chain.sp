@@ -4,8 +4,8 @@ daslice_cma eight-stage carry chain
 * SIZES
 .param wmn1=0.70 wmn2=0.70 wmn3=0.70 wmn4=0.70 wmn5=0.70 wmn6=0.42 wmn7=0.42
 .param wmn8=0.42 wmn9=0.42 wmn10=0.42 wmn11=0.50 wmn12=0.50 wmn13=0.70 wmn14=0.60
-.param wmp1=1.56 wmp2=1.56 wmp3=1.50 wmp4=1.56 wmp5=1.56 wmp6=0.60 wmp7=0.60
-.param wmp8=0.60 wmp9=0.50 wmp10=0.90 wmp11=1.56 wmp12=1.56 wmp13=1.30 wmp14=0.70
+.param wmp1=1.56 wmp2=1.56 wmp3=1.56 wmp4=1.56 wmp5=1.56 wmp6=0.60 wmp7=0.60
+.param wmp8=0.60 wmp9=0.60 wmp10=0.90 wmp11=1.56 wmp12=1.56 wmp13=1.30 wmp14=0.70
 .param diff=0.29
 
 .csparam supply={supply}

@@ -2,9 +2,10 @@
 set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
-work=/tmp/sizing_work
+work="$here/../../build/sizing"
 decks="cma_sizing afa5_sizing cma_chain"
 corners="tt ss"
+models="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 mkdir -p "$work"
 
 # The two CMA decks carry their own copy of the widths, so they must agree.
@@ -13,11 +14,25 @@ if ! diff <(grep '^\.param w' "$here/cma_sizing.sp") <(grep '^\.param w' "$here/
   exit 1
 fi
 
+# CORNERS
+{
+  echo ".lib tt"
+  echo ".lib $models tt"
+  echo ".param supply=1.80"
+  echo ".temp 25"
+  echo ".endl tt"
+  echo ".lib ss"
+  echo ".lib $models ss"
+  echo ".param supply=1.60"
+  echo ".temp 100"
+  echo ".endl ss"
+} > "$work/corners.lib"
+
 # RUNS
 pids=()
 for deck in $decks; do
   for corner in $corners; do
-    sed "s|^\.lib corners\.lib .*|.lib $here/corners.lib $corner|" "$here/$deck.sp" > "$work/${deck}_$corner.sp"
+    sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$work/${deck}_$corner.sp"
     ngspice -b "$work/${deck}_$corner.sp" > "$work/${deck}_$corner.log" 2>&1 &
     pids+=($!)
   done
