@@ -56,8 +56,6 @@ let vhalf = supply/2
 let period = 2n
 let ramp = 50p
 let window = 0
-let worst_cout = 0
-let worst_s = 0
 
 foreach pin a b
   let charge = 0
@@ -82,17 +80,8 @@ foreach pin a b
           let trise = dsecond
           let tfall = dfirst
         end
-        let slowest = trise
-        if tfall > trise
-          let slowest = tfall
-        end
-        let mismatch = abs(trise-tfall)/slowest
-        if mismatch > worst_$out
-          let worst_$out = mismatch
-        end
         echo "{$out}_{$pin}_{$side}_rise = $&trise"
         echo "{$out}_{$pin}_{$side}_fall = $&tfall"
-        echo "{$out}_{$pin}_{$side}_mismatch = $&mismatch"
       end
     end
 
@@ -102,8 +91,6 @@ foreach pin a b
   echo "cin_$pin = $&cin"
 end
 
-echo "cout_mismatch = $&worst_cout"
-echo "s_mismatch = $&worst_s"
 echo "gate_area_a = $&gate_area_a"
 echo "gate_area_b = $&gate_area_b"
 .endc

@@ -116,8 +116,6 @@ let trise = 1n+ramp/2
 let tfall = 5n+ramp/2
 let previous_rise = 0
 let previous_fall = 0
-let worst_rise = 0
-let worst_fall = 0
 
 foreach stage 1 2 3 4 5 6 7 8
   meas tran crossing_rise when v(c$stage)=$&vhalf rise=1 td=$&trise
@@ -128,24 +126,12 @@ foreach stage 1 2 3 4 5 6 7 8
   let stage_fall = fall-previous_fall
   echo "carry_rise_stage$stage = $&stage_rise"
   echo "carry_fall_stage$stage = $&stage_fall"
-  if stage_rise > worst_rise
-    let worst_rise = stage_rise
-  end
-  if stage_fall > worst_fall
-    let worst_fall = stage_fall
-  end
   let previous_rise = rise
   let previous_fall = fall
 end
 
-let mean_rise = previous_rise/8
-let mean_fall = previous_fall/8
 echo "carry_rise_total = $&previous_rise"
 echo "carry_fall_total = $&previous_fall"
-echo "carry_rise_mean = $&mean_rise"
-echo "carry_fall_mean = $&mean_fall"
-echo "carry_rise_worst_stage = $&worst_rise"
-echo "carry_fall_worst_stage = $&worst_fall"
 .endc
 
 .end

@@ -118,8 +118,6 @@ let vhalf = supply/2
 let period = 2n
 let ramp = 50p
 let window = 0
-let worst_cout = 0
-let worst_s = 0
 
 foreach pin a b cin
   let charge = 0
@@ -144,17 +142,8 @@ foreach pin a b cin
           let trise = dsecond
           let tfall = dfirst
         end
-        let slowest = trise
-        if tfall > trise
-          let slowest = tfall
-        end
-        let mismatch = abs(trise-tfall)/slowest
-        if mismatch > worst_$out
-          let worst_$out = mismatch
-        end
         echo "{$out}_{$pin}_{$side}_rise = $&trise"
         echo "{$out}_{$pin}_{$side}_fall = $&tfall"
-        echo "{$out}_{$pin}_{$side}_mismatch = $&mismatch"
       end
     end
 
@@ -164,8 +153,6 @@ foreach pin a b cin
   echo "cin_$pin = $&cin"
 end
 
-echo "cout_mismatch = $&worst_cout"
-echo "s_mismatch = $&worst_s"
 echo "gate_area_a = $&gate_area_a"
 echo "gate_area_b = $&gate_area_b"
 echo "gate_area_cin = $&gate_area_cin"

@@ -44,15 +44,16 @@ for pid in "${pids[@]}"; do
 done
 
 # FIGURES
+logs=()
 for deck in $decks; do
   for corner in $corners; do
     log="$work/${deck}_$corner.log"
-    echo "== $deck $corner ($log)"
-    grep -E '^[a-z0-9_]+ = ' "$log" || true
+    logs+=("$log")
     if grep -qiE 'error|failed' "$log"; then
       echo "ngspice reported an error, see $log" >&2
       status=1
     fi
   done
 done
+python3 "$here/figures.py" "${logs[@]}" || status=1
 exit $status

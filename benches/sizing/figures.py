@@ -1,0 +1,72 @@
+import re
+import sys
+from pathlib import Path
+
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
+
+
+class FigureError(ValueError):
+    pass
+
+
+def read(path):
+    """Every 'name = number' line that a deck echoed; a log with none, or a figure that is no number, fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match[1]] = float(match[2])
+        except ValueError:
+            raise FigureError(f"{path}: figure {match[1]} is not a number: {match[2]!r}") from None
+    if not figures:
+        raise FigureError(f"{path}: the deck printed no figure")
+    return figures
+
+
+def mismatch(figures, output):
+    """|tr - tf| / max(tr, tf) from the slowest rising and the slowest falling delay of one output."""
+    rises = [value for name, value in figures.items() if name.startswith(f"{output}_") and name.endswith("_rise")]
+    falls = [value for name, value in figures.items() if name.startswith(f"{output}_") and name.endswith("_fall")]
+    if not rises or not falls:
+        raise FigureError(f"no rising and falling delays of {output}")
+    if min(rises + falls) <= 0:
+        raise FigureError(f"{output} has a delay that is not positive")
+    rise, fall = max(rises), max(falls)
+    return rise, fall, abs(rise - fall) / max(rise, fall)
+
+
+def carry_chain(figures, stages=8):
+    """Per-stage carry delays, their slowest and their sum, for rising and for falling carry."""
+    result = {}
+    for edge in ("rise", "fall"):
+        try:
+            delays = [figures[f"carry_{edge}_stage{stage}"] for stage in range(1, stages + 1)]
+        except KeyError as missing:
+            raise FigureError(f"carry chain figure {missing} is missing") from None
+        result[edge] = {"slowest": max(delays), "total": sum(delays)}
+    return result
+
+
+def main(logs):
+    for log in map(Path, logs):
+        figures = read(log)
+        if "carry_rise_stage1" in figures:
+            chain = carry_chain(figures)
+            for edge, values in chain.items():
+                print(f"{log.stem}: carry {edge} total {values['total'] * 1e12:.0f} ps, "
+                      f"slowest stage {values['slowest'] * 1e12:.0f} ps")
+        for output in ("cout", "s"):
+            if any(name.startswith(f"{output}_") and name.endswith("_rise") for name in figures):
+                rise, fall = mismatch(figures, output)[:2]
+                print(f"{log.stem}: {output} slowest rise {rise * 1e12:.0f} ps, slowest fall {fall * 1e12:.0f} ps, "
+                      f"mismatch {mismatch(figures, output)[2]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,44 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sizing"
+spec = importlib.util.spec_from_file_location("figures", ROOT / "benches" / "sizing" / "figures.py")
+figures = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(figures)
+
+
+@pytest.mark.parametrize("case", ["rise_slower_first.log", "rise_slower_last.log"])
+def test_slowest_rise_in_either_order(case):
+    rise, fall, mismatch = figures.mismatch(figures.read(CASES / case), "cout")
+    assert (rise, fall) == (pytest.approx(2.0e-10), pytest.approx(1.2e-10))
+    assert mismatch == pytest.approx(0.4)
+
+
+def test_slowest_fall():
+    rise, fall, mismatch = figures.mismatch(figures.read(CASES / "fall_slower.log"), "s")
+    assert (rise, fall) == (pytest.approx(1.1e-10), pytest.approx(3.0e-10))
+    assert mismatch == pytest.approx(1.9 / 3.0)
+
+
+@pytest.mark.parametrize("case", ["chain_up.log", "chain_down.log"])
+def test_carry_chain_in_either_order(case):
+    chain = figures.carry_chain(figures.read(CASES / case))
+    assert chain["rise"]["slowest"] == pytest.approx(130e-12)
+    assert chain["fall"]["slowest"] == pytest.approx(150e-12)
+    assert chain["rise"]["total"] == pytest.approx(960e-12)
+
+
+def test_bad_logs_fail():
+    with pytest.raises(figures.FigureError, match="not a number"):
+        figures.read(CASES / "garbled.log")
+    with pytest.raises(figures.FigureError, match="printed no figure"):
+        figures.read(CASES / "empty.log")
+    with pytest.raises(figures.FigureError, match="no such log"):
+        figures.read(CASES / "absent.log")
+    with pytest.raises(figures.FigureError, match="carry_rise_stage8"):
+        figures.carry_chain(figures.read(CASES / "chain_short.log"))
+    with pytest.raises(figures.FigureError, match="no rising and falling delays of s"):
+        figures.mismatch(figures.read(CASES / "rise_slower_first.log"), "s")
