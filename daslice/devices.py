@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import klayout.db as db
 
@@ -51,11 +51,9 @@ class Canvas:
         self.box(layer, x0, y0, x1, y1)
         pin, label = self.pin_index[layer]
         self.cell.shapes(pin).insert(db.Box(self.dbu(x0), self.dbu(y0), self.dbu(x1), self.dbu(y1)))
-        centre = db.Trans(db.Point(self.dbu((x0 + x1) / 2 // self.rules.grid.manufacturing
-                                            * self.rules.grid.manufacturing),
-                                   self.dbu((y0 + y1) / 2 // self.rules.grid.manufacturing
-                                            * self.rules.grid.manufacturing)))
-        self.cell.shapes(label).insert(db.Text(net, centre))
+        step = self.grid
+        x, y = (self.dbu(x0) + self.dbu(x1)) // 2 // step * step, (self.dbu(y0) + self.dbu(y1)) // 2 // step * step
+        self.cell.shapes(label).insert(db.Text(net, db.Trans(db.Point(x, y))))
         self.pins.append((net, layer, (x0, y0, x1, y1)))
 
     def shapes(self, layer):
@@ -179,6 +177,9 @@ class Placed:
     contacts: list                 # (x, Diffusion)
     left: float                    # outer diffusion edges
     right: float
+    li: dict = field(default_factory=dict)   # contact index: {band: (low, high)} of its li1 strip
+    n_top_li: float = 0.0          # li1 limits that keep strips clear of the gate pads
+    p_bottom_li: float = 0.0
 
 
 def check_width(canvas, kind, width):
@@ -293,7 +294,6 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
     n_top_li = li_pad_bottom - rules.li_space
     p_bottom_li = li_pad_top + rules.li_space
     vss_y, supply_y = canvas.rules.rail.contact_y
-    placed.li = {}
     for index, (x, contact) in enumerate(placed.contacts):
         neighbours = [gate for gx, gate in placed.gates if abs(gx - x) < canvas.rules.gate.crossing_end + 1e-6]
         wn = min(gate.wn for gate in neighbours)
@@ -387,8 +387,9 @@ def mosfet(kind, width, fingers=1, length=None, name=None, rules=None):
     placed = strip(canvas, sequence, tap_x[1] + rules.rules.difftap_space + edge, rails=("", ""))
     pad = rules.channel.gate_contact_y
     reach = rules.rules.licon_size / 2 + rules.rules.poly_encl_licon_end
-    low, high = (-1.0, pad + reach) if kind == "nfet" else (pad - reach, rules.row.height + 1.0)
-    window = db.Region(db.Box(canvas.dbu(-1.0), canvas.dbu(low), canvas.dbu(placed.right + 1.0), canvas.dbu(high)))
+    far = rules.row.height
+    low, high = (-far, pad + reach) if kind == "nfet" else (pad - reach, 2 * far)
+    window = db.Region(db.Box(canvas.dbu(-far), canvas.dbu(low), canvas.dbu(placed.right + far), canvas.dbu(high)))
     for layer in ("diff", "poly"):
         shapes = canvas.cell.shapes(canvas.index[layer])
         kept = db.Region(shapes) & window

@@ -43,7 +43,7 @@ MACRO daslice_cma
     USE SIGNAL ;
     PORT
       LAYER met3 ;
-        RECT 9.310 2.210 10.120 2.550 ;
+        RECT 9.405 2.210 10.120 2.550 ;
     END
   END S
   PIN VDD

@@ -1,3 +1,4 @@
+from daslice import devices
 from daslice.cells.slice import Slice
 from daslice.devices import Diffusion
 
@@ -25,7 +26,6 @@ def draw(rules=None):
     cell.met3_track("A", 0, 0.0, cell.x("g", 2) + rules.met3.width / 2)
 
     # S: nand output to the inverter gate and the S pin
-    from daslice import devices
     devices.contact_mcon(canvas, cell.placed, 2, "p", p_track)
     devices.gate_mcon(canvas, cell.x("g", 0))
     canvas.wire("met1", (cell.x("g", 0), p_track), (cell.x("s", 3), p_track), width)

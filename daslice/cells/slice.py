@@ -102,5 +102,8 @@ class Slice:
             canvas.wire("met1", (x, y_mcon), (x, y_pin), rules.rules.met1_width)
         devices.via1(canvas, x, y_pin)
         devices.via2(canvas, x, y_pin)
-        span = max(rules.rules.met3_area / rules.met3.width, 0.0) + 0.1
-        self.met3_track("S", 2, round(min(x - rules.met3.width / 2, self.cell_width - span), 2), self.cell_width)
+        # long enough for m3.6 however close the contact sits to the right edge
+        step = rules.grid.manufacturing
+        span = math.ceil(rules.rules.met3_area / rules.met3.width / step) * step + step
+        start = min(x - rules.met3.width / 2, self.cell_width - span)
+        self.met3_track("S", 2, round(round(start / step) * step, 3), self.cell_width)
