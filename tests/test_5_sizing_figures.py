@@ -10,7 +10,7 @@ figures = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(figures)
 
 
-@pytest.mark.parametrize("case", ["rise_slower_first.log", "rise_slower_last.log"])
+@pytest.mark.parametrize("case", ["rise_slower_first.out", "rise_slower_last.out"])
 def test_slowest_rise_in_either_order(case):
     rise, fall, mismatch = figures.mismatch(figures.read(CASES / case), "cout")
     assert (rise, fall) == (pytest.approx(2.0e-10), pytest.approx(1.2e-10))
@@ -18,12 +18,12 @@ def test_slowest_rise_in_either_order(case):
 
 
 def test_slowest_fall():
-    rise, fall, mismatch = figures.mismatch(figures.read(CASES / "fall_slower.log"), "s")
+    rise, fall, mismatch = figures.mismatch(figures.read(CASES / "fall_slower.out"), "s")
     assert (rise, fall) == (pytest.approx(1.1e-10), pytest.approx(3.0e-10))
     assert mismatch == pytest.approx(1.9 / 3.0)
 
 
-@pytest.mark.parametrize("case", ["chain_up.log", "chain_down.log"])
+@pytest.mark.parametrize("case", ["chain_up.out", "chain_down.out"])
 def test_carry_chain_in_either_order(case):
     chain = figures.carry_chain(figures.read(CASES / case))
     assert chain["rise"]["slowest"] == pytest.approx(130e-12)
@@ -33,12 +33,12 @@ def test_carry_chain_in_either_order(case):
 
 def test_bad_logs_fail():
     with pytest.raises(figures.FigureError, match="not a number"):
-        figures.read(CASES / "garbled.log")
+        figures.read(CASES / "garbled.out")
     with pytest.raises(figures.FigureError, match="printed no figure"):
-        figures.read(CASES / "empty.log")
+        figures.read(CASES / "empty.out")
     with pytest.raises(figures.FigureError, match="no such log"):
-        figures.read(CASES / "absent.log")
+        figures.read(CASES / "absent.out")
     with pytest.raises(figures.FigureError, match="carry_rise_stage8"):
-        figures.carry_chain(figures.read(CASES / "chain_short.log"))
+        figures.carry_chain(figures.read(CASES / "chain_short.out"))
     with pytest.raises(figures.FigureError, match="no rising and falling delays of s"):
-        figures.mismatch(figures.read(CASES / "rise_slower_first.log"), "s")
+        figures.mismatch(figures.read(CASES / "rise_slower_first.out"), "s")
