@@ -76,44 +76,41 @@ def cut_span(low, high, size, space, from_high=False):
 
 # CONTACTS AND VIAS
 
+# cut layer: the metals below and above it; the rule table names its enclosures after both
+CUTS = {"mcon": ("li1", "met1"), "via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+
+
+def cut(canvas, layer, x, y, along="y"):
+    """One cut with the pads of the metals on either side; a pad whose rule has an end enclosure is
+    longer along x or y."""
+    rules = vars(canvas.rules.rules)
+    size = rules[f"{layer}_size"]
+    canvas.centred(layer, x, y, size, size)
+    pads = []
+    for metal in CUTS[layer]:
+        if f"{metal}_encl_{layer}" not in rules:
+            raise DrawError(f"{canvas.name}: the rule table has no {metal}_encl_{layer}")
+        encl = rules[f"{metal}_encl_{layer}"]
+        end = rules.get(f"{metal}_encl_{layer}_end", encl)
+        short, long = size + 2 * encl, size + 2 * end
+        pads.append(canvas.centred(metal, x, y, *((long, short) if along == "x" else (short, long))))
+    return pads[-1]
+
+
 def mcon(canvas, x, y, along="x"):
-    """mcon on li1 with its met1 pad; the pad's long sides run along x or y."""
-    rules = canvas.rules.rules
-    size = rules.mcon_size
-    canvas.centred("mcon", x, y, size, size)
-    canvas.centred("li1", x, y, size, size)
-    short, long = size + 2 * rules.met1_encl_mcon, size + 2 * rules.met1_encl_mcon_end
-    return canvas.centred("met1", x, y, *((long, short) if along == "x" else (short, long)))
+    return cut(canvas, "mcon", x, y, along)
 
 
 def via1(canvas, x, y, along="y"):
-    rules = canvas.rules.rules
-    size = rules.via_size
-    canvas.centred("via", x, y, size, size)
-    for metal, encl, end in (("met1", rules.met1_encl_via, rules.met1_encl_via_end),
-                             ("met2", rules.met2_encl_via, rules.met2_encl_via_end)):
-        short, long = size + 2 * encl, size + 2 * end
-        canvas.centred(metal, x, y, *((long, short) if along == "x" else (short, long)))
+    return cut(canvas, "via", x, y, along)
 
 
 def via2(canvas, x, y, along="y"):
-    rules = canvas.rules.rules
-    size = rules.via2_size
-    canvas.centred("via2", x, y, size, size)
-    short, long = size + 2 * rules.met2_encl_via2, size + 2 * rules.met2_encl_via2_end
-    canvas.centred("met2", x, y, *((long, short) if along == "x" else (short, long)))
-    pad = size + 2 * rules.met3_encl_via2
-    canvas.centred("met3", x, y, pad, pad)
+    return cut(canvas, "via2", x, y, along)
 
 
 def via3(canvas, x, y, along="x"):
-    rules = canvas.rules.rules
-    size = rules.via3_size
-    canvas.centred("via3", x, y, size, size)
-    short, long = size + 2 * rules.met3_encl_via3, size + 2 * rules.met3_encl_via3_end
-    canvas.centred("met3", x, y, *((long, short) if along == "x" else (short, long)))
-    pad = size + 2 * rules.met4_encl_via3
-    canvas.centred("met4", x, y, pad, pad)
+    return cut(canvas, "via3", x, y, along)
 
 
 def via_stack(canvas, x, y, top="met4"):

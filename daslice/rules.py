@@ -30,7 +30,7 @@ SCHEMA = {
         "implant_width implant_space implant_encl_diff licon_size licon_space diff_encl_licon "
         "diff_encl_licon_end tap_encl_licon_end poly_encl_licon poly_encl_licon_end licon_to_gate "
         "poly_licon_to_diff poly_licon_to_psdm npc_encl_licon npc_to_gate npc_width li_width li_space li_encl_licon_end "
-        "mcon_size mcon_space met1_width met1_space met1_encl_mcon met1_encl_mcon_end via_size "
+        "mcon_size mcon_space li1_encl_mcon met1_width met1_space met1_encl_mcon met1_encl_mcon_end via_size "
         "via_space met1_encl_via met1_encl_via_end met2_width met2_space met2_encl_via "
         "met2_encl_via_end via2_size via2_space met2_encl_via2 met2_encl_via2_end met3_encl_via2 "
         "met3_width met3_space via3_size via3_space met3_encl_via3 met3_encl_via3_end "
