@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -174,6 +175,7 @@ class Placed:
     contacts: list                 # (x, Diffusion)
     left: float                    # outer diffusion edges
     right: float
+    neighbours: list = field(default_factory=list)   # the gates beside each contact
     li: dict = field(default_factory=dict)   # contact index: {band: (low, high)} of its li1 strip
     n_top_li: float = 0.0          # li1 limits that keep strips clear of the gate pads
     p_bottom_li: float = 0.0
@@ -194,7 +196,7 @@ def place(canvas, sequence, x0):
     gate_rules = canvas.rules.gate
     if not sequence or not isinstance(sequence[0], Diffusion) or not isinstance(sequence[-1], Diffusion):
         raise DrawError(f"{canvas.name}: a strip starts and ends with a diffusion contact")
-    gates, contacts, x, previous = [], [], x0, None
+    gates, contacts, neighbours, x, previous = [], [], [], x0, None
     for index, item in enumerate(sequence):
         if isinstance(item, Gate):
             if not isinstance(previous, Diffusion):
@@ -210,9 +212,11 @@ def place(canvas, sequence, x0):
             else:
                 x = contacts[-1][0] + (gate_rules.crossing_end if previous.cross or previous.clear else gate_rules.end)
             gates.append((round(x, 3), item))
+            neighbours[-1].append(item)
         elif isinstance(item, Diffusion):
             if isinstance(previous, Diffusion):
                 raise DrawError(f"{canvas.name}: two diffusion contacts at item {index} without a break")
+            neighbours.append([] if not gates or previous is BREAK else [gates[-1][1]])
             if not gates:
                 contacts.append((x0, item))
             elif previous is BREAK:
@@ -232,7 +236,7 @@ def place(canvas, sequence, x0):
     if len(gates) == 0:
         raise DrawError(f"{canvas.name}: a strip needs at least one gate")
     edge = canvas.rules.rules.licon_size / 2 + canvas.rules.rules.diff_encl_licon
-    return Placed(gates, contacts, contacts[0][0] - edge, contacts[-1][0] + edge)
+    return Placed(gates, contacts, contacts[0][0] - edge, contacts[-1][0] + edge, neighbours)
 
 
 def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
@@ -253,7 +257,6 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
     segments.append(current)
 
     # diffusion, one rectangle a gate, stepping at contact centres
-    gate_x = {id(gate): x for x, gate in placed.gates}
     contact_x = [x for x, _ in placed.contacts]
     edge = rules.licon_size / 2 + rules.diff_encl_licon
     contact_index = 0
@@ -291,10 +294,11 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
     n_top_li = li_pad_bottom - rules.li_space
     p_bottom_li = li_pad_top + rules.li_space
     vss_y, supply_y = canvas.rules.rail.contact_y
+    step = canvas.rules.grid.manufacturing
+    least_li = math.ceil(rules.li_area / rules.li_width / step) * step + step     # li.6, one grid step over
     for index, (x, contact) in enumerate(placed.contacts):
-        neighbours = [gate for gx, gate in placed.gates if abs(gx - x) < canvas.rules.gate.crossing_end + 1e-6]
-        wn = min(gate.wn for gate in neighbours)
-        wp = min(gate.wp for gate in neighbours)
+        wn = min(gate.wn for gate in placed.neighbours[index])
+        wp = min(gate.wp for gate in placed.neighbours[index])
         spans = {}
         if contact.n:
             cuts = cut_span(band.n[0] + rules.diff_encl_licon_end,
@@ -305,7 +309,8 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
             low = cuts[0][0] - rules.li_encl_licon_end
             if contact.n == rails[0]:
                 low = min(low, vss_y - rules.mcon_size / 2)
-            spans["n"] = [low, cuts[-1][1] + rules.li_encl_licon_end, cuts]
+            high = cuts[-1][1] + rules.li_encl_licon_end
+            spans["n"] = [min(low, high - least_li), high, cuts]
         if contact.p:
             cuts = cut_span(max(band.p[1] - wp + rules.diff_encl_licon_end, p_bottom_li + rules.li_encl_licon_end),
                             band.p[1] - rules.diff_encl_licon_end, size, rules.licon_space, from_high=True)
@@ -314,7 +319,8 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
             high = cuts[0][1] + rules.li_encl_licon_end
             if contact.p == rails[1]:
                 high = max(high, supply_y + rules.mcon_size / 2)
-            spans["p"] = [cuts[-1][0] - rules.li_encl_licon_end, high, cuts]
+            low = cuts[-1][0] - rules.li_encl_licon_end
+            spans["p"] = [low, max(high, low + least_li), cuts]
         if contact.cross:
             if not (contact.n and contact.p and contact.n == contact.p):
                 raise DrawError(f"{canvas.name}: contact {index} crosses the channel but its n and p nets differ")

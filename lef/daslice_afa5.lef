@@ -58,12 +58,12 @@ MACRO daslice_afa5
     LAYER li1 ;
       RECT 1.745 0.225 1.915 0.650 ;
       RECT 0.300 0.225 0.470 0.815 ;
-      RECT 2.905 0.320 3.075 0.935 ;
+      RECT 2.905 0.315 3.075 0.935 ;
       RECT 1.405 1.165 1.575 1.505 ;
       RECT 2.085 1.165 2.255 1.505 ;
       RECT 2.565 1.165 2.735 1.505 ;
       RECT 0.300 2.910 0.470 3.240 ;
-      RECT 1.065 0.320 1.235 3.240 ;
+      RECT 1.065 0.315 1.235 3.240 ;
       RECT 1.745 2.570 1.915 3.240 ;
       RECT 2.325 1.785 2.495 3.240 ;
       RECT 2.905 2.570 3.075 3.240 ;

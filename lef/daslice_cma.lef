@@ -68,8 +68,8 @@ MACRO daslice_cma
       RECT 7.765 0.225 7.935 0.650 ;
       RECT 8.825 0.225 8.995 0.650 ;
       RECT 0.300 0.225 0.470 0.815 ;
-      RECT 7.285 0.320 7.455 0.935 ;
-      RECT 8.245 0.320 8.415 0.935 ;
+      RECT 7.285 0.315 7.455 0.935 ;
+      RECT 8.245 0.315 8.415 0.935 ;
       RECT 1.745 0.225 1.915 0.990 ;
       RECT 3.485 0.320 3.655 0.990 ;
       RECT 3.965 0.225 4.135 0.990 ;
@@ -96,12 +96,12 @@ MACRO daslice_cma
       RECT 3.965 1.890 4.135 3.240 ;
       RECT 4.445 1.890 4.615 3.240 ;
       RECT 4.965 1.890 5.135 3.240 ;
-      RECT 6.705 0.320 6.875 3.240 ;
-      RECT 7.285 2.465 7.455 3.240 ;
-      RECT 7.765 2.910 7.935 3.240 ;
-      RECT 8.245 2.465 8.415 3.240 ;
-      RECT 8.825 2.910 8.995 3.240 ;
-      RECT 9.505 0.320 9.675 3.240 ;
+      RECT 9.505 0.315 9.675 3.240 ;
+      RECT 6.705 0.315 6.875 3.245 ;
+      RECT 7.285 2.465 7.455 3.245 ;
+      RECT 7.765 2.910 7.935 3.245 ;
+      RECT 8.245 2.465 8.415 3.245 ;
+      RECT 8.825 2.910 8.995 3.245 ;
     LAYER met1 ;
       RECT 3.425 0.735 3.715 0.780 ;
       RECT 4.385 0.735 4.675 0.780 ;
