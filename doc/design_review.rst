@@ -5,8 +5,8 @@ Design review
 Daslice is a SKY130 library of bit-slice cells that stack into approximate
 ripple-carry adders. The low bits can run on a reduced supply (VDDL), as in
 the voltage over-scaling study, behind level shifters and isolation cells. The
-plan for it, the Daslice architecture, was reviewed by three people who had
-not worked on it and were given only the requirements and the plan. One looked
+plan for it, the Daslice architecture, was reviewed by three reviewers who
+had no part in it and were given only the requirements and the plan. One looked
 for faults in normal operation, one at limits, error cases and mode changes,
 and one against the budgets. Each finding rests on concrete cases worked with
 hand calculations and with small ngspice decks on the PDK models, at schematic
