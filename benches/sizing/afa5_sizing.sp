@@ -3,7 +3,7 @@ daslice_afa5 rise and fall balance
 
 * SIZES
 .param wmn1=0.55 wmn2=0.55 wmn3=0.42
-.param wmp1=0.80 wmp2=0.80 wmp3=0.84
+.param wmp1=0.70 wmp2=0.70 wmp3=0.84
 .param diff=0.29
 
 .csparam supply={supply}

@@ -4,7 +4,13 @@ set -euo pipefail
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
 decks="cma_sizing afa5_sizing cma_chain"
-corners="tt ss"
+# the approximate slice also runs in the low rows, at VDDL
+corners_of() {
+  case $1 in
+    afa5_*) echo "tt ss tt_low ss_low" ;;
+    *) echo "tt ss" ;;
+  esac
+}
 models="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 mkdir -p "$work"
 
@@ -26,12 +32,22 @@ fi
   echo ".param supply=1.60"
   echo ".temp 100"
   echo ".endl ss"
+  echo ".lib tt_low"
+  echo ".lib $models tt"
+  echo ".param supply=1.20"
+  echo ".temp 25"
+  echo ".endl tt_low"
+  echo ".lib ss_low"
+  echo ".lib $models ss"
+  echo ".param supply=1.08"
+  echo ".temp 100"
+  echo ".endl ss_low"
 } > "$work/corners.lib"
 
 # RUNS
 pids=()
 for deck in $decks; do
-  for corner in $corners; do
+  for corner in $(corners_of "$deck"); do
     sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$work/${deck}_$corner.sp"
     ngspice -b "$work/${deck}_$corner.sp" > "$work/${deck}_$corner.log" 2>&1 &
     pids+=($!)
@@ -46,7 +62,7 @@ done
 # FIGURES
 logs=()
 for deck in $decks; do
-  for corner in $corners; do
+  for corner in $(corners_of "$deck"); do
     log="$work/${deck}_$corner.log"
     logs+=("$log")
     if grep -qiE 'error|failed' "$log"; then

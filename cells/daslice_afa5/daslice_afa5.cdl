@@ -5,8 +5,8 @@
 * NAND2
 XMN1 S A x VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMN2 x B VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP1 S A VDD VDD sky130_fd_pr__pfet_01v8 w=0.80 l=0.15
-XMP2 S B VDD VDD sky130_fd_pr__pfet_01v8 w=0.80 l=0.15
+XMP1 S A VDD VDD sky130_fd_pr__pfet_01v8 w=0.70 l=0.15
+XMP2 S B VDD VDD sky130_fd_pr__pfet_01v8 w=0.70 l=0.15
 
 * INVERTER
 XMN3 COUT S VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
