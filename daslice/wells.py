@@ -28,10 +28,7 @@ def untapped_wells(canvas, supplies=("VDD", "VDDL"), ground="VSS"):
     if wells.is_empty():
         problems.append(f"{canvas.name}: no n well is drawn")
     for well in wells.each():
-        probe = db.Point(well.bbox().left + 1, well.bbox().bottom + 1)
-        inside = well.inside(probe)
-        if not inside:
-            probe = db.Region(well).decompose_trapezoids_to_region()[0].bbox().center()
+        probe = db.Region(well).decompose_trapezoids_to_region()[0].bbox().center()
         net = l2n.probe_net(nwell, probe)
         where = f"n well at ({well.bbox().left * layout.dbu:.3f}, {well.bbox().bottom * layout.dbu:.3f})"
         if net is None:

@@ -55,16 +55,16 @@ def carry_chain(figures, stages=8):
 def main(logs):
     for log in map(Path, logs):
         figures = read(log)
+        run = log.parent.name                  # one folder a run, named deck_corner
         if "carry_rise_stage1" in figures:
-            chain = carry_chain(figures)
-            for edge, values in chain.items():
-                print(f"{log.stem}: carry {edge} total {values['total'] * 1e12:.0f} ps, "
+            for edge, values in carry_chain(figures).items():
+                print(f"{run}: carry {edge} total {values['total'] * 1e12:.0f} ps, "
                       f"slowest stage {values['slowest'] * 1e12:.0f} ps")
         for output in ("cout", "s"):
             if any(name.startswith(f"{output}_") and name.endswith("_rise") for name in figures):
-                rise, fall = mismatch(figures, output)[:2]
-                print(f"{log.stem}: {output} slowest rise {rise * 1e12:.0f} ps, slowest fall {fall * 1e12:.0f} ps, "
-                      f"mismatch {mismatch(figures, output)[2]:.3f}")
+                rise, fall, worst = mismatch(figures, output)
+                print(f"{run}: {output} slowest rise {rise * 1e12:.0f} ps, slowest fall {fall * 1e12:.0f} ps, "
+                      f"mismatch {worst:.3f}")
     return 0
 
 

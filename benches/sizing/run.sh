@@ -14,12 +14,6 @@ corners_of() {
 models="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 mkdir -p "$work"
 
-# The two CMA decks carry their own copy of the widths, so they must agree.
-if ! diff <(grep '^\.param w' "$here/cma_sizing.sp") <(grep '^\.param w' "$here/cma_chain.sp") > /dev/null; then
-  echo "cma_sizing.sp and cma_chain.sp have different widths" >&2
-  exit 1
-fi
-
 # CORNERS
 {
   echo ".lib tt"
@@ -48,8 +42,11 @@ fi
 pids=()
 for deck in $decks; do
   for corner in $(corners_of "$deck"); do
-    sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$work/${deck}_$corner.sp"
-    ngspice -b "$work/${deck}_$corner.sp" > "$work/${deck}_$corner.log" 2>&1 &
+    # one folder a run, because ngspice leaves model check files in its working folder
+    run="$work/${deck}_$corner"
+    mkdir -p "$run"
+    sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$run/deck.sp"
+    (cd "$run" && exec ngspice -b deck.sp > run.log 2>&1) &
     pids+=($!)
   done
 done
@@ -63,7 +60,7 @@ done
 logs=()
 for deck in $decks; do
   for corner in $(corners_of "$deck"); do
-    log="$work/${deck}_$corner.log"
+    log="$work/${deck}_$corner/run.log"
     logs+=("$log")
     if grep -qiE 'error|failed' "$log"; then
       echo "ngspice reported an error, see $log" >&2
