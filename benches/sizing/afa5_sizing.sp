@@ -7,6 +7,7 @@ daslice_afa5 rise and fall balance
 .param diff=0.29
 
 .csparam supply={supply}
+.csparam vin={vin}
 .csparam gate_area_a={0.15*(wmn1+wmp1)}
 .csparam gate_area_b={0.15*(wmn2+wmp2)}
 
@@ -36,10 +37,10 @@ XMP3 COUT S VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp3}
 * B    toggles with A = 0 1
 VDD VDD 0 {supply}
 VSS VSS 0 0
-VA A 0 PWL(0 0 2n 0 2.05n {supply} 4n {supply} 4.05n 0 8n 0 8.05n {supply}
-+ 10n {supply} 10.05n 0 18n 0 18.05n {supply})
-VB B 0 PWL(0 0 6n 0 6.05n {supply} 12n {supply} 12.05n 0 14n 0 14.05n {supply}
-+ 16n {supply} 16.05n 0 20n 0 20.05n {supply} 22n {supply} 22.05n 0)
+VA A 0 PWL(0 0 2n 0 2.05n {vin} 4n {vin} 4.05n 0 8n 0 8.05n {vin}
++ 10n {vin} 10.05n 0 18n 0 18.05n {vin})
+VB B 0 PWL(0 0 6n 0 6.05n {vin} 12n {vin} 12.05n 0 14n 0 14.05n {vin}
++ 16n {vin} 16.05n 0 20n 0 20.05n {vin} 22n {vin} 22.05n 0)
 
 * LOAD
 XDUT A B COUT S VDD VSS daslice_afa5
@@ -87,7 +88,7 @@ foreach pin a b
 
     let window = window+1
   end
-  let cin = charge/(2*supply)
+  let cin = charge/(2*vin)
   echo "cin_$pin = $&cin"
 end
 

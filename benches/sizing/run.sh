@@ -16,26 +16,20 @@ mkdir -p "$work"
 
 # CORNERS
 {
-  echo ".lib tt"
-  echo ".lib $models tt"
-  echo ".param supply=1.80"
-  echo ".temp 25"
-  echo ".endl tt"
-  echo ".lib ss"
-  echo ".lib $models ss"
-  echo ".param supply=1.60"
-  echo ".temp 100"
-  echo ".endl ss"
-  echo ".lib tt_low"
-  echo ".lib $models tt"
-  echo ".param supply=1.20"
-  echo ".temp 25"
-  echo ".endl tt_low"
-  echo ".lib ss_low"
-  echo ".lib $models ss"
-  echo ".param supply=1.08"
-  echo ".temp 100"
-  echo ".endl ss_low"
+  # name, process, supply of the cell, swing of A and B, temperature; in a column the low rows
+  # take A and B at the full swing of VDD and only CIN from a slice on VDDL
+  while read -r corner process supply swing temp; do
+    echo ".lib $corner"
+    echo ".lib $models $process"
+    echo ".param supply=$supply vin=$swing"
+    echo ".temp $temp"
+    echo ".endl $corner"
+  done <<END
+tt tt 1.80 1.80 25
+ss ss 1.60 1.60 100
+tt_low tt 1.20 1.80 25
+ss_low ss 1.08 1.60 100
+END
 } > "$work/corners.lib"
 
 # RUNS
