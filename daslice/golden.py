@@ -1,0 +1,360 @@
+import argparse
+import functools
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+REPORT = ROOT / "doc" / "error_metrics.rst"
+WIDTH = 8                                  # bits of the ripple-carry adder
+NABS = (1, 2, 3, 4)
+
+
+class ModelError(ValueError):
+    pass
+
+
+# TABLE 1 OF THE APPROXIMATE ARITHMETIC PAPER
+# CS columns, rows A B CIN = 000 to 111, carry first. Copied from the paper as data; every later
+# figure is computed from these strings and nothing else.
+
+TABLE_1 = {
+    "CMA":  "00 01 01 10 01 10 10 11",
+    "AMA1": "00 01 10 10 00 10 10 11",
+    "AMA2": "01 01 01 10 01 10 10 10",
+    "AMA3": "01 01 10 10 01 10 10 10",
+    "VAFA": "00 01 01 10 01 10 01 10",
+    "NFAx": "01 10 01 10 01 10 11 11",
+    "TGA2": "00 01 10 10 10 10 10 11",
+    "LOA":  "00 00 01 01 01 01 11 11",
+    "AFA1": "01 01 01 01 01 10 10 10",
+    "AFA2": "00 00 01 11 01 11 11 11",
+    "AFA3": "00 00 01 01 01 11 11 11",
+    "AFA4": "00 01 01 01 01 01 10 11",
+    "AFA5": "01 01 01 01 01 01 10 10",
+    "AFA6": "00 01 01 01 01 11 10 11",
+}
+
+# ER, MRED and NMED as Table 1 prints them
+PAPER_1BIT = {
+    "AMA1": (0.25, 0.25, 0.083), "AMA2": (0.25, 0.167, 0.083), "AMA3": (0.375, 0.292, 0.125),
+    "VAFA": (0.25, 0.104, 0.083), "NFAx": (0.375, 0.312, 0.125), "TGA2": (0.25, 0.25, 0.083),
+    "LOA": (0.5, 0.312, 0.125), "AFA1": (0.375, 0.229, 0.125), "AFA2": (0.5, 0.312, 0.167),
+    "AFA3": (0.5, 0.312, 0.167), "AFA4": (0.25, 0.125, 0.083), "AFA5": (0.5, 0.292, 0.167),
+    "AFA6": (0.25, 0.125, 0.083),
+}
+
+# Table 2 and equations 1 to 3, as functions of bits a, b, c: (source, carry, sum)
+EQUATIONS = {
+    "CMA":  ("full adder", lambda a, b, c: (a & b) | (a & c) | (b & c), lambda a, b, c: a ^ b ^ c),
+    "AMA1": ("Table 2", lambda a, b, c: (a & c) | b, lambda a, b, c: (1 - (a ^ b)) & c),
+    "AMA2": ("Table 2", lambda a, b, c: ((a | b) & c) | (a & b), lambda a, b, c: 1 - (((a | b) & c) | (a & b))),
+    "AMA3": ("Table 2", lambda a, b, c: (a & c) | b, lambda a, b, c: 1 - ((a & c) | b)),
+    "VAFA": ("Table 2", lambda a, b, c: (a | b) & c, lambda a, b, c: (a | b) ^ c),
+    # the text copy prints the sum as (not not AB) Cin, which misses rows 000 and 110 of Table 1;
+    # the outer bar spans the whole product, not (not AB and Cin), which gives all eight rows
+    "NFAx": ("Table 2", lambda a, b, c: 1 - ((1 - (a & b)) & (1 - c)), lambda a, b, c: 1 - ((1 - (a & b)) & c)),
+    "TGA2": ("Table 2", lambda a, b, c: a | b, lambda a, b, c: (1 - (a ^ b)) & c),
+    "LOA":  ("Table 2", lambda a, b, c: a & b, lambda a, b, c: a | b),
+    "AFA1": ("Table 2", lambda a, b, c: a & (b | c), lambda a, b, c: 1 - (a & (b | c))),
+    "AFA2": ("Table 2", lambda a, b, c: ((a | b) & c) | (a & b), lambda a, b, c: a | b),
+    "AFA3": ("Table 2", lambda a, b, c: a & (b | c), lambda a, b, c: a | b),
+    "AFA4": ("equation 1", lambda a, b, c: a & b, lambda a, b, c: (a ^ b) | c),
+    "AFA5": ("equation 2", lambda a, b, c: a & b, lambda a, b, c: 1 - (a & b)),
+    "AFA6": ("equation 3", lambda a, b, c: a & (b | c), lambda a, b, c: (a ^ b) | c),
+}
+
+# the library's slices and the Table 1 adder each one implements
+CELLS = {
+    "daslice_cma": "CMA", "daslice_afa4": "AFA4", "daslice_afa5": "AFA5", "daslice_afa6": "AFA6",
+    "daslice_ama1": "AMA1", "daslice_loa": "LOA",
+}
+KINDS = {"afa4": "AFA4", "afa5": "AFA5", "afa6": "AFA6", "ama1": "AMA1", "loa": "LOA"}
+
+
+def parse_column(name, text):
+    """Eight (carry, sum) rows from a CS column; anything but eight two-bit entries fails."""
+    if not isinstance(text, str):
+        raise ModelError(f"{name}: the CS column must be text, got {text!r}")
+    entries = text.split()
+    if len(entries) != 8:
+        raise ModelError(f"{name}: the CS column has {len(entries)} rows, not 8")
+    rows = []
+    for index, entry in enumerate(entries):
+        if len(entry) != 2 or set(entry) - {"0", "1"}:
+            raise ModelError(f"{name}: row {index:03b} reads {entry!r}, not two bits")
+        rows.append((int(entry[0]), int(entry[1])))
+    return tuple(rows)
+
+
+def check_equations(name, rows):
+    source, carry, total = EQUATIONS[name]
+    for index, (cout, s) in enumerate(rows):
+        a, b, c = index >> 2 & 1, index >> 1 & 1, index & 1
+        if (carry(a, b, c), total(a, b, c)) != (cout, s):
+            raise ModelError(f"{name}: row {index:03b} of Table 1 is {cout}{s}, "
+                             f"but {source} gives {carry(a, b, c)}{total(a, b, c)}")
+
+
+def load(columns=None):
+    columns = TABLE_1 if columns is None else columns
+    missing = sorted(set(EQUATIONS) - set(columns))
+    if missing:
+        raise ModelError(f"Table 1 has no column for {', '.join(missing)}")
+    tables = {}
+    for name, text in columns.items():
+        if name not in EQUATIONS:
+            raise ModelError(f"{name}: no equation to check its column against")
+        tables[name] = parse_column(name, text)
+        check_equations(name, tables[name])
+    exact = tuple((((i >> 2) + (i >> 1 & 1) + (i & 1)) >> 1, ((i >> 2) + (i >> 1) + i) & 1) for i in range(8))
+    if tables["CMA"] != exact:
+        raise ModelError("CMA: the exact column is not a full adder")
+    return tables
+
+
+TABLES = load()
+
+
+# ERROR METRICS
+
+def metrics(exact, approximate, greatest):
+    """ER, MRED, NMED, worst-case error and mean squared error of approximate against exact results.
+
+    A relative error distance where the exact result is 0 and the approximate one is not is taken
+    as 1, the convention of the approximate arithmetic paper."""
+    exact = np.asarray(exact, dtype=np.int64)
+    approximate = np.asarray(approximate, dtype=np.int64)
+    if exact.shape != approximate.shape or exact.size == 0:
+        raise ModelError("exact and approximate results must be non-empty and of one length")
+    if greatest <= 0:
+        raise ModelError(f"the greatest exact result must be positive, got {greatest}")
+    distance = np.abs(approximate - exact)
+    relative = np.where(exact == 0, (distance > 0).astype(float), distance / np.maximum(exact, 1))
+    return {
+        "er": float(np.mean(distance > 0)),
+        "mred": float(np.mean(relative)),
+        "nmed": float(np.mean(distance)) / greatest,
+        "wce": int(np.max(distance)),
+        "mse": float(np.mean(distance.astype(float) ** 2)),
+    }
+
+
+def one_bit(name, tables=None):
+    rows = (tables or TABLES)[name]
+    exact = [2 * c + s for c, s in TABLES["CMA"]]
+    return metrics(exact, [2 * c + s for c, s in rows], greatest=3)
+
+
+def ripple(name, nab, a, b, cin=0, iso=False, tables=None):
+    """Result of the 8-bit ripple-carry adder with the approximate adder in its nab low bits.
+
+    With iso, the low sums are 0 and the carry into bit nab is 0, as a dual-supply column gives
+    with ISO high."""
+    if not 0 <= nab <= WIDTH:
+        raise ModelError(f"NAB {nab} is outside 0 to {WIDTH}")
+    if iso and nab == 0:
+        raise ModelError("a column without approximate bits has no isolated mode")
+    rows = np.array((tables or TABLES)[name])
+    exact_rows = np.array(TABLES["CMA"])
+    a, b = np.asarray(a, dtype=np.int64), np.asarray(b, dtype=np.int64)
+    carry = np.broadcast_to(np.asarray(cin, dtype=np.int64), a.shape).copy()
+    result = np.zeros_like(a)
+    if iso:
+        carry[:] = 0
+    for bit in range(WIDTH):
+        index = (a >> bit & 1) * 4 + (b >> bit & 1) * 2 + carry
+        table = rows if bit < nab else exact_rows
+        if iso and bit < nab:
+            continue
+        result |= table[index, 1] << bit
+        carry = table[index, 0]
+    return result | carry << WIDTH
+
+
+def operands():
+    values = np.arange(1 << WIDTH, dtype=np.int64)
+    return np.repeat(values, 1 << WIDTH), np.tile(values, 1 << WIDTH)
+
+
+def eight_bit(name, nab, iso=False):
+    return dict(_eight_bit(name, nab, iso))
+
+
+@functools.lru_cache(maxsize=None)
+def _eight_bit(name, nab, iso):
+    a, b = operands()
+    return tuple(metrics(a + b, ripple(name, nab, a, b, iso=iso), greatest=2 * ((1 << WIDTH) - 1)).items())
+
+
+# THE PAPER'S 8-BIT FIGURES
+# Table 6 gives PAN = PDP x area x NMED and PAM = PDP x area x MRED (units of 1e-16) for NAB 1 to 4,
+# so PAM / PAN is MRED / NMED. Table 5 gives PDP and area at NAB 4, so PAN and PAM there give NMED
+# and MRED themselves, with PDP read in fJ and area as a transistor count.
+
+PAPER_PAN = {
+    "AMA1": (4.98, 7.28, 9.81, 13.61), "AMA2": (2.58, 6.47, 12.15, 20.42), "AMA3": (4.67, 8.1, 12.3, 17.41),
+    "VAFA": (2.67, 6.96, 13.55, 27.07), "NFAx": (4.79, 10.09, 15.34, 22.37), "TGA2": (4.67, 5.77, 7.86, 10.46),
+    "LOA": (2.21, 4.03, 6.28, 8.11), "AFA1": (2.29, 5.98, 10.27, 14.81), "AFA2": (2.63, 7.85, 16.51, 29.98),
+    "AFA3": (2.41, 5.7, 10.05, 15.54), "AFA4": (0, 1.85, 4.41, 7.36), "AFA5": (2.1, 5.96, 9.23, 11.25),
+    "AFA6": (0, 2.13, 5.82, 11.31),
+}
+PAPER_PAM = {
+    "AMA1": (13.99, 20.51, 27.74, 38.66), "AMA2": (7.3, 18.44, 35.1, 60.31), "AMA3": (13.16, 22.87, 34.96, 50.1),
+    "VAFA": (7.36, 18.96, 36.27, 70.41), "NFAx": (13.37, 28.4, 43.78, 65.54), "TGA2": (13.11, 16.27, 22.3, 29.84),
+    "LOA": (6.08, 11.02, 16.94, 21.42), "AFA1": (6.48, 16.96, 29.41, 43.2), "AFA2": (7.25, 21.5, 44.69, 79.45),
+    "AFA3": (6.63, 15.6, 27.15, 41.06), "AFA4": (0, 5.07, 11.96, 19.59), "AFA5": (5.93, 16.82, 26.32, 32.66),
+    "AFA6": (0, 5.84, 15.81, 30.15),
+}
+PAPER_NAB4 = {                             # Table 5: average PDP (fJ), transistor count
+    "AMA1": (1.48, 192), "AMA2": (1.71, 168), "AMA3": (1.27, 156), "VAFA": (1.77, 208), "NFAx": (1.17, 168),
+    "TGA2": (1.19, 200), "LOA": (1.01, 142), "AFA1": (1.21, 144), "AFA2": (1.72, 184), "AFA3": (1.34, 168),
+    "AFA4": (1.19, 180), "AFA5": (0.93, 130), "AFA6": (1.60, 188),
+}
+
+
+def paper_nab4(name):
+    pdp, area = PAPER_NAB4[name]
+    scale = 1e-16 / (pdp * 1e-15 * area)
+    return PAPER_PAN[name][3] * scale, PAPER_PAM[name][3] * scale
+
+
+# REPORT
+
+def _table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    line = lambda cells: " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return [rule, line(header), rule, *map(line, rows), rule]
+
+
+def _agrees(ours, paper):
+    return abs(ours - paper) <= 0.0006
+
+
+def report():
+    approximate = [name for name in TABLE_1 if name != "CMA"]
+    lines = [
+        ".. Written by python -m daslice.golden --write; tests/test_6_golden.py checks that it is current.",
+        "",
+        "=============================",
+        "Error metrics of the adders",
+        "=============================",
+        "",
+        "Every figure here is computed by ``daslice/golden.py`` by exhaustive enumeration from the CS",
+        "columns of Table 1 of the approximate arithmetic paper, which the model holds as data and",
+        "checks against equations 1 to 3 and Table 2 before use. The 1-bit figures run over the eight",
+        "rows of each truth table, the 8-bit figures over all 65,536 operand pairs of the ripple-carry",
+        "adder with CIN = 0 and the approximate adder in its NAB low bits. NMED is the mean error",
+        "distance over the greatest exact result (3 for one bit, 510 for eight). Where the exact result",
+        "is 0 and the approximate one is not, the relative error distance is taken as 1, the paper's",
+        "convention. WCE is the worst-case error distance and MSE the mean squared error distance.",
+        "The file is written by ``python -m daslice.golden --write``, and ``make test`` fails when it",
+        "differs from what the model computes.",
+        "",
+        "One-bit adders",
+        "==============",
+        "",
+        "Our figure comes first and the paper's follows it. Where the two differ by more than the",
+        "paper's rounding, the last column says so.",
+        "",
+    ]
+    rows = []
+    for name in approximate:
+        ours = one_bit(name)
+        paper = PAPER_1BIT[name]
+        differs = [label for label, key, value in zip(("ER", "MRED", "NMED"), ("er", "mred", "nmed"), paper)
+                   if not _agrees(ours[key], value)]
+        rows.append((name, TABLE_1[name].replace(" ", ""), f"{ours['er']:.3f} / {paper[0]:.3f}",
+                     f"{ours['mred']:.3f} / {paper[1]:.3f}", f"{ours['nmed']:.3f} / {paper[2]:.3f}",
+                     ours["wce"], f"{ours['mse']:.3f}", ", ".join(differs) or "-"))
+    lines += _table(("Adder", "CS, rows 000 to 111", "ER", "MRED", "NMED", "WCE", "MSE", "Differs"), rows)
+    lines += [
+        "",
+        "- The paper's LOA NMED of 0.125 does not follow from its own LOA column. The column has four",
+        "  wrong rows (001, 011, 101, 110), each one unit off, so the mean error distance is 4 / 8 and",
+        "  NMED is 0.5 / 3 = 0.167, as for AFA2 and AFA3, whose columns err in the same four rows by",
+        "  the same amounts and for which the paper prints 0.167.",
+        "- Table 2 in the text copy prints the NFAx sum as not (not (A B)) Cin, which disagrees with the",
+        "  NFAx column in rows 000 and 110. The model reads the outer bar over the whole product,",
+        "  not ((not (A B)) Cin), which agrees with all eight rows; the conversion of the paper to text",
+        "  lost the extent of the bar.",
+        "",
+        "Eight-bit ripple-carry adders",
+        "=============================",
+        "",
+    ]
+    rows = []
+    for name in approximate:
+        for nab in NABS:
+            figures = eight_bit(name, nab)
+            rows.append((name, nab, f"{figures['er']:.4f}", f"{figures['mred']:.3e}", f"{figures['nmed']:.3e}",
+                         figures["wce"], f"{figures['mse']:.3f}"))
+    lines += _table(("Adder", "NAB", "ER", "MRED", "NMED", "WCE", "MSE"), rows)
+    lines += [
+        "",
+        "The paper gives its 8-bit error figures as plots (Figs. 3 to 5), except in three places that",
+        "can be compared with ours:",
+        "",
+        "- Section 4.2 states that AFA4 and AFA6 are exact at NAB 1, because their columns are exact",
+        "  whenever CIN = 0. Ours: ER, MRED and NMED are 0 for both.",
+        "- Table 6 gives PAN and PAM, the products of average PDP, area and NMED or MRED. Their ratio",
+        "  is MRED / NMED for each adder and NAB, free of PDP and area.",
+        "- At NAB 4, Table 5 gives the PDP and transistor count of each adder, so Table 6 gives NMED and",
+        "  MRED themselves, with PDP read in fJ. Read in aJ, as the table heads the column, NMED would",
+        "  come out 1,000 times larger, above 1.",
+        "",
+    ]
+    rows, ratio_gap, nab4_gap = [], 0.0, 0.0
+    for name in approximate:
+        ratios = []
+        for nab in NABS:
+            figures = eight_bit(name, nab)
+            pan, pam = PAPER_PAN[name][nab - 1], PAPER_PAM[name][nab - 1]
+            ours = figures["mred"] / figures["nmed"] if figures["nmed"] else None
+            if ours is not None and pan:
+                ratio_gap = max(ratio_gap, abs(ours - pam / pan))
+            ratios.append(f"{ours:.2f}" if ours is not None else "-")
+            ratios[-1] += f" / {pam / pan:.2f}" if pan else " / -"
+        nmed, mred = paper_nab4(name)
+        figures = eight_bit(name, 4)
+        nab4_gap = max(nab4_gap, abs(figures["nmed"] / nmed - 1), abs(figures["mred"] / mred - 1))
+        rows.append((name, *ratios, f"{figures['nmed']:.3e} / {nmed:.3e}", f"{figures['mred']:.3e} / {mred:.3e}"))
+    lines += _table(("Adder", "MRED/NMED, NAB 1", "NAB 2", "NAB 3", "NAB 4", "NMED, NAB 4", "MRED, NAB 4"), rows)
+    lines += [
+        "",
+        f"Each cell gives ours first and the paper's second. The ratios differ by {ratio_gap:.3f} at most",
+        f"and the NAB 4 figures by {100 * nab4_gap:.1f}% at most, about what the paper's rounding to two or",
+        "three digits allows.",
+        "",
+        "Isolated mode",
+        "=============",
+        "",
+        "With ISO high a dual-supply column gives 0 on its NAB low sums and a carry of 0 into bit NAB,",
+        "so its upper bits add A and B exactly above the low bits. The figures do not depend on the",
+        "approximate kind.",
+        "",
+    ]
+    rows = []
+    for nab in NABS:
+        figures = eight_bit("AFA5", nab, iso=True)
+        rows.append((nab, f"{figures['er']:.4f}", f"{figures['mred']:.3e}", f"{figures['nmed']:.3e}",
+                     figures["wce"], f"{figures['mse']:.3f}"))
+    lines += _table(("NAB", "ER", "MRED", "NMED", "WCE", "MSE"), rows)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m daslice.golden")
+    parser.add_argument("--write", action="store_true", help=f"write the report to {REPORT.relative_to(ROOT)}")
+    args = parser.parse_args(argv)
+    text = report()
+    if args.write:
+        REPORT.write_text(text)
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
