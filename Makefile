@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
 TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
 
-.PHONY: all gds lef views test pytest signoff clean
+.PHONY: all gds lef views test pytest golden signoff clean
 
 all: gds lef
 
@@ -21,10 +21,14 @@ lef: $(PYTHON)
 views: lef
 	cp build/lef/*.lef lef/
 
-test: pytest signoff
+test: pytest golden signoff
 
 pytest: $(PYTHON)
 	$(TIME) $(PYTHON) -m pytest -q tests
+
+# error figures of every Table 1 adder, as doc/error_metrics.rst holds them
+golden: $(PYTHON)
+	$(TIME) $(PYTHON) -m daslice.golden
 
 signoff: gds lef
 	$(TIME) signoff run signoff/daslice.toml
