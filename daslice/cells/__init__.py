@@ -1,6 +1,7 @@
-from daslice.cells import afa5, cma
+from daslice.cells import afa4, afa5, cma
 
 GENERATORS = {
     "daslice_cma": cma.draw,
+    "daslice_afa4": afa4.draw,
     "daslice_afa5": afa5.draw,
 }

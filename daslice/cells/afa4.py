@@ -1,0 +1,85 @@
+from daslice import devices
+from daslice.cells.slice import Slice
+from daslice.devices import BREAK, Diffusion
+
+
+def draw(rules=None):
+    cell = Slice("daslice_afa4", rules)
+    rules = cell.rules
+    gate = cell.gate
+    cell.strip([
+        Diffusion("COUT", "COUT", cross=True),
+        gate("COUTB", "MN3", "MP3"),                # g0
+        Diffusion("VSS", "VDD"),
+        gate("B", "MN2", "MP2"),                    # g1
+        Diffusion(None, "COUTB", clear=True),
+        gate("A", "MN1", "MP1"),                    # g2
+        Diffusion("COUTB", "VDD"),
+        BREAK,
+        Diffusion("n2", "p1"),
+        gate("B", "MN6", "MP6"),                    # g3
+        Diffusion("VSS", None),
+        gate("A", "MN5", "MP5"),                    # g4
+        Diffusion("n2", "SUMB"),
+        gate("COUTB", "MN7", "MP7"),                # g5
+        Diffusion("SUMB", "p1", clear=True),
+        gate("CIN", "MN4", "MP4"),                  # g6
+        Diffusion("VSS", "VDD"),
+        gate("SUMB", "MN8", "MP8"),                 # g7
+        Diffusion("S", "S", cross=True),
+    ])
+    canvas = cell.finish()
+    placed = cell.placed
+    r = rules.rules
+    width = r.met1_width
+    gate_y = rules.channel.gate_contact_y
+    n_local, p_local = rules.met1.n_local, rules.met1.p_local
+    coutb_track, sumb_track = rules.met1.p_tracks
+    gx = lambda index: cell.x("g", index)
+    sx = lambda index: cell.x("s", index)
+
+    # A and B from the pin tracks
+    for index in (2, 4):
+        cell.gate_input(index, track=0)
+    for index in (1, 3):
+        cell.gate_input(index, track=1)
+    cell.met3_track("A", 0, 0.0, gx(4) + rules.met3.width / 2)
+    cell.met3_track("B", 1, 0.0, gx(3) + rules.met3.width / 2)
+
+    # CIN from the carry track at the bottom edge, low across the cell on met2
+    half = rules.carry.width / 2
+    low, high = rules.met2.cin_y
+    canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
+    canvas.box("met2", rules.carry.track_x - half, low, gx(6) + r.met2_width / 2, high)
+    devices.gate_mcon(canvas, gx(6))
+    devices.via1(canvas, gx(6), gate_y)
+    canvas.wire("met2", (gx(6), (low + high) / 2), (gx(6), gate_y), width)
+
+    # COUTB: the nand's n drain joins its p drains under the A gate, then runs to both gates it drives
+    devices.contact_mcon(canvas, placed, 3, "n", n_local)
+    canvas.wire("met1", (sx(2), n_local), (sx(3), n_local), width)
+    canvas.wire("met1", (sx(2), n_local), (sx(2), coutb_track), width)
+    devices.contact_mcon(canvas, placed, 2, "p", coutb_track)
+    canvas.wire("met1", (gx(0), coutb_track), (gx(5), coutb_track), width)
+    for index in (0, 5):
+        devices.gate_mcon(canvas, gx(index))
+        canvas.wire("met1", (gx(index), gate_y), (gx(index), coutb_track), width)
+
+    # internal nodes of the sum gate
+    for first, second, side, y in ((4, 6, "n", n_local), (4, 7, "p", p_local)):
+        devices.contact_mcon(canvas, placed, first, side, y)
+        devices.contact_mcon(canvas, placed, second, side, y)
+        canvas.wire("met1", (sx(first), y), (sx(second), y), width)
+
+    # SUMB to the sum inverter
+    devices.contact_mcon(canvas, placed, 6, "p", sumb_track)
+    devices.contact_mcon(canvas, placed, 7, "n", n_local)
+    canvas.wire("met1", (sx(7), n_local), (sx(7), sumb_track), width)
+    canvas.wire("met1", (sx(6), sumb_track), (gx(7), sumb_track), width)
+    devices.gate_mcon(canvas, gx(7))
+    canvas.wire("met1", (gx(7), gate_y), (gx(7), sumb_track), width)
+
+    # outputs
+    cell.carry_out(0, p_local)
+    cell.sum_out(9, "p", rules.met3.tracks[2])
+    return canvas
