@@ -53,9 +53,10 @@ def draw(rules=None):
     canvas.box("met2", rules.carry.track_x - half, low, gx(6) + r.met2_width / 2, high)
     devices.gate_mcon(canvas, gx(6))
     devices.via1(canvas, gx(6), gate_y)
-    canvas.wire("met2", (gx(6), (low + high) / 2), (gx(6), gate_y), width)
+    canvas.wire("met2", (gx(6), (low + high) / 2), (gx(6), gate_y), r.met2_width)
 
-    # COUTB: the nand's n drain joins its p drains under the A gate, then runs to both gates it drives
+    # COUTB. The nand's n drain sits just before the break, where a clear contact would bring the two
+    # diffusions closer than difftap.3, so it runs back on n_local to the clear contact beside the A gate.
     devices.contact_mcon(canvas, placed, 3, "n", n_local)
     canvas.wire("met1", (sx(2), n_local), (sx(3), n_local), width)
     canvas.wire("met1", (sx(2), n_local), (sx(2), coutb_track), width)
