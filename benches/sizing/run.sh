@@ -3,14 +3,16 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
-decks="cma_sizing afa5_sizing cma_chain"
+decks="cma_sizing afa4_sizing afa5_sizing cma_chain"
 # the approximate slice also runs in the low rows, at VDDL
 corners_of() {
   case $1 in
-    afa5_*) echo "tt ss tt_low ss_low" ;;
+    afa4_* | afa5_*) echo "tt ss tt_low ss_low" ;;
     *) echo "tt ss" ;;
   esac
 }
+# at most this many ngspice runs side by side
+parallel="${SIZING_JOBS:-$(nproc)}"
 models="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 mkdir -p "$work"
 
@@ -34,8 +36,14 @@ END
 
 # RUNS
 pids=()
+waited=0
+status=0
 for deck in $decks; do
   for corner in $(corners_of "$deck"); do
+    if (( ${#pids[@]} - waited >= parallel )); then
+      wait "${pids[waited]}" || status=1
+      waited=$((waited + 1))
+    fi
     # one folder a run, because ngspice leaves model check files in its working folder
     run="$work/${deck}_$corner"
     mkdir -p "$run"
@@ -45,8 +53,7 @@ for deck in $decks; do
   done
 done
 
-status=0
-for pid in "${pids[@]}"; do
+for pid in "${pids[@]:waited}"; do
   wait "$pid" || status=1
 done
 
