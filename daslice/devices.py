@@ -220,8 +220,9 @@ def place(canvas, sequence, x0):
             if not gates:
                 contacts.append((x0, item))
             elif previous is BREAK:
-                x = gates[-1][0] + gate_rules.break_pitch
-                contacts.append((round(x - gate_rules.end, 3), item))
+                # measured from the contact before the break, which sits further out when it is wide
+                gap = gate_rules.break_pitch - 2 * gate_rules.end
+                contacts.append((round(contacts[-1][0] + gap, 3), item))
             else:
                 wide = item.cross or item.clear
                 contacts.append((round(gates[-1][0] + (gate_rules.crossing_end if wide else gate_rules.end), 3), item))

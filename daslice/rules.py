@@ -158,6 +158,9 @@ def _consistent(table):
     need(table.gate.length + TOLERANCE >= rules.poly_width, "gate length is under poly.1a")
     need((table.gate.crossing_pitch - table.gate.length) / 2 + TOLERANCE >= rules.diff_past_gate,
          "a diffusion width step at the crossing pitch is closer to a gate than poly.7")
+    edge = rules.licon_size / 2 + rules.diff_encl_licon
+    need(table.gate.break_pitch - 2 * table.gate.end + TOLERANCE >= 2 * edge + rules.difftap_space,
+         "contacts on either side of a diffusion break are closer than difftap.3")
     need(table.gate.nfet_width[1] - TOLERANCE <= table.band.n[1] - table.band.n[0], "nfet width exceeds the n band")
     need(table.gate.pfet_width[1] - TOLERANCE <= table.band.p[1] - table.band.p[0], "pfet width exceeds the p band")
     need(table.met3.width + TOLERANCE >= rules.met3_width, "met3 tracks are narrower than m3.1")

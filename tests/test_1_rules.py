@@ -30,6 +30,7 @@ def test_table_loads(rules):
     ("gate_contact_y = 1.335", "gate_contact_y = 1.345", "closer to the p band than licon.9"),
     ("gate_contact_y = 1.335", "gate_contact_y = 1.31", "closer to the n band than licon.14"),
     ("nwell_bottom = 1.38", "nwell_bottom = 1.20", "n band is too close to the n well"),
+    ("break_pitch = 1.00", "break_pitch = 0.995", "closer than difftap.3"),
 ])
 def test_garbled_table_names_the_entry(tmp_path, table_text, old, new, entry):
     assert old in table_text

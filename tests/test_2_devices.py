@@ -107,3 +107,14 @@ def test_width_step_gets_the_wide_pitch(rules):
                                                    Gate("B", 0.6, 1.0), Diffusion("Y", "Y")], 1.0)
     assert same.gates[1][0] - same.gates[0][0] == pytest.approx(rules.gate.pitch)
     assert step.gates[1][0] - step.gates[0][0] == pytest.approx(rules.gate.crossing_pitch)
+
+
+@pytest.mark.parametrize("wide", [{}, {"cross": True}, {"clear": True}])
+def test_break_keeps_difftap_spacing_after_any_contact(rules, wide):
+    canvas = Canvas("break", rules)
+    devices.strip(canvas, [Diffusion("Y", "Y"), Gate("A", 0.5, 1.0), Diffusion("Y", "Y", **wide), BREAK,
+                           Diffusion("Z", "Z"), Gate("B", 0.5, 1.0), Diffusion("Z", "Z")], 1.0)
+    pieces = sorted(region(canvas, "diff").each(), key=lambda piece: (piece.bbox().bottom, piece.bbox().left))
+    gaps = [right.bbox().left - left.bbox().right for left, right in zip(pieces, pieces[1:])
+            if left.bbox().bottom == right.bbox().bottom]
+    assert gaps and min(gaps) * canvas.layout.dbu == pytest.approx(rules.rules.difftap_space)
