@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+here="$(cd "$(dirname "$0")" && pwd)"
+work="$here/../../build/review"
+pdk="${PDK_ROOT:-/opt/pdk}/sky130A"
+mkdir -p "$work"
+
+# CORNERS
+{
+  while read -r corner process supply temp; do
+    echo ".lib $corner"
+    echo ".lib $pdk/libs.tech/combined/sky130.lib.spice $process"
+    echo ".param supply=$supply"
+    echo ".temp $temp"
+    echo ".endl $corner"
+  done <<END
+tt tt 1.80 25
+ss ss 1.60 100
+END
+} > "$work/corners.lib"
+
+# RUNS
+status=0
+for deck in "$@"; do
+  for corner in tt ss; do
+    run="$work/${deck}_$corner"
+    mkdir -p "$run"
+    ln -sf "$pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" "$run/kit.spice"
+    sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$run/deck.sp"
+    if ! (cd "$run" && ngspice -b deck.sp > run.log 2>&1) || grep -qiE 'error|failed' "$run/run.log" \
+        || grep -qE '^[a-z_]+ = *$' "$run/run.log"; then
+      echo "$deck at $corner: ngspice failed or a measurement is missing, see $run/run.log" >&2
+      status=1
+    fi
+    sed -n "s/^\([a-z_]*\) = /$deck $corner: \1 = /p" "$run/run.log"
+  done
+done
+exit $status
