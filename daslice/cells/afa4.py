@@ -55,8 +55,7 @@ def draw(rules=None):
     devices.via1(canvas, gx(6), gate_y)
     canvas.wire("met2", (gx(6), (low + high) / 2), (gx(6), gate_y), r.met2_width)
 
-    # COUTB. The nand's n drain sits just before the break, where a clear contact would bring the two
-    # diffusions closer than difftap.3, so it runs back on n_local to the clear contact beside the A gate.
+    # COUTB, from the nand's n drain back along n_local to the clear contact beside the A gate
     devices.contact_mcon(canvas, placed, 3, "n", n_local)
     canvas.wire("met1", (sx(2), n_local), (sx(3), n_local), width)
     canvas.wire("met1", (sx(2), n_local), (sx(2), coutb_track), width)
