@@ -27,13 +27,21 @@ for deck in "$@"; do
     run="$work/${deck}_$corner"
     mkdir -p "$run"
     ln -sf "$pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" "$run/kit.spice"
+    # the AFA6 as drawn, and a copy whose carry pull-up has lost its CIN pfet, B's pfet driving COUTB
+    cp "$here/../../cells/daslice_afa6/daslice_afa6.cdl" "$run/afa6.cdl"
+    sed -e 's/daslice_afa6\b/daslice_afa6_no_cin_pfet/' -e '/^XMP3 COUTB CIN p1 VDD /d' \
+        -e 's/^XMP2 p1 B VDD VDD /XMP2 COUTB B VDD VDD /' "$run/afa6.cdl" > "$run/afa6_no_cin_pfet.cdl"
+    if cmp -s "$run/afa6.cdl" "$run/afa6_no_cin_pfet.cdl" || grep -q '^XMP3 ' "$run/afa6_no_cin_pfet.cdl"; then
+      echo "the CIN pfet of daslice_afa6 was not found where this run expects it" >&2
+      exit 1
+    fi
     sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$run/deck.sp"
     if ! (cd "$run" && ngspice -b deck.sp > run.log 2>&1) || grep -qiE 'error|failed' "$run/run.log" \
-        || grep -qE '^[a-z_]+ = *$' "$run/run.log"; then
+        || grep -qE '^[a-z0-9_]+ = *$' "$run/run.log"; then
       echo "$deck at $corner: ngspice failed or a measurement is missing, see $run/run.log" >&2
       status=1
     fi
-    sed -n "s/^\([a-z_]*\) = /$deck $corner: \1 = /p" "$run/run.log"
+    sed -n "s/^\([a-z0-9_]*\) = /$deck $corner: \1 = /p" "$run/run.log"
   done
 done
 exit $status
