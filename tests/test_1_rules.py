@@ -26,7 +26,7 @@ def test_table_loads(rules):
     ("met1 = [68, 20]", "met1 = [68]", "layers.met1: expected [layer, datatype]"),
     ("poly_space = 0.21 ", "poly_spacing = 0.21 ", "rules.poly_spacing: not a known entry"),
     ("[strap]", "[straps]", "section [strap] is missing"),
-    ("MN1 = 0.55", "MN1 = 0.553", "size.daslice_afa5.MN1: not on the 0.005 um grid"),
+    ("MN1 = 0.60", "MN1 = 0.603", "size.daslice_afa5.MN1: not on the 0.005 um grid"),
     ("gate_contact_y = 1.335", "gate_contact_y = 1.345", "closer to the p band than licon.9"),
     ("gate_contact_y = 1.335", "gate_contact_y = 1.31", "closer to the n band than licon.14"),
     ("nwell_bottom = 1.38", "nwell_bottom = 1.20", "n band is too close to the n well"),

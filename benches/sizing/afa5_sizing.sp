@@ -2,8 +2,8 @@ daslice_afa5 rise and fall balance
 .lib corners.lib tt
 
 * SIZES
-.param wmn1=0.55 wmn2=0.55 wmn3=0.42
-.param wmp1=0.70 wmp2=0.70 wmp3=0.84
+.param wmn1=0.60 wmn2=0.60 wmn3=0.60 wmn4=0.60
+.param wmp1=0.42 wmp2=0.42 wmp3=0.42 wmp4=0.42
 .param diff=0.29
 
 .csparam supply={supply}
@@ -14,20 +14,26 @@ daslice_afa5 rise and fall balance
 * CELL
 .subckt daslice_afa5 A B COUT S VDD VSS
 * nand
-XMN1 S A x VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn1}
+XMN1 X A n1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn1}
 + ad={wmn1*diff} as={wmn1*diff} pd={2*(wmn1+diff)} ps={2*(wmn1+diff)}
-XMN2 x B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn2}
+XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn2}
 + ad={wmn2*diff} as={wmn2*diff} pd={2*(wmn2+diff)} ps={2*(wmn2+diff)}
-XMP1 S A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp1}
+XMP1 X A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp1}
 + ad={wmp1*diff} as={wmp1*diff} pd={2*(wmp1+diff)} ps={2*(wmp1+diff)}
-XMP2 S B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp2}
+XMP2 X B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp2}
 + ad={wmp2*diff} as={wmp2*diff} pd={2*(wmp2+diff)} ps={2*(wmp2+diff)}
 
-* output inverter
-XMN3 COUT S VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn3}
+* carry inverter
+XMN3 COUT X VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn3}
 + ad={wmn3*diff} as={wmn3*diff} pd={2*(wmn3+diff)} ps={2*(wmn3+diff)}
-XMP3 COUT S VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp3}
+XMP3 COUT X VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp3}
 + ad={wmp3*diff} as={wmp3*diff} pd={2*(wmp3+diff)} ps={2*(wmp3+diff)}
+
+* sum inverter
+XMN4 S COUT VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn4}
++ ad={wmn4*diff} as={wmn4*diff} pd={2*(wmn4+diff)} ps={2*(wmn4+diff)}
+XMP4 S COUT VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp4}
++ ad={wmp4*diff} as={wmp4*diff} pd={2*(wmp4+diff)} ps={2*(wmp4+diff)}
 .ends
 
 * STIMULUS

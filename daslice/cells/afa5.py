@@ -1,37 +1,53 @@
 from daslice import devices
 from daslice.cells.slice import Slice
-from daslice.devices import Diffusion
+from daslice.devices import BREAK, Diffusion
 
 
 def draw(rules=None):
     cell = Slice("daslice_afa5", rules)
     rules = cell.rules
+    gate = cell.gate
     cell.strip([
         Diffusion("COUT", "COUT", cross=True),
-        cell.gate("S", "MN3", "MP3"),
+        gate("X", "MN3", "MP3"),                # g0
         Diffusion("VSS", "VDD"),
-        cell.gate("B", "MN2", "MP2"),
-        Diffusion(None, "S"),
-        cell.gate("A", "MN1", "MP1"),
-        Diffusion("S", "VDD", clear=True),
+        gate("B", "MN2", "MP2"),                # g1
+        Diffusion("n1", "X"),
+        gate("A", "MN1", "MP1"),                # g2
+        Diffusion("X", "VDD"),
+        BREAK,
+        Diffusion("VSS", "VDD"),
+        gate("COUT", "MN4", "MP4"),             # g3
+        Diffusion("S", "S", cross=True),
     ])
     canvas = cell.finish()
+    placed = cell.placed
     width = rules.rules.met1_width
-    p_track = rules.met1.p_tracks[0]
+    gate_y = rules.channel.gate_contact_y
+    n_local, p_local = rules.met1.n_local, rules.met1.p_local
+    x_track = rules.met1.p_tracks[0]
+    gx = lambda index: cell.x("g", index)
+    sx = lambda index: cell.x("s", index)
 
     # inputs
     cell.gate_input(1, track=1)
     cell.gate_input(2, track=0)
-    cell.met3_track("B", 1, 0.0, cell.x("g", 1) + rules.met3.width / 2)
-    cell.met3_track("A", 0, 0.0, cell.x("g", 2) + rules.met3.width / 2)
+    cell.met3_track("B", 1, 0.0, gx(1) + rules.met3.width / 2)
+    cell.met3_track("A", 0, 0.0, gx(2) + rules.met3.width / 2)
 
-    # S: nand output to the inverter gate and the S pin
-    devices.contact_mcon(canvas, cell.placed, 2, "p", p_track)
-    devices.gate_mcon(canvas, cell.x("g", 0))
-    canvas.wire("met1", (cell.x("g", 0), p_track), (cell.x("s", 3), p_track), width)
-    canvas.wire("met1", (cell.x("g", 0), rules.channel.gate_contact_y), (cell.x("g", 0), p_track), width)
-    cell.sum_out(3, "n", rules.met1.n_local)
+    # X: nand output, p side between the inputs and n side at the stack top, to the carry inverter
+    devices.contact_mcon(canvas, placed, 2, "p", x_track)
+    devices.contact_mcon(canvas, placed, 3, "n", n_local)
+    devices.gate_mcon(canvas, gx(0))
+    canvas.wire("met1", (gx(0), x_track), (sx(2), x_track), width)
+    canvas.wire("met1", (gx(0), n_local), (sx(3), n_local), width)
+    canvas.wire("met1", (gx(0), n_local), (gx(0), x_track), width)
 
-    # COUT
-    cell.carry_out(0, rules.met1.p_local)
+    # COUT over the p band to the sum inverter
+    cell.carry_out(0, p_local)
+    devices.gate_mcon(canvas, gx(3))
+    canvas.wire("met1", (sx(0), p_local), (gx(3), p_local), width)
+    canvas.wire("met1", (gx(3), gate_y), (gx(3), p_local), width)
+
+    cell.sum_out(5, "p", rules.met3.tracks[2])
     return canvas
