@@ -3,11 +3,11 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
-decks="cma_sizing afa5_sizing cma_chain"
-# the approximate slice also runs in the low rows, at VDDL
+decks="cma_sizing afa5_sizing loa_sizing cma_chain"
+# the approximate slices also run in the low rows, at VDDL
 corners_of() {
   case $1 in
-    afa5_*) echo "tt ss tt_low ss_low" ;;
+    afa5_* | loa_*) echo "tt ss tt_low ss_low" ;;
     *) echo "tt ss" ;;
   esac
 }
@@ -33,22 +33,21 @@ END
 } > "$work/corners.lib"
 
 # RUNS
-pids=()
+# at most SIZING_JOBS ngspice processes at once, every core by default
+runs=()
 for deck in $decks; do
   for corner in $(corners_of "$deck"); do
     # one folder a run, because ngspice leaves model check files in its working folder
     run="$work/${deck}_$corner"
     mkdir -p "$run"
     sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$run/deck.sp"
-    (cd "$run" && exec ngspice -b deck.sp > run.log 2>&1) &
-    pids+=($!)
+    runs+=("$run")
   done
 done
 
 status=0
-for pid in "${pids[@]}"; do
-  wait "$pid" || status=1
-done
+printf '%s\n' "${runs[@]}" | xargs -P "${SIZING_JOBS:-$(nproc)}" -I{} sh -c 'cd "$1" && exec ngspice -b deck.sp > run.log 2>&1' sh {} \
+  || status=1
 
 # FIGURES
 logs=()
