@@ -70,7 +70,7 @@ MACRO daslice_loa
       RECT 4.345 1.165 4.515 1.505 ;
       RECT 4.825 1.165 4.995 1.505 ;
       RECT 0.300 2.910 0.470 3.240 ;
-      RECT 4.585 2.570 4.755 3.240 ;
+      RECT 4.585 2.230 4.755 3.240 ;
       RECT 5.065 1.785 5.235 3.240 ;
       RECT 1.065 0.315 1.235 3.245 ;
       RECT 1.745 2.910 1.915 3.245 ;

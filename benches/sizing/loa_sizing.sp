@@ -2,8 +2,8 @@ daslice_loa rise and fall balance
 .lib corners.lib tt
 
 * SIZES
-.param wmn1=0.65 wmn2=0.65 wmn3=0.55 wmn4=0.50 wmn5=0.50 wmn6=0.55
-.param wmp1=0.50 wmp2=0.50 wmp3=0.42 wmp4=0.95 wmp5=0.95 wmp6=0.42
+.param wmn1=0.70 wmn2=0.70 wmn3=0.55 wmn4=0.50 wmn5=0.50 wmn6=0.55
+.param wmp1=0.55 wmp2=0.55 wmp3=0.42 wmp4=1.10 wmp5=1.10 wmp6=0.42
 .param diff=0.29
 
 .csparam supply={supply}
