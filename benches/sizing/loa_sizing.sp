@@ -3,7 +3,7 @@ daslice_loa rise and fall balance
 
 * SIZES
 .param wmn1=0.70 wmn2=0.70 wmn3=0.55 wmn4=0.50 wmn5=0.50 wmn6=0.55
-.param wmp1=0.55 wmp2=0.55 wmp3=0.42 wmp4=1.10 wmp5=1.10 wmp6=0.42
+.param wmp1=0.55 wmp2=0.55 wmp3=0.42 wmp4=1.05 wmp5=1.05 wmp6=0.42
 .param diff=0.29
 
 .csparam supply={supply}

@@ -15,8 +15,8 @@ XMP3 COUT X VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * NOR2
 XMN4 Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 XMN5 Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-XMP4 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
-XMP5 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMP4 Y A p1 VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
+XMP5 p1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15
 
 * SUM INVERTER
 XMN6 S Y VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
