@@ -35,7 +35,7 @@ def draw(rules=None):
     cell.met3_track("B", 1, 0.0, gx(1) + rules.met3.width / 2)
     cell.met3_track("A", 0, 0.0, gx(2) + rules.met3.width / 2)
 
-    # X: nand output, p side between the inputs and n side at the stack top, to the carry inverter
+    # X from both bands to the carry inverter
     devices.contact_mcon(canvas, placed, 2, "p", x_track)
     devices.contact_mcon(canvas, placed, 3, "n", n_local)
     devices.gate_mcon(canvas, gx(0))

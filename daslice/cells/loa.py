@@ -40,7 +40,7 @@ def draw(rules=None):
     cell.met3_track("A", 0, 0.0, gx(5) + rules.met3.width / 2)
     cell.met3_track("B", 1, 0.0, gx(4) + rules.met3.width / 2)
 
-    # X and Y: each gate's output, taken from its p side and its n side, to its inverter
+    # X and Y from both bands to their inverters
     for inverter, p_contact, n_contact in ((0, 2, 3), (3, 7, 6)):
         devices.contact_mcon(canvas, placed, p_contact, "p", track)
         devices.contact_mcon(canvas, placed, n_contact, "n", n_local)
