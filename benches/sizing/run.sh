@@ -3,16 +3,14 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
-decks="cma_sizing afa4_sizing afa5_sizing cma_chain"
-# the approximate slice also runs in the low rows, at VDDL
+decks="cma_sizing afa4_sizing afa5_sizing loa_sizing cma_chain"
+# the approximate slices also run in the low rows, at VDDL
 corners_of() {
   case $1 in
-    afa4_* | afa5_*) echo "tt ss tt_low ss_low" ;;
+    afa4_* | afa5_* | loa_*) echo "tt ss tt_low ss_low" ;;
     *) echo "tt ss" ;;
   esac
 }
-# at most this many ngspice runs side by side
-parallel="${SIZING_JOBS:-$(nproc)}"
 models="${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 mkdir -p "$work"
 
@@ -35,27 +33,21 @@ END
 } > "$work/corners.lib"
 
 # RUNS
-pids=()
-waited=0
-status=0
+# at most SIZING_JOBS ngspice processes at once, every core by default
+runs=()
 for deck in $decks; do
   for corner in $(corners_of "$deck"); do
-    if (( ${#pids[@]} - waited >= parallel )); then
-      wait "${pids[waited]}" || status=1
-      waited=$((waited + 1))
-    fi
     # one folder a run, because ngspice leaves model check files in its working folder
     run="$work/${deck}_$corner"
     mkdir -p "$run"
     sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$run/deck.sp"
-    (cd "$run" && exec ngspice -b deck.sp > run.log 2>&1) &
-    pids+=($!)
+    runs+=("$run")
   done
 done
 
-for pid in "${pids[@]:waited}"; do
-  wait "$pid" || status=1
-done
+status=0
+printf '%s\n' "${runs[@]}" | xargs -P "${SIZING_JOBS:-$(nproc)}" -I{} sh -c 'cd "$1" && exec ngspice -b deck.sp > run.log 2>&1' sh {} \
+  || status=1
 
 # FIGURES
 logs=()

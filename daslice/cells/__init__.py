@@ -1,7 +1,8 @@
-from daslice.cells import afa4, afa5, cma
+from daslice.cells import afa4, afa5, cma, loa
 
 GENERATORS = {
     "daslice_cma": cma.draw,
     "daslice_afa4": afa4.draw,
     "daslice_afa5": afa5.draw,
+    "daslice_loa": loa.draw,
 }
