@@ -183,6 +183,92 @@ supply. Nothing else in this table exists yet.
        ``column:daslice_rca8_*``, ``daslice:spec:*`` and
        ``daslice_study:spec:*``.
 
+Second reading
+==============
+
+A second set of cases came from reading the plan and the specification again,
+with nothing simulated. The plan and the locked rows' wording now carry each
+fix. We ran the shortest simulation that shows each case where one could be
+run, and all five hold for the plan as it stood. The decks are in
+``benches/review`` and ``benches/sizing``, and each figure below names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case and the run that shows it
+     - Fix
+     - Covered by
+   * - R10
+     - high
+     - COLUMN_static read only all zeros and all ones, so no slice was held
+       with A different from B. ``benches/review/run.sh afa6_contention``
+       holds daslice_afa6 in each of its eight rows, once as drawn and once
+       with the CIN pfet of its carry pull-up left out, so that B's pfet
+       drives COUTB alone. In row 101 the faulty copy draws 125 uA at tt and
+       66 uA at ss (the DC operating point gives the same 125 uA at tt), while
+       rows 000 and 111 draw 0.4 and 4.0 nA, as the intact cell does. With our
+       widths the B pfet wins, so COUT is also wrong in that row. A weaker
+       pfet would leave the logic right and show the fault only as current.
+     - With ISO low, the column bench holds vectors that put every slice
+       through each (A, B, CIN) row it can reach and reports the worst DC
+       current.
+     - COLUMN_static rows. The column bench is open under
+       ``study:column_bench`` and the columns under
+       ``column:daslice_rca8_*``.
+   * - R11
+     - high
+     - The slice sizing at VDDL drove A and B at VDDL, while in a column they
+       arrive at the swing of VDD. With A and B at 1.80 V on a 1.20 V cell,
+       the 6-transistor AFA5 gave S 211 ps rising against 56 ps falling at tt
+       (mismatch 0.735) and 0.684 at ss (``benches/sizing/run.sh`` at commit
+       82baa2d). No sizing of that cell got under 0.5 at all four corners in
+       a sweep of 144 sizings.
+     - The sizing run drives A and B to the corner's VDD and only CIN to
+       VDDL. AFA5 became a NAND2 with two inverters after it (8
+       transistors), and every approximate slice is sized for both supplies.
+       The locked low corners carry ``vddh`` for the slice bench.
+     - The sizing run (figures in the README). slice_mismatch at the
+       VDDL corners is open under ``daslice_low:spec:*`` until the slice
+       bench and ``signoff/daslice_low.toml`` are built.
+   * - R12
+     - medium
+     - The isolation cell's mismatch was pooled over A and ISO.
+       ``benches/review/run.sh iso_paths`` on the kit's isobufsrc_1
+       (schematic, 50 ps ramps, 5 fF) gives A to X 133 / 106 ps and SLEEP to
+       X 126 / 38 ps at tt, so the pooled figure is 0.20 while the SLEEP path
+       alone is 0.70. At ss the figures are 0.16 pooled and 0.71 from SLEEP.
+     - Mismatch of A to X and of ISO to X, each on its own, the worse
+       reported.
+     - iso_mismatch. The cell is open under ``cell:daslice_iso0`` and the
+       row under ``daslice:spec:*``.
+   * - R13
+     - medium
+     - The energy additions followed the VDDL-off phase with no step that
+       restores VDDL and lowers ISO. No column exists yet, so nothing was
+       simulated. The golden model shows what such a bench would have missed.
+       Its isolated results differ from its normal ones for 50% (AMA1, NAB 1)
+       to 100% (AFA5) of all operand pairs (``tests/test_6_golden.py``), so
+       checking additions against the normal model catches a column left
+       isolated.
+     - Restore VDDL, let it settle, lower ISO and check the column against
+       the normal golden model, then run the 64 additions.
+     - COLUMN_errors over the recovery vectors and the energy rows. Open
+       under ``study:column_bench``.
+   * - R14
+     - medium
+     - The longest carry chain was toggled one way only.
+       ``benches/sizing/run.sh`` (deck ``cma_chain``) gives eight CMA carry
+       stages 1401 ps rising and 1483 ps falling at ss, and 905 and 1016 ps
+       at tt. The falling chain is the slower, so a bench that toggled only
+       rising carries would understate skew and settling by 6% at ss.
+     - The longest-chain change is applied with carries rising and falling,
+       and skew and settling take the worse.
+     - COLUMN_skew rows and the ``step_ns`` test. Open under
+       ``study:column_bench``.
+
 Not a fault
 ===========
 

@@ -86,6 +86,14 @@ def test_isolated_mode_is_the_same_for_every_kind():
         assert golden.eight_bit(name, 3, iso=True) == first
 
 
+def test_isolated_results_differ_from_normal_ones():
+    a, b = golden.operands()
+    share = {(name, nab): np.mean(golden.ripple(name, nab, a, b, iso=True) != golden.ripple(name, nab, a, b))
+             for name in golden.KINDS.values() for nab in golden.NABS}
+    assert min(share.values()) == share[("AMA1", 1)] == 0.5
+    assert share[("AFA5", 1)] == 1.0
+
+
 def test_isolated_mode_needs_approximate_bits():
     with pytest.raises(ModelError, match="no isolated mode"):
         golden.ripple("CMA", 0, 1, 1, iso=True)
