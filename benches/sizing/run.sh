@@ -3,11 +3,11 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
-decks="cma_sizing afa5_sizing cma_chain"
-# the approximate slice also runs in the low rows, at VDDL
+decks="cma_sizing afa5_sizing cma_chain ama1_sizing ama1_chain"
+# the approximate slices also run in the low rows, at VDDL
 corners_of() {
   case $1 in
-    afa5_*) echo "tt ss tt_low ss_low" ;;
+    afa5_* | ama1_*) echo "tt ss tt_low ss_low" ;;
     *) echo "tt ss" ;;
   esac
 }
