@@ -2,8 +2,8 @@ daslice_ama1 eight-stage carry chain
 .lib corners.lib tt
 
 * SIZES
-.param wmn1=0.70 wmn2=0.70 wmn3=0.60 wmn4=0.56 wmn5=0.55 wmn6=0.42 wmn7=0.42 wmn8=0.42 wmn9=0.52
-.param wmp1=1.56 wmp2=1.56 wmp3=1.56 wmp4=0.48 wmp5=0.50 wmp6=0.42 wmp7=1.05 wmp8=1.05 wmp9=0.50
+.param wmn1=0.70 wmn2=0.70 wmn3=0.42 wmn4=0.70 wmn5=0.42 wmn6=0.42 wmn7=0.42 wmn8=0.42 wmn9=0.60 wmn10=0.70
+.param wmp1=1.56 wmp2=1.56 wmp3=1.56 wmp4=0.75 wmp5=0.42 wmp6=0.42 wmp7=1.05 wmp8=1.05 wmp9=0.42 wmp10=1.56
 .param diff=0.29
 
 .csparam supply={supply}
@@ -17,6 +17,8 @@ XMN2 n1 A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn2}
 + ad={wmn2*diff} as={wmn2*diff} pd={2*(wmn2+diff)} ps={2*(wmn2+diff)}
 XMN3 COUTB B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn3}
 + ad={wmn3*diff} as={wmn3*diff} pd={2*(wmn3+diff)} ps={2*(wmn3+diff)}
+XMN10 COUTB B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn10}
++ ad={wmn10*diff} as={wmn10*diff} pd={2*(wmn10+diff)} ps={2*(wmn10+diff)}
 
 * carry, pull-up
 XMP1 COUTB A p1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp1}
@@ -25,6 +27,8 @@ XMP2 COUTB CIN p1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp2}
 + ad={wmp2*diff} as={wmp2*diff} pd={2*(wmp2+diff)} ps={2*(wmp2+diff)}
 XMP3 p1 B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp3}
 + ad={wmp3*diff} as={wmp3*diff} pd={2*(wmp3+diff)} ps={2*(wmp3+diff)}
+XMP10 p1 B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp10}
++ ad={wmp10*diff} as={wmp10*diff} pd={2*(wmp10+diff)} ps={2*(wmp10+diff)}
 
 * carry inverter
 XMN4 COUT COUTB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn4}

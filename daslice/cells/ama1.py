@@ -17,19 +17,21 @@ def draw(rules=None):
         Diffusion(None, "COUTB"),
         gate("A", "MN2", "MP1"),                # g3
         Diffusion("VSS", "p1"),
+        gate("B", "MN10", "MP10"),              # g4
+        Diffusion("COUTB", "VDD"),
         BREAK,
         Diffusion("n2", "p2"),
-        gate("A", "MN7", "MP7"),                # g4
+        gate("A", "MN7", "MP7"),                # g5
         Diffusion(None, "VDD"),
-        gate("B", "MN8", "MP8"),                # g5
+        gate("B", "MN8", "MP8"),                # g6
         Diffusion("VSS", "p2"),
-        gate("COUTB", "MN6", "MP6"),            # g6
+        gate("COUTB", "MN6", "MP6"),            # g7
         Diffusion("n2", "SUMB"),
-        gate("CIN", "MN5", "MP5"),              # g7
+        gate("CIN", "MN5", "MP5"),              # g8
         Diffusion("SUMB", "VDD"),
         BREAK,
         Diffusion("VSS", "VDD"),
-        gate("SUMB", "MN9", "MP9"),             # g8
+        gate("SUMB", "MN9", "MP9"),             # g9
         Diffusion("S", "S", cross=True),
     ])
     canvas = cell.finish()
@@ -38,52 +40,52 @@ def draw(rules=None):
     width = r.met1_width
     gate_y = rules.channel.gate_contact_y
     n_local, p_local = rules.met1.n_local, rules.met1.p_local
-    track = rules.met1.p_tracks[0]
+    coutb_track, sumb_track = rules.met1.p_tracks
     gx = lambda index: cell.x("g", index)
     sx = lambda index: cell.x("s", index)
 
     # A and B from the pin tracks
-    for index in (3, 4):
+    for index in (3, 5):
         cell.gate_input(index, track=0)
-    for index in (1, 5):
+    for index in (1, 4, 6):
         cell.gate_input(index, track=1)
-    cell.met3_track("A", 0, 0.0, gx(4) + rules.met3.width / 2)
-    cell.met3_track("B", 1, 0.0, gx(5) + rules.met3.width / 2)
+    cell.met3_track("A", 0, 0.0, gx(5) + rules.met3.width / 2)
+    cell.met3_track("B", 1, 0.0, gx(6) + rules.met3.width / 2)
 
     # CIN from the carry track at the bottom edge, low across the cell on met2
     half = rules.carry.width / 2
     low, high = rules.met2.cin_y
     canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
-    canvas.box("met2", rules.carry.track_x - half, low, gx(7) + r.met2_width / 2, high)
-    for index in (2, 7):
+    canvas.box("met2", rules.carry.track_x - half, low, gx(8) + r.met2_width / 2, high)
+    for index in (2, 8):
         devices.gate_mcon(canvas, gx(index))
         devices.via1(canvas, gx(index), gate_y)
         canvas.wire("met2", (gx(index), (low + high) / 2), (gx(index), gate_y), r.met2_width)
 
-    # series nodes of the pull-ups and of the sum pull-down
-    for first, second, side, y in ((2, 4, "p", p_local), (5, 7, "p", p_local), (5, 8, "n", n_local)):
+    # series nodes of the pull-ups and of the sum pull-down, and the two COUTB drains of the n band
+    for first, second, side, y in ((2, 4, "p", p_local), (6, 8, "p", p_local), (6, 9, "n", n_local),
+                                   (2, 5, "n", n_local)):
         devices.contact_mcon(canvas, placed, first, side, y)
         devices.contact_mcon(canvas, placed, second, side, y)
         canvas.wire("met1", (sx(first), y), (sx(second), y), width)
 
     # COUTB: up through the clear contact, along the first p track to both COUTB gates
-    devices.contact_mcon(canvas, placed, 2, "n", n_local)
-    canvas.wire("met1", (sx(2), n_local), (sx(2), track), width)
-    devices.contact_mcon(canvas, placed, 3, "p", track)
-    canvas.wire("met1", (gx(0), track), (gx(6), track), width)
-    for index in (0, 6):
+    canvas.wire("met1", (sx(2), n_local), (sx(2), coutb_track), width)
+    devices.contact_mcon(canvas, placed, 3, "p", coutb_track)
+    canvas.wire("met1", (gx(0), coutb_track), (gx(7), coutb_track), width)
+    for index in (0, 7):
         devices.gate_mcon(canvas, gx(index))
-        canvas.wire("met1", (gx(index), gate_y), (gx(index), track), width)
+        canvas.wire("met1", (gx(index), gate_y), (gx(index), coutb_track), width)
 
     # SUMB: the n contact low and the p contact high, joined down the sum inverter's gate
-    devices.contact_mcon(canvas, placed, 9, "n", n_local)
-    canvas.wire("met1", (sx(9), n_local), (gx(8), n_local), width)
-    devices.contact_mcon(canvas, placed, 8, "p", track, along="y")
-    canvas.wire("met1", (sx(8), track), (gx(8), track), width)
-    devices.gate_mcon(canvas, gx(8))
-    canvas.wire("met1", (gx(8), n_local), (gx(8), track), width)
+    devices.contact_mcon(canvas, placed, 10, "n", n_local)
+    canvas.wire("met1", (sx(10), n_local), (gx(9), n_local), width)
+    devices.contact_mcon(canvas, placed, 9, "p", sumb_track)
+    canvas.wire("met1", (sx(9), sumb_track), (gx(9), sumb_track), width)
+    devices.gate_mcon(canvas, gx(9))
+    canvas.wire("met1", (gx(9), n_local), (gx(9), sumb_track), width)
 
     # outputs
     cell.carry_out(0, p_local)
-    cell.sum_out(11, "p", rules.met3.tracks[2])
+    cell.sum_out(12, "p", rules.met3.tracks[2])
     return canvas
