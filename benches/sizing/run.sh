@@ -3,11 +3,11 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
-decks="cma_sizing afa4_sizing afa5_sizing loa_sizing cma_chain"
+decks="cma_sizing afa4_sizing afa5_sizing ama1_sizing loa_sizing cma_chain ama1_chain"
 # the approximate slices also run in the low rows, at VDDL
 corners_of() {
   case $1 in
-    afa4_* | afa5_* | loa_*) echo "tt ss tt_low ss_low" ;;
+    afa4_* | afa5_* | ama1_* | loa_*) echo "tt ss tt_low ss_low" ;;
     *) echo "tt ss" ;;
   esac
 }
