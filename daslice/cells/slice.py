@@ -80,6 +80,22 @@ class Slice:
         high = max(y_pin + reach, y_gate + via_reach)
         canvas.box("met2", x - pad, low, x + pad, high)
 
+    def carry_in(self, gates):
+        """CIN from the carry track at the bottom edge, low across the cell on met2, with a stub up to
+        each gate that takes it."""
+        canvas, rules = self.canvas, self.rules
+        width = rules.rules.met2_width
+        half = rules.carry.width / 2
+        low, high = rules.met2.cin_y
+        gate_y = rules.channel.gate_contact_y
+        canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
+        canvas.box("met2", rules.carry.track_x - half, low, max(self.x("g", index) for index in gates) + width / 2, high)
+        for index in gates:
+            x = self.x("g", index)
+            devices.gate_mcon(canvas, x)
+            devices.via1(canvas, x, gate_y)
+            canvas.wire("met2", (x, (low + high) / 2), (x, gate_y), width)
+
     def carry_out(self, contact, y):
         """COUT from a crossing contact up the carry track to the top edge."""
         canvas, rules = self.canvas, self.rules
