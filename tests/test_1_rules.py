@@ -51,7 +51,8 @@ def test_rails_just_inside_and_just_past_met1_spacing(tmp_path, table_text):
 
 
 @pytest.mark.parametrize("cell, deck", [("daslice_cma", "cma_sizing.sp"), ("daslice_cma", "cma_chain.sp"),
-                                        ("daslice_afa5", "afa5_sizing.sp")])
+                                        ("daslice_afa5", "afa5_sizing.sp"), ("daslice_afa6", "afa6_sizing.sp"),
+                                        ("daslice_afa6", "afa6_chain.sp")])
 def test_sizing_decks_use_the_table_widths(rules, cell, deck):
     import re
     text = (rule_table.TABLE.parent.parent / "benches" / "sizing" / deck).read_text()

@@ -3,11 +3,11 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
-decks="cma_sizing afa5_sizing cma_chain"
+decks="cma_sizing afa5_sizing cma_chain afa6_sizing afa6_chain"
 # the approximate slice also runs in the low rows, at VDDL
 corners_of() {
   case $1 in
-    afa5_*) echo "tt ss tt_low ss_low" ;;
+    afa5_* | afa6_*) echo "tt ss tt_low ss_low" ;;
     *) echo "tt ss" ;;
   esac
 }
@@ -33,9 +33,13 @@ END
 } > "$work/corners.lib"
 
 # RUNS
+# at most two ngspice processes at a time, because the machine is shared
 pids=()
 for deck in $decks; do
   for corner in $(corners_of "$deck"); do
+    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do
+      wait -n || true
+    done
     # one folder a run, because ngspice leaves model check files in its working folder
     run="$work/${deck}_$corner"
     mkdir -p "$run"
