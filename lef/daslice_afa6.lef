@@ -66,6 +66,7 @@ MACRO daslice_afa6
     LAYER li1 ;
       RECT 3.685 0.225 3.855 0.650 ;
       RECT 5.945 0.225 6.115 0.650 ;
+      RECT 6.945 0.225 7.115 0.650 ;
       RECT 0.300 0.225 0.470 0.815 ;
       RECT 2.425 0.315 2.595 0.935 ;
       RECT 3.105 0.315 3.275 0.935 ;
@@ -73,7 +74,6 @@ MACRO daslice_afa6
       RECT 5.365 0.315 5.535 0.935 ;
       RECT 6.425 0.315 6.595 0.935 ;
       RECT 1.745 0.225 1.915 0.990 ;
-      RECT 6.945 0.225 7.115 0.990 ;
       RECT 1.405 1.165 1.575 1.505 ;
       RECT 2.085 1.165 2.255 1.505 ;
       RECT 2.765 1.165 2.935 1.505 ;
@@ -84,15 +84,15 @@ MACRO daslice_afa6
       RECT 6.185 1.165 6.355 1.505 ;
       RECT 7.185 1.165 7.355 1.505 ;
       RECT 0.300 2.910 0.470 3.240 ;
-      RECT 4.165 2.230 4.335 3.240 ;
+      RECT 4.165 2.465 4.335 3.240 ;
       RECT 6.425 1.890 6.595 3.240 ;
       RECT 6.945 2.570 7.115 3.240 ;
-      RECT 7.525 0.320 7.695 3.240 ;
+      RECT 7.525 0.315 7.695 3.240 ;
       RECT 1.065 0.320 1.235 3.245 ;
       RECT 1.745 2.910 1.915 3.245 ;
       RECT 2.425 2.465 2.595 3.245 ;
       RECT 3.105 1.785 3.275 3.245 ;
-      RECT 4.685 0.315 4.855 3.245 ;
+      RECT 4.685 0.320 4.855 3.245 ;
       RECT 5.365 2.910 5.535 3.245 ;
     LAYER met1 ;
       RECT 3.045 0.735 3.335 0.780 ;

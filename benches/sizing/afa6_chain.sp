@@ -2,10 +2,10 @@ daslice_afa6 eight-stage carry chain
 .lib corners.lib tt
 
 * SIZES
-.param wmn1=0.62 wmn2=0.51 wmn3=0.51 wmn4=0.66 wmn5=0.42
-.param wmn6=0.42 wmn7=0.42 wmn8=0.70 wmn9=0.70
-.param wmp1=0.46 wmp2=1.42 wmp3=1.42 wmp4=0.51 wmp5=0.44
-.param wmp6=1.04 wmp7=1.04 wmp8=0.59 wmp9=0.70
+.param wmn1=0.66 wmn2=0.51 wmn3=0.51 wmn4=0.68 wmn5=0.42
+.param wmn6=0.42 wmn7=0.42 wmn8=0.70 wmn9=0.60
+.param wmp1=0.51 wmp2=1.47 wmp3=1.47 wmp4=0.51 wmp5=0.52
+.param wmp6=0.96 wmp7=0.96 wmp8=0.55 wmp9=0.74
 .param diff=0.29
 
 .csparam supply={supply}
@@ -60,12 +60,13 @@ XMP9 S SUMB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp9}
 .ends
 
 * CHAIN
-* A = 1 and B = 0 in every stage, so each stage propagates its carry.
+* A = 1 and B = 0 in every stage, so each stage propagates its carry. The carry falls 10 ns after
+* it rises, because eight stages on VDDL at ss take most of that after extraction.
 VDD VDD 0 {supply}
 VSS VSS 0 0
 VA A 0 {vin}
 VB B 0 0
-VCIN C0 0 PWL(0 0 1n 0 1.05n {supply} 5n {supply} 5.05n 0)
+VCIN C0 0 PWL(0 0 1n 0 1.05n {supply} 11n {supply} 11.05n 0)
 X0 A B C0 C1 S0 VDD VSS daslice_afa6
 X1 A B C1 C2 S1 VDD VSS daslice_afa6
 X2 A B C2 C3 S2 VDD VSS daslice_afa6
@@ -84,7 +85,7 @@ CS6 S6 0 5f
 CS7 S7 0 5f
 CCOUT C8 0 5f
 
-.tran 5p 9n
+.tran 5p 21n
 
 .control
 set num_threads=1
@@ -93,7 +94,7 @@ run
 let vhalf = supply/2
 let ramp = 50p
 let trise = 1n+ramp/2
-let tfall = 5n+ramp/2
+let tfall = 11n+ramp/2
 let previous_rise = 0
 let previous_fall = 0
 

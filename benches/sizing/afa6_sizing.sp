@@ -2,10 +2,10 @@ daslice_afa6 rise and fall balance
 .lib corners.lib tt
 
 * SIZES
-.param wmn1=0.62 wmn2=0.51 wmn3=0.51 wmn4=0.66 wmn5=0.42
-.param wmn6=0.42 wmn7=0.42 wmn8=0.70 wmn9=0.70
-.param wmp1=0.46 wmp2=1.42 wmp3=1.42 wmp4=0.51 wmp5=0.44
-.param wmp6=1.04 wmp7=1.04 wmp8=0.59 wmp9=0.70
+.param wmn1=0.66 wmn2=0.51 wmn3=0.51 wmn4=0.68 wmn5=0.42
+.param wmn6=0.42 wmn7=0.42 wmn8=0.70 wmn9=0.60
+.param wmp1=0.51 wmp2=1.47 wmp3=1.47 wmp4=0.51 wmp5=0.52
+.param wmp6=0.96 wmp7=0.96 wmp8=0.55 wmp9=0.74
 .param diff=0.29
 
 .csparam supply={supply}
