@@ -46,14 +46,8 @@ def draw(rules=None):
     cell.met3_track("A", 0, 0.0, gx(4) + rules.met3.width / 2)
     cell.met3_track("B", 1, 0.0, gx(3) + rules.met3.width / 2)
 
-    # CIN from the carry track at the bottom edge, low across the cell on met2
-    half = rules.carry.width / 2
-    low, high = rules.met2.cin_y
-    canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
-    canvas.box("met2", rules.carry.track_x - half, low, gx(6) + r.met2_width / 2, high)
-    devices.gate_mcon(canvas, gx(6))
-    devices.via1(canvas, gx(6), gate_y)
-    canvas.wire("met2", (gx(6), (low + high) / 2), (gx(6), gate_y), r.met2_width)
+    # CIN
+    cell.carry_in((6,))
 
     # COUTB, from the nand's n drain back along n_local to the clear contact beside the A gate
     devices.contact_mcon(canvas, placed, 3, "n", n_local)

@@ -52,15 +52,8 @@ def draw(rules=None):
     cell.met3_track("A", 0, 0.0, gx(5) + rules.met3.width / 2)
     cell.met3_track("B", 1, 0.0, gx(6) + rules.met3.width / 2)
 
-    # CIN from the carry track at the bottom edge, low across the cell on met2
-    half = rules.carry.width / 2
-    low, high = rules.met2.cin_y
-    canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
-    canvas.box("met2", rules.carry.track_x - half, low, gx(8) + r.met2_width / 2, high)
-    for index in (2, 8):
-        devices.gate_mcon(canvas, gx(index))
-        devices.via1(canvas, gx(index), gate_y)
-        canvas.wire("met2", (gx(index), (low + high) / 2), (gx(index), gate_y), r.met2_width)
+    # CIN
+    cell.carry_in((2, 8))
 
     # series nodes of the pull-ups and of the sum pull-down, and the two COUTB drains of the n band
     for first, second, side, y in ((2, 4, "p", p_local), (6, 8, "p", p_local), (6, 9, "n", n_local),

@@ -58,15 +58,8 @@ def draw(rules=None):
     cell.met3_track("A", 0, 0.0, gx(10) + rules.met3.width / 2)
     cell.met3_track("B", 1, 0.0, gx(11) + rules.met3.width / 2)
 
-    # CIN from the carry track at the bottom edge, low across the cell on met2
-    half = rules.carry.width / 2
-    low, high = rules.met2.cin_y
-    canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
-    canvas.box("met2", rules.carry.track_x - half, low, gx(12) + r.met2_width / 2, high)
-    for index in (3, 8, 12):
-        devices.gate_mcon(canvas, gx(index))
-        devices.via1(canvas, gx(index), gate_y)
-        canvas.wire("met2", (gx(index), (low + high) / 2), (gx(index), gate_y), r.met2_width)
+    # CIN
+    cell.carry_in((3, 8, 12))
 
     # internal nodes of the series-parallel stacks
     for first, second in ((4, 6), (11, 13)):
