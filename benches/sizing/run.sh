@@ -3,6 +3,15 @@ set -euo pipefail
 
 here="$(cd "$(dirname "$0")" && pwd)"
 work="$here/../../build/sizing"
+# --extracted: each deck's own subcircuit gives way to the netlist of `signoff extract signoff/daslice.toml`
+extracted=""
+if [ "${1:-}" = "--extracted" ]; then
+  extracted="$here/../../build/extracted"
+  work="$here/../../build/sizing_extracted"
+elif [ $# -gt 0 ]; then
+  echo "usage: run.sh [--extracted]" >&2
+  exit 2
+fi
 decks="cma_sizing afa4_sizing afa5_sizing afa6_sizing ama1_sizing loa_sizing cma_chain afa6_chain ama1_chain"
 # the approximate slices also run in the low rows, at VDDL
 corners_of() {
@@ -41,6 +50,18 @@ for deck in $decks; do
     run="$work/${deck}_$corner"
     mkdir -p "$run"
     sed "s|^\.lib corners\.lib .*|.lib $work/corners.lib $corner|" "$here/$deck.sp" > "$run/deck.sp"
+    if [ -n "$extracted" ]; then
+      cell=$(sed -n 's/^\.subckt \(daslice_[a-z0-9_]*\) .*/\1/p' "$run/deck.sp")
+      if [ -z "$cell" ] || [ ! -f "$extracted/$cell.spice" ]; then
+        echo "$deck: no extracted netlist of ${cell:-its cell} in $extracted" >&2
+        exit 1
+      fi
+      awk -v netlist="$extracted/$cell.spice" \
+        '/^\.subckt daslice_/ { print ".include " netlist; skip = 1; next }
+         skip && /^\.ends/ { skip = 0; next }
+         !skip' "$run/deck.sp" > "$run/extracted.sp"
+      mv "$run/extracted.sp" "$run/deck.sp"
+    fi
     runs+=("$run")
   done
 done
