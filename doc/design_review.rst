@@ -24,11 +24,13 @@ Findings
 The last column names the test or signoff row that covers each finding. Where
 that test or row is not built yet, the finding is open, and the row of
 ``signoff/pending`` that holds it open is given. So far the project holds the rule table
-(``rules/slice.toml``), the device generators, the cells daslice_cma and
-daslice_afa5 with their layout generators, CDL, Verilog models and LEF,
-``signoff/daslice.toml`` for those two cells, and a generator test (pytest)
-that every n-well a generator draws contains a contacted tap on its own
-supply. Nothing else in this table exists yet.
+(``rules/slice.toml``), the device generators, the six slices (daslice_cma,
+daslice_afa4, daslice_afa5, daslice_afa6, daslice_ama1 and daslice_loa) with
+their layout generators, CDL, Verilog models and LEF,
+``signoff/daslice.toml`` for them with the two AFA6 faults, the golden model
+of the Table 1 adders, and a generator test (pytest) that every n-well a
+generator draws contains a contacted tap on its own supply. Nothing else in
+this table exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -108,7 +110,7 @@ supply. Nothing else in this table exists yet.
        Every row that holds a level shifter has a split rail, and this
        includes the boundary row.
      - Taps are covered today by the generator test on n-well taps and by
-       signoff drc and lvs on each drawn cell (daslice_cma and daslice_afa5).
+       signoff drc and lvs on each of the six slices.
        Signoff drc and lvs on daslice_lsbuf_lh alone is open under
        ``cell:daslice_lsbuf_lh``. The split rail is covered by COLUMN_static
        and is open under ``column:daslice_rca8_*``.
@@ -145,8 +147,8 @@ supply. Nothing else in this table exists yet.
        ls_cross_cut (layout only) must fail lvs and ls_cross_cut_schematic
        (layout and CDL) must fail logic.
      - The fault entries, with each patched copy simulated once and its log
-       checked for singular-matrix warnings. Open under
-       ``fault:iso_enable_inverted``, ``fault:ls_cross_cut`` and
+       checked for singular-matrix warnings (see Planted faults below). Open
+       under ``fault:iso_enable_inverted``, ``fault:ls_cross_cut`` and
        ``fault:ls_cross_cut_schematic``.
    * - R7
      - medium
@@ -182,6 +184,44 @@ supply. Nothing else in this table exists yet.
      - As R3, together with ls_static. Open under ``cell:daslice_lsbuf_lh``,
        ``column:daslice_rca8_*``, ``daslice:spec:*`` and
        ``daslice_study:spec:*``.
+
+Planted faults
+==============
+
+Each fault of the plan is a patch under ``tests/faults`` that signoff applies
+to a copy of the project, with a ``[[fault]]`` entry in the configuration that
+runs it. Every patch says in its first lines that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - What the patch does and what must catch it
+     - Status
+   * - afa6_swap_ab
+     - Swaps A and B in the AFA6 generator and CDL together, so LVS still
+       matches but COUT becomes B (A + CIN). Signoff logic on daslice_afa6
+       must fail.
+     - Caught by ``logic:daslice_afa6``, where COUT differs from the model
+       in 23 of 96 steps at tt. The logic logs of the copy at tt and ss hold
+       no singular-matrix warning (read after ``make test``).
+   * - afa6_swap_ab_layout
+     - The same swap in the generator only. Signoff lvs must fail.
+     - Caught by ``lvs:daslice_afa6`` (devices wired differently). LVS
+       simulates nothing, so no simulation of this copy can end in a
+       singular matrix.
+   * - afa6_swap_ab_column
+     - The AFA6 swap, judged by afa6_nab4_errors.
+     - Open under ``fault:afa6_swap_ab_column`` until the column bench.
+   * - ls_cross_cut, ls_cross_cut_schematic
+     - A latch node of the level shifter opened at a pfet drain, in the
+       generator only (lvs) and in the generator and CDL (logic).
+     - Open under ``fault:ls_cross_cut`` and ``fault:ls_cross_cut_schematic``.
+   * - iso_enable_inverted
+     - An inverter on ISO at the NOR input, in the generator and CDL (logic on
+       daslice_iso0, and afa6_nab4_errors).
+     - Open under ``fault:iso_enable_inverted``.
 
 Second reading
 ==============

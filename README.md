@@ -4,41 +4,89 @@ Daslice is a SKY130 library of bit-slice cells for approximate ripple-carry adde
 
 ## Cells
 
-| Cell | COUT | S | Transistors | Size (um) | Area (um2) |
+| Cell | COUT | S | Transistors (paper) | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| daslice_cma | majority(A, B, CIN) | A xor B xor CIN | 28 | 10.12 x 3.40 | 34.4 |
-| daslice_afa5 | A B | not (A B) | 6 | 3.68 x 3.40 | 12.5 |
+| daslice_cma | majority(A, B, CIN) | A xor B xor CIN | 28 (28) | 10.12 x 3.40 | 34.4 |
+| daslice_afa4 | A B | (A xor B) + CIN | 16 (17) | 7.36 x 3.40 | 25.0 |
+| daslice_afa5 | A B | not (A B) | 8 (6) | 4.14 x 3.40 | 14.1 |
+| daslice_afa6 | A (B + CIN) | (A xor B) + CIN | 18 (19) | 8.28 x 3.40 | 28.2 |
+| daslice_ama1 | A CIN + B | (A xnor B) CIN | 20 (20) | 8.28 x 3.40 | 28.2 |
+| daslice_loa | A B | A + B | 12 (12) | 5.52 x 3.40 | 18.8 |
 
-Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml`. For comparison, sky130_fd_sc_hd__fa_1 is 20.0 um2, but its row is 2.72 um high and it relies on separate tap cells, while each slice carries its own taps.
+The functions are those of Table 1 and equations 1 to 3 of the approximate arithmetic paper, and the transistor counts in brackets are the paper's. Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml`. For comparison, sky130_fd_sc_hd__fa_1 is 20.0 um2, but its row is 2.72 um high and it relies on separate tap cells, while each slice carries its own taps.
 
-Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schematic and a Verilog model whose function comes from the equations of the approximate arithmetic paper. LEF files are in `lef/`.
+Every slice is static CMOS of our own, and every output leaves through an inverter or a gate sized for 5 fF:
+
+- daslice_afa4 and daslice_afa6 form an inverted carry (a NAND2, or A (B + CIN) in one gate), invert it to COUT, and feed it to a sum gate SUMB = not (CIN + (A + B) COUTB), followed by an inverter. With CIN = 0 the inverted carry is not (A B), so this gives (A xor B) + CIN.
+- daslice_ama1 forms not (A CIN + B) with B's transistors doubled for carry speed, and SUMB = not (CIN (A B + COUTB)).
+- daslice_afa5 is a NAND2 with two inverters after it. The paper's six transistors take S straight from the NAND, which cannot keep its rise and fall within 0.25 of each other on VDDL when A and B arrive at the swing of VDD.
+- daslice_loa is a NAND2 and a NOR2, each followed by an inverter.
+
+The approximate slices run on VDDL in the low rows of a column but take A and B at the swing of VDD, and they also run on VDD in the single-supply columns. One sizing serves both, so each slice is sized in four corners: tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the same processes with the cell on 1.20 V and 1.08 V while A and B swing to 1.80 V and 1.60 V.
+
+### Rise and fall balance
+
+The worst rise/fall mismatch of either output, |tr - tf| / max(tr, tf), over every input change with a 50 ps ramp and 5 fF on each output. The schematic figures come from `bash benches/sizing/run.sh`, the extracted ones from `bash benches/sizing/run.sh --extracted` after `signoff extract signoff/daslice.toml`. The specification bounds it at 0.25.
+
+| Cell | tt | ss | tt, VDDL | ss, VDDL | tt, extracted | ss, extracted | tt VDDL, extracted | ss VDDL, extracted |
+|---|---|---|---|---|---|---|---|---|
+| daslice_cma | 0.127 | 0.034 | | | 0.134 | 0.039 | | |
+| daslice_afa4 | 0.215 | 0.225 | 0.101 | 0.118 | 0.176 | 0.198 | 0.142 | 0.197 |
+| daslice_afa5 | 0.174 | 0.176 | 0.123 | 0.168 | 0.162 | 0.166 | 0.127 | 0.181 |
+| daslice_afa6 | 0.231 | 0.250 | 0.242 | 0.119 | 0.140 | 0.176 | 0.210 | 0.163 |
+| daslice_ama1 | 0.056 | 0.121 | 0.179 | 0.174 | 0.076 | 0.144 | 0.174 | 0.136 |
+| daslice_loa | 0.168 | 0.185 | 0.114 | 0.137 | 0.140 | 0.161 | 0.162 | 0.174 |
+
+The AFA4, AFA6 and LOA widths were balanced on the extracted netlist, where the wiring on the inner nodes slows the low corners, so their schematic figures sit closer to the bound than the extracted ones.
+
+### Carry and sum delay
+
+Slowest carry stage in an eight-stage chain, each stage loaded by the next one's CIN, and the slowest S delay over every input change of the sizing deck, both at ss after extraction (`bash benches/sizing/run.sh --extracted`). The plan budgets a carry stage at 350 ps on VDD and 800 ps on VDDL and a sum stage at 400 ps, which is where the column skew bounds come from.
+
+| Cell | Carry stage, VDD | Carry stage, VDDL | Slowest S, VDD | Slowest S, VDDL |
+|---|---|---|---|---|
+| daslice_cma | 254 ps | | 473 ps | |
+| daslice_afa6 | 360 ps | 956 ps | 513 ps | 1368 ps |
+| daslice_ama1 | 270 ps | 687 ps | 408 ps | 1177 ps |
+
+The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`, and the column benches' skew rows will judge them.
+
+### Pins
+
+Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schematic and a Verilog model whose function comes from the equations of the approximate arithmetic paper. LEF files are in `lef/`, written by the generators.
 
 | Pin | Layer | Place |
 |---|---|---|
 | A, B | met3 | tracks at y = 1.02 and 1.70 um, from the left edge |
 | S | met3 | track at y = 2.38 um, to the right edge |
-| CIN | met2 | carry track at x = 1.15 um, bottom edge |
+| CIN | met2 | carry track at x = 1.15 um, bottom edge (not on daslice_afa5 and daslice_loa) |
 | COUT | met2 | carry track at x = 1.15 um, top edge |
 | VSS, VDD | met1 | rails at the bottom and the top of the row |
+
+## Golden model
+
+`daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model.
 
 ## Build and test
 
 ```
 make          # GDS in build/gds and LEF in build/lef
-make test     # pytest, then signoff run signoff/daslice.toml
+make test     # pytest (with the Icarus runs), the golden report, then signoff run signoff/daslice.toml
 make views    # copy the rebuilt LEF over the committed files in lef/
 ```
 
-`.ci/run` installs what CI needs and runs `make test`, then prints the open items.
+`.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the decks behind the design review's second reading.
+
+Signoff plants two faults in a copy of the project: `tests/faults/afa6_swap_ab.patch` swaps A and B in the AFA6 generator and CDL together and is caught by the logic check, and `tests/faults/afa6_swap_ab_layout.patch` swaps them in the generator only and is caught by LVS.
 
 ## Required tools
 
 - `signoff`, the project's sign-off command. It judges DRC (KLayout and Magic), LVS, extraction, LEF, originality, logic, Liberty, arcs, committed views and planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- The sky130A PDK in `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen and ngspice.
+- The sky130A PDK in `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen, ngspice and Icarus Verilog.
 - pytest, which `make` installs from PyPI into `build/venv`.
 
 Every package named in the plan is served here, so none had to stand in for another.
 
 ## Open items
 
-`signoff/pending` lists every item of the plan that is not built yet. `doc/design_review.rst` records the review of the plan and which test or row covers each finding.
+`signoff/pending` lists every item of the plan that is not built yet and every known miss. `doc/design_review.rst` records the review of the plan and which test or row covers each finding.
