@@ -32,7 +32,6 @@ def draw(rules=None):
     placed = cell.placed
     r = rules.rules
     width = r.met1_width
-    gate_y = rules.channel.gate_contact_y
     n_local, p_local = rules.met1.n_local, rules.met1.p_local
     coutb_track, sumb_track = rules.met1.p_tracks
     gx = lambda index: cell.x("g", index)
@@ -56,22 +55,18 @@ def draw(rules=None):
     devices.contact_mcon(canvas, placed, 2, "p", coutb_track)
     canvas.wire("met1", (gx(0), coutb_track), (gx(5), coutb_track), width)
     for index in (0, 5):
-        devices.gate_mcon(canvas, gx(index))
-        canvas.wire("met1", (gx(index), gate_y), (gx(index), coutb_track), width)
+        cell.gate_to(index, coutb_track)
 
     # internal nodes of the sum gate
     for first, second, side, y in ((4, 6, "n", n_local), (4, 7, "p", p_local)):
-        devices.contact_mcon(canvas, placed, first, side, y)
-        devices.contact_mcon(canvas, placed, second, side, y)
-        canvas.wire("met1", (sx(first), y), (sx(second), y), width)
+        cell.join(first, second, side, y)
 
     # SUMB to the sum inverter
     devices.contact_mcon(canvas, placed, 6, "p", sumb_track)
     devices.contact_mcon(canvas, placed, 7, "n", n_local)
     canvas.wire("met1", (sx(7), n_local), (sx(7), sumb_track), width)
     canvas.wire("met1", (sx(6), sumb_track), (gx(7), sumb_track), width)
-    devices.gate_mcon(canvas, gx(7))
-    canvas.wire("met1", (gx(7), gate_y), (gx(7), sumb_track), width)
+    cell.gate_to(7, sumb_track)
 
     # outputs
     cell.carry_out(0, p_local)

@@ -23,7 +23,6 @@ def draw(rules=None):
     canvas = cell.finish()
     placed = cell.placed
     width = rules.rules.met1_width
-    gate_y = rules.channel.gate_contact_y
     n_local, p_local = rules.met1.n_local, rules.met1.p_local
     x_track = rules.met1.p_tracks[0]
     gx = lambda index: cell.x("g", index)
@@ -45,9 +44,8 @@ def draw(rules=None):
 
     # COUT over the p band to the sum inverter
     cell.carry_out(0, p_local)
-    devices.gate_mcon(canvas, gx(3))
+    cell.gate_to(3, p_local)
     canvas.wire("met1", (sx(0), p_local), (gx(3), p_local), width)
-    canvas.wire("met1", (gx(3), gate_y), (gx(3), p_local), width)
 
     cell.sum_out(5, "p", rules.met3.tracks[2])
     return canvas

@@ -56,17 +56,14 @@ def draw(rules=None):
     # internal nodes of the stacks
     for first, second, side, y in ((3, 5, "n", n_local), (2, 5, "p", p_local), (7, 9, "n", n_local),
                                    (6, 9, "p", p_local)):
-        devices.contact_mcon(canvas, placed, first, side, y)
-        devices.contact_mcon(canvas, placed, second, side, y)
-        canvas.wire("met1", (sx(first), y), (sx(second), y), width)
+        cell.join(first, second, side, y)
 
     # SUMB: up beside the gate pads from the n side, then along to the sum inverter
     devices.contact_mcon(canvas, placed, 2, "n", n_local, along="y")
     canvas.wire("met1", (sx(2), n_local), (sx(2), sumb_track), width)
     devices.contact_mcon(canvas, placed, 3, "p", sumb_track)
     canvas.wire("met1", (sx(2), sumb_track), (gx(8), sumb_track), width)
-    devices.gate_mcon(canvas, gx(8))
-    canvas.wire("met1", (gx(8), gate_y), (gx(8), sumb_track), width)
+    cell.gate_to(8, sumb_track)
 
     # COUTB on met2 along the upper p track, clear of the A and B stubs and under the COUT pin
     coutb_y = rules.met1.p_tracks[1]

@@ -38,7 +38,6 @@ def draw(rules=None):
     placed = cell.placed
     r = rules.rules
     width = r.met1_width
-    gate_y = rules.channel.gate_contact_y
     n_local, p_local = rules.met1.n_local, rules.met1.p_local
     coutb_track, sumb_track = rules.met1.p_tracks
     gx = lambda index: cell.x("g", index)
@@ -58,17 +57,14 @@ def draw(rules=None):
     # series nodes of the pull-ups and of the sum pull-down, and the two COUTB drains of the n band
     for first, second, side, y in ((2, 4, "p", p_local), (6, 8, "p", p_local), (6, 9, "n", n_local),
                                    (2, 5, "n", n_local)):
-        devices.contact_mcon(canvas, placed, first, side, y)
-        devices.contact_mcon(canvas, placed, second, side, y)
-        canvas.wire("met1", (sx(first), y), (sx(second), y), width)
+        cell.join(first, second, side, y)
 
     # COUTB: up through the clear contact, along the first p track to both COUTB gates
     canvas.wire("met1", (sx(2), n_local), (sx(2), coutb_track), width)
     devices.contact_mcon(canvas, placed, 3, "p", coutb_track)
     canvas.wire("met1", (gx(0), coutb_track), (gx(7), coutb_track), width)
     for index in (0, 7):
-        devices.gate_mcon(canvas, gx(index))
-        canvas.wire("met1", (gx(index), gate_y), (gx(index), coutb_track), width)
+        cell.gate_to(index, coutb_track)
 
     # SUMB: the n contact low and the p contact high, joined down the sum inverter's gate
     devices.contact_mcon(canvas, placed, 10, "n", n_local)

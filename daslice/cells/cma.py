@@ -44,7 +44,6 @@ def draw(rules=None):
     placed = cell.placed
     r = rules.rules
     width = r.met1_width
-    gate_y = rules.channel.gate_contact_y
     n_local, p_local = rules.met1.n_local, rules.met1.p_local
     coutb_track, sumb_track = rules.met1.p_tracks
     gx = lambda index: cell.x("g", index)
@@ -64,22 +63,18 @@ def draw(rules=None):
     # internal nodes of the series-parallel stacks
     for first, second in ((4, 6), (11, 13)):
         for side, y in (("n", n_local), ("p", p_local)):
-            devices.contact_mcon(canvas, placed, first, side, y)
-            devices.contact_mcon(canvas, placed, second, side, y)
-            canvas.wire("met1", (sx(first), y), (sx(second), y), width)
+            cell.join(first, second, side, y)
 
     # COUTB to the carry inverter and the sum stack
     devices.contact_mcon(canvas, placed, 3, "p", coutb_track)
     canvas.wire("met1", (gx(0), coutb_track), (gx(9), coutb_track), width)
     for index in (0, 9):
-        devices.gate_mcon(canvas, gx(index))
-        canvas.wire("met1", (gx(index), gate_y), (gx(index), coutb_track), width)
+        cell.gate_to(index, coutb_track)
 
     # SUMB to the sum inverter
     devices.contact_mcon(canvas, placed, 10, "p", sumb_track)
     canvas.wire("met1", (sx(10), sumb_track), (gx(13), sumb_track), width)
-    devices.gate_mcon(canvas, gx(13))
-    canvas.wire("met1", (gx(13), gate_y), (gx(13), sumb_track), width)
+    cell.gate_to(13, sumb_track)
 
     # outputs
     cell.carry_out(0, p_local)

@@ -80,6 +80,18 @@ class Slice:
         high = max(y_pin + reach, y_gate + via_reach)
         canvas.box("met2", x - pad, low, x + pad, high)
 
+    def join(self, first, second, side, y):
+        """Two diffusion contacts of one band joined on met1 at height y."""
+        devices.contact_mcon(self.canvas, self.placed, first, side, y)
+        devices.contact_mcon(self.canvas, self.placed, second, side, y)
+        self.canvas.wire("met1", (self.x("s", first), y), (self.x("s", second), y), self.rules.rules.met1_width)
+
+    def gate_to(self, index, y):
+        """A gate's contact, with a met1 wire from its pad to height y."""
+        x = self.x("g", index)
+        devices.gate_mcon(self.canvas, x)
+        self.canvas.wire("met1", (x, self.rules.channel.gate_contact_y), (x, y), self.rules.rules.met1_width)
+
     def carry_in(self, gates):
         """CIN from the carry track at the bottom edge, low across the cell on met2, with a stub up to
         each gate that takes it."""
