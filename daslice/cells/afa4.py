@@ -37,13 +37,8 @@ def draw(rules=None):
     gx = lambda index: cell.x("g", index)
     sx = lambda index: cell.x("s", index)
 
-    # A and B from the pin tracks
-    for index in (2, 4):
-        cell.gate_input(index, track=0)
-    for index in (1, 3):
-        cell.gate_input(index, track=1)
-    cell.met3_track("A", 0, 0.0, gx(4) + rules.met3.width / 2)
-    cell.met3_track("B", 1, 0.0, gx(3) + rules.met3.width / 2)
+    # A and B
+    cell.inputs((2, 4), (1, 3))
 
     # CIN
     cell.carry_in((6,))

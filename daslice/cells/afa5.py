@@ -28,11 +28,8 @@ def draw(rules=None):
     gx = lambda index: cell.x("g", index)
     sx = lambda index: cell.x("s", index)
 
-    # inputs
-    cell.gate_input(1, track=1)
-    cell.gate_input(2, track=0)
-    cell.met3_track("B", 1, 0.0, gx(1) + rules.met3.width / 2)
-    cell.met3_track("A", 0, 0.0, gx(2) + rules.met3.width / 2)
+    # A and B
+    cell.inputs((2,), (1,))
 
     # X from both bands to the carry inverter
     devices.contact_mcon(canvas, placed, 2, "p", x_track)

@@ -42,13 +42,8 @@ def draw(rules=None):
     gx = lambda index: cell.x("g", index)
     sx = lambda index: cell.x("s", index)
 
-    # A and B from the pin tracks
-    for index in (3, 5):
-        cell.gate_input(index, track=0)
-    for index in (4, 6):
-        cell.gate_input(index, track=1)
-    cell.met3_track("A", 0, 0.0, gx(5) + rules.met3.width / 2)
-    cell.met3_track("B", 1, 0.0, gx(6) + rules.met3.width / 2)
+    # A and B
+    cell.inputs((3, 5), (4, 6))
 
     # CIN from the carry track at the bottom edge
     cell.carry_in((1, 7))

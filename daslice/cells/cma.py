@@ -49,13 +49,8 @@ def draw(rules=None):
     gx = lambda index: cell.x("g", index)
     sx = lambda index: cell.x("s", index)
 
-    # A and B from the pin tracks
-    for index in (2, 4, 6, 10):
-        cell.gate_input(index, track=0)
-    for index in (1, 5, 7, 11):
-        cell.gate_input(index, track=1)
-    cell.met3_track("A", 0, 0.0, gx(10) + rules.met3.width / 2)
-    cell.met3_track("B", 1, 0.0, gx(11) + rules.met3.width / 2)
+    # A and B
+    cell.inputs((2, 4, 6, 10), (1, 5, 7, 11))
 
     # CIN
     cell.carry_in((3, 8, 12))

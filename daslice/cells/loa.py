@@ -32,13 +32,8 @@ def draw(rules=None):
     gx = lambda index: cell.x("g", index)
     sx = lambda index: cell.x("s", index)
 
-    # inputs
-    for index in (2, 5):
-        cell.gate_input(index, track=0)
-    for index in (1, 4):
-        cell.gate_input(index, track=1)
-    cell.met3_track("A", 0, 0.0, gx(5) + rules.met3.width / 2)
-    cell.met3_track("B", 1, 0.0, gx(4) + rules.met3.width / 2)
+    # A and B
+    cell.inputs((2, 5), (1, 4))
 
     # X and Y from both bands to their inverters
     for inverter, p_contact, n_contact in ((0, 2, 3), (3, 7, 6)):

@@ -108,6 +108,13 @@ class Slice:
             devices.via1(canvas, x, gate_y)
             canvas.wire("met2", (x, (low + high) / 2), (x, gate_y), width)
 
+    def inputs(self, a_gates, b_gates):
+        """A and B from their met3 pin tracks at the left edge down to every gate that takes them."""
+        for net, track, gates in (("A", 0, a_gates), ("B", 1, b_gates)):
+            for index in gates:
+                self.gate_input(index, track)
+            self.met3_track(net, track, 0.0, max(self.x("g", index) for index in gates) + self.rules.met3.width / 2)
+
     def carry_out(self, contact, y):
         """COUT from a crossing contact up the carry track to the top edge."""
         canvas, rules = self.canvas, self.rules
