@@ -154,7 +154,7 @@ def tap(canvas, kind, x0, x1, y0, y1, rail_y):
 class Gate:
     net: str
     wn: float                      # nfet width, um
-    wp: float                      # pfet width, um
+    wp: float | None               # pfet width, um; None for an nfet alone (pull-downs)
     contact: bool = True           # poly pad and licon in the channel
 
 
@@ -202,7 +202,8 @@ def place(canvas, sequence, x0):
             if not isinstance(previous, Diffusion):
                 raise DrawError(f"{canvas.name}: gate {index} ({item.net}) does not follow a diffusion")
             check_width(canvas, "nfet", item.wn)
-            check_width(canvas, "pfet", item.wp)
+            if item.wp is not None:
+                check_width(canvas, "pfet", item.wp)
             if gates and isinstance(sequence[index - 2], Gate):
                 # a width step needs poly.7's overhang on both gates, so it gets the wide pitch too
                 last = sequence[index - 2]
@@ -269,6 +270,13 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
             left = xs[position] - (edge if position == 0 else 0)
             right = xs[position + 1] + (edge if position == len(gates_here) - 1 else 0)
             canvas.box("diff", left, band.n[0], right, band.n[0] + gate.wn)
+            if gate.wp is None:
+                continue
+            # a p run that starts or ends beside an nfet alone needs its own diffusion end
+            if position > 0 and gates_here[position - 1].wp is None:
+                left -= edge
+            if position < len(gates_here) - 1 and gates_here[position + 1].wp is None:
+                right += edge
             canvas.box("diff", left, band.p[1] - gate.wp, right, band.p[1])
 
     # gates
@@ -278,8 +286,9 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
     li_pad_y = max(size + 2 * rules.li_encl_licon_end, rules.li_area / rules.li_width + 2 * canvas.rules.grid.manufacturing)
     li_pad_y = round(li_pad_y / (2 * canvas.rules.grid.manufacturing)) * 2 * canvas.rules.grid.manufacturing
     for x, gate in placed.gates:
+        top = band.p[1] + rules.poly_endcap if gate.wp is not None else y_contact + pad_y / 2
         canvas.box("poly", x - canvas.rules.gate.length / 2, band.n[0] - rules.poly_endcap,
-                   x + canvas.rules.gate.length / 2, band.p[1] + rules.poly_endcap)
+                   x + canvas.rules.gate.length / 2, top)
         if gate.contact:
             canvas.centred("poly", x, y_contact, pad_x, pad_y)
             canvas.centred("licon1", x, y_contact, size, size)
@@ -295,11 +304,15 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
     n_top_li = li_pad_bottom - rules.li_space
     p_bottom_li = li_pad_top + rules.li_space
     vss_y, supply_y = canvas.rules.rail.contact_y
+    supplies = rails[1] if isinstance(rails[1], tuple) else (rails[1],)
     step = canvas.rules.grid.manufacturing
     least_li = math.ceil(rules.li_area / rules.li_width / step) * step + step     # li.6, one grid step over
     for index, (x, contact) in enumerate(placed.contacts):
         wn = min(gate.wn for gate in placed.neighbours[index])
-        wp = min(gate.wp for gate in placed.neighbours[index])
+        p_widths = [gate.wp for gate in placed.neighbours[index] if gate.wp is not None]
+        if contact.p and not p_widths:
+            raise DrawError(f"{canvas.name}: p contact {index} ({contact.p}) has no pfet beside it")
+        wp = min(p_widths, default=0.0)
         spans = {}
         if contact.n:
             cuts = cut_span(band.n[0] + rules.diff_encl_licon_end,
@@ -318,7 +331,7 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
             if not cuts:
                 raise DrawError(f"{canvas.name}: p contact {index} ({contact.p}) holds no licon")
             high = cuts[0][1] + rules.li_encl_licon_end
-            if contact.p == rails[1]:
+            if contact.p in supplies:
                 high = max(high, supply_y + rules.mcon_size / 2)
             low = cuts[-1][0] - rules.li_encl_licon_end
             spans["p"] = [low, max(high, low + least_li), cuts]
@@ -334,7 +347,7 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
             for side, (low, high, _) in spans.items():
                 canvas.box("li1", x - rules.li_width / 2, low, x + rules.li_width / 2, high)
         for side, (low, high, _) in spans.items():
-            if (side == "n" and contact.n == rails[0]) or (side == "p" and contact.p == rails[1]):
+            if (side == "n" and contact.n == rails[0]) or (side == "p" and contact.p in supplies):
                 mcon(canvas, x, vss_y if side == "n" else supply_y)
         placed.li[index] = {side: (low, high) for side, (low, high, _) in spans.items()}
     placed.n_top_li, placed.p_bottom_li = n_top_li, p_bottom_li

@@ -118,3 +118,37 @@ def test_break_keeps_difftap_spacing_after_any_contact(rules, wide):
     gaps = [right.bbox().left - left.bbox().right for left, right in zip(pieces, pieces[1:])
             if left.bbox().bottom == right.bbox().bottom]
     assert gaps and min(gaps) * canvas.layout.dbu == pytest.approx(rules.rules.difftap_space)
+
+
+def test_nfet_alone_leaves_the_p_band_empty(rules):
+    canvas = Canvas("pull_down", rules)
+    placed = devices.strip(canvas, [Diffusion("Q", None), Gate("A", 0.7, None), Diffusion("VSS", None),
+                                    Gate("A", 0.7, None), Diffusion("Q", "Q", cross=True), Gate("Q", 0.42, 0.42),
+                                    Diffusion("VSS", "VDD")], 1.0, rails=("VSS", ("VDDL", "VDD")))
+    dbu = canvas.layout.dbu
+    p_band = db.Region(db.Box(0, round(rules.band.n[1] / dbu) + 1, 10**6, round(rules.row.height / dbu)))
+    p_diffusion = region(canvas, "diff") & p_band
+    assert p_diffusion.count() == 1
+    # the p run starts beside the last nfet alone with a full contact end
+    edge = rules.rules.licon_size / 2 + rules.rules.diff_encl_licon
+    assert p_diffusion.bbox().left * dbu == pytest.approx(placed.contacts[2][0] - edge)
+    # poly of the nfets alone stops at their pads, short of the p band
+    poly_top = max(piece.bbox().top for piece in region(canvas, "poly").each()
+                   if piece.bbox().center().x < placed.contacts[2][0] / dbu) * dbu
+    assert poly_top < rules.band.p[1] - 1.0
+    assert gates(canvas).count() == 4
+
+
+def test_p_contact_with_no_pfet_beside_it_fails(rules):
+    with pytest.raises(DrawError, match="has no pfet beside it"):
+        devices.strip(Canvas("no_pfet", rules), [Diffusion("Q", "Q"), Gate("A", 0.7, None), Diffusion("VSS", None)], 1.0)
+
+
+def test_both_supplies_of_a_split_strip_reach_the_rail(rules):
+    canvas = Canvas("split", rules)
+    devices.strip(canvas, [Diffusion("Y", "VDDL"), Gate("A", 0.5, 1.0), Diffusion("Y", "Y"), BREAK,
+                           Diffusion("Z", "VDD"), Gate("B", 0.5, 1.0), Diffusion("Z", "Z")], 1.0,
+                  rails=("VSS", ("VDDL", "VDD")))
+    dbu = canvas.layout.dbu
+    rail_row = db.Region(db.Box(0, round(rules.rail.supply[0] / dbu), 10**6, round(rules.rail.supply[1] / dbu)))
+    assert (region(canvas, "mcon") & rail_row).count() == 2

@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from daslice import wells
-from daslice.cells import GENERATORS
+from daslice.cells import GENERATORS, SLICES
 from daslice.devices import Canvas
 
 
@@ -26,7 +26,9 @@ def test_every_well_holds_a_tap_on_its_supply(cell):
     assert wells.untapped_wells(cell) == []
 
 
-def test_pins_on_the_planned_tracks(cell, rules):
+@pytest.mark.parametrize("name", SLICES)
+def test_pins_on_the_planned_tracks(name, rules):
+    cell = GENERATORS[name](rules)
     tracks = dict(zip("A B S".split(), rules.met3.tracks))
     for net, y in tracks.items():
         (layer, (x0, y0, x1, y1)), = pins(cell, net)
@@ -65,3 +67,36 @@ def test_tap_on_the_wrong_supply_is_reported(rules):
     devices.tap(canvas, "ntap", 0.18, 0.59, 2.93, 3.22, 3.09)
     problems = wells.untapped_wells(canvas)
     assert any("tied to VSS, not to VDD or VDDL" in problem for problem in problems)
+
+
+def test_level_shifter_pins_and_split_supply(rules):
+    cell = GENERATORS["daslice_lsbuf_lh"](rules)
+    width = cell.shapes("prBoundary").bbox().width() * cell.layout.dbu
+    y = rules.met3.tracks[2]
+    (layer, (x0, y0, x1, y1)), = pins(cell, "A")
+    assert layer == "met3" and x0 == 0.0 and (y0 + y1) / 2 == pytest.approx(y)
+    (layer, (x0, y0, x1, y1)), = pins(cell, "X")
+    assert layer == "met3" and x1 == pytest.approx(width) and (y0 + y1) / 2 == pytest.approx(y)
+    (_, low), = pins(cell, "VDDL")
+    (_, high), = pins(cell, "VDD")
+    assert low[0] == 0.0 and high[2] == pytest.approx(width) and low[2] < high[0]
+
+    # one well under each rail, far enough apart for different potentials
+    dbu = cell.layout.dbu
+    wells = sorted((box.bbox() for box in cell.shapes("nwell").merged().each()), key=lambda box: box.left)
+    assert len(wells) == 2
+    assert (wells[1].left - wells[0].right) * dbu >= rules.rules.nwell_space - 1e-9
+    assert wells[0].left * dbu == 0.0 and wells[0].right * dbu <= low[2] + 1e-9
+    assert wells[1].left * dbu >= high[0] - 1e-9
+
+
+@pytest.mark.parametrize("name", sorted(set(GENERATORS) - set(SLICES)))
+def test_column_routing_tracks_stay_free(name, rules):
+    # the column routes the boundary row's carry over met3 tracks 0 and 1 of these cells
+    cell = GENERATORS[name](rules)
+    dbu = cell.layout.dbu
+    width = round(cell.shapes("prBoundary").bbox().width())
+    half = rules.met3.width / 2 + rules.rules.met3_space
+    for y in rules.met3.tracks[:2]:
+        lane = db.Region(db.Box(0, round((y - half) / dbu), width, round((y + half) / dbu)))
+        assert (cell.shapes("met3") & lane).is_empty()

@@ -12,11 +12,13 @@ elif [ $# -gt 0 ]; then
   echo "usage: run.sh [--extracted]" >&2
   exit 2
 fi
-decks="cma_sizing afa4_sizing afa5_sizing afa6_sizing ama1_sizing loa_sizing cma_chain afa6_chain ama1_chain"
+decks="cma_sizing afa4_sizing afa5_sizing afa6_sizing ama1_sizing loa_sizing lsbuf_sizing cma_chain afa6_chain ama1_chain"
 # the approximate slices also run in the low rows, at VDDL
 corners_of() {
   case $1 in
     afa4_* | afa5_* | afa6_* | ama1_* | loa_*) echo "tt ss tt_low ss_low" ;;
+    # the level shifter's pull-downs are sized where the nfet is weakest against the pfet
+    lsbuf_*) echo "tt ss fs_cold tt_090" ;;
     *) echo "tt ss" ;;
   esac
 }
@@ -25,19 +27,21 @@ mkdir -p "$work"
 
 # CORNERS
 {
-  # name, process, supply of the cell, swing of A and B, temperature; in a column the low rows
-  # take A and B at the full swing of VDD and only CIN from a slice on VDDL
-  while read -r corner process supply swing temp; do
+  # name, process, supply of the cell, swing of A and B, temperature, VDDL; in a column the low
+  # rows take A and B at the full swing of VDD and only CIN from a slice on VDDL
+  while read -r corner process supply swing temp low; do
     echo ".lib $corner"
     echo ".lib $models $process"
-    echo ".param supply=$supply vin=$swing"
+    echo ".param supply=$supply vin=$swing vddl=$low"
     echo ".temp $temp"
     echo ".endl $corner"
   done <<END
-tt tt 1.80 1.80 25
-ss ss 1.60 1.60 100
-tt_low tt 1.20 1.80 25
-ss_low ss 1.08 1.60 100
+tt tt 1.80 1.80 25 1.20
+ss ss 1.60 1.60 100 1.08
+tt_low tt 1.20 1.80 25 1.20
+ss_low ss 1.08 1.60 100 1.08
+fs_cold fs 1.95 1.95 -40 1.08
+tt_090 tt 1.80 1.80 25 0.90
 END
 } > "$work/corners.lib"
 

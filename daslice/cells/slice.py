@@ -1,5 +1,7 @@
 import math
 
+import klayout.db as db
+
 from daslice import devices
 from daslice.devices import Canvas, DrawError
 
@@ -25,35 +27,56 @@ class Slice:
     def gate(self, net, nfet, pfet):
         return devices.Gate(net, self.width(nfet), self.width(pfet))
 
-    def strip(self, sequence):
-        self.placed = devices.strip(self.canvas, sequence, self.rules.carry.track_x, rails=("VSS", self.supply))
+    def pull_down(self, net, nfet):
+        """An nfet with nothing above it in the p band."""
+        return devices.Gate(net, self.width(nfet), None)
+
+    def strip(self, sequence, supplies=None):
+        supplies = supplies or self.supply
+        self.placed = devices.strip(self.canvas, sequence, self.rules.carry.track_x, rails=("VSS", supplies))
         return self.placed
 
     def x(self, kind, index):
         return (self.placed.gates if kind == "g" else self.placed.contacts)[index][0]
 
-    def finish(self):
+    def finish(self, segments=None, ntaps=()):
+        """Rails, wells, implants and taps around the strip.
+
+        segments: (x0, x1, supply) spans of the top rail, each over its own n well; None is the cell's
+        right edge, and the default is one span of the cell's supply. ntaps: (x0, x1, supply) taps in the
+        p band for wells that the tap column at the left end does not reach.
+        """
         canvas, rules = self.canvas, self.rules
         grid = rules.grid.width
         width = math.ceil((self.placed.right + rules.rules.nwell_encl_pdiff) / grid - 1e-9) * grid
         self.cell_width = width = round(width, 3)
         height = rules.row.height
+        segments = [(x0, width if x1 is None else x1, net) for x0, x1, net in (segments or [(0.0, None, self.supply)])]
 
         canvas.pin("VSS", "met1", 0.0, rules.rail.vss[0], width, rules.rail.vss[1])
-        canvas.pin(self.supply, "met1", 0.0, rules.rail.supply[0], width, rules.rail.supply[1])
-        canvas.box("nwell", 0.0, rules.band.nwell_bottom, width, height)
+        for x0, x1, net in segments:
+            canvas.pin(net, "met1", x0, rules.rail.supply[0], x1, rules.rail.supply[1])
+            canvas.box("nwell", x0, rules.band.nwell_bottom, x1, height)
 
         # implants: the tap column is the opposite of the bands, and the nsdm under the ptap island
         # keeps stacked rows free of implant corners that touch
         island = rules.tap.implant_x
+        reach = rules.rules.implant_encl_diff
         canvas.box("nsdm", island, 0.0, width, rules.band.implant_edge)
         canvas.box("nsdm", 0.0, 0.0, island, rules.tap.ptap_island[0])
-        canvas.box("psdm", island, rules.band.implant_edge, width, height)
+        psdm = db.Region(db.Box(canvas.dbu(island), canvas.dbu(rules.band.implant_edge), canvas.dbu(width), canvas.dbu(height)))
+        for x0, x1, net in ntaps:
+            canvas.box("nsdm", x0 - reach, rules.tap.ntap_island[0], x1 + reach, rules.tap.ntap_island[1])
+            psdm -= db.Region(db.Box(canvas.dbu(x0 - reach), canvas.dbu(rules.tap.ntap_island[0]),
+                                     canvas.dbu(x1 + reach), canvas.dbu(rules.tap.ntap_island[1])))
+        canvas.cell.shapes(canvas.index["psdm"]).insert(psdm)
         canvas.box("psdm", 0.0, rules.tap.ptap_island[0], island, rules.tap.ptap_island[1])
         canvas.box("nsdm", 0.0, rules.tap.ntap_island[0], island, rules.tap.ntap_island[1])
         vss_y, supply_y = rules.rail.contact_y
         devices.tap(canvas, "ptap", *rules.tap.x, *rules.tap.ptap_y, vss_y)
         devices.tap(canvas, "ntap", *rules.tap.x, *rules.tap.ntap_y, supply_y)
+        for x0, x1, net in ntaps:
+            devices.tap(canvas, "ntap", x0, x1, *rules.tap.ntap_y, supply_y)
         canvas.box("prBoundary", 0.0, 0.0, width, height)
         return canvas
 
@@ -95,13 +118,18 @@ class Slice:
     def carry_in(self, gates):
         """CIN from the carry track at the bottom edge, low across the cell on met2, with a stub up to
         each gate that takes it."""
+        rules = self.rules
+        half = rules.carry.width / 2
+        self.canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, rules.met2.cin_y[1])
+        self.low_met2(rules.carry.track_x - half, gates)
+
+    def low_met2(self, x0, gates):
+        """A met2 run on the low track from x0 to the last of the gates, with a stub up to each."""
         canvas, rules = self.canvas, self.rules
         width = rules.rules.met2_width
-        half = rules.carry.width / 2
         low, high = rules.met2.cin_y
         gate_y = rules.channel.gate_contact_y
-        canvas.pin("CIN", "met2", rules.carry.track_x - half, 0.0, rules.carry.track_x + half, high)
-        canvas.box("met2", rules.carry.track_x - half, low, max(self.x("g", index) for index in gates) + width / 2, high)
+        canvas.box("met2", x0, low, max(self.x("g", index) for index in gates) + width / 2, high)
         for index in gates:
             x = self.x("g", index)
             devices.gate_mcon(canvas, x)
@@ -127,8 +155,8 @@ class Slice:
         bottom = y - rules.rules.via_size / 2 - rules.rules.met2_encl_via_end
         canvas.pin("COUT", "met2", x - half, bottom, x + half, rules.row.height)
 
-    def sum_out(self, contact, side, y_mcon):
-        """S from a contact's li1 up to the S met3 track at the right edge."""
+    def sum_out(self, contact, side, y_mcon, net="S"):
+        """S (or another output) from a contact's li1 up to met3 track 2 at the right edge."""
         canvas, rules = self.canvas, self.rules
         x = self.x("s", contact)
         y_pin = rules.met3.tracks[2]
@@ -141,4 +169,4 @@ class Slice:
         step = rules.grid.manufacturing
         span = math.ceil(rules.rules.met3_area / rules.met3.width / step) * step + step
         start = min(x - rules.met3.width / 2, self.cell_width - span)
-        self.met3_track("S", 2, round(round(start / step) * step, 3), self.cell_width)
+        self.met3_track(net, 2, round(round(start / step) * step, 3), self.cell_width)
