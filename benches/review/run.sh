@@ -8,22 +8,32 @@ mkdir -p "$work"
 
 # CORNERS
 {
-  while read -r corner process supply temp; do
+  while read -r corner process supply temp low; do
     echo ".lib $corner"
     echo ".lib $pdk/libs.tech/combined/sky130.lib.spice $process"
-    echo ".param supply=$supply"
+    echo ".param supply=$supply vddl=$low"
     echo ".temp $temp"
     echo ".endl $corner"
   done <<END
-tt tt 1.80 25
-ss ss 1.60 100
+tt tt 1.80 25 1.20
+ss ss 1.60 100 1.08
+fs_cold fs 1.95 -40 1.08
+tt_090 tt 1.80 25 0.90
 END
 } > "$work/corners.lib"
+
+# the level shifter is sized where its pull-downs are weakest against the latch
+corners_of() {
+  case $1 in
+    ls_*) echo "tt ss fs_cold tt_090" ;;
+    *) echo "tt ss" ;;
+  esac
+}
 
 # RUNS
 status=0
 for deck in "$@"; do
-  for corner in tt ss; do
+  for corner in $(corners_of "$deck"); do
     run="$work/${deck}_$corner"
     mkdir -p "$run"
     ln -sf "$pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" "$run/kit.spice"
