@@ -42,3 +42,24 @@ def test_bad_logs_fail():
         figures.carry_chain(figures.read(CASES / "chain_short.out"))
     with pytest.raises(figures.FigureError, match="no rising and falling delays of s"):
         figures.mismatch(figures.read(CASES / "rise_slower_first.out"), "s")
+
+
+@pytest.mark.parametrize("case, pin, worst", [("x_worse_path_last.out", "iso", 0.375),
+                                              ("x_worse_path_first.out", "a", 0.5)])
+def test_worst_path_in_either_order(case, pin, worst):
+    found = figures.worst_path(figures.read(CASES / case), "x")
+    assert found[0] == pin and found[3] == pytest.approx(worst)
+
+
+def test_paths_are_not_pooled():
+    result = figures.paths(figures.read(CASES / "x_worse_path_last.out"), "x")
+    assert sorted(result) == ["a", "iso"]
+    assert result["a"] == (pytest.approx(1.0e-10), pytest.approx(0.9e-10), pytest.approx(0.1))
+    assert result["iso"][2] == pytest.approx(0.375)
+
+
+def test_path_without_a_fall_fails():
+    with pytest.raises(figures.FigureError, match="no rising and falling delays of x_iso"):
+        figures.paths(figures.read(CASES / "x_path_short.out"), "x")
+    with pytest.raises(figures.FigureError, match="no delays of x by input"):
+        figures.paths(figures.read(CASES / "fall_slower.out"), "x")

@@ -40,6 +40,22 @@ def mismatch(figures, output):
     return rise, fall, abs(rise - fall) / max(rise, fall)
 
 
+def paths(figures, output):
+    """Rise/fall mismatch of one output for each input on its own, from delays named
+    output_INPUT_SIDE_rise and _fall."""
+    pattern = re.compile(rf"^{output}_([a-z0-9]+)_\d+_(rise|fall)$")
+    inputs = sorted({match[1] for name in figures if (match := pattern.match(name))})
+    if not inputs:
+        raise FigureError(f"no delays of {output} by input")
+    return {pin: mismatch(figures, f"{output}_{pin}") for pin in inputs}
+
+
+def worst_path(figures, output):
+    """The input whose path to the output has the larger mismatch, with its rise, fall and mismatch."""
+    pin, values = max(paths(figures, output).items(), key=lambda item: item[1][2])
+    return (pin, *values)
+
+
 def carry_chain(figures, stages=8):
     """Per-stage carry delays, their slowest and their sum, for rising and for falling carry."""
     result = {}
@@ -65,6 +81,14 @@ def main(logs):
                 rise, fall, worst = mismatch(figures, output)
                 print(f"{run}: {output} slowest rise {rise * 1e12:.0f} ps, slowest fall {fall * 1e12:.0f} ps, "
                       f"mismatch {worst:.3f}")
+        # the isolation cell is judged path by path, because pooling hides the faster path
+        if any(name.startswith("x_") for name in figures):
+            for pin, (rise, fall, worst) in paths(figures, "x").items():
+                print(f"{run}: x from {pin} rise {rise * 1e12:.0f} ps, fall {fall * 1e12:.0f} ps, mismatch {worst:.3f}")
+                if f"energy_{pin}" in figures:
+                    print(f"{run}: x from {pin} energy per rise and fall {figures[f'energy_{pin}'] * 1e15:.1f} fJ")
+            pin, rise, fall, worst = worst_path(figures, "x")
+            print(f"{run}: x worst path from {pin}, mismatch {worst:.3f}")
     return 0
 
 
