@@ -55,7 +55,7 @@ def test_rails_just_inside_and_just_past_met1_spacing(tmp_path, table_text):
                                         ("daslice_afa4", "afa4_sizing.sp"), ("daslice_afa5", "afa5_sizing.sp"),
                                         ("daslice_afa6", "afa6_sizing.sp"), ("daslice_afa6", "afa6_chain.sp"),
                                         ("daslice_ama1", "ama1_sizing.sp"), ("daslice_ama1", "ama1_chain.sp"),
-                                        ("daslice_loa", "loa_sizing.sp")])
+                                        ("daslice_loa", "loa_sizing.sp"), ("daslice_iso0", "iso0_sizing.sp")])
 def test_sizing_decks_use_the_table_widths(rules, cell, deck):
     import re
     text = (rule_table.TABLE.parent.parent / "benches" / "sizing" / deck).read_text()

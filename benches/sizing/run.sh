@@ -12,7 +12,7 @@ elif [ $# -gt 0 ]; then
   echo "usage: run.sh [--extracted]" >&2
   exit 2
 fi
-decks="cma_sizing afa4_sizing afa5_sizing afa6_sizing ama1_sizing loa_sizing cma_chain afa6_chain ama1_chain"
+decks="cma_sizing afa4_sizing afa5_sizing afa6_sizing ama1_sizing loa_sizing iso0_sizing cma_chain afa6_chain ama1_chain"
 # the approximate slices also run in the low rows, at VDDL
 corners_of() {
   case $1 in
