@@ -22,7 +22,7 @@ SCHEMA = {
     "met2": {"cin_y": "span"},
     "met3": {"width": "um", "tracks": "lengths", "kept": "lengths"},
     "carry": {"track_x": "um", "width": "um"},
-    "isolation": {"track_x": "um"},
+    "isolation": {"track_x": "um", "width": "um"},
     "strap": {"layer": "name", "width": "um"},
     "rules": {name: "um" for name in (
         "difftap_width difftap_space nwell_encl_pdiff ndiff_to_nwell nwell_encl_ntap ptap_to_nwell "

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from daslice import wells
+from daslice import golden, wells
 from daslice.cells import GENERATORS
 from daslice.devices import Canvas
 
@@ -9,6 +9,16 @@ from daslice.devices import Canvas
 @pytest.fixture(scope="module", params=sorted(GENERATORS))
 def cell(request, rules):
     return GENERATORS[request.param](rules)
+
+
+@pytest.fixture(scope="module", params=sorted(golden.CELLS))
+def slice_cell(request, rules):
+    return GENERATORS[request.param](rules)
+
+
+@pytest.fixture(scope="module")
+def iso0(rules):
+    return GENERATORS["daslice_iso0"](rules)
 
 
 def pins(cell, net):
@@ -26,7 +36,8 @@ def test_every_well_holds_a_tap_on_its_supply(cell):
     assert wells.untapped_wells(cell) == []
 
 
-def test_pins_on_the_planned_tracks(cell, rules):
+def test_pins_on_the_planned_tracks(slice_cell, rules):
+    cell = slice_cell
     tracks = dict(zip("A B S".split(), rules.met3.tracks))
     for net, y in tracks.items():
         (layer, (x0, y0, x1, y1)), = pins(cell, net)
@@ -40,12 +51,45 @@ def test_pins_on_the_planned_tracks(cell, rules):
         assert layer == "met2" and (x0 + x1) / 2 == pytest.approx(rules.carry.track_x) and y0 == 0.0
 
 
-def test_isolation_track_is_free(cell, rules):
-    dbu = cell.layout.dbu
-    x = round(rules.isolation.track_x / dbu)
-    half = round((rules.rules.met2_width / 2 + rules.rules.met2_space) / dbu)
-    lane = db.Region(db.Box(x - half, 0, x + half, round(rules.row.height / dbu)))
-    assert (cell.shapes("met2") & lane).is_empty()
+# ISOLATION CELL
+
+def test_iso0_pin_on_the_isolation_track(iso0, rules):
+    (layer, (x0, y0, x1, y1)), = pins(iso0, "ISO")
+    assert layer == "met2"
+    assert (x0 + x1) / 2 == pytest.approx(rules.isolation.track_x)
+    assert (y0, y1) == (0.0, pytest.approx(rules.row.height))
+
+
+def test_iso0_a_and_x_on_the_s_track(iso0, rules):
+    width = iso0.shapes("prBoundary").bbox().width() * iso0.layout.dbu
+    y = rules.met3.tracks[2]
+    (layer, (x0, y0, x1, y1)), = pins(iso0, "A")
+    assert layer == "met3" and (y0 + y1) / 2 == pytest.approx(y) and x0 == 0.0
+    (layer, (x0, y0, x1, y1)), = pins(iso0, "X")
+    assert layer == "met3" and (y0 + y1) / 2 == pytest.approx(y) and x1 == pytest.approx(width)
+
+
+def met3_on_column_tracks(canvas, rules):
+    """met3 of a cell within spacing of the A and B tracks, which the column routes across it."""
+    dbu = canvas.layout.dbu
+    reach = rules.met3.width / 2 + rules.rules.met3_space
+    bounds = canvas.shapes("prBoundary").bbox()
+    lanes = db.Region()
+    for y in rules.met3.tracks[:2]:
+        lanes.insert(db.Box(bounds.left, round((y - reach) / dbu), bounds.right, round((y + reach) / dbu)))
+    return canvas.shapes("met3") & lanes
+
+
+def test_iso0_leaves_the_column_tracks_free(iso0, rules):
+    assert met3_on_column_tracks(iso0, rules).is_empty()
+
+
+@pytest.mark.parametrize("bottom, caught", [(2.17, False), (2.165, True)])
+def test_met3_just_past_a_column_track_is_caught(rules, bottom, caught):
+    canvas = Canvas("met3_probe", rules)
+    canvas.box("prBoundary", 0.0, 0.0, 2.0, rules.row.height)
+    canvas.box("met3", 0.0, bottom, 2.0, bottom + 0.34)
+    assert (not met3_on_column_tracks(canvas, rules).is_empty()) == caught
 
 
 def test_untapped_well_is_reported(rules):

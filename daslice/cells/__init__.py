@@ -1,4 +1,4 @@
-from daslice.cells import afa4, afa5, afa6, ama1, cma, loa
+from daslice.cells import afa4, afa5, afa6, ama1, cma, iso0, loa
 
 GENERATORS = {
     "daslice_cma": cma.draw,
@@ -7,4 +7,5 @@ GENERATORS = {
     "daslice_afa6": afa6.draw,
     "daslice_ama1": ama1.draw,
     "daslice_loa": loa.draw,
+    "daslice_iso0": iso0.draw,
 }
