@@ -63,6 +63,30 @@ Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schema
 | COUT | met2 | carry track at x = 1.15 um, top edge |
 | VSS, VDD | met1 | rails at the bottom and the top of the row |
 
+### Isolation cell
+
+daslice_iso0 gives X = A and not ISO. It follows the level shifter on every low-domain output of a column, so both inputs arrive at the swing of VDD and the cell runs on VDD alone. An inverter makes AN from A, and a NOR2 of ISO and AN drives X. The cell is 4.14 x 3.40 um (14.1 um2) and holds 8 transistors.
+
+The NOR is the only stage between ISO and X, so that path cannot borrow balance from the inverter. With one 0.42 um nfet on ISO, the series pfets must be wider than one finger of the p band allows, so AN drives two fingers (MN3 and MN4, MP3 and MP4) and the inverter is sized to rebalance the A path.
+
+| Pin | Layer | Place |
+|---|---|---|
+| A | met3 | track at y = 2.38 um, from the left edge, where the level shifter's X ends |
+| X | met3 | track at y = 2.38 um, to the right edge |
+| ISO | met2 | isolation track at x = 2.17 um, full height, so stacked isolation cells join by abutment |
+| VSS, VDD | met1 | rails at the bottom and the top of the row |
+
+The met3 tracks at y = 1.02 and 1.70 um carry no metal in this cell, because the column routes across it on them.
+
+The table gives the rise/fall mismatch of each path on its own, A to X with ISO low and ISO to X with A high, with a 50 ps ramp and 5 fF on X, from the same sizing runs as the slices. Delays are rise / fall. The specification bounds the worse path at 0.15.
+
+| Path | tt | ss | tt, extracted | ss, extracted |
+|---|---|---|---|---|
+| A to X | 0.017 (96 / 95 ps) | 0.007 (139 / 140 ps) | 0.023 (117 / 120 ps) | 0.035 (171 / 177 ps) |
+| ISO to X | 0.088 (79 / 72 ps) | 0.118 (105 / 119 ps) | 0.103 (86 / 77 ps) | 0.104 (113 / 126 ps) |
+
+The ISO path rises through two pfets and falls through one nfet, and the two corners move those about 25% apart: its rise is the slower one at tt and its fall at ss. No choice of widths brings both corners much under 0.10 in schematic, so we balanced the AN fingers on the extracted netlist. From VDD, one rise and one fall of X take 49 fJ from A and 36 fJ from ISO at tt after extraction, the 5 fF load included.
+
 ## Golden model
 
 `daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model.
@@ -77,7 +101,7 @@ make views    # copy the rebuilt LEF over the committed files in lef/
 
 `.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the decks behind the design review's second reading.
 
-Signoff plants two faults in a copy of the project: `tests/faults/afa6_swap_ab.patch` swaps A and B in the AFA6 generator and CDL together and is caught by the logic check, and `tests/faults/afa6_swap_ab_layout.patch` swaps them in the generator only and is caught by LVS.
+Signoff plants three faults in a copy of the project. `tests/faults/afa6_swap_ab.patch` swaps A and B in the AFA6 generator and CDL together and is caught by the logic check, and `tests/faults/afa6_swap_ab_layout.patch` swaps them in the generator only and is caught by LVS. `tests/faults/iso_enable_inverted.patch` puts an inverter on ISO in front of the NOR of daslice_iso0, in the generator and CDL together, and is caught by the logic check.
 
 ## Required tools
 
