@@ -147,8 +147,9 @@ this table exists yet.
        ls_cross_cut (layout only) must fail lvs and ls_cross_cut_schematic
        (layout and CDL) must fail logic.
      - The fault entries, with each patched copy simulated once and its log
-       checked for singular-matrix warnings (see Planted faults below). Open
-       under ``fault:iso_enable_inverted``, ``fault:ls_cross_cut`` and
+       checked for singular-matrix warnings (see Planted faults below).
+       iso_enable_inverted is caught by ``logic:daslice_iso0``. The level
+       shifter's faults are open under ``fault:ls_cross_cut`` and
        ``fault:ls_cross_cut_schematic``.
    * - R7
      - medium
@@ -221,7 +222,11 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
    * - iso_enable_inverted
      - An inverter on ISO at the NOR input, in the generator and CDL (logic on
        daslice_iso0, and afa6_nab4_errors).
-     - Open under ``fault:iso_enable_inverted``.
+     - Caught by ``logic:daslice_iso0``, where X differs from the model in 24
+       of 48 steps at tt and at ss. The logic logs of the copy at both corners
+       hold no singular-matrix warning (read after ``signoff run
+       signoff/daslice.toml --only faults``). The afa6_nab4_errors part waits
+       for the column bench.
 
 Second reading
 ==============
@@ -282,8 +287,9 @@ run, and all five hold for the plan as it stood. The decks are in
        alone is 0.70. At ss the figures are 0.16 pooled and 0.71 from SLEEP.
      - Mismatch of A to X and of ISO to X, each on its own, the worse
        reported.
-     - iso_mismatch. The cell is open under ``cell:daslice_iso0`` and the
-       row under ``daslice:spec:*``.
+     - iso_mismatch, open under ``daslice:spec:*`` until the boundary bench.
+       The sizing run of daslice_iso0 already reports each path on its own
+       (figures in the README).
    * - R13
      - medium
      - The energy additions followed the VDDL-off phase with no step that
