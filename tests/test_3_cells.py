@@ -1,14 +1,24 @@
 import klayout.db as db
 import pytest
 
-from daslice import wells
-from daslice.cells import GENERATORS, SLICES
+from daslice import golden, wells
+from daslice.cells import GENERATORS
 from daslice.devices import Canvas
 
 
 @pytest.fixture(scope="module", params=sorted(GENERATORS))
 def cell(request, rules):
     return GENERATORS[request.param](rules)
+
+
+@pytest.fixture(scope="module", params=sorted(golden.CELLS))
+def slice_cell(request, rules):
+    return GENERATORS[request.param](rules)
+
+
+@pytest.fixture(scope="module")
+def iso0(rules):
+    return GENERATORS["daslice_iso0"](rules)
 
 
 def pins(cell, net):
@@ -26,9 +36,8 @@ def test_every_well_holds_a_tap_on_its_supply(cell):
     assert wells.untapped_wells(cell) == []
 
 
-@pytest.mark.parametrize("name", SLICES)
-def test_pins_on_the_planned_tracks(name, rules):
-    cell = GENERATORS[name](rules)
+def test_pins_on_the_planned_tracks(slice_cell, rules):
+    cell = slice_cell
     tracks = dict(zip("A B S".split(), rules.met3.tracks))
     for net, y in tracks.items():
         (layer, (x0, y0, x1, y1)), = pins(cell, net)
@@ -42,12 +51,67 @@ def test_pins_on_the_planned_tracks(name, rules):
         assert layer == "met2" and (x0 + x1) / 2 == pytest.approx(rules.carry.track_x) and y0 == 0.0
 
 
-def test_isolation_track_is_free(cell, rules):
+# ISOLATION CELL
+
+def test_iso0_pin_on_the_isolation_track(iso0, rules):
+    (layer, (x0, y0, x1, y1)), = pins(iso0, "ISO")
+    assert layer == "met2"
+    assert (x0 + x1) / 2 == pytest.approx(rules.isolation.track_x)
+    assert (y0, y1) == (0.0, pytest.approx(rules.row.height))
+
+
+def test_iso0_a_and_x_on_the_s_track(iso0, rules):
+    width = iso0.shapes("prBoundary").bbox().width() * iso0.layout.dbu
+    y = rules.met3.tracks[2]
+    (layer, (x0, y0, x1, y1)), = pins(iso0, "A")
+    assert layer == "met3" and (y0 + y1) / 2 == pytest.approx(y) and x0 == 0.0
+    (layer, (x0, y0, x1, y1)), = pins(iso0, "X")
+    assert layer == "met3" and (y0 + y1) / 2 == pytest.approx(y) and x1 == pytest.approx(width)
+
+
+def met3_on_column_tracks(canvas, rules):
+    """met3 of a cell within spacing of the A and B tracks, which the column routes across it."""
+    dbu = canvas.layout.dbu
+    reach = rules.met3.width / 2 + rules.rules.met3_space
+    bounds = canvas.shapes("prBoundary").bbox()
+    lanes = db.Region()
+    for y in rules.met3.tracks[:2]:
+        lanes.insert(db.Box(bounds.left, round((y - reach) / dbu), bounds.right, round((y + reach) / dbu)))
+    return canvas.shapes("met3") & lanes
+
+
+@pytest.mark.parametrize("name", ["daslice_lsbuf_lh", "daslice_iso0"])
+def test_boundary_cells_leave_the_column_tracks_free(name, rules):
+    assert met3_on_column_tracks(GENERATORS[name](rules), rules).is_empty()
+
+
+def test_level_shifter_pins_and_split_supply(rules):
+    cell = GENERATORS["daslice_lsbuf_lh"](rules)
+    width = cell.shapes("prBoundary").bbox().width() * cell.layout.dbu
+    y = rules.met3.tracks[2]
+    (layer, (x0, y0, x1, y1)), = pins(cell, "A")
+    assert layer == "met3" and x0 == 0.0 and (y0 + y1) / 2 == pytest.approx(y)
+    (layer, (x0, y0, x1, y1)), = pins(cell, "X")
+    assert layer == "met3" and x1 == pytest.approx(width) and (y0 + y1) / 2 == pytest.approx(y)
+    (_, low), = pins(cell, "VDDL")
+    (_, high), = pins(cell, "VDD")
+    assert low[0] == 0.0 and high[2] == pytest.approx(width) and low[2] < high[0]
+
+    # one well under each rail, far enough apart for different potentials
     dbu = cell.layout.dbu
-    x = round(rules.isolation.track_x / dbu)
-    half = round((rules.rules.met2_width / 2 + rules.rules.met2_space) / dbu)
-    lane = db.Region(db.Box(x - half, 0, x + half, round(rules.row.height / dbu)))
-    assert (cell.shapes("met2") & lane).is_empty()
+    wells_drawn = sorted((box.bbox() for box in cell.shapes("nwell").merged().each()), key=lambda box: box.left)
+    assert len(wells_drawn) == 2
+    assert (wells_drawn[1].left - wells_drawn[0].right) * dbu >= rules.rules.nwell_space - 1e-9
+    assert wells_drawn[0].left * dbu == 0.0 and wells_drawn[0].right * dbu <= low[2] + 1e-9
+    assert wells_drawn[1].left * dbu >= high[0] - 1e-9
+
+
+@pytest.mark.parametrize("bottom, caught", [(2.17, False), (2.165, True)])
+def test_met3_just_past_a_column_track_is_caught(rules, bottom, caught):
+    canvas = Canvas("met3_probe", rules)
+    canvas.box("prBoundary", 0.0, 0.0, 2.0, rules.row.height)
+    canvas.box("met3", 0.0, bottom, 2.0, bottom + 0.34)
+    assert (not met3_on_column_tracks(canvas, rules).is_empty()) == caught
 
 
 def test_untapped_well_is_reported(rules):
@@ -67,36 +131,3 @@ def test_tap_on_the_wrong_supply_is_reported(rules):
     devices.tap(canvas, "ntap", 0.18, 0.59, 2.93, 3.22, 3.09)
     problems = wells.untapped_wells(canvas)
     assert any("tied to VSS, not to VDD or VDDL" in problem for problem in problems)
-
-
-def test_level_shifter_pins_and_split_supply(rules):
-    cell = GENERATORS["daslice_lsbuf_lh"](rules)
-    width = cell.shapes("prBoundary").bbox().width() * cell.layout.dbu
-    y = rules.met3.tracks[2]
-    (layer, (x0, y0, x1, y1)), = pins(cell, "A")
-    assert layer == "met3" and x0 == 0.0 and (y0 + y1) / 2 == pytest.approx(y)
-    (layer, (x0, y0, x1, y1)), = pins(cell, "X")
-    assert layer == "met3" and x1 == pytest.approx(width) and (y0 + y1) / 2 == pytest.approx(y)
-    (_, low), = pins(cell, "VDDL")
-    (_, high), = pins(cell, "VDD")
-    assert low[0] == 0.0 and high[2] == pytest.approx(width) and low[2] < high[0]
-
-    # one well under each rail, far enough apart for different potentials
-    dbu = cell.layout.dbu
-    wells = sorted((box.bbox() for box in cell.shapes("nwell").merged().each()), key=lambda box: box.left)
-    assert len(wells) == 2
-    assert (wells[1].left - wells[0].right) * dbu >= rules.rules.nwell_space - 1e-9
-    assert wells[0].left * dbu == 0.0 and wells[0].right * dbu <= low[2] + 1e-9
-    assert wells[1].left * dbu >= high[0] - 1e-9
-
-
-@pytest.mark.parametrize("name", sorted(set(GENERATORS) - set(SLICES)))
-def test_column_routing_tracks_stay_free(name, rules):
-    # the column routes the boundary row's carry over met3 tracks 0 and 1 of these cells
-    cell = GENERATORS[name](rules)
-    dbu = cell.layout.dbu
-    width = round(cell.shapes("prBoundary").bbox().width())
-    half = rules.met3.width / 2 + rules.rules.met3_space
-    for y in rules.met3.tracks[:2]:
-        lane = db.Region(db.Box(0, round((y - half) / dbu), width, round((y + half) / dbu)))
-        assert (cell.shapes("met3") & lane).is_empty()

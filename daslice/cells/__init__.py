@@ -1,4 +1,4 @@
-from daslice.cells import afa4, afa5, afa6, ama1, cma, loa, lsbuf
+from daslice.cells import afa4, afa5, afa6, ama1, cma, iso0, loa, lsbuf
 
 GENERATORS = {
     "daslice_cma": cma.draw,
@@ -8,7 +8,6 @@ GENERATORS = {
     "daslice_ama1": ama1.draw,
     "daslice_loa": loa.draw,
     "daslice_lsbuf_lh": lsbuf.draw,
+    "daslice_iso0": iso0.draw,
 }
 
-# cells with the slice pins: A and B in, S out, carry on the carry track
-SLICES = ("daslice_cma", "daslice_afa4", "daslice_afa5", "daslice_afa6", "daslice_ama1", "daslice_loa")
