@@ -54,8 +54,8 @@ meas tran leak_vdd_high avg i(vdd) from=9n to=9.9n
 meas tran leak_vdd_low avg i(vdd) from=17n to=17.9n
 meas tran leak_vddl_high avg i(vddl) from=9n to=9.9n
 meas tran leak_vddl_low avg i(vddl) from=17n to=17.9n
-let energy = -(supply*(q_vdd-8n*(leak_vdd_high+leak_vdd_low)) + low*(q_vddl-8n*(leak_vddl_high+leak_vddl_low)))
-echo "energy = $&energy"
+let energy_a = -(supply*(q_vdd-8n*(leak_vdd_high+leak_vdd_low)) + low*(q_vddl-8n*(leak_vddl_high+leak_vddl_low)))
+echo "energy_a = $&energy_a"
 
 * SETTLED LEVELS
 meas tran x_high find v(x) at=9.9n
