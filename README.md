@@ -13,6 +13,11 @@ Daslice is a SKY130 library of bit-slice cells for approximate ripple-carry adde
 | daslice_ama1 | A CIN + B | (A xnor B) CIN | 20 (20) | 8.28 x 3.40 | 28.2 |
 | daslice_loa | A B | A + B | 12 (12) | 5.52 x 3.40 | 18.8 |
 
+| Boundary cell | Function | Supplies | Transistors | Size (um) | Area (um2) |
+|---|---|---|---|---|---|
+| daslice_lsbuf_lh | X = A, from the swing of VDDL to that of VDD | VDDL, VDD | 16 | 8.28 x 3.40 | 28.2 |
+| daslice_iso0 | X = A and not ISO | VDD | 8 | 4.14 x 3.40 | 14.1 |
+
 The functions are those of Table 1 and equations 1 to 3 of the approximate arithmetic paper, and the transistor counts in brackets are the paper's. Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml`. For comparison, sky130_fd_sc_hd__fa_1 is 20.0 um2, but its row is 2.72 um high and it relies on separate tap cells, while each slice carries its own taps.
 
 Every slice is static CMOS of our own, and every output leaves through an inverter or a gate sized for 5 fF:
@@ -63,6 +68,35 @@ Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schema
 | COUT | met2 | carry track at x = 1.15 um, top edge |
 | VSS, VDD | met1 | rails at the bottom and the top of the row |
 
+### Level shifter
+
+daslice_lsbuf_lh takes A at the swing of VDDL and gives X = A at the swing of VDD. Two inverters on VDDL make AN and AD from A. AD drives three nfet fingers (MN3) that pull QN low, and AN three (MN4) that pull Q low. Q and QN are the nodes of a latch of two cross-coupled inverters on VDD, and an inverter on QN drives X. The latch's nfets keep both nodes driven when VDDL is at 0 V and both pull-downs are off, so X holds its level through a power-down of the low domain.
+
+The plan had one inverter on VDDL. With it, X rises two stages after A (pull-down, output inverter) but falls four stages after it (inverter, pull-down, latch pfet, output inverter), and at the pull-down width that the sizing corner needs, no output inverter brought the mismatch under 0.4 in schematic. The second inverter puts a VDDL stage on the rising path to match the latch pfet on the falling one. A narrow nfet in the first inverter (MN1, 0.55 um) then slows only the rising path, which evens out the two after extraction.
+
+The pull-downs must overcome the latch pfets where the nfet is weakest against the pfet, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V. `bash benches/review/run.sh ls_fight` sets MN3 (2.10 um, gate at VDDL) against MP5 (0.42 um, fully on) with both drains at VDD/2, where the latch trips. MN3 sinks 188 uA against 87 uA at that corner (2.2 times), and 86 uA against 61 uA at tt with VDDL at 0.90 V (1.4 times).
+
+| Pin | Layer | Place |
+|---|---|---|
+| A | met3 | track at y = 2.38 um, from the left edge, where a slice's S ends |
+| X | met3 | track at y = 2.38 um, to the right edge, where the isolation cell's A begins |
+| VDDL | met1 | top rail from x = 0 to 2.615 um, over the input buffer |
+| VDD | met1 | top rail from x = 4.065 um to the right edge, over the latch |
+| VSS | met1 | bottom rail |
+
+Each supply has its own n well, and the two wells are 1.45 um apart over the QN pull-down (nwell.2a asks for 1.27 um). The VDDL well is tapped in the tap column at the left end, the VDD well by an ntap over the Q pull-down. The met3 tracks at y = 1.02 and 1.70 um carry no metal in this cell.
+
+Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bash benches/sizing/run.sh` and `--extracted`. fs_cold is fs at -40 C with VDD at 1.95 V and VDDL at 1.08 V, and tt_090 is tt with VDDL at 0.90 V.
+
+| Corner (VDD / VDDL) | Rise / fall | Mismatch | Rise / fall, extracted | Mismatch, extracted |
+|---|---|---|---|---|
+| tt (1.80 / 1.20 V) | 317 / 309 ps | 0.023 | 433 / 453 ps | 0.046 |
+| ss (1.60 / 1.08 V) | 494 / 462 ps | 0.064 | 694 / 690 ps | 0.005 |
+| fs_cold (1.95 / 1.08 V) | 588 / 464 ps | 0.211 | 935 / 833 ps | 0.109 |
+| tt_090 (1.80 / 0.90 V) | 1218 / 1137 ps | 0.067 | 2024 / 2046 ps | 0.011 |
+
+One rise and one fall of X take 82 fJ from both supplies at tt in schematic and 118 fJ after extraction, the 5 fF load included. That misses the plan's target of 60 fJ. Most of it is the current that flows while a pull-down overcomes a latch pfet, and the charge of the latch nodes, whose wiring adds about 4 fF. The miss is listed in `signoff/pending`.
+
 ### Isolation cell
 
 daslice_iso0 gives X = A and not ISO. It follows the level shifter on every low-domain output of a column, so both inputs arrive at the swing of VDD and the cell runs on VDD alone. An inverter makes AN from A, and a NOR2 of ISO and AN drives X. The cell is 4.14 x 3.40 um (14.1 um2) and holds 8 transistors.
@@ -101,7 +135,15 @@ make views    # copy the rebuilt LEF over the committed files in lef/
 
 `.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the decks behind the design review's second reading.
 
-Signoff plants three faults in a copy of the project. `tests/faults/afa6_swap_ab.patch` swaps A and B in the AFA6 generator and CDL together and is caught by the logic check, and `tests/faults/afa6_swap_ab_layout.patch` swaps them in the generator only and is caught by LVS. `tests/faults/iso_enable_inverted.patch` puts an inverter on ISO in front of the NOR of daslice_iso0, in the generator and CDL together, and is caught by the logic check.
+Signoff plants five faults in a copy of the project.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| afa6_swap_ab | swaps A and B in the AFA6 generator and CDL together | logic on daslice_afa6 |
+| afa6_swap_ab_layout | swaps A and B in the AFA6 generator only | lvs on daslice_afa6 |
+| ls_cross_cut | takes the licons off the drain of the level shifter's latch pfet MP5, in the generator only | lvs on daslice_lsbuf_lh |
+| ls_cross_cut_schematic | the same, with MP5's drain on a net of its own in the CDL, so QN loses its pull-up | logic on daslice_lsbuf_lh |
+| iso_enable_inverted | puts an inverter on ISO in front of the NOR of daslice_iso0, in the generator and CDL together | logic on daslice_iso0 |
 
 ## Required tools
 
