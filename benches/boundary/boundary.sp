@@ -284,6 +284,9 @@ foreach cell ls kit_ls
 end
 
 * VDDL FALLING
+* Gear integration for this run: trapezoidal steps of 20 ns ring by a few nA in the supply
+* current, a hundred times the leakage that this run measures.
+option method=gear
 tran 20n 101.1u
 foreach cell ls kit_ls
   let i_high = abs(i(v{$cell}_offh_vdd))
