@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
 TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
 
-.PHONY: all gds lef views test pytest golden signoff clean
+.PHONY: all gds lef picture views test pytest golden signoff boundary_check clean
 
-all: gds lef
+all: gds lef picture
 
 $(PYTHON):
 	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && $(VENV)/bin/pip install --quiet pytest'
@@ -17,11 +17,16 @@ gds: $(PYTHON)
 lef: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.build lef --out build/lef
 
+# our level shifter and isolation cell beside the kit's, at one scale
+picture: gds
+	$(TIME) $(PYTHON) -m daslice.picture --gds build/gds --out build/pictures/boundary_cells.png
+
 # refresh the committed LEF from the generators
 views: lef
 	cp build/lef/*.lef lef/
 
 test: pytest golden signoff
+	$(MAKE) boundary_check
 
 pytest: $(PYTHON)
 	$(TIME) $(PYTHON) -m pytest -q tests
@@ -32,6 +37,12 @@ golden: $(PYTHON)
 
 signoff: gds lef
 	$(TIME) signoff run signoff/daslice.toml
+
+# figures of the last signoff run's boundary bench against second decks and hand calculations
+BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
+boundary_check: $(PYTHON)
+	$(TIME) sh -c 'signoff extract signoff/daslice.toml $(BOUNDARY_CELLS) && \
+		$(PYTHON) benches/boundary/crosscheck.py --values build/signoff/daslice/spec/values.csv --jobs 3'
 
 clean:
 	rm -rf build

@@ -108,6 +108,8 @@ CHECKS = [
     # STATIC CURRENT, SWING AND LEAKAGE
     Check("ls_static", "op.ls_static_na", "ratio", 0.9, 1.1, "operating point"),
     Check("ls_swing", "op.ls_swing_loss_v", "ratio", 0.9, 1.1, "operating point"),
+    # The bench's window opens 1 us after VDDL falls, while the VDDL side of the cell still discharges,
+    # so its peak may stand somewhat above the DC leakage.
     Check("ls_off_peak", "op.ls_off_leak_na", "ratio", 0.9, 1.5, "operating point with VDDL at 0 V"),
 ]
 
