@@ -98,3 +98,19 @@ def test_ngspice_error_in_log_fails(tmp_path):
     log.write_text("ls_rise_ps = 432.5\nError: measure  x_fall  (trig) : out of interval\n")
     with pytest.raises(crosscheck.CheckError, match="ngspice reported"):
         crosscheck.read_figures(log)
+
+
+@pytest.mark.parametrize("net, supply", [("X", 1.8), ("an", 1.2)])
+def test_hand_energy_counts_a_node_at_its_own_supply(net, supply, tmp_path):
+    cell = dict(high=("VDD",), low=("VDDL",), ground=("VSS",), inputs=("A",))
+    netlist = CASES / "two_inverters.spice"
+    loaded = tmp_path / "loaded.spice"
+    loaded.write_text(netlist.read_text().replace(".ends", f"Cw1 {net} VSS 1e-15\n.ends"))
+    added = crosscheck.hand_energy(loaded, cell, 1.8, 1.2) - crosscheck.hand_energy(netlist, cell, 1.8, 1.2)
+    assert added == pytest.approx(supply ** 2)
+
+
+def test_hand_energy_holds_the_load():
+    cell = dict(high=("VDD",), low=("VDDL",), ground=("VSS",), inputs=("A",))
+    energy = crosscheck.hand_energy(CASES / "two_inverters.spice", cell, 1.8, 1.2)
+    assert crosscheck.LOAD_FF * 1.8 ** 2 < energy < 2 * crosscheck.LOAD_FF * 1.8 ** 2
