@@ -185,6 +185,8 @@ def corners():
 def prepare(deck, corner_name, corner, netlists, work):
     folder = work / f"{deck}_{corner_name}"
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.iterdir():
+        stale.unlink()
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = (HERE / f"{deck}.sp").read_text().splitlines()
     header = [lines[0],
@@ -458,19 +460,21 @@ def report(results):
 def references_of(folders, names, netlists):
     references = {}
     for corner_name, corner in names.items():
-        where = f"{corner_name}"
         found = {}
         log = folders["check_delay", corner_name] / "run.log"
         found.update(delay_references(read_figures(log), log))
         log = folders["check_op", corner_name] / "run.log"
         found.update(op_references(read_figures(log), corner["vdd"], log))
+
+        # the adder deck prints nothing of its own; its log is read for ngspice errors
         folder = folders["check_adder", corner_name]
         read_figures(folder / "run.log")
         found.update(adder_references(read_waveforms(folder / "adder.txt"), corner["vdd"], folder / "adder.txt"))
+
         for row, cell in ENERGY_CELLS.items():
             found[f"hand.{row}_fj"] = hand_energy(Path(netlists) / f"{cell['netlist']}.spice", cell,
                                                    corner["vdd"], corner["vddl"])
-        references[where] = found
+        references[corner_name] = found
     return references
 
 
