@@ -25,12 +25,16 @@ The last column names the test or signoff row that covers each finding. Where
 that test or row is not built yet, the finding is open, and the row of
 ``signoff/pending`` that holds it open is given. So far the project holds the rule table
 (``rules/slice.toml``), the device generators, the six slices (daslice_cma,
-daslice_afa4, daslice_afa5, daslice_afa6, daslice_ama1 and daslice_loa) with
-their layout generators, CDL, Verilog models and LEF,
-``signoff/daslice.toml`` for them with the two AFA6 faults, the golden model
-of the Table 1 adders, and a generator test (pytest) that every n-well a
-generator draws contains a contacted tap on its own supply. Nothing else in
-this table exists yet.
+daslice_afa4, daslice_afa5, daslice_afa6, daslice_ama1 and daslice_loa), the
+level shifter daslice_lsbuf_lh and the isolation cell daslice_iso0, each with
+its layout generator, CDL, Verilog model and LEF. ``signoff/daslice.toml``
+holds all eight cells, the five faults of the two AFA6 swaps, the two
+level-shifter cuts and the inverted isolation enable, and the ``boundary``
+bench, which runs our two boundary cells and the kit's three beside them. The
+project also holds the golden model of the Table 1 adders and a generator test
+(pytest) that every n-well a generator draws contains a contacted tap on its
+own supply. The columns, the characteriser and the column benches do not
+exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,9 +100,11 @@ this table exists yet.
        the level shifter) and the static current with every supply on
        (500 nA).
      - The COLUMN_vddl_off, COLUMN_vddl_off_peak, COLUMN_static and
-       ls_off_peak rows at both corners. The level shifter is open under
-       ``cell:daslice_lsbuf_lh``, the columns under ``column:daslice_rca8_*``
-       and the rows under ``daslice:spec:*`` and ``daslice_study:spec:*``.
+       ls_off_peak rows at both corners. ls_off_peak passes in the boundary
+       bench: 0.048 nA at tt and 0.263 nA at ss, with X held high in one
+       copy and low in another, against 50 nA. The columns are open under
+       ``column:daslice_rca8_*`` and their rows under ``daslice:spec:*`` and
+       ``daslice_study:spec:*``.
    * - R4
      - high
      - A single ntap at the left end of a cell cannot tap the level shifter's
@@ -109,11 +115,12 @@ this table exists yet.
      - Every separate n-well contains an ntap on the supply of that well.
        Every row that holds a level shifter has a split rail, and this
        includes the boundary row.
-     - Taps are covered today by the generator test on n-well taps and by
-       signoff drc and lvs on each of the six slices.
-       Signoff drc and lvs on daslice_lsbuf_lh alone is open under
-       ``cell:daslice_lsbuf_lh``. The split rail is covered by COLUMN_static
-       and is open under ``column:daslice_rca8_*``.
+     - Taps are covered by the generator test on n-well taps and by signoff
+       drc and lvs on every cell. daslice_lsbuf_lh passes both alone, with
+       its VDDL and VDD wells 1.45 um apart, each tapped on its own supply,
+       and a test holds each well under its own rail segment. The split rail
+       of a column is covered by COLUMN_static and is open under
+       ``column:daslice_rca8_*``.
    * - R5
      - medium
      - The plan claimed that the energy of the low bits falls to 0.44. A slice
@@ -129,10 +136,12 @@ this table exists yet.
        results state where VDDL pays off.
      - The energy stretch rows, and a hand sum of slice and level-shifter
        energies that must agree with the bench figure within a factor of 2.
-       The columns are open under ``column:daslice_rca8_*``, the level
-       shifter under ``cell:daslice_lsbuf_lh``, the rows under
+       The columns are open under ``column:daslice_rca8_*``, their rows under
        ``daslice:spec:*`` and ``daslice_study:spec:*``, and the hand sum under
-       ``study:column_bench``. The case where VDDL is expected to pay off is
+       ``study:column_bench``. The level shifter misses its target. It takes
+       117.6 fJ per rise and fall at tt after extraction, with the 5 fF load,
+       against 60 fJ (``miss:ls_energy``). The kit's cell takes 135.8 fJ in
+       the same bench. The case where VDDL is expected to pay off is
        open under ``release2:multiplier_8x6``.
    * - R6
      - medium
@@ -147,10 +156,9 @@ this table exists yet.
        ls_cross_cut (layout only) must fail lvs and ls_cross_cut_schematic
        (layout and CDL) must fail logic.
      - The fault entries, with each patched copy simulated once and its log
-       checked for singular-matrix warnings (see Planted faults below).
-       iso_enable_inverted is caught by ``logic:daslice_iso0``. The level
-       shifter's faults are open under ``fault:ls_cross_cut`` and
-       ``fault:ls_cross_cut_schematic``.
+       checked for singular-matrix warnings (see Planted faults below). All
+       three are caught. The column entry of iso_enable_inverted is open
+       under ``fault:iso_enable_inverted``.
    * - R7
      - medium
      - The plan sized the level-shifter pull-downs at ss and 100 C. With the
@@ -159,10 +167,16 @@ this table exists yet.
        -40 C, 1.0 um at fs and -40 C, and 1.4 um at tt with VDDL at 0.90 V.
      - The pull-downs are sized at fs and -40 C with VDD at its highest and
        VDDL at its lowest, with margin for VDDL at 0.90 V at tt.
-     - A stretch row for switching with VDDL at 0.90 V, open under
-       ``cell:daslice_lsbuf_lh`` and ``daslice:spec:*``. Binding rows at the
-       sizing corner come with the corner sweep and are open under
-       ``release2:vddl_corner_sweep``.
+     - ``benches/review/run.sh ls_fight`` sets the drawn pull-down (2.10 um,
+       gate at VDDL) against the latch pfet (0.42 um, fully on), both drains
+       at VDD/2. The pull-down sinks 2.2 times the pfet's current at fs and
+       -40 C with 1.95 / 1.08 V, and 1.4 times at tt with VDDL at 0.90 V.
+       The sizing deck at those two corners switches after extraction in
+       935 / 833 ps and 2024 / 2046 ps. The stretch rows
+       ls_vddl090_switched, ls_vddl090_rise and ls_vddl090_fall of the
+       boundary bench show the cell switching with VDDL at 0.90 V at both
+       signoff corners. Binding rows at the sizing corner come with the
+       corner sweep and are open under ``release2:vddl_corner_sweep``.
    * - R8
      - medium
      - Without Liberty, signoff waits 6 ns after each vector and samples the
@@ -182,7 +196,8 @@ this table exists yet.
        than from the figures of the kit's hvt cells.
      - Every current bound is set as expected leakage plus margin, and stays
        far below the current of a single contention path.
-     - As R3, together with ls_static. Open under ``cell:daslice_lsbuf_lh``,
+     - As R3, together with ls_static, which passes at 0.069 nA at tt and
+       0.80 nA at ss against 10 nA. The column rows are open under
        ``column:daslice_rca8_*``, ``daslice:spec:*`` and
        ``daslice_study:spec:*``.
 
@@ -215,10 +230,20 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
    * - afa6_swap_ab_column
      - The AFA6 swap, judged by afa6_nab4_errors.
      - Open under ``fault:afa6_swap_ab_column`` until the column bench.
-   * - ls_cross_cut, ls_cross_cut_schematic
-     - A latch node of the level shifter opened at a pfet drain, in the
-       generator only (lvs) and in the generator and CDL (logic).
-     - Open under ``fault:ls_cross_cut`` and ``fault:ls_cross_cut_schematic``.
+   * - ls_cross_cut
+     - Takes the licons off the p side of the contact where the latch pfet
+       MP5 meets QN, in the generator only. The drain of MP5 is then a
+       diffusion island. Signoff lvs must fail.
+     - Caught by ``lvs:daslice_lsbuf_lh`` (one more net in the layout than in
+       the schematic). LVS simulates nothing.
+   * - ls_cross_cut_schematic
+     - The same cut, with MP5's drain on a net of its own in the CDL, so LVS
+       matches and QN has no pull-up. The island keeps its junction to the
+       well, a DC path. Signoff logic on daslice_lsbuf_lh must fail.
+     - Caught by ``logic:daslice_lsbuf_lh``, where X differs from the model
+       in 12 of 24 steps at tt and at ss. The logic logs of the copy at both
+       corners end normally and hold no singular-matrix warning (read after
+       ``signoff run signoff/daslice.toml --only faults``).
    * - iso_enable_inverted
      - An inverter on ISO at the NOR input, in the generator and CDL (logic on
        daslice_iso0, and afa6_nab4_errors).
@@ -227,6 +252,29 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
        hold no singular-matrix warning (read after ``signoff run
        signoff/daslice.toml --only faults``). The afa6_nab4_errors part waits
        for the column bench.
+
+Found while building
+====================
+
+Building the boundary cells showed three places where the plan could not be
+followed as written.
+
+- The level shifter of the plan has one inverter on VDDL. X then rises two
+  stages after A and falls four stages after it, because a falling X waits
+  for the latch pfet to pull QN up. With the pull-downs sized for the fs
+  corner, no output inverter brought the mismatch under 0.4 in schematic,
+  against 0.15. daslice_lsbuf_lh has a second VDDL inverter in front of the
+  QN pull-down, so each path holds one slow stage. The mismatch is 0.046 at
+  tt and 0.008 at ss in the boundary bench.
+- The same cell misses its energy target of 60 fJ per rise and fall at tt.
+  The boundary bench measures 117.6 fJ with the 5 fF load (101.4 fJ
+  without). The hand sum of C V^2 over the nodes that switch gives 82 fJ, and
+  the rest is current that flows while a pull-down overcomes a latch pfet.
+  Listed as ``miss:ls_energy``.
+- The energies in the plan's table of kit figures leave out the load's C V^2.
+  The boundary bench measures 135.8 fJ for the kit's level shifter at tt with
+  the load and 119.6 fJ without it, which matches the table's 119 fJ.
+  Ours are given with the load throughout.
 
 Second reading
 ==============
@@ -287,9 +335,9 @@ run, and all five hold for the plan as it stood. The decks are in
        alone is 0.70. At ss the figures are 0.16 pooled and 0.71 from SLEEP.
      - Mismatch of A to X and of ISO to X, each on its own, the worse
        reported.
-     - iso_mismatch, open under ``daslice:spec:*`` until the boundary bench.
-       The sizing run of daslice_iso0 already reports each path on its own
-       (figures in the README).
+     - iso_mismatch, which the boundary bench takes path by path. It passes
+       at 0.111 at tt and 0.092 at ss, both from ISO. The kit's isobufsrc_1
+       gives 0.712 and 0.717 from SLEEP in the same bench.
    * - R13
      - medium
      - The energy additions followed the VDDL-off phase with no step that

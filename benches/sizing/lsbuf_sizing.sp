@@ -6,7 +6,7 @@ daslice_lsbuf_lh rise and fall balance
 * input buffer on VDDL
 XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.55 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.365 as=0.365 pd=3.10 ps=3.10
-XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.70 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.55 ad=0.160 as=0.160 pd=1.68 ps=1.68
 XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.365 as=0.365 pd=3.10 ps=3.10
 * pull-downs, three fingers of 0.70
 XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.10 ad=0.609 as=0.609 pd=4.78 ps=4.78

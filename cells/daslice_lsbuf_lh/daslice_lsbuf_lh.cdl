@@ -5,7 +5,7 @@
 * INPUT BUFFER ON VDDL
 XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
-XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 
 * PULL-DOWNS, THREE FINGERS EACH
