@@ -139,7 +139,7 @@ exist yet.
        The columns are open under ``column:daslice_rca8_*``, their rows under
        ``daslice:spec:*`` and ``daslice_study:spec:*``, and the hand sum under
        ``study:column_bench``. The level shifter misses its target. It takes
-       117.6 fJ per rise and fall at tt after extraction, with the 5 fF load,
+       116.7 fJ per rise and fall at tt after extraction, with the 5 fF load,
        against 60 fJ (``miss:ls_energy``). The kit's cell takes 135.8 fJ in
        the same bench. The case where VDDL is expected to pay off is
        open under ``release2:multiplier_8x6``.
@@ -172,7 +172,7 @@ exist yet.
        at VDD/2. The pull-down sinks 2.2 times the pfet's current at fs and
        -40 C with 1.95 / 1.08 V, and 1.4 times at tt with VDDL at 0.90 V.
        The sizing deck at those two corners switches after extraction in
-       935 / 833 ps and 2024 / 2046 ps. The stretch rows
+       924 / 819 ps and 2001 / 2052 ps. The stretch rows
        ls_vddl090_switched, ls_vddl090_rise and ls_vddl090_fall of the
        boundary bench show the cell switching with VDDL at 0.90 V at both
        signoff corners. Binding rows at the sizing corner come with the
@@ -264,11 +264,11 @@ followed as written.
   for the latch pfet to pull QN up. With the pull-downs sized for the fs
   corner, no output inverter brought the mismatch under 0.4 in schematic,
   against 0.15. daslice_lsbuf_lh has a second VDDL inverter in front of the
-  QN pull-down, so each path holds one slow stage. The mismatch is 0.046 at
-  tt and 0.008 at ss in the boundary bench.
+  QN pull-down, so each path holds one slow stage. The mismatch is 0.051 at
+  tt and 0.007 at ss in the boundary bench.
 - The same cell misses its energy target of 60 fJ per rise and fall at tt.
-  The boundary bench measures 117.6 fJ with the 5 fF load (101.4 fJ
-  without). The hand sum of C V^2 over the nodes that switch gives 82 fJ, and
+  The boundary bench measures 116.7 fJ with the 5 fF load (100.5 fJ
+  without). The hand sum of C V^2 over the nodes that switch gives 81.7 fJ, and
   the rest is current that flows while a pull-down overcomes a latch pfet.
   Listed as ``miss:ls_energy``.
 - The energies in the plan's table of kit figures leave out the load's C V^2.

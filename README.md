@@ -72,7 +72,7 @@ Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schema
 
 daslice_lsbuf_lh takes A at the swing of VDDL and gives X = A at the swing of VDD. Two inverters on VDDL make AN and AD from A. AD drives three nfet fingers (MN3) that pull QN low, and AN three (MN4) that pull Q low. Q and QN are the nodes of a latch of two cross-coupled inverters on VDD, and an inverter on QN drives X. The latch's nfets keep both nodes driven when VDDL is at 0 V and both pull-downs are off, so X holds its level through a power-down of the low domain.
 
-The plan had one inverter on VDDL. With it, X rises two stages after A (pull-down, output inverter) but falls four stages after it (inverter, pull-down, latch pfet, output inverter), and at the pull-down width that the sizing corner needs, no output inverter brought the mismatch under 0.4 in schematic. The second inverter puts a VDDL stage on the rising path to match the latch pfet on the falling one. A narrow nfet in the first inverter (MN1, 0.55 um) then slows only the rising path, which evens out the two after extraction.
+The plan had one inverter on VDDL. With it, X rises two stages after A (pull-down, output inverter) but falls four stages after it (inverter, pull-down, latch pfet, output inverter), and at the pull-down width that the sizing corner needs, no output inverter brought the mismatch under 0.4 in schematic. The second inverter puts a VDDL stage on the rising path to match the latch pfet on the falling one. A narrow nfet in the first inverter (MN1, 0.55 um) then slows only the rising path, which evens out the two after extraction. MN2 is as narrow, so the two gates keep the narrow pitch.
 
 The pull-downs must overcome the latch pfets where the nfet is weakest against the pfet, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V. `bash benches/review/run.sh ls_fight` sets MN3 (2.10 um, gate at VDDL) against MP5 (0.42 um, fully on) with both drains at VDD/2, where the latch trips. MN3 sinks 188 uA against 87 uA at that corner (2.2 times), and 86 uA against 61 uA at tt with VDDL at 0.90 V (1.4 times).
 
@@ -90,12 +90,12 @@ Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bas
 
 | Corner (VDD / VDDL) | Rise / fall | Mismatch | Rise / fall, extracted | Mismatch, extracted |
 |---|---|---|---|---|
-| tt (1.80 / 1.20 V) | 317 / 309 ps | 0.023 | 433 / 453 ps | 0.046 |
-| ss (1.60 / 1.08 V) | 494 / 462 ps | 0.064 | 694 / 690 ps | 0.005 |
-| fs_cold (1.95 / 1.08 V) | 588 / 464 ps | 0.211 | 935 / 833 ps | 0.109 |
-| tt_090 (1.80 / 0.90 V) | 1218 / 1137 ps | 0.067 | 2024 / 2046 ps | 0.011 |
+| tt (1.80 / 1.20 V) | 311 / 313 ps | 0.006 | 428 / 451 ps | 0.051 |
+| ss (1.60 / 1.08 V) | 484 / 467 ps | 0.036 | 686 / 684 ps | 0.004 |
+| fs_cold (1.95 / 1.08 V) | 574 / 459 ps | 0.201 | 924 / 819 ps | 0.113 |
+| tt_090 (1.80 / 0.90 V) | 1190 / 1107 ps | 0.070 | 2001 / 2052 ps | 0.025 |
 
-One rise and one fall of X take 82 fJ from both supplies at tt in schematic and 118 fJ after extraction, the 5 fF load included. That misses the plan's target of 60 fJ. Most of it is the current that flows while a pull-down overcomes a latch pfet, and the charge of the latch nodes, whose wiring adds about 4 fF. The miss is listed in `signoff/pending`.
+One rise and one fall of X take 83 fJ from both supplies at tt in schematic and 117 fJ after extraction, the 5 fF load included. That misses the plan's target of 60 fJ. Most of it is the current that flows while a pull-down overcomes a latch pfet, and the charge of the latch nodes, whose wiring adds about 4 fF. The miss is listed in `signoff/pending`.
 
 ### Isolation cell
 
@@ -128,12 +128,15 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 ## Build and test
 
 ```
-make          # GDS in build/gds and LEF in build/lef
-make test     # pytest (with the Icarus runs), the golden report, then signoff run signoff/daslice.toml
+make          # GDS in build/gds, LEF in build/lef, and the boundary cells beside the kit's in build/pictures
+make test     # pytest (with the Icarus runs), the golden report, signoff run signoff/daslice.toml,
+              # then the cross-checks of the boundary bench
 make views    # copy the rebuilt LEF over the committed files in lef/
 ```
 
-`.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the decks behind the design review's second reading.
+`.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
+
+The signoff configuration runs one bench of our own, `boundary` (`benches/boundary/boundary.sp`). It holds the level shifter, the isolation cell and daslice_cma beside the kit's lpflow_lsbuf_lh_isowell_tap_1, lpflow_inputiso0p_1, lpflow_isobufsrc_1 and fa_1 in one deck, and gives the locked rows ls_mismatch, iso_mismatch, ls_static, ls_swing and ls_off_peak together with stretch rows for delay, slew and energy. `make boundary_check` compares each kind of figure it gives with a second deck or a hand calculation. `doc/boundary.rst` has the results beside the kit's.
 
 Signoff plants five faults in a copy of the project.
 
