@@ -1,5 +1,3 @@
-import math
-
 from daslice import devices
 from daslice.cells.slice import Slice
 from daslice.devices import Diffusion, DrawError
@@ -64,8 +62,5 @@ def draw(rules=None):
     devices.via1(canvas, sx(3), x_track, along="x")
     canvas.wire("met2", (sx(3), x_track), (sx(3), out_y), r.met2_width)
     devices.via2(canvas, sx(3), out_y)
-    step = rules.grid.manufacturing
-    span = math.ceil(r.met3_area / rules.met3.width / step) * step + step
-    start = min(sx(3) - rules.met3.width / 2, cell.cell_width - span)
-    cell.met3_track("X", 2, round(round(start / step) * step, 3), cell.cell_width)
+    cell.output_track("X", sx(3))
     return canvas

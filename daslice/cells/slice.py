@@ -165,7 +165,11 @@ class Slice:
             canvas.wire("met1", (x, y_mcon), (x, y_pin), rules.rules.met1_width)
         devices.via1(canvas, x, y_pin)
         devices.via2(canvas, x, y_pin)
-        # long enough for m3.6 however close the contact sits to the right edge
+        self.output_track(net, x)
+
+    def output_track(self, net, x):
+        """Met3 track 2 from a via at x to the right edge, long enough for m3.6 however close x is."""
+        rules = self.rules
         step = rules.grid.manufacturing
         span = math.ceil(rules.rules.met3_area / rules.met3.width / step) * step + step
         start = min(x - rules.met3.width / 2, self.cell_width - span)
