@@ -55,7 +55,8 @@ def test_rails_just_inside_and_just_past_met1_spacing(tmp_path, table_text):
                                         ("daslice_afa4", "afa4_sizing.sp"), ("daslice_afa5", "afa5_sizing.sp"),
                                         ("daslice_afa6", "afa6_sizing.sp"), ("daslice_afa6", "afa6_chain.sp"),
                                         ("daslice_ama1", "ama1_sizing.sp"), ("daslice_ama1", "ama1_chain.sp"),
-                                        ("daslice_loa", "loa_sizing.sp"), ("daslice_iso0", "iso0_sizing.sp")])
+                                        ("daslice_loa", "loa_sizing.sp"), ("daslice_iso0", "iso0_sizing.sp"),
+                                        ("daslice_lsbuf_lh", "lsbuf_sizing.sp")])
 def test_sizing_decks_use_the_table_widths(rules, cell, deck):
     import re
     text = (rule_table.TABLE.parent.parent / "benches" / "sizing" / deck).read_text()
@@ -68,3 +69,12 @@ def test_sizing_decks_use_the_table_widths(rules, cell, deck):
 def test_gate_contact_at_both_limits_loads(tmp_path, table_text):
     for value in ("1.315", "1.34"):
         rule_table.load(write(tmp_path, table_text.replace("gate_contact_y = 1.335", f"gate_contact_y = {value}")))
+
+
+def test_review_deck_fights_the_drawn_level_shifter(rules):
+    import re
+    text = (rule_table.TABLE.parent.parent / "benches" / "review" / "ls_fight.sp").read_text()
+    widths = dict(re.findall(r"^(XMN3|XMP5) .* w=([\d.]+)", text, re.M))
+    size = rules.size["daslice_lsbuf_lh"]
+    assert float(widths["XMN3"]) == pytest.approx(3 * size["MN3"])
+    assert float(widths["XMP5"]) == pytest.approx(size["MP5"])

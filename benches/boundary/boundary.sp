@@ -288,13 +288,24 @@ end
 * current, a hundred times the leakage that this run measures.
 option method=gear
 tran 20n 101.1u
+* The current counts only while X holds its level. A latch that lets go prints no current, so
+* the row fails as missing rather than passing on a cell that lost its state.
 foreach cell ls kit_ls
   let i_high = abs(i(v{$cell}_offh_vdd))
   let i_low = abs(i(v{$cell}_offl_vdd))
   meas tran peak_high max i_high from=2.001u to=101.001u
   meas tran peak_low max i_low from=2.001u to=101.001u
-  let value = max(peak_high, peak_low)*1e9
-  echo "{$cell}_off_peak_na = $&value"
+  meas tran x_high_lowest min v({$cell}_offh_x) from=1u to=101.001u
+  meas tran x_low_highest max v({$cell}_offl_x) from=1u to=101.001u
+  let held = 0
+  if x_high_lowest > supply-0.05 & x_low_highest < 0.05
+    let held = 1
+  end
+  echo "{$cell}_off_held = $&held"
+  if held = 1
+    let value = max(peak_high, peak_low)*1e9
+    echo "{$cell}_off_peak_na = $&value"
+  end
 end
 .endc
 

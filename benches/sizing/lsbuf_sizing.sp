@@ -1,24 +1,42 @@
 daslice_lsbuf_lh rise and fall balance
 .lib corners.lib tt
 
+* SIZES
+* MN3 and MN4 are three fingers of the width given
+.param wmn1=0.55 wmn2=0.55 wmn3=0.70 wmn4=0.70 wmn5=0.42 wmn6=0.42 wmn7=0.42
+.param wmp1=1.26 wmp2=1.26 wmp5=0.42 wmp6=0.42 wmp7=0.42
+.param diff=0.29
+
 * CELL
 .subckt daslice_lsbuf_lh A X VDDL VDD VSS
 * input buffer on VDDL
-XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.55 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.365 as=0.365 pd=3.10 ps=3.10
-XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.55 ad=0.160 as=0.160 pd=1.68 ps=1.68
-XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w=1.26 ad=0.365 as=0.365 pd=3.10 ps=3.10
-* pull-downs, three fingers of 0.70
-XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.10 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2.10 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn1}
++ ad={wmn1*diff} as={wmn1*diff} pd={2*(wmn1+diff)} ps={2*(wmn1+diff)}
+XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w={wmp1}
++ ad={wmp1*diff} as={wmp1*diff} pd={2*(wmp1+diff)} ps={2*(wmp1+diff)}
+XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn2}
++ ad={wmn2*diff} as={wmn2*diff} pd={2*(wmn2+diff)} ps={2*(wmn2+diff)}
+XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w={wmp2}
++ ad={wmp2*diff} as={wmp2*diff} pd={2*(wmp2+diff)} ps={2*(wmp2+diff)}
+* pull-downs
+XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={3*wmn3}
++ ad={3*wmn3*diff} as={3*wmn3*diff} pd={2*(3*wmn3+diff)} ps={2*(3*wmn3+diff)}
+XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={3*wmn4}
++ ad={3*wmn4*diff} as={3*wmn4*diff} pd={2*(3*wmn4+diff)} ps={2*(3*wmn4+diff)}
 * latch
-XMP5 QN Q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN5 QN Q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP6 Q QN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN6 Q QN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP5 QN Q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp5}
++ ad={wmp5*diff} as={wmp5*diff} pd={2*(wmp5+diff)} ps={2*(wmp5+diff)}
+XMN5 QN Q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn5}
++ ad={wmn5*diff} as={wmn5*diff} pd={2*(wmn5+diff)} ps={2*(wmn5+diff)}
+XMP6 Q QN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp6}
++ ad={wmp6*diff} as={wmp6*diff} pd={2*(wmp6+diff)} ps={2*(wmp6+diff)}
+XMN6 Q QN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn6}
++ ad={wmn6*diff} as={wmn6*diff} pd={2*(wmn6+diff)} ps={2*(wmn6+diff)}
 * output inverter
-XMN7 X QN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP7 X QN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN7 X QN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn7}
++ ad={wmn7*diff} as={wmn7*diff} pd={2*(wmn7+diff)} ps={2*(wmn7+diff)}
+XMP7 X QN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp7}
++ ad={wmp7*diff} as={wmp7*diff} pd={2*(wmp7+diff)} ps={2*(wmp7+diff)}
 .ends
 
 .csparam supply={supply}
