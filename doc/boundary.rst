@@ -83,7 +83,9 @@ fast as it falls. With VDDL at 0.90 V both cells still switch, but the kit's
 falls in 15.0 ns at tt against our 2.1 ns. Our cell misses its energy target
 of half the kit's. It takes 14% less than the kit's cell, and
 ``miss:ls_energy`` holds the shortfall open. The static and VDDL-off currents
-of both cells are leakage alone.
+of both cells are leakage alone. The VDDL-off current is printed only when X stayed within
+0.05 V of its rail for the whole 100 us, in the copy that held it high and in the copy that
+held it low, and both cells did so at both corners.
 
 Isolation cell
 ==============

@@ -93,7 +93,7 @@ Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bas
 | tt (1.80 / 1.20 V) | 311 / 313 ps | 0.006 | 428 / 451 ps | 0.051 |
 | ss (1.60 / 1.08 V) | 484 / 467 ps | 0.036 | 686 / 684 ps | 0.004 |
 | fs_cold (1.95 / 1.08 V) | 574 / 459 ps | 0.201 | 924 / 819 ps | 0.113 |
-| tt_090 (1.80 / 0.90 V) | 1190 / 1107 ps | 0.070 | 2001 / 2052 ps | 0.025 |
+| tt_090 (1.80 / 0.90 V) | 1190 / 1106 ps | 0.070 | 2001 / 2052 ps | 0.025 |
 
 One rise and one fall of X take 83 fJ from both supplies at tt in schematic and 117 fJ after extraction, the 5 fF load included. That misses the plan's target of 60 fJ. Most of it is the current that flows while a pull-down overcomes a latch pfet, and the charge of the latch nodes, whose wiring adds about 4 fF. The miss is listed in `signoff/pending`.
 
