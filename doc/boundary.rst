@@ -8,7 +8,7 @@ clamps it to 0 while ISO is high. We compare both with the kit's cells that do
 the same jobs, and the exact slice daslice_cma with sky130_fd_sc_hd__fa_1.
 
 All figures below come from the ``boundary`` bench of ``signoff run
-signoff/daslice.toml`` in ``make test`` at commit 037a426. Our cells and the
+signoff/daslice.toml`` in ``make test`` at commit a1a01b5. Our cells and the
 kit's ran in one deck, each on the netlist that signoff extracts from its
 layout, with 50 ps input ramps and 5 fF on every output. Delays run from the
 input at half its swing to the output at half of VDD. The corners are tt
