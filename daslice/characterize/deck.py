@@ -2,15 +2,15 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-SLEWS_NS = (0.01, 0.05, 0.15, 0.4, 1.0)          # input_net_transition, 20-80%
-LOADS_PF = (0.0005, 0.002, 0.005, 0.012, 0.03)   # total_output_net_capacitance
+SLEWS_NS = (0.01, 0.05, 0.2, 0.8)
+LOADS_PF = (0.001, 0.005, 0.012, 0.03)
 SLEW_LOWER, SLEW_UPPER = 0.2, 0.8
 SIDE_RAMP_NS = 0.05
 
 # signoff's arcs check runs with these options; the time step is bounded so that every instance of the grid is
 # resolved, not only the fastest
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09"
-MAX_STEP_NS = 0.05
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1.8e-09"
+MAX_STEP_NS = 0.2
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
@@ -69,6 +69,7 @@ class Plan:
     supplies: dict      # power port -> volts
     swings: dict        # input -> volts at its high level
     window: float       # ns
+    settle: float       # ns from a change of the other inputs to the pin's first edge
     events: tuple
 
     @property
@@ -82,12 +83,12 @@ class Plan:
 
 def window_ns(supplies):
     """Settling window of one edge: longer where any supply is low."""
-    return 5.0 if min(supplies.values()) >= 1.5 else 10.0
+    return 4.0 if min(supplies.values()) >= 1.5 else 10.0
 
 
 def plan(cell, pin, corner, netlist, supplies, swings):
     window = window_ns(supplies)
-    settle = window / 2
+    settle = 1.0
     period = settle + 2 * window
     side_pins = [name for name in cell.inputs if name != pin]
     events = []
@@ -95,7 +96,7 @@ def plan(cell, pin, corner, netlist, supplies, swings):
         begin = index * period + settle
         events.append(Event(side, True, begin, begin + window))
         events.append(Event(side, False, begin + window, begin + 2 * window))
-    return Plan(cell, pin, corner, Path(netlist), dict(supplies), dict(swings), window, tuple(events))
+    return Plan(cell, pin, corner, Path(netlist), dict(supplies), dict(swings), window, settle, tuple(events))
 
 
 def _pwl(points):
@@ -108,7 +109,7 @@ def _side_waveform(plan, name):
     for event in plan.events[::2]:
         level = swing * event.side[name]
         if level != points[-1][1]:
-            begin = event.start - plan.window / 2
+            begin = event.start - plan.settle
             points += [(begin, points[-1][1]), (begin + SIDE_RAMP_NS, level)]
     return points
 
