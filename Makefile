@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
 TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
 
-.PHONY: all gds lef picture views test pytest golden signoff boundary_check clean
+.PHONY: all gds lef verilog picture views test pytest golden signoff boundary_check clean
 
-all: gds lef picture
+all: gds lef verilog picture
 
 $(PYTHON):
 	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && $(VENV)/bin/pip install --quiet pytest'
@@ -17,13 +17,19 @@ gds: $(PYTHON)
 lef: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.build lef --out build/lef
 
+# cell models with the specify block taken from the typical Liberty
+verilog: $(PYTHON)
+	rm -rf build/verilog
+	$(TIME) $(PYTHON) -m daslice.characterize.specify lib/daslice__tt_025C_1v80.lib --cells-dir cells --out build/verilog
+
 # our level shifter and isolation cell beside the kit's, at one scale
 picture: gds
 	$(TIME) $(PYTHON) -m daslice.picture --gds build/gds --out build/pictures/boundary_cells.png
 
-# refresh the committed LEF from the generators
-views: lef
+# refresh the committed LEF and Verilog models from their builds
+views: lef verilog
 	cp build/lef/*.lef lef/
+	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
 
 test: pytest golden signoff
 	$(MAKE) boundary_check
@@ -35,7 +41,7 @@ pytest: $(PYTHON)
 golden: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.golden
 
-signoff: gds lef
+signoff: gds lef verilog
 	$(TIME) signoff run signoff/daslice.toml
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations

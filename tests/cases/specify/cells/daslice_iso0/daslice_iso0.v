@@ -1,0 +1,17 @@
+// Isolation cell that passes A while ISO is low and holds X at 0 while ISO is high.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module daslice_iso0 (
+`ifdef USE_POWER_PINS
+    inout  wire VDD,
+    inout  wire VSS,
+`endif
+    input  wire A,
+    input  wire ISO,
+    output wire X
+);
+    assign X = A & ~ISO;
+endmodule
+
+`default_nettype wire

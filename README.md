@@ -58,7 +58,7 @@ The AFA6 carry misses its stage budget on both supplies. A faster carry inverter
 
 ### Pins
 
-Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schematic and a Verilog model whose function comes from the equations of the approximate arithmetic paper. LEF files are in `lef/`, written by the generators.
+Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schematic and a Verilog model whose function comes from the equations of the approximate arithmetic paper. The model's specify block is not written by hand. `python -m daslice.characterize.specify` takes each arc's cell_rise and cell_fall from the typical Liberty at the bench point (50 ps input slew, 5 fF load), interpolating between grid points where needed, and signoff's rebuilt check requires the committed models to equal those that `make verilog` writes to build/verilog. LEF files are in `lef/`, written by the generators.
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -128,10 +128,11 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 ## Build and test
 
 ```
-make          # GDS in build/gds, LEF in build/lef, and the boundary cells beside the kit's in build/pictures
+make          # GDS in build/gds, LEF in build/lef, Verilog models in build/verilog,
+              # and the boundary cells beside the kit's in build/pictures
 make test     # pytest (with the Icarus runs), the golden report, signoff run signoff/daslice.toml,
               # then the cross-checks of the boundary bench
-make views    # copy the rebuilt LEF over the committed files in lef/
+make views    # copy the rebuilt LEF over lef/ and the rebuilt Verilog models over cells/*/
 ```
 
 `.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
