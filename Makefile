@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
 TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
 
-.PHONY: all gds lef verilog picture views test pytest golden signoff boundary_check clean
+.PHONY: all gds lef extract lib verilog picture views test pytest golden signoff boundary_check clean
 
-all: gds lef verilog picture
+all: gds lef lib verilog picture
 
 $(PYTHON):
 	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && $(VENV)/bin/pip install --quiet pytest'
@@ -17,6 +17,23 @@ gds: $(PYTHON)
 lef: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.build lef --out build/lef
 
+# netlists of signoff extract, which the characteriser and signoff's own runs simulate
+extract: gds
+	$(TIME) signoff extract signoff/daslice.toml
+
+# Liberty of every cell at the VDD corners and of the approximate slices at the VDDL corners. It is redone
+# only when a generator, a schematic, a model, the rule table or the characteriser changes.
+LIB_INPUTS = $(wildcard daslice/*.py daslice/cells/*.py daslice/characterize/*.py rules/*.toml cells/*/*.cdl \
+	cells/*/*.v lef/*.lef signoff/*.toml)
+lib: build/lib/.characterized
+
+build/lib/.characterized: $(LIB_INPUTS)
+	$(MAKE) extract
+	rm -rf build/lib
+	$(TIME) $(PYTHON) -m daslice.characterize signoff/daslice.toml --out build/lib
+	$(TIME) $(PYTHON) -m daslice.characterize signoff/daslice_low.toml --out build/lib
+	touch $@
+
 # cell models with the specify block taken from the typical Liberty
 verilog: $(PYTHON)
 	rm -rf build/verilog
@@ -26,9 +43,11 @@ verilog: $(PYTHON)
 picture: gds
 	$(TIME) $(PYTHON) -m daslice.picture --gds build/gds --out build/pictures/boundary_cells.png
 
-# refresh the committed LEF and Verilog models from their builds
-views: lef verilog
+# refresh the committed LEF, Liberty and Verilog models from their builds
+views: lef lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(MAKE) verilog
 	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
 
 test: pytest golden signoff
@@ -41,8 +60,9 @@ pytest: $(PYTHON)
 golden: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.golden
 
-signoff: gds lef verilog
+signoff: gds lef lib verilog
 	$(TIME) signoff run signoff/daslice.toml
+	$(TIME) signoff run signoff/daslice_low.toml
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations
 BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1

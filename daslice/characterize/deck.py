@@ -88,7 +88,7 @@ def window_ns(supplies):
 
 def plan(cell, pin, corner, netlist, supplies, swings):
     window = window_ns(supplies)
-    settle = 1.0
+    settle = window
     period = settle + 2 * window
     side_pins = [name for name in cell.inputs if name != pin]
     events = []

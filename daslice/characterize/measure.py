@@ -6,7 +6,7 @@ import numpy
 
 from .deck import LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS, node, ramp_ns
 
-SETTLED = 0.1       # share of the swing that an output may still be from its rail at the end of a window
+SETTLED = 0.02      # share of the swing an output may lie from its rail at the end of a window, and before it toggles
 LEAKAGE = re.compile(r"^leakage (\d+) (\w+) (\S+)\s*$")
 
 
@@ -107,12 +107,16 @@ def measure(plan, data, leakage):
             for output in cell.outputs:
                 rail = plan.output_swing
                 values = column(data, f"v({node(output, instance)})")
-                target = rail * cell.value(output, after)
-                final = numpy.interp(event.end, time, values)
-                if abs(final - target) > SETTLED * rail:
-                    raise MeasureError(f"{where}: {output} is at {final:.3f} V at the end of its window, "
-                                       f"not near {target:.3f} V")
-                if cell.value(output, before) == cell.value(output, after):
+                toggles = cell.value(output, before) != cell.value(output, after)
+                checks = [(event.end, after, "at the end of its window")]
+                if toggles:
+                    checks.append((event.start, before, "when the edge starts"))
+                for moment, state, name in checks:
+                    target = rail * cell.value(output, state)
+                    level = numpy.interp(moment, time, values)
+                    if abs(level - target) > SETTLED * rail:
+                        raise MeasureError(f"{where}: {output} is at {level:.3f} V {name}, not near {target:.3f} V")
+                if not toggles:
                     continue
                 rising = cell.value(output, after) == 1
                 marks = []
