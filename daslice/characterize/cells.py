@@ -58,7 +58,10 @@ def read(name, root=ROOT):
     if not subckt or not pininfo:
         raise ConfigError(f"{cdl}: no .SUBCKT {name} line with a *.PININFO line")
     ports = tuple(subckt.group(1).split())
-    directions = dict(item.split(":") for item in pininfo.group(1).split())
+    items = [item.split(":") for item in pininfo.group(1).split()]
+    if any(len(item) != 2 for item in items):
+        raise ConfigError(f"{cdl}: *.PININFO items must read PORT:DIRECTION")
+    directions = dict(items)
     if set(directions) != set(ports):
         raise ConfigError(f"{cdl}: *.PININFO does not name the ports of .SUBCKT")
     inputs = tuple(port for port in ports if directions[port] == "I")
@@ -75,6 +78,11 @@ def read(name, root=ROOT):
             target, expression = match.group(1), match.group(2).strip()
             if not EXPRESSION.match(expression):
                 raise ConfigError(f"{verilog}: the assign to {target} is not a plain expression of inputs")
+            # eval alone would take Python's and, or and not, and never reach a stray name behind a short circuit
+            foreign = [word for word in re.findall(r"\w+", expression) if word not in inputs]
+            if foreign:
+                raise ConfigError(f"{verilog}: the assign to {target} names {', '.join(foreign)}, "
+                                  "which are not inputs of the cell")
             functions[target] = expression
     if set(functions) != set(outputs):
         raise ConfigError(f"{verilog}: assigns {sorted(functions)} but the outputs are {sorted(outputs)}")
