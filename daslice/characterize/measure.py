@@ -58,10 +58,10 @@ def column(data, name):
 
 def crossing(time, values, level, rising, begin, end):
     """First time in [begin, end] at which values cross level in the given sense."""
-    inside = numpy.nonzero((time >= begin) & (time <= end))[0]
-    if len(inside) < 2:
+    first = max(int(numpy.searchsorted(time, begin, side="right")) - 1, 0)
+    last = min(int(numpy.searchsorted(time, end, side="left")), len(time) - 1)
+    if last <= first:
         return None
-    first, last = max(inside[0] - 1, 0), inside[-1]
     segment = values[first:last + 1] - level
     if rising:
         hits = numpy.nonzero((segment[:-1] < 0) & (segment[1:] >= 0))[0]
