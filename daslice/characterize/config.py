@@ -26,7 +26,7 @@ class Corner:
         names = {"vdd": self.vdd, **self.params}
         try:
             return _evaluate(ast.parse(str(expression), mode="eval").body, names)
-        except (SyntaxError, KeyError, TypeError) as error:
+        except (SyntaxError, KeyError, TypeError, ValueError, ZeroDivisionError) as error:
             raise ConfigError(f"corner {self.name}: cannot evaluate '{expression}' ({error})") from None
 
 
