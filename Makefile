@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
 TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
 
-.PHONY: all gds lef picture views test pytest golden signoff boundary_check clean
+.PHONY: all gds lef picture views test pytest golden signoff boundary_check lib_check clean
 
 all: gds lef picture
 
@@ -43,6 +43,11 @@ BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpfl
 boundary_check: $(PYTHON)
 	$(TIME) sh -c 'signoff extract signoff/daslice.toml $(BOUNDARY_CELLS) && \
 		$(PYTHON) benches/boundary/crosscheck.py --values build/signoff/daslice/spec/values.csv --jobs 3'
+
+# one grid point of the typical Liberty against a hand-made deck on the extracted daslice_afa6
+lib_check: gds
+	$(TIME) sh -c 'signoff extract signoff/daslice.toml daslice_afa6 && \
+		$(PYTHON) benches/characterize/check_point.py'
 
 clean:
 	rm -rf build

@@ -1,0 +1,60 @@
+library ("case_check_point") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    lu_table_template ("delay_grid") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.05, 0.2, 0.8");
+        index_2 ("0.001, 0.005, 0.012, 0.03");
+    }
+    cell ("daslice_afa6") {
+        area : 28.152;
+        pin (A) {
+            direction : input;
+            capacitance : 0.002;
+        }
+        pin (COUT) {
+            direction : output;
+            function : "(A & (B | CIN))";
+            timing () {
+                related_pin : "B";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_grid") {
+                    values ("0.0675, 0.09, 0.1125, 0.135", \
+                        "0.1125, 0.15, 0.1875, 0.225", \
+                        "0.1575, 0.21, 0.2625, 0.315", \
+                        "0.2025, 0.27, 0.3375, 0.405");
+                }
+                rise_transition ("delay_grid") {
+                    values ("0.0405, 0.054, 0.0675, 0.081", \
+                        "0.0675, 0.09, 0.1125, 0.135", \
+                        "0.0945, 0.126, 0.1575, 0.189", \
+                        "0.1215, 0.162, 0.2025, 0.243");
+                }
+                cell_fall ("delay_grid") {
+                    values ("0.063, 0.084, 0.105, 0.126", \
+                        "0.105, 0.14, 0.175, 0.21", \
+                        "0.147, 0.196, 0.245, 0.294", \
+                        "0.189, 0.252, 0.315, 0.378");
+                }
+                fall_transition ("delay_grid") {
+                    values ("0.0225, 0.03, 0.0375, 0.045", \
+                        "0.0375, 0.05, 0.0625, 0.075", \
+                        "0.0525, 0.07, 0.0875, 0.105", \
+                        "0.0675, 0.09, 0.1125, 0.135");
+                }
+            }
+            timing () {
+                related_pin : "A";
+                timing_sense : positive_unate;
+                timing_type : combinational;
+                cell_rise ("delay_grid") {
+                    values ("0.09, 0.12, 0.15, 0.18", \
+                        "0.15, 0.2, 0.25, 0.3", \
+                        "0.21, 0.28, 0.35, 0.42", \
+                        "0.27, 0.36, 0.45, 0.54");
+                }

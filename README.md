@@ -138,6 +138,8 @@ make views    # copy the rebuilt LEF over the committed files in lef/
 
 The signoff configuration runs one bench of our own, `boundary` (`benches/boundary/boundary.sp`). It holds the level shifter, the isolation cell and daslice_cma beside the kit's lpflow_lsbuf_lh_isowell_tap_1, lpflow_inputiso0p_1, lpflow_isobufsrc_1 and fa_1 in one deck, and gives the locked rows ls_mismatch, iso_mismatch, ls_static, ls_swing and ls_off_peak together with stretch rows for delay, slew and energy. `make boundary_check` compares each kind of figure it gives with a second deck or a hand calculation. `doc/boundary.rst` has the results beside the kit's.
 
+`make lib_check` runs a hand-made deck (`benches/characterize/check_point.sp`) on the extracted daslice_afa6 at tt, with a 50 ps ramp on A into 5 fF, and compares the delay and slew of COUT and S in the slowest side state with the typical Liberty in `lib/` at that grid point. Each must be within 3%.
+
 Signoff plants five faults in a copy of the project.
 
 | Fault | Patch | Caught by |
