@@ -30,7 +30,7 @@ class OnePoint(deck.Plan):
 def buffer_plan():
     cell = cells.read("case_buf", root=CASES)
     events = (deck.Event({}, True, 1.0, 5.0), deck.Event({}, False, 5.0, 9.0))
-    return OnePoint(cell, "A", CORNER, Path("case_buf.spice"), {"VDD": 1.8}, {"A": 1.8}, 4.0, 1.0, events)
+    return OnePoint(cell, "A", CORNER, Path("case_buf.spice"), {"VDD": 1.8}, {"A": 1.8}, 4.0, events)
 
 
 def buffer_leakage(plan):
@@ -39,6 +39,11 @@ def buffer_leakage(plan):
 
 def buffer_data():
     return measure.read_data(CASES / "buffer.txt")
+
+
+def both(data):
+    """The buffer's rise and fall lie in their own windows of one data file, so both events read it."""
+    return [data, data]
 
 
 def hold(data, name, begin, end, level):
@@ -97,7 +102,7 @@ def test_integral_by_hand():
 
 def test_buffer_by_hand():
     plan = buffer_plan()
-    rise, fall = measure.measure(plan, buffer_data(), buffer_leakage(plan))
+    rise, fall = measure.measure(plan, both(buffer_data()), buffer_leakage(plan))
 
     assert rise.transitions == (measure.Transition("Y", True, pytest.approx(1.145 - 1.0 - RAMP_HALF),
                                                    pytest.approx(0.044)),)
@@ -124,7 +129,7 @@ def test_settled_just_inside_passes(rising):
         data = hold(buffer_data(), "v(y_00)", 1.20, 5.10, 1.8 - limit + 1e-3)
     else:
         data = hold(buffer_data(), "v(y_00)", 5.20, 9.0, limit - 1e-3)
-    measure.measure(plan, data, buffer_leakage(plan))
+    measure.measure(plan, both(data), buffer_leakage(plan))
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
@@ -137,42 +142,42 @@ def test_settled_just_past_fails(rising):
         data = hold(buffer_data(), "v(y_00)", 5.20, 9.0, limit + 1e-3)
     edge = "rising" if rising else "falling"
     with pytest.raises(MeasureError, match=rf"case_buf pin A {edge} .*: Y is at"):
-        measure.measure(plan, data, buffer_leakage(plan))
+        measure.measure(plan, both(data), buffer_leakage(plan))
 
 
 def test_output_short_of_80_percent_fails():
     plan = buffer_plan()
     data = hold(buffer_data(), "v(y_00)", 1.16, 5.05, 1.35)
     with pytest.raises(MeasureError, match=r"case_buf pin A rising .*: Y is at 1.350 V"):
-        measure.measure(plan, data, buffer_leakage(plan))
+        measure.measure(plan, both(data), buffer_leakage(plan))
 
 
 def test_output_already_past_80_percent_fails():
     plan = buffer_plan()
     data = hold(buffer_data(), "v(y_00)", 0.0, 1.13, 1.5)
     with pytest.raises(MeasureError, match=r"case_buf pin A rising .*: Y "):
-        measure.measure(plan, data, buffer_leakage(plan))
+        measure.measure(plan, both(data), buffer_leakage(plan))
 
 
 def test_run_that_stops_early_fails():
     plan = buffer_plan()
     data = buffer_data()
     kept = data["time"] <= 7.0
-    with pytest.raises(MeasureError, match="stops at 5.21 ns, before the last window ends at 9 ns"):
-        measure.measure(plan, {name: values[kept] for name, values in data.items()}, buffer_leakage(plan))
+    with pytest.raises(MeasureError, match="stops at 5.21 ns, before its window ends at 9 ns"):
+        measure.measure(plan, both({name: values[kept] for name, values in data.items()}), buffer_leakage(plan))
 
 
 def test_missing_leakage_state_fails():
     plan = buffer_plan()
     with pytest.raises(MeasureError, match="no leakage"):
-        measure.measure(plan, buffer_data(), {(0,): 1.8})
+        measure.measure(plan, both(buffer_data()), {(0,): 1.8})
 
 
 def test_missing_vector_fails():
     plan = buffer_plan()
     data = {name: values for name, values in buffer_data().items() if name != "i(vvdd_00)"}
     with pytest.raises(MeasureError, match=r"no vector i\(vvdd_00\)"):
-        measure.measure(plan, data, buffer_leakage(plan))
+        measure.measure(plan, both(data), buffer_leakage(plan))
 
 
 # READING NGSPICE OUTPUT
@@ -444,3 +449,22 @@ def test_command_line_fails_on_a_missing_arc(capsys):
                              "--log", str(CASES / "check_point.out")])
     assert code == 1
     assert "no timing arc A to S" in capsys.readouterr().err
+
+
+def test_one_data_set_per_edge_is_required():
+    plan = buffer_plan()
+    with pytest.raises(MeasureError, match="1 data sets for 2 edges"):
+        measure.measure(plan, [buffer_data()], buffer_leakage(plan))
+
+
+def test_every_edge_is_a_transient_from_its_own_operating_point():
+    cell = cells.read("daslice_cma")
+    plan = deck.plan(cell, "A", CORNER, Path("daslice_cma.spice"), {"VDD": 1.8}, {name: 1.8 for name in cell.inputs})
+    assert len(plan.events) == 8
+    assert {(event.start, event.end) for event in plan.events} == {(deck.EDGE_NS, deck.EDGE_NS + 4.0)}
+    assert sorted((tuple(event.side.values()), event.rising) for event in plan.events) == sorted(
+        (side, rising) for side in [(0, 0), (0, 1), (1, 0), (1, 1)] for rising in (True, False))
+    text = deck.text(plan)
+    assert text.count("\ntran ") == 8 and text.count("\ndestroy all") == 8
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")] == [
+        deck.data_name(index) for index in range(8)]

@@ -57,8 +57,8 @@ def run_ngspice(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(deck.SPICEINIT)
     (folder / "deck.sp").write_text(text)
-    for stale in ("data.txt", "run.log"):
-        (folder / stale).unlink(missing_ok=True)
+    for stale in [*folder.glob("data*.txt"), folder / "run.log"]:
+        stale.unlink(missing_ok=True)
     completed = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = completed.stdout + completed.stderr
     (folder / "run.log").write_text(log)
@@ -96,7 +96,8 @@ def submit_cell(cell, corner, library, netlists, work, pool):
         results = {}
         for plan, job in zip(plans, jobs):
             job.result()
-            results[plan.pin] = measure.measure(plan, measure.read_data(folder / plan.pin / "data.txt"), leakage)
+            runs = [measure.read_data(folder / plan.pin / deck.data_name(index)) for index in range(len(plan.events))]
+            results[plan.pin] = measure.measure(plan, runs, leakage)
         return assemble(cell, corner, library, supplies, swings, leakage, results)
     return finish
 

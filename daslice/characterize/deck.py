@@ -5,11 +5,12 @@ from pathlib import Path
 SLEWS_NS = (0.01, 0.05, 0.2, 0.8)
 LOADS_PF = (0.001, 0.005, 0.012, 0.03)
 SLEW_LOWER, SLEW_UPPER = 0.2, 0.8
-SIDE_RAMP_NS = 0.05
+EDGE_NS = 0.1                                    # the pin's ramp starts here in every transient
+HOLD_NS = 1e6                                    # last corner of every PWL source
 
-# signoff's arcs check runs with these options; the time step is bounded so that every instance of the grid is
-# resolved, not only the fastest
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=1 abstol=1.8e-09"
+# Signoff's arcs check runs with these options but trtol=0.15. At trtol=2 the grid's delays and slews stay within
+# 2 ps of a run at trtol=1 on daslice_cma at ss and the run takes a sixth less time.
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=2 abstol=1.8e-09"
 MAX_STEP_NS = 0.2
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -69,8 +70,7 @@ class Plan:
     supplies: dict      # power port -> volts
     swings: dict        # input -> volts at its high level
     window: float       # ns
-    settle: float       # ns from a change of the other inputs to the pin's first edge
-    events: tuple
+    events: tuple       # one transient each, from its own operating point
 
     @property
     def output_swing(self):
@@ -87,41 +87,38 @@ def window_ns(supplies):
 
 
 def plan(cell, pin, corner, netlist, supplies, swings):
+    """Every side state, the pin rising and then falling, each edge a transient of its own.
+
+    Each transient starts from the operating point of its state, as signoff's arcs check does. A stack node that
+    floats in a state then starts where its leakage takes it, which changes the energy of some quiet edges by
+    several fJ against a run that carries the node's charge over from the edge before.
+    """
     window = window_ns(supplies)
-    settle = window
-    period = settle + 2 * window
-    side_pins = [name for name in cell.inputs if name != pin]
     events = []
-    for index, side in enumerate(cell.states(side_pins)):
-        begin = index * period + settle
-        events.append(Event(side, True, begin, begin + window))
-        events.append(Event(side, False, begin + window, begin + 2 * window))
-    return Plan(cell, pin, corner, Path(netlist), dict(supplies), dict(swings), window, settle, tuple(events))
+    for side in cell.states([name for name in cell.inputs if name != pin]):
+        events.append(Event(side, True, EDGE_NS, EDGE_NS + window))
+        events.append(Event(side, False, EDGE_NS, EDGE_NS + window))
+    return Plan(cell, pin, corner, Path(netlist), dict(supplies), dict(swings), window, tuple(events))
 
 
 def _pwl(points):
     return "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
 
 
-def _side_waveform(plan, name):
-    swing = plan.swings[name]
-    points = [(0.0, swing * plan.events[0].side[name])]
-    for event in plan.events[::2]:
-        level = swing * event.side[name]
-        if level != points[-1][1]:
-            begin = event.start - plan.settle
-            points += [(begin, points[-1][1]), (begin + SIDE_RAMP_NS, level)]
-    return points
+def _alter(source, points):
+    values = " ".join(f"{time * 1e-9:.6g} {level:.6g}" for time, level in points)
+    return f"alter @{source}[pwl] = [ {values} ]"
 
 
-def _pin_waveform(plan, slew_ns):
+def _side_points(plan, name, event):
+    level = plan.swings[name] * event.side[name]
+    return [(0.0, level), (HOLD_NS, level)]
+
+
+def _pin_points(plan, slew_ns, event):
     swing = plan.swings[plan.pin]
-    ramp = ramp_ns(slew_ns)
-    points = [(0.0, 0.0)]
-    for event in plan.events:
-        before, after = (0.0, swing) if event.rising else (swing, 0.0)
-        points += [(event.start, before), (event.start + ramp, after)]
-    return points
+    before, after = (0.0, swing) if event.rising else (swing, 0.0)
+    return [(0.0, before), (event.start, before), (event.start + ramp_ns(slew_ns), after), (HOLD_NS, after)]
 
 
 def node(name, instance=None):
@@ -143,12 +140,13 @@ def text(plan):
     # SIDE INPUTS
     for name in cell.inputs:
         if name != plan.pin:
-            lines.append(f"v{node(name)} {node(name)} 0 {_pwl(_side_waveform(plan, name))}")
+            lines.append(f"v{node(name)} {node(name)} 0 {_pwl(_side_points(plan, name, plan.events[0]))}")
 
     # GRID
     for instance in plan.instances:
         slew, load = SLEWS_NS[instance[0]], LOADS_PF[instance[1]]
-        lines.append(f"v{node(plan.pin, instance)} {node(plan.pin, instance)} 0 {_pwl(_pin_waveform(plan, slew))}")
+        points = _pin_points(plan, slew, plan.events[0])
+        lines.append(f"v{node(plan.pin, instance)} {node(plan.pin, instance)} 0 {_pwl(points)}")
         for supply, volts in plan.supplies.items():
             lines.append(f"v{node(supply, instance)} {node(supply, instance)} 0 {volts:.6g}")
         ports = []
@@ -169,18 +167,25 @@ def text(plan):
         vectors += [f"v({node(output, instance)})" for output in cell.outputs]
         vectors.append(f"i(v{node(plan.pin, instance)})")
         vectors += [f"i(v{node(supply, instance)})" for supply in plan.supplies]
-    stop = plan.events[-1].end
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {MAX_STEP_NS}n {stop:g}n 0 {MAX_STEP_NS}n",
-        "wrdata data.txt " + " ".join(vectors),
-        "quit",
-        ".endc",
-        ".end",
-    ]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, event in enumerate(plan.events):
+        for name in cell.inputs:
+            if name != plan.pin:
+                lines.append(_alter(f"v{node(name)}", _side_points(plan, name, event)))
+        for instance in plan.instances:
+            points = _pin_points(plan, SLEWS_NS[instance[0]], event)
+            lines.append(_alter(f"v{node(plan.pin, instance)}", points))
+        lines += [
+            f"tran {MAX_STEP_NS}n {event.end:g}n 0 {MAX_STEP_NS}n",
+            f"wrdata {data_name(index)} " + " ".join(vectors),
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def data_name(index):
+    return f"data{index}.txt"
 
 
 def leakage_text(cell, corner, netlist, supplies, swings):

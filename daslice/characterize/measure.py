@@ -82,22 +82,27 @@ def integral(time, values, begin, end):
     return float(numpy.trapezoid(numpy.interp(grid, time, values), grid))
 
 
-def measure(plan, data, leakage):
-    """Every transition, energy and pin charge of a plan's run.
+def measure(plan, runs, leakage):
+    """Every transition, energy and pin charge of a plan's transients, one data set per event.
 
     leakage maps an input state (tuple of levels in cell.inputs order) to its leakage power in nW.
     """
-    cell, time = plan.cell, column(data, "time")
-    if time[-1] < plan.events[-1].end * (1 - 1e-6):
-        raise MeasureError(f"{cell.name} pin {plan.pin} at {plan.corner.name}: the run stops at {time[-1]:.4g} ns, "
-                           f"before the last window ends at {plan.events[-1].end:.4g} ns")
-    swing = plan.swings[plan.pin]
+    cell = plan.cell
+    if len(runs) != len(plan.events):
+        raise MeasureError(f"{cell.name} pin {plan.pin} at {plan.corner.name}: {len(runs)} data sets for "
+                           f"{len(plan.events)} edges")
+    for data, event in zip(runs, plan.events):
+        stop = column(data, "time")[-1]
+        if stop < event.end * (1 - 1e-6):
+            raise MeasureError(f"{cell.name} pin {plan.pin} at {plan.corner.name}: the run stops at {stop:.4g} ns, "
+                               f"before its window ends at {event.end:.4g} ns")
     results = []
     for instance in plan.instances:
         slew, load = SLEWS_NS[instance[0]], LOADS_PF[instance[1]]
         half = ramp_ns(slew) / 2
-        pin_current = column(data, f"i(v{node(plan.pin, instance)})")
-        for event in plan.events:
+        for data, event in zip(runs, plan.events):
+            time = data["time"]
+            pin_current = column(data, f"i(v{node(plan.pin, instance)})")
             before = {**event.side, plan.pin: 0 if event.rising else 1}
             after = {**event.side, plan.pin: 1 if event.rising else 0}
             where = (f"{cell.name} pin {plan.pin} {'rising' if event.rising else 'falling'} with "
