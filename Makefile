@@ -3,6 +3,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
 TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
+CHARACTERIZE = /usr/bin/time -f "step characterisation of $(1): %e s wall, %U s user + %S s system" \
+	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
 .PHONY: all gds lef extract lib verilog picture views test pytest golden signoff boundary_check lib_check clean
 
@@ -30,14 +32,18 @@ lib: build/lib/.characterized
 build/lib/.characterized: $(LIB_INPUTS)
 	$(MAKE) extract
 	rm -rf build/lib
-	$(TIME) $(PYTHON) -m daslice.characterize signoff/daslice.toml --out build/lib
-	$(TIME) $(PYTHON) -m daslice.characterize signoff/daslice_low.toml --out build/lib
+	$(call CHARACTERIZE,daslice)
+	$(call CHARACTERIZE,daslice_low)
 	touch $@
 
 # cell models with the specify block taken from the typical Liberty
+# and the approximate slices' models for the low rows, with the delays of the typical VDDL Liberty
 verilog: $(PYTHON)
-	rm -rf build/verilog
-	$(TIME) $(PYTHON) -m daslice.characterize.specify lib/daslice__tt_025C_1v80.lib --cells-dir cells --out build/verilog
+	rm -rf build/verilog build/verilog_low
+	$(TIME) sh -c '$(PYTHON) -m daslice.characterize.specify lib/daslice__tt_025C_1v80.lib --cells-dir cells \
+		--out build/verilog && \
+		$(PYTHON) -m daslice.characterize.specify lib/daslice_low__tt_025C_1v20.lib --cells-dir cells \
+		--out build/verilog_low' 
 
 # our level shifter and isolation cell beside the kit's, at one scale
 picture: gds
@@ -49,6 +55,8 @@ views: lef lib
 	cp build/lib/*.lib lib/
 	$(MAKE) verilog
 	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
+	for model in build/verilog_low/*.v; do mkdir -p cells/$$(basename $$model .v)/low; \
+		cp $$model cells/$$(basename $$model .v)/low/; done
 	# a new specify block changes no function, so the Liberty just built stays current
 	touch build/lib/.characterized
 
