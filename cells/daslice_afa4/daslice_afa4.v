@@ -15,6 +15,15 @@ module daslice_afa4 (
 );
     assign COUT = A & B;
     assign S = (A ^ B) | CIN;
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => COUT) = (0.164, 0.136);
+        (B => COUT) = (0.169, 0.141);
+        (A => S) = (0.233, 0.240);
+        (B => S) = (0.223, 0.245);
+        (CIN => S) = (0.149, 0.212);
+    endspecify
 endmodule
 
 `default_nettype wire

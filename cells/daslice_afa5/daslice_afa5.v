@@ -14,6 +14,14 @@ module daslice_afa5 (
 );
     assign COUT = A & B;
     assign S = ~(A & B);
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => COUT) = (0.184, 0.139);
+        (B => COUT) = (0.190, 0.161);
+        (A => S) = (0.259, 0.263);
+        (B => S) = (0.282, 0.269);
+    endspecify
 endmodule
 
 `default_nettype wire

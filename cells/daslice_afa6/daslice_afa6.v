@@ -15,6 +15,16 @@ module daslice_afa6 (
 );
     assign COUT = A & (B | CIN);
     assign S = (A ^ B) | CIN;
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => COUT) = (0.195, 0.181);
+        (B => COUT) = (0.209, 0.167);
+        (CIN => COUT) = (0.193, 0.149);
+        (A => S) = (0.335, 0.324);
+        (B => S) = (0.290, 0.337);
+        (CIN => S) = (0.116, 0.342);
+    endspecify
 endmodule
 
 `default_nettype wire

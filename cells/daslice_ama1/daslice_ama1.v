@@ -15,6 +15,16 @@ module daslice_ama1 (
 );
     assign COUT = (A & CIN) | B;
     assign S = ~(A ^ B) & CIN;
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => COUT) = (0.150, 0.125);
+        (B => COUT) = (0.116, 0.141);
+        (CIN => COUT) = (0.149, 0.119);
+        (A => S) = (0.259, 0.273);
+        (B => S) = (0.276, 0.221);
+        (CIN => S) = (0.215, 0.130);
+    endspecify
 endmodule
 
 `default_nettype wire

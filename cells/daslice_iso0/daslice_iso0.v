@@ -12,6 +12,12 @@ module daslice_iso0 (
     output wire X
 );
     assign X = A & ~ISO;
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => X) = (0.124, 0.127);
+        (ISO => X) = (0.095, 0.084);
+    endspecify
 endmodule
 
 `default_nettype wire

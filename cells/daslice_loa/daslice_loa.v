@@ -14,6 +14,14 @@ module daslice_loa (
 );
     assign COUT = A & B;
     assign S = A | B;
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => COUT) = (0.148, 0.116);
+        (B => COUT) = (0.152, 0.134);
+        (A => S) = (0.149, 0.122);
+        (B => S) = (0.158, 0.137);
+    endspecify
 endmodule
 
 `default_nettype wire

@@ -12,6 +12,11 @@ module daslice_lsbuf_lh (
     output wire X
 );
     assign X = A;
+
+    specify
+        // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
+        (A => X) = (0.438, 0.461);
+    endspecify
 endmodule
 
 `default_nettype wire
