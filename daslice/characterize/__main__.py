@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -206,7 +207,9 @@ def main(argv=None):
     except (ConfigError, DeckError, MeasureError, RunError) as error:
         print(f"characterize: {error}", file=sys.stderr)
         return 1
-    print(f"characterize: {library.name} in {time.time() - started:.0f} s wall")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    core_seconds = sum(entry.ru_utime + entry.ru_stime for entry in usage)
+    print(f"characterize: {library.name} in {time.time() - started:.0f} s wall, {core_seconds:.0f} core-seconds")
     return 0
 
 
