@@ -114,3 +114,20 @@ def test_hand_energy_holds_the_load():
     cell = dict(high=("VDD",), low=("VDDL",), ground=("VSS",), inputs=("A",))
     energy = crosscheck.hand_energy(CASES / "two_inverters.spice", cell, 1.8, 1.2)
     assert crosscheck.LOAD_FF * 1.8 ** 2 < energy < 2 * crosscheck.LOAD_FF * 1.8 ** 2
+
+
+def test_repeated_row_that_is_not_read_passes(tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    lines = (CASES / "values_good.csv").read_text().splitlines()
+    repeated = ["slice_mismatch,tt_025C_1v80,0.13,,layout", "slice_mismatch,tt_025C_1v80,0.18,,layout"]
+    values.write_text("\n".join(lines + repeated) + "\n")
+    assert run(values) == 0
+
+
+def test_repeated_row_that_is_read_fails(tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    lines = (CASES / "values_good.csv").read_text().splitlines()
+    first = next(line for line in lines if line.startswith("ls_rise,tt_"))
+    values.write_text("\n".join(lines + [first.replace("432.499", "500")]) + "\n")
+    assert run(values) == 1
+    assert "ls_rise at tt_025C_1v80 appears twice" in capsys.readouterr().err

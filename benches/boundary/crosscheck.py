@@ -116,8 +116,12 @@ CHECKS = [
 
 # SIGNOFF'S FIGURES
 
-def read_values(path):
-    """Every (row, corner) value of a spec/values.csv that signoff left."""
+def read_values(path, rows=None):
+    """Every (row, corner) value of a spec/values.csv that signoff left, or of the rows named.
+
+    A row whose bench prints its figure several times (slice_mismatch) has several lines at a corner, and only a
+    row that is read must have one.
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no values file; run signoff first")
@@ -131,6 +135,8 @@ def read_values(path):
             if len(line) < 3:
                 raise CheckError(f"{path}:{number}: short line {line}")
             row, corner, text = line[:3]
+            if rows is not None and row not in rows:
+                continue
             try:
                 value = float(text)
             except ValueError:
@@ -488,7 +494,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        values = read_values(arguments.values)
+        values = read_values(arguments.values, {check.row for check in CHECKS})
         names = corners()
         if arguments.references:
             references = json.loads(Path(arguments.references).read_text())
