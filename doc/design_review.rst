@@ -33,7 +33,9 @@ level-shifter cuts and the inverted isolation enable, and the ``boundary``
 bench, which runs our two boundary cells and the kit's three beside them. The
 project also holds the golden model of the Table 1 adders and a generator test
 (pytest) that every n-well a generator draws contains a contacted tap on its
-own supply. The columns, the characteriser and the column benches do not
+own supply. The characteriser writes Liberty for all eight cells at tt and ss
+and for the five approximate slices on VDDL, which ``signoff/daslice_low.toml``
+signs off with the ``slices`` bench. The columns and the column benches do not
 exist yet.
 
 .. list-table::
@@ -61,13 +63,13 @@ exist yet.
        6,000 as the ceiling, and CI prints the time of each step. The exact
        slice is left out of the VDDL configuration.
      - The split between CI and study is decided (the Daslice architecture,
-       section "The column"). Today ``signoff/daslice.toml`` holds only
-       daslice_cma and daslice_afa5, and the three columns join it under
+       section "The column"). Today ``signoff/daslice.toml`` holds the
+       eight cells, and the three columns join it under
        ``column:daslice_rca8_*``. CI prints the wall time of each step from
        the start. Open under ``study:ci_two_cores`` is one ``make test``
-       timed under ``taskset -c 0,1`` and recorded in the results. The VDDL
-       configuration without the exact slice is not written yet and is open
-       under ``daslice_low:liberty:*``.
+       timed under ``taskset -c 0,1`` and recorded in the results.
+       ``signoff/daslice_low.toml`` holds the five approximate slices and not
+       the exact one, and runs in CI.
    * - R2
      - high
      - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on
@@ -256,8 +258,8 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
 Found while building
 ====================
 
-Building the boundary cells showed three places where the plan could not be
-followed as written.
+Building the boundary cells and the characteriser showed four places where
+the plan could not be followed as written.
 
 - The level shifter of the plan has one inverter on VDDL. X then rises two
   stages after A and falls four stages after it, because a falling X waits
@@ -275,6 +277,12 @@ followed as written.
   The boundary bench measures 135.8 fJ for the kit's level shifter at tt with
   the load and 119.6 fJ without it, which matches the table's 119 fJ.
   Ours are given with the load throughout.
+- One model per cell cannot serve both configurations. Signoff requires each
+  specify delay to lie within the range of its Liberty tables, and the 1.8 V
+  delays of ``cells/CELL/CELL.v`` lie below the VDDL tables (daslice_loa's
+  A to COUT is 0.116 ns against a table that starts at 0.151 ns). The
+  approximate slices therefore have a second model in ``cells/CELL/low/`` with
+  the delays of the typical VDDL Liberty.
 
 Second reading
 ==============

@@ -42,6 +42,8 @@ The worst rise/fall mismatch of either output, |tr - tf| / max(tr, tf), over eve
 | daslice_ama1 | 0.056 | 0.121 | 0.179 | 0.174 | 0.076 | 0.144 | 0.174 | 0.136 |
 | daslice_loa | 0.168 | 0.185 | 0.114 | 0.137 | 0.140 | 0.161 | 0.162 | 0.174 |
 
+Signoff judges the bound with its own bench, `slices` (`benches/slices/slices.sp` on VDD and `slices_low.sp` on VDDL), on the extracted slices at all four corners. In `signoff run` of both configurations in CI at bb31f33 the worst output is daslice_afa4's COUT at ss on VDD (0.199) and daslice_afa6's COUT at tt on VDDL (0.211). The bench's delays agree with the sizing deck's within 1% where both measure the same change.
+
 The AFA4, AFA6 and LOA widths were balanced on the extracted netlist, where the wiring on the inner nodes slows the low corners, so their schematic figures sit closer to the bound than the extracted ones.
 
 ### Carry and sum delay
@@ -58,7 +60,7 @@ The AFA6 carry misses its stage budget on both supplies. A faster carry inverter
 
 ### Pins
 
-Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schematic and a Verilog model whose function comes from the equations of the approximate arithmetic paper. The model's specify block is not written by hand. `python -m daslice.characterize.specify` takes each arc's cell_rise and cell_fall from the typical Liberty at the bench point (50 ps input slew, 5 fF load), interpolating between grid points where needed, and signoff's rebuilt check requires the committed models to equal those that `make verilog` writes to build/verilog. LEF files are in `lef/`, written by the generators.
+Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schematic and a Verilog model whose function comes from the equations of the approximate arithmetic paper. The model's specify block is not written by hand. `python -m daslice.characterize.specify` takes each arc's cell_rise and cell_fall from the typical Liberty at the bench point (50 ps input slew, 5 fF load), interpolating between grid points where needed, and signoff's rebuilt check requires the committed models to equal those that `make verilog` writes to build/verilog. The approximate slices have a second model in `cells/CELL/low/` with the delays of the typical VDDL Liberty, for the low rows. LEF files are in `lef/`, written by the generators.
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -121,6 +123,15 @@ The table gives the rise/fall mismatch of each path on its own, A to X with ISO 
 
 The ISO path rises through two pfets and falls through one nfet, and the two corners move those about 25% apart: its rise is the slower one at tt and its fall at ss. No choice of widths brings both corners much under 0.10 in schematic, so we balanced the AN fingers on the extracted netlist. From VDD, one rise and one fall of X take 49 fJ from A and 36 fJ from ISO at tt after extraction, the 5 fF load included.
 
+## Liberty
+
+`make lib` characterises every cell at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), and the five approximate slices again on VDDL (1.20 V at tt, 1.08 V at ss) with A and B at the swing of VDD. It simulates the netlists of `signoff extract` with ngspice, on a grid of four input slews and four loads, and writes `lib/daslice__CORNER.lib` and `lib/daslice_low__CORNER.lib`. The cells carry pg_pin groups for VDD, VDDL and VSS, the level shifter and isolation attributes, delay and transition tables, internal power, pin capacitance and leakage for every input state. Signoff's arcs check simulates each table again at one grid point and at every bend and must agree within 5% or 2 ps. `doc/characterization.rst` describes the method and the results.
+
+| Library | Cells | Grid |
+|---|---|---|
+| `daslice__tt_025C_1v80`, `daslice__ss_100C_1v60` | all eight | slew 0.01, 0.05, 0.2, 0.8 ns; load 1, 5, 12, 30 fF |
+| `daslice_low__tt_025C_1v20`, `daslice_low__ss_100C_1v08` | the five approximate slices | the same |
+
 ## Golden model
 
 `daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model.
@@ -128,11 +139,11 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 ## Build and test
 
 ```
-make          # GDS in build/gds, LEF in build/lef, Verilog models in build/verilog,
-              # and the boundary cells beside the kit's in build/pictures
-make test     # pytest (with the Icarus runs), the golden report, signoff run signoff/daslice.toml,
-              # then the cross-checks of the boundary bench
-make views    # copy the rebuilt LEF over lef/ and the rebuilt Verilog models over cells/*/
+make          # GDS in build/gds, LEF in build/lef, Liberty in build/lib, Verilog models in
+              # build/verilog, and the boundary cells beside the kit's in build/pictures
+make test     # pytest (with the Icarus runs), the golden report, signoff run of signoff/daslice.toml
+              # and signoff/daslice_low.toml, the cross-checks of the boundary bench and lib_check
+make views    # copy the rebuilt LEF, Liberty and Verilog models over lef/, lib/ and cells/
 ```
 
 `.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
