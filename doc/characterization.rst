@@ -73,10 +73,12 @@ that starts from the operating point of its state.
   leakage state fails it too.
 
 Each transient starts from an operating point because a stack node that floats
-in a state otherwise carries its charge over from the edge before. On
-daslice_afa4, A toggling with B low and CIN high moves no output, and such a
-carried-over node put the rise plus fall energy at 0.1 fJ, against 7.1 fJ from
-operating points (the value that signoff's check expects).
+in a state otherwise carries its charge over from the edge before. An earlier
+version of the characteriser ran all edges of a pin in one transient. On
+daslice_afa4, where A toggling with B low and CIN high moves no output, it
+gave 0.14 fJ for the rise plus fall energy at 10 ps and 1 fF, and signoff's
+arcs check, which starts from operating points, measured 6.7 fJ and failed
+the entry. That trial is not part of the repository.
 
 The kit's ``.lib`` file is not read by ngspice in our decks. Its section for
 the corner's process is copied in, which gives the same models and saves the
@@ -114,3 +116,98 @@ arc's rise and fall delay at 50 ps and 5 fF. The models in ``cells/CELL/`` take
 the low rows in ``cells/CELL/low/``, whose delays come from
 ``daslice_low__tt_025C_1v20.lib``, and ``signoff/daslice_low.toml`` reads those.
 Signoff's rebuilt check holds both sets to what ``make verilog`` writes.
+
+Results
+=======
+
+The figures below come from ``.ci/run`` on a clean clone at 2a19e84, on eight
+cores.
+
+- ``make lib`` took 71 s wall and 539 core-seconds for ``daslice`` and 38 s
+  wall and 263 core-seconds for ``daslice_low``, 802 core-seconds in all
+  against a budget of 900, as the characteriser prints them (ngspice
+  included).
+- Signoff's arcs check passed all 484 items of ``signoff/daslice.toml`` and
+  all 298 of ``signoff/daslice_low.toml``. Against its own ngspice runs our
+  delays lie within 0.44%, our slews within 3.2%, our pin capacitances within
+  4.6% and our leakage within 0.05%, and every energy item is within its
+  bound. Liberty, logic and rebuilt pass in both configurations.
+- ``make lib_check`` simulated daslice_afa6 from A at 50 ps and 5 fF in a
+  hand-made deck with finer steps, which carries each side state over from
+  the one before instead of starting from an operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output, edge
+     - Figure
+     - Slowest side state (B, CIN)
+     - Hand-made deck
+     - Liberty
+     - Ratio
+   * - COUT fall
+     - delay
+     - 10
+     - 179.9 ps
+     - 181.2 ps
+     - 0.993
+   * - COUT fall
+     - slew
+     - 10
+     - 59.2 ps
+     - 60.7 ps
+     - 0.975
+   * - COUT rise
+     - delay
+     - 10
+     - 194.6 ps
+     - 194.9 ps
+     - 0.999
+   * - COUT rise
+     - slew
+     - 10
+     - 106.1 ps
+     - 106.4 ps
+     - 0.998
+   * - S fall
+     - delay
+     - 10
+     - 323.6 ps
+     - 323.6 ps
+     - 1.000
+   * - S fall
+     - slew
+     - 00
+     - 73.1 ps
+     - 73.4 ps
+     - 0.997
+   * - S rise
+     - delay
+     - 10
+     - 327.3 ps
+     - 334.9 ps
+     - 0.977
+   * - S rise
+     - slew
+     - 10
+     - 83.0 ps
+     - 83.1 ps
+     - 0.999
+
+Each figure must lie within 3%. The check catches swapped COUT edges (8% apart)
+and swapped slews, but not swapped S delays, which are only 2% apart. The S
+rise delay is the one that differs most, because in the Liberty's state the
+stack nodes start from their operating point.
+
+Not done
+========
+
+- Arcs carry no ``when``. A non-unate arc such as daslice_cma's A to S gives
+  the slowest side state's delay for both edges of A.
+- Internal energy is averaged over side states and split equally between the
+  outputs that toggle together, so one edge's energy in a given state can be
+  off by more than the average.
+- The grid has four slews and four loads. The kit's Liberty has seven of each.
+- The level shifter's ``input_voltage_range`` (1.08 to 1.20 V) is what the
+  two corners characterise, although the boundary bench shows it switching
+  with VDDL at 0.90 V. A sweep over VDDL comes with the next release.
