@@ -195,9 +195,10 @@ cores.
      - 0.999
 
 Each figure must lie within 3%. The check catches swapped COUT edges (8% apart)
-and swapped slews, but not swapped S delays, which are only 2% apart. The S
-rise delay is the one that differs most, because in the Liberty's state the
-stack nodes start from their operating point.
+and swapped slews, but not swapped S delays, which lie within 3.5% of each
+other. The S rise delay differs most. The earlier version of the
+characteriser, which also carried each state over from the one before, gave
+327.6 ps there.
 
 Not done
 ========
