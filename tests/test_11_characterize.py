@@ -468,3 +468,13 @@ def test_every_edge_is_a_transient_from_its_own_operating_point():
     assert text.count("\ntran ") == 8 and text.count("\ndestroy all") == 8
     assert [line.split()[1] for line in text.splitlines() if line.startswith("wrdata")] == [
         deck.data_name(index) for index in range(8)]
+
+
+def test_inputs_at_another_swing_carry_their_own_level():
+    slice_cell = cells.read("daslice_afa6")
+    levels = characterize.signal_levels(slice_cell, {"VDD": 1.2}, {"A": 1.8, "B": 1.8, "CIN": 1.2})
+    assert levels == {"A": ("VDDH", 1.8), "B": ("VDDH", 1.8)}
+    shifter = cells.read("daslice_lsbuf_lh")
+    assert characterize.signal_levels(shifter, {"VDD": 1.8, "VDDL": 1.2}, {"A": 1.2}) == {}
+    assert characterize.related_power(shifter, "A") == "VDDL"
+    assert characterize.related_power(slice_cell, "A") == "VDD"

@@ -71,8 +71,17 @@ def run_ngspice(folder, text):
     return log
 
 
-def worst(values):
-    return max(values)
+def signal_levels(cell, supplies, swings):
+    """voltage_map name and volts of each input that swings to other than its power pin."""
+    levels = {}
+    for name in cell.inputs:
+        if related_power(cell, name) == "VDD" and abs(swings[name] - supplies["VDD"]) > 1e-9:
+            levels[name] = ("VDDH", swings[name])
+    return levels
+
+
+def related_power(cell, name):
+    return "VDDL" if ROLES.get(cell.name, ("",))[0] == "level_shifter" else "VDD"
 
 
 def mean(values):
@@ -131,11 +140,9 @@ def assemble(cell, corner, library, supplies, swings, leakage, results):
         middle = (deck.SLEWS_NS.index(0.05), deck.LOADS_PF.index(0.005))
         rise = mean([r.charge for r in pin_results if r.instance == middle and r.event.rising]) / swings[name]
         fall = mean([-r.charge for r in pin_results if r.instance == middle and not r.event.rising]) / swings[name]
-        related = "VDDL" if kind == "level_shifter" else "VDD"
-        swing_name = ""
-        if related == "VDD" and abs(swings[name] - supplies["VDD"]) > 1e-9:
-            swing_name = "VDDH"
-        pin = liberty.PinData(name, "input", related, swing_name, (rise * 1e-3, fall * 1e-3), role=roles.get(name, ""))
+        swing_name = signal_levels(cell, supplies, swings).get(name, ("",))[0]
+        pin = liberty.PinData(name, "input", related_power(cell, name), swing_name, (rise * 1e-3, fall * 1e-3),
+                              role=roles.get(name, ""))
         quiet = [r for r in pin_results if not r.transitions and r.instance[1] == 0]
         if quiet:
             pin.energies.append(liberty.Energy(name, *[
@@ -156,8 +163,8 @@ def assemble(cell, corner, library, supplies, swings, leakage, results):
                 moving = [r for r in pin_results if _transition(r, output, rising)]
                 if not moving:
                     raise MeasureError(f"{cell.name}: {name} never makes {output} {'rise' if rising else 'fall'}")
-                tables[delay_name] = _grid(moving, lambda r: _transition(r, output, rising).delay, worst)
-                tables[slew_name] = _grid(moving, lambda r: _transition(r, output, rising).slew, worst)
+                tables[delay_name] = _grid(moving, lambda r: _transition(r, output, rising).delay, max)
+                tables[slew_name] = _grid(moving, lambda r: _transition(r, output, rising).slew, max)
                 tables[rising] = _grid(moving, lambda r: r.energy * 1e-3 / len(r.transitions), mean)
             pin.arcs.append(liberty.Arc(name, sense, tables["cell_rise"], tables["rise_transition"],
                                         tables["cell_fall"], tables["fall_transition"]))
@@ -196,10 +203,9 @@ def main(argv=None):
                 data = [finish() for finish in finishers]
                 voltages = {"VDD": corner.vdd}
                 for cell in cells:
-                    voltages.update(supplies_of(cell, corner, library))
-                    for name, volts in swings_of(cell, corner, library).items():
-                        if abs(volts - corner.vdd) > 1e-9 and "VDDL" not in cell.powers:
-                            voltages["VDDH"] = volts
+                    supplies = supplies_of(cell, corner, library)
+                    voltages.update(supplies)
+                    voltages.update(signal_levels(cell, supplies, swings_of(cell, corner, library)).values())
                 voltages["VSS"] = 0.0
                 path = out / f"{library.name}__{corner.name}.lib"
                 liberty.write(path, f"{library.name}__{corner.name}", corner, voltages, data, GENERATOR)
