@@ -478,3 +478,16 @@ def test_inputs_at_another_swing_carry_their_own_level():
     assert characterize.signal_levels(shifter, {"VDD": 1.8, "VDDL": 1.2}, {"A": 1.2}) == {}
     assert characterize.related_power(shifter, "A") == "VDDL"
     assert characterize.related_power(slice_cell, "A") == "VDD"
+
+
+def test_point_off_the_grid_fails():
+    path = CASES / "check_point.lib"
+    with pytest.raises(check_point.CheckError, match="0.07 is not on the input_net_transition index"):
+        check_point.table_values(check_point.read_liberty(path), path, slew_ns=0.07)
+
+
+def test_liberty_of_another_corner_fails(tmp_path):
+    path = tmp_path / "ss.lib"
+    path.write_text((CASES / "check_point.lib").read_text().replace("nom_voltage : 1.8;", "nom_voltage : 1.6;"))
+    with pytest.raises(check_point.CheckError, match="not 1.8 V and 25 C"):
+        check_point.table_values(check_point.read_liberty(path), path)

@@ -4,13 +4,13 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(ROOT))
 
+from daslice.characterize import specify  # noqa: E402
 from daslice.characterize.deck import models  # noqa: E402
 
 CELL = "daslice_afa6"
@@ -97,136 +97,43 @@ def slowest(figures):
 
 # LIBERTY
 
-@dataclass
-class Group:
-    kind: str
-    names: list
-    attributes: dict = field(default_factory=dict)
-    groups: list = field(default_factory=list)
-
-    def find(self, kind, name=None):
-        return [group for group in self.groups if group.kind == kind and (name is None or name in group.names)]
-
-
-SPACE = re.compile(r"\s*")
-TOKEN = re.compile(r'"[^"\n]*"|[{}();:,]|[^\s{}();:,"]+')
-
-
-def _tokens(text, path):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
-    tokens, position = [], 0
-    while True:
-        position = SPACE.match(text, position).end()
-        if position == len(text):
-            return tokens
-        match = TOKEN.match(text, position)
-        if match is None:
-            line = text.count("\n", 0, position) + 1
-            raise CheckError(f"{path}: cannot read the text near line {line}")
-        tokens.append(match.group())
-        position = match.end()
-
-
-def _group(tokens, index, group, path):
-    while True:
-        if index >= len(tokens):
-            raise CheckError(f"{path}: the file ends inside {group.kind} ({', '.join(group.names)})")
-        if tokens[index] == "}":
-            return index + 1
-        name = tokens[index]
-        if tokens[index + 1:index + 2] == [":"]:
-            group.attributes[name] = tokens[index + 2].strip('"')
-            if tokens[index + 3:index + 4] != [";"]:
-                raise CheckError(f"{path}: no ';' after the attribute {name}")
-            index += 4
-        elif tokens[index + 1:index + 2] == ["("]:
-            try:
-                close = tokens.index(")", index)
-            except ValueError:
-                raise CheckError(f"{path}: {name} ( is never closed") from None
-            arguments = [token.strip('"') for token in tokens[index + 2:close] if token != ","]
-            index = close + 1
-            if tokens[index:index + 1] == ["{"]:
-                child = Group(name, arguments)
-                index = _group(tokens, index + 1, child, path)
-                group.groups.append(child)
-            else:
-                group.attributes[name] = arguments
-                if tokens[index:index + 1] == [";"]:
-                    index += 1
-        else:
-            raise CheckError(f"{path}: unexpected '{name}' in {group.kind} ({', '.join(group.names)})")
-
-
 def read_liberty(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no Liberty file")
-    top = Group("file", [])
-    tokens = _tokens(path.read_text(), path) + ["}"]
     try:
-        end = _group(tokens, 0, top, path)
-    except IndexError:
-        raise CheckError(f"{path}: the file ends in the middle of a statement") from None
-    if end != len(tokens) or len(top.find("library")) != 1:
-        raise CheckError(f"{path}: a Liberty file holds one library group")
-    return top.find("library")[0]
-
-
-def _numbers(text, what, path):
-    try:
-        return [float(word) for word in text.split(",")]
-    except ValueError:
-        raise CheckError(f"{path}: {what} is not a list of numbers: {text!r}") from None
-
-
-def _position(index, value, what, path):
-    for position, entry in enumerate(index):
-        if math.isclose(entry, value, rel_tol=1e-6):
-            return position
-    raise CheckError(f"{path}: {value:g} is not on the {what} index {index}")
+        return specify.parse(path)
+    except specify.SpecifyError as error:
+        raise CheckError(str(error)) from None
 
 
 def table_values(library, path, cell=CELL, related=PIN, slew_ns=SLEW_NS, load_pf=LOAD_PF):
     """Every delay and slew of the arcs from related to each output at one grid point, in ps."""
-    time_scale = TIME_UNITS.get(library.attributes.get("time_unit", ""))
-    unit = library.attributes.get("capacitive_load_unit", [])
+    time_scale = TIME_UNITS.get(library.value("time_unit") or "")
+    unit = library.attributes.get("capacitive_load_unit", ([], 0))[0]
     load_scale = LOAD_UNITS.get(unit[1].lower()) if len(unit) == 2 else None
     if time_scale is None or load_scale is None:
         raise CheckError(f"{path}: time_unit or capacitive_load_unit is missing or unknown")
-    nominal = [library.attributes.get(name, "") for name in ("nom_voltage", "nom_temperature")]
+    nominal = [library.value(name) for name in ("nom_voltage", "nom_temperature")]
     if nominal != [f"{VDD:g}", f"{TEMP:g}"]:
         raise CheckError(f"{path}: nom_voltage and nom_temperature are {nominal}, not {VDD:g} V and {TEMP:g} C")
-    templates = {group.names[0]: group for group in library.find("lu_table_template") if group.names}
-    cells = library.find("cell", cell)
-    if not cells:
+    if not any(group.names[:1] == [cell] for group in library.children("cell")):
         raise CheckError(f"{path}: no cell {cell}")
+    point = {"input_net_transition": slew_ns / time_scale * 1000, "total_output_net_capacitance": load_pf / load_scale}
     values = {}
     for output in STATES:
-        pins = cells[0].find("pin", output)
-        arcs = [timing for pin in pins for timing in pin.find("timing")
-                if timing.attributes.get("related_pin") == related]
-        if not arcs:
+        try:
+            tables = specify.timing_tables(library, path, cell, related, output, list(TABLES.values()))
+        except specify.SpecifyError as error:
+            raise CheckError(str(error)) from None
+        if tables is None:
             raise CheckError(f"{path}: {cell} has no timing arc {related} to {output}")
         for (edge, kind), name in TABLES.items():
-            tables = arcs[0].find(name)
-            if not tables:
-                raise CheckError(f"{path}: the arc {related} to {output} of {cell} has no {name} table")
-            table = tables[0]
-            template = templates.get(table.names[0] if table.names else "")
-            indexes = []
-            for axis in ("index_1", "index_2"):
-                entry = table.attributes.get(axis) or (template.attributes.get(axis) if template else None)
-                if not entry:
-                    raise CheckError(f"{path}: {name} of {related} to {output} has no {axis}")
-                indexes.append(_numbers(entry[0], axis, path))
-            row = _position(indexes[0], slew_ns / time_scale * 1000, "slew", path)
-            column = _position(indexes[1], load_pf / load_scale, "load", path)
-            rows = [_numbers(text, f"{name} of {related} to {output}", path)
-                    for text in table.attributes.get("values", [])]
-            if len(rows) != len(indexes[0]) or any(len(line) != len(indexes[1]) for line in rows):
-                raise CheckError(f"{path}: {name} of {related} to {output} does not fit its index")
-            values[output, edge, kind] = rows[row][column] * time_scale
+            table = tables[name]
+            for variable, index in table.axes:
+                if not any(math.isclose(entry, point[variable], rel_tol=1e-6) for entry in index):
+                    raise CheckError(f"{path}: {point[variable]:g} is not on the {variable} index {index}")
+            values[output, edge, kind] = specify.lookup(table, point) * time_scale
     return values
 
 

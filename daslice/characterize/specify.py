@@ -193,14 +193,42 @@ def _table(group, templates, path):
     return Table(axes, rows, group.line)
 
 
-def read(path):
-    """Combinational arcs of every cell in a Liberty file, by cell, in the file's order."""
+def parse(path):
+    """The library group of a Liberty file."""
     path = Path(path)
     try:
         text = path.read_text()
     except (FileNotFoundError, IsADirectoryError):
         raise SpecifyError(f"{path}: no such Liberty file") from None
-    library = _Parser(text, path).library()
+    return _Parser(text, path).library()
+
+
+def timing_tables(library, path, cell, related, output, names):
+    """The named tables of the timing group from related to output of a cell, or None without that group."""
+    templates = _templates(library, path)
+    for group in library.children("cell"):
+        if group.names[:1] != [cell]:
+            continue
+        for pin in group.children("pin"):
+            if output not in pin.names:
+                continue
+            for timing in pin.children("timing"):
+                if related in (timing.value("related_pin") or "").split():
+                    tables = {}
+                    for name in names:
+                        found = timing.children(name)
+                        if len(found) != 1:
+                            raise SpecifyError(f"{path}:{timing.line}: {cell} {related} to {output} has "
+                                               f"{'no' if not found else len(found)} {name} table")
+                        tables[name] = _table(found[0], templates, path)
+                    return tables
+    return None
+
+
+def read(path):
+    """Combinational arcs of every cell in a Liberty file, by cell, in the file's order."""
+    path = Path(path)
+    library = parse(path)
     templates = _templates(library, path)
     cells = {}
     for cell in library.children("cell"):
