@@ -165,7 +165,7 @@ Signoff plants five faults in a copy of the project.
 ## Required tools
 
 - `signoff`, the project's sign-off command. It judges DRC (KLayout and Magic), LVS, extraction, LEF, originality, logic, Liberty, arcs, committed views and planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- The sky130A PDK in `$PDK_ROOT`, KLayout with its Python module in `$PYTHON_EXE`, Magic, Netgen, ngspice and Icarus Verilog.
+- The sky130A PDK in `$PDK_ROOT`, KLayout with its Python module and NumPy in `$PYTHON_EXE` (the characteriser reads ngspice output with NumPy), Magic, Netgen, ngspice and Icarus Verilog.
 - pytest, which `make` installs from PyPI into `build/venv`.
 
 Every package named in the plan is served here, so none had to stand in for another.
