@@ -124,6 +124,12 @@ def via_stack(canvas, x, y, top="met4"):
         via2(canvas, x, y)
     if top == "met4":
         via3(canvas, x, y)
+        # the met3 between via2 and via3 is a lone pad, so it is stretched along x to m3.6
+        rules = canvas.rules.rules
+        height = rules.via2_size + 2 * rules.met3_encl_via2
+        step = 2 * canvas.rules.grid.manufacturing
+        length = math.ceil(rules.met3_area / height / step - 1e-9) * step
+        canvas.centred("met3", x, y, round(length, 3), round(height, 3))
 
 
 # TAPS

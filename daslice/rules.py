@@ -23,7 +23,8 @@ SCHEMA = {
     "met3": {"width": "um", "tracks": "lengths", "kept": "lengths"},
     "carry": {"track_x": "um", "width": "um"},
     "isolation": {"track_x": "um", "width": "um"},
-    "strap": {"layer": "name", "width": "um"},
+    "strap": {"layer": "name", "width": "um", "vss_x": "um", "low_x": "um", "vdd_inset": "um"},
+    "column": {"carry_jog_x": "um"},
     "rules": {name: "um" for name in (
         "difftap_width difftap_space nwell_encl_pdiff ndiff_to_nwell nwell_encl_ntap ptap_to_nwell "
         "nwell_width nwell_space poly_width poly_space poly_to_diff diff_past_gate poly_endcap "
@@ -173,3 +174,7 @@ def _consistent(table):
          "the psdm around the ptap is closer to the psdm of the row below than psd.2")
     need(abs(table.tap.ntap_island[1] - height) < TOLERANCE, "the nsdm around the ntap must reach the row top")
     need(table.strap.width + TOLERANCE >= rules.met4_width, "straps are narrower than m4.1")
+    half = table.strap.width / 2
+    need(table.strap.vss_x - half + TOLERANCE >= 0, "the VSS strap reaches past the column's left edge")
+    need(table.strap.low_x - table.strap.vss_x + TOLERANCE >= table.strap.width + rules.met4_space,
+         "the VSS and VDDL straps are closer than m4.2")

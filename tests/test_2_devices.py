@@ -84,6 +84,7 @@ def test_via_stack_reaches_met4(rules):
     devices.via_stack(canvas, 1.0, 1.0)
     for layer in ("met1", "via", "met2", "via2", "met3", "via3", "met4"):
         assert region(canvas, layer).count() == 1, layer
+    assert region(canvas, "met3").area() * canvas.layout.dbu ** 2 >= rules.rules.met3_area
     with pytest.raises(DrawError, match="ends on met2, met3 or met4"):
         devices.via_stack(canvas, 2.0, 1.0, top="met5")
 

@@ -31,24 +31,27 @@ class Slice:
         """An nfet with nothing above it in the p band."""
         return devices.Gate(net, self.width(nfet), None)
 
-    def strip(self, sequence, supplies=None):
+    def strip(self, sequence, supplies=None, x0=None):
         supplies = supplies or self.supply
-        self.placed = devices.strip(self.canvas, sequence, self.rules.carry.track_x, rails=("VSS", supplies))
+        x0 = self.rules.carry.track_x if x0 is None else x0
+        self.placed = devices.strip(self.canvas, sequence, x0, rails=("VSS", supplies))
         return self.placed
 
     def x(self, kind, index):
         return (self.placed.gates if kind == "g" else self.placed.contacts)[index][0]
 
-    def finish(self, segments=None, ntaps=()):
+    def finish(self, segments=None, ntaps=(), width=None):
         """Rails, wells, implants and taps around the strip.
 
         segments: (x0, x1, supply) spans of the top rail, each over its own n well; None is the cell's
         right edge, and the default is one span of the cell's supply. ntaps: (x0, x1, supply) taps in the
-        p band for wells that the tap column at the left end does not reach.
+        p band for wells that the tap column at the left end does not reach. width: a cell wider than its
+        strip needs, or one with no strip.
         """
         canvas, rules = self.canvas, self.rules
         grid = rules.grid.width
-        width = math.ceil((self.placed.right + rules.rules.nwell_encl_pdiff) / grid - 1e-9) * grid
+        if width is None:
+            width = math.ceil((self.placed.right + rules.rules.nwell_encl_pdiff) / grid - 1e-9) * grid
         self.cell_width = width = round(width, 3)
         height = rules.row.height
         segments = [(x0, width if x1 is None else x1, net) for x0, x1, net in (segments or [(0.0, None, self.supply)])]
