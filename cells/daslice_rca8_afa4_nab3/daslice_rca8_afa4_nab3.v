@@ -1,0 +1,132 @@
+// 8-bit ripple-carry adder, AFA4 in the 3 low bits. Written by python -m daslice.column; do not edit.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module daslice_rca8_afa4_nab3 (
+`ifdef USE_POWER_PINS
+    inout  wire VDD,
+    inout  wire VDDL,
+    inout  wire VSS,
+`endif
+    input  wire [7:0] A,
+    input  wire [7:0] B,
+    input  wire CIN,
+    input  wire ISO,
+    output wire COUT,
+    output wire [7:0] S
+);
+    wire c0;
+    wire c1;
+    wire c2;
+    wire c2_isolated;
+    wire c2_shifted;
+    wire c3;
+    wire c4;
+    wire c5;
+    wire c6;
+    wire s0;
+    wire s0_shifted;
+    wire s1;
+    wire s1_shifted;
+    wire s2;
+    wire s2_shifted;
+
+    daslice_afa4 bit0 (
+`ifdef USE_POWER_PINS
+        .VDD(VDDL), .VSS(VSS),
+`endif
+        .A(A[0]), .B(B[0]), .CIN(CIN), .COUT(c0), .S(s0)
+    );
+    daslice_lsbuf_lh ls_s0 (
+`ifdef USE_POWER_PINS
+        .VDDL(VDDL), .VDD(VDD), .VSS(VSS),
+`endif
+        .A(s0), .X(s0_shifted)
+    );
+    daslice_iso0 iso_s0 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(s0_shifted), .ISO(ISO), .X(S[0])
+    );
+    daslice_afa4 bit1 (
+`ifdef USE_POWER_PINS
+        .VDD(VDDL), .VSS(VSS),
+`endif
+        .A(A[1]), .B(B[1]), .CIN(c0), .COUT(c1), .S(s1)
+    );
+    daslice_lsbuf_lh ls_s1 (
+`ifdef USE_POWER_PINS
+        .VDDL(VDDL), .VDD(VDD), .VSS(VSS),
+`endif
+        .A(s1), .X(s1_shifted)
+    );
+    daslice_iso0 iso_s1 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(s1_shifted), .ISO(ISO), .X(S[1])
+    );
+    daslice_afa4 bit2 (
+`ifdef USE_POWER_PINS
+        .VDD(VDDL), .VSS(VSS),
+`endif
+        .A(A[2]), .B(B[2]), .CIN(c1), .COUT(c2), .S(s2)
+    );
+    daslice_lsbuf_lh ls_s2 (
+`ifdef USE_POWER_PINS
+        .VDDL(VDDL), .VDD(VDD), .VSS(VSS),
+`endif
+        .A(s2), .X(s2_shifted)
+    );
+    daslice_iso0 iso_s2 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(s2_shifted), .ISO(ISO), .X(S[2])
+    );
+    daslice_lsbuf_lh ls_c2 (
+`ifdef USE_POWER_PINS
+        .VDDL(VDDL), .VDD(VDD), .VSS(VSS),
+`endif
+        .A(c2), .X(c2_shifted)
+    );
+    daslice_iso0 iso_c2 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(c2_shifted), .ISO(ISO), .X(c2_isolated)
+    );
+    daslice_cma bit3 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[3]), .B(B[3]), .CIN(c2_isolated), .COUT(c3), .S(S[3])
+    );
+    daslice_cma bit4 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[4]), .B(B[4]), .CIN(c3), .COUT(c4), .S(S[4])
+    );
+    daslice_cma bit5 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[5]), .B(B[5]), .CIN(c4), .COUT(c5), .S(S[5])
+    );
+    daslice_cma bit6 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[6]), .B(B[6]), .CIN(c5), .COUT(c6), .S(S[6])
+    );
+    daslice_cma bit7 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[7]), .B(B[7]), .CIN(c6), .COUT(COUT), .S(S[7])
+    );
+endmodule
+
+`default_nettype wire

@@ -1,0 +1,74 @@
+// 8-bit ripple-carry adder, AMA1 in the 4 low bits. Written by python -m daslice.column; do not edit.
+`timescale 1ns / 1ps
+`default_nettype none
+
+module daslice_rca8_ama1_nab4_nominal (
+`ifdef USE_POWER_PINS
+    inout  wire VDD,
+    inout  wire VSS,
+`endif
+    input  wire [7:0] A,
+    input  wire [7:0] B,
+    input  wire CIN,
+    output wire COUT,
+    output wire [7:0] S
+);
+    wire c0;
+    wire c1;
+    wire c2;
+    wire c3;
+    wire c4;
+    wire c5;
+    wire c6;
+
+    daslice_ama1 bit0 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[0]), .B(B[0]), .CIN(CIN), .COUT(c0), .S(S[0])
+    );
+    daslice_ama1 bit1 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[1]), .B(B[1]), .CIN(c0), .COUT(c1), .S(S[1])
+    );
+    daslice_ama1 bit2 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[2]), .B(B[2]), .CIN(c1), .COUT(c2), .S(S[2])
+    );
+    daslice_ama1 bit3 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[3]), .B(B[3]), .CIN(c2), .COUT(c3), .S(S[3])
+    );
+    daslice_cma bit4 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[4]), .B(B[4]), .CIN(c3), .COUT(c4), .S(S[4])
+    );
+    daslice_cma bit5 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[5]), .B(B[5]), .CIN(c4), .COUT(c5), .S(S[5])
+    );
+    daslice_cma bit6 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[6]), .B(B[6]), .CIN(c5), .COUT(c6), .S(S[6])
+    );
+    daslice_cma bit7 (
+`ifdef USE_POWER_PINS
+        .VDD(VDD), .VSS(VSS),
+`endif
+        .A(A[7]), .B(B[7]), .CIN(c6), .COUT(COUT), .S(S[7])
+    );
+endmodule
+
+`default_nettype wire
