@@ -8,6 +8,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from daslice.column import PREFIX as COLUMN_PREFIX
+
 from . import cells as cell_views
 from . import config, deck, liberty, measure
 from .config import ROOT, ConfigError
@@ -191,7 +193,8 @@ def main(argv=None):
     started = time.time()
     try:
         library = config.load(arguments.config)
-        names = arguments.cells or library.cells
+        # columns are blocks, to which the library gives no Liberty
+        names = arguments.cells or [name for name in library.cells if not name.startswith(COLUMN_PREFIX)]
         cells = [cell_views.read(name) for name in names]
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)
