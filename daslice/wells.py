@@ -10,17 +10,24 @@ def untapped_wells(canvas, supplies=("VDD", "VDDL"), ground="VSS"):
     def layer(name):
         return l2n.make_layer(canvas.index[name], name)
 
-    nwell, tap, licon, li1, mcon, met1 = (layer(name) for name in ("nwell", "tap", "licon1", "li1", "mcon", "met1"))
-    labels = l2n.make_text_layer(canvas.pin_index["met1"][1], "met1_label")
+    nwell, tap, licon, li1, mcon = (layer(name) for name in ("nwell", "tap", "licon1", "li1", "mcon"))
+    metals = [layer(name) for name in ("met1", "met2", "met3", "met4")]
+    cuts = [layer(name) for name in ("via", "via2", "via3")]
     ntap = tap & nwell
     ptap = tap - nwell
     l2n.register(ntap, "ntap")
     l2n.register(ptap, "ptap")
-    for conductor in (nwell, ntap, ptap, licon, li1, mcon, met1):
+    for conductor in (nwell, ntap, ptap, licon, li1, mcon, *metals, *cuts):
         l2n.connect(conductor)
-    for lower, upper in ((nwell, ntap), (ntap, licon), (ptap, licon), (licon, li1), (li1, mcon), (mcon, met1)):
+    for lower, upper in ((nwell, ntap), (ntap, licon), (ptap, licon), (licon, li1), (li1, mcon), (mcon, metals[0])):
         l2n.connect(lower, upper)
-    l2n.connect(met1, labels)
+    # supplies reach their labels on the rails of a cell, or up the via stacks to the straps of a column
+    for index, cut in enumerate(cuts):
+        l2n.connect(metals[index], cut)
+        l2n.connect(cut, metals[index + 1])
+    for index, name in enumerate(("met1", "met2", "met3", "met4")):
+        labels = l2n.make_text_layer(canvas.pin_index[name][1], f"{name}_label")
+        l2n.connect(metals[index], labels)
     l2n.extract_netlist()
 
     problems = []
