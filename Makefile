@@ -2,22 +2,27 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
-TIME = /usr/bin/time -f "step $@: %e s wall, %U s user + %S s system"
-CHARACTERIZE = /usr/bin/time -f "step characterisation of $(1): %e s wall, %U s user + %S s system" \
+TIME = $(PYTHON_EXE) -m daslice.steptime $@ --
+CHARACTERIZE = $(PYTHON_EXE) -m daslice.steptime "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
-.PHONY: all gds lef extract lib verilog picture views test pytest golden signoff boundary_check lib_check clean
+.PHONY: all gds lef columns extract lib verilog picture views test pytest golden signoff study boundary_check \
+	lib_check clean
 
 all: gds lef lib verilog picture
 
 $(PYTHON):
 	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && $(VENV)/bin/pip install --quiet pytest'
 
-gds: $(PYTHON)
+gds: $(PYTHON) columns
 	$(TIME) $(PYTHON) -m daslice.build gds --out build/gds
 
-lef: $(PYTHON)
+lef: $(PYTHON) columns
 	$(TIME) $(PYTHON) -m daslice.build lef --out build/lef
+
+# GDS and LEF of every column in build/gds and build/lef, its CDL and Verilog in build/columns
+columns: $(PYTHON)
+	$(TIME) $(PYTHON) -m daslice.column --out build
 
 # netlists of signoff extract, which the characteriser and signoff's own runs simulate
 extract: gds
@@ -25,8 +30,9 @@ extract: gds
 
 # Liberty of every cell at the VDD corners and of the approximate slices at the VDDL corners. It is redone
 # only when a generator, a schematic, a model, the rule table or the characteriser changes.
-LIB_INPUTS = $(wildcard daslice/*.py daslice/cells/*.py daslice/characterize/*.py rules/*.toml cells/*/*.cdl \
-	cells/*/*.v lef/*.lef signoff/*.toml)
+LIB_INPUTS = $(filter-out %/column.py %/steptime.py cells/daslice_rca8_% lef/daslice_rca8_% signoff/daslice_study%, \
+	$(wildcard daslice/*.py daslice/cells/*.py daslice/characterize/*.py rules/*.toml cells/*/*.cdl \
+	cells/*/*.v lef/*.lef signoff/*.toml))
 lib: build/lib/.characterized
 
 build/lib/.characterized: $(LIB_INPUTS)
@@ -36,25 +42,29 @@ build/lib/.characterized: $(LIB_INPUTS)
 	$(call CHARACTERIZE,daslice_low)
 	touch $@
 
-# cell models with the specify block taken from the typical Liberty
-# and the approximate slices' models for the low rows, with the delays of the typical VDDL Liberty
-verilog: $(PYTHON)
+# cell models with the specify block taken from the typical Liberty,
+# the approximate slices' models for the low rows, with the delays of the typical VDDL Liberty,
+# and the columns' structural models beside them
+verilog: $(PYTHON) columns
 	rm -rf build/verilog build/verilog_low
 	$(TIME) sh -c '$(PYTHON) -m daslice.characterize.specify lib/daslice__tt_025C_1v80.lib --cells-dir cells \
 		--out build/verilog && \
 		$(PYTHON) -m daslice.characterize.specify lib/daslice_low__tt_025C_1v20.lib --cells-dir cells \
-		--out build/verilog_low' 
+		--out build/verilog_low && \
+		cp build/columns/*.v build/verilog/' 
 
 # our level shifter and isolation cell beside the kit's, at one scale
 picture: gds
 	$(TIME) $(PYTHON) -m daslice.picture --gds build/gds --out build/pictures/boundary_cells.png
 
-# refresh the committed LEF, Liberty and Verilog models from their builds
+# refresh the committed LEF, Liberty, Verilog models and column schematics from their builds
 views: lef lib
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	$(MAKE) verilog
-	for model in build/verilog/*.v; do cp $$model cells/$$(basename $$model .v)/; done
+	for model in build/verilog/*.v; do mkdir -p cells/$$(basename $$model .v); \
+		cp $$model cells/$$(basename $$model .v)/; done
+	for schematic in build/columns/*.cdl; do cp $$schematic cells/$$(basename $$schematic .cdl)/; done
 	for model in build/verilog_low/*.v; do mkdir -p cells/$$(basename $$model .v)/low; \
 		cp $$model cells/$$(basename $$model .v)/low/; done
 	# a new specify block changes no function, so the Liberty just built stays current
@@ -74,6 +84,10 @@ golden: $(PYTHON)
 signoff: gds lef lib verilog
 	$(TIME) signoff run signoff/daslice.toml
 	$(TIME) signoff run signoff/daslice_low.toml
+
+# the study columns, drawn checks and logic; their benches come later
+study: gds lef verilog
+	$(TIME) signoff run signoff/daslice_study.toml
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations
 BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
