@@ -5,10 +5,19 @@ import subprocess
 import sys
 from pathlib import Path
 
-from daslice import golden
+import numpy as np
+
+from daslice import column, golden
+from daslice import rules as rule_table
 
 ROOT = Path(__file__).resolve().parent.parent
 ROW = re.compile(r"^ROW ([01])([01])([01]) (\S) (\S)$")
+PAIRS = 1 << 2 * golden.WIDTH              # operand pairs of an 8-bit column
+OUTPUT = "columns.out"
+# The column testbench steps {A, B} in Gray code, one input bit per step, which takes about a third
+# off its run time. GRAY holds {A, B} of each line of a pass.
+GRAY = np.arange(PAIRS) ^ np.arange(PAIRS) >> 1
+SETTLE_NS = 10                             # above the slowest ripple in the specify blocks
 
 
 class RtlError(RuntimeError):
@@ -84,9 +93,7 @@ def check(cell, verilog=None, work=None):
         raise RtlError(f"{cell}: ports {names} are not A, B, COUT, S and an optional CIN")
     if "CIN" not in names and any(table[row] != table[row ^ 1] for row in range(8)):
         raise RtlError(f"{cell}: the golden rows depend on CIN, but the model has no CIN port")
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise RtlError(f"{tool} is not installed")
+    tools()
 
     work = Path(work or ROOT / "build" / "rtl" / cell)
     work.mkdir(parents=True, exist_ok=True)
@@ -101,12 +108,231 @@ def check(cell, verilog=None, work=None):
     return compare(cell, run.stdout, table)
 
 
+def tools():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise RtlError(f"{tool} is not installed")
+
+
+# COLUMNS
+
+def configurations():
+    """The exact column and every kind at NAB 1 to 4, dual and nominal."""
+    columns = [column.column(None, 0)]
+    columns += [column.column(kind, nab, nominal) for kind in column.KINDS for nab in range(1, 5)
+                for nominal in (False, True)]
+    return columns
+
+
+def passes(columns):
+    """(ISO level, columns) of each pass of the column testbench."""
+    dual = [col for col in columns if col.dual]
+    return [(0, list(columns))] + ([(1, dual)] if dual else [])
+
+
+def label(col, iso):
+    return f"{col.name}, ISO {'high' if iso else 'low'}" if col.dual else col.name
+
+
+def golden_results(col, iso):
+    a, b = golden.operands()
+    return golden.ripple(golden.KINDS.get(col.kind, "CMA"), col.nab, a, b, iso=bool(iso))
+
+
+def column_testbench(columns):
+    lines = ["// Every column over all operand pairs, ISO low and then ISO high for the dual columns.",
+             "`timescale 1ns / 1ps", "`default_nettype none", "", "module tb;",
+             "    reg [7:0] A, B;", "    reg CIN, ISO;", "    integer out, pair;"]
+    lines += [f"    wire [8:0] {col.name}_result;" for col in columns]
+    lines.append("")
+    for col in columns:
+        iso = " .ISO(ISO)," if col.dual else ""
+        lines.append(f"    {col.name} {col.name} (.A(A), .B(B), .CIN(CIN),{iso} "
+                     f".COUT({col.name}_result[8]), .S({col.name}_result[7:0]));")
+    lines += ["", "    initial begin",
+              f'        out = $fopen("{OUTPUT}", "w");',
+              f'        if (out == 0) $fatal(1, "cannot open {OUTPUT}");',
+              "        CIN = 0;"]
+    for iso, members in passes(columns):
+        lines += ["", f"        // ISO {'HIGH' if iso else 'LOW'}",
+                  f"        ISO = {iso};",
+                  f'        $fdisplay(out, "ISO {iso} {" ".join(col.name for col in members)}");',
+                  f"        for (pair = 0; pair < {PAIRS}; pair = pair + 1) begin",
+                  "            {A, B} = pair[15:0] ^ pair[15:0] >> 1;",
+                  f'            #{SETTLE_NS} $fdisplay(out, "%h{" %h" * len(members)}", {{A, B}}, '
+                  + ", ".join(f"{col.name}_result" for col in members) + ");",
+                  "        end"]
+    lines += ["", '        $fdisplay(out, "END");', "        $fclose(out);", "        $finish;", "    end",
+              "endmodule", "", "`default_nettype wire"]
+    return "\n".join(lines) + "\n"
+
+
+# hex digit of each byte, 16 for X and Z, -1 for anything else
+DIGITS = np.full(256, -1, dtype=np.int16)
+for value, character in enumerate("0123456789abcdef"):
+    DIGITS[ord(character)] = DIGITS[ord(character.upper())] = value
+for character in "xXzZ":
+    DIGITS[ord(character)] = 16
+
+
+def read_results(path, columns):
+    """{(column name, ISO level): (results, digits)} from the testbench's output. A result with an X or
+    Z bit reads -1, and digits holds each result's three hex digits as printed."""
+    path = Path(path)
+    try:
+        lines = path.read_bytes().split(b"\n")
+    except FileNotFoundError:
+        raise RtlError(f"the column testbench wrote no {path.name}") from None
+    if lines[-1:] == [b""]:
+        lines.pop()
+    if lines[-1:] != [b"END"] or lines.count(b"END") != 1:
+        raise RtlError(f"{path.name} does not end with its END line after {len(lines):,} lines, "
+                       "so the run stopped early")
+    headers = [index for index, line in enumerate(lines) if line.startswith(b"ISO ")] + [len(lines) - 1]
+    expected = passes(columns)
+    if len(headers) - 1 != len(expected):
+        raise RtlError(f"{path.name} holds {len(headers) - 1} passes, not {len(expected)}")
+
+    results = {}
+    for (iso, members), start, end in zip(expected, headers, headers[1:]):
+        words = lines[start].decode(errors="replace").split()
+        if words[:2] != ["ISO", str(iso)]:
+            raise RtlError(f"{path.name} line {start + 1}: {lines[start][:80]!r} is not the header of the "
+                           f"ISO {iso} pass")
+        names = [col.name for col in members]
+        missing = [name for name in names if name not in words[2:]]
+        if missing:
+            raise RtlError(f"{path.name}: the ISO {iso} pass has no results of {', '.join(missing)}")
+        if words[2:] != names:
+            raise RtlError(f"{path.name} line {start + 1}: the ISO {iso} pass names {' '.join(words[2:])}, "
+                           f"not {' '.join(names)}")
+        block = lines[start + 1:end]
+        if len(block) != PAIRS:
+            raise RtlError(f"{path.name}: the ISO {iso} pass holds {len(block):,} lines, not {PAIRS:,}")
+
+        # every line is the pair in four hex digits and three digits per column, spaced
+        width = 4 + 4 * len(members)
+        lengths = np.fromiter(map(len, block), dtype=np.int64, count=PAIRS)
+        text = np.frombuffer(b"".join(block), dtype=np.uint8)
+        if np.any(lengths != width):
+            bad = int(np.flatnonzero(lengths != width)[0])
+            raise RtlError(f"{path.name} line {start + bad + 2}: {block[bad][:80]!r} is not {len(members)} "
+                           "results")
+        text = text.reshape(PAIRS, width)
+        digits = DIGITS[text]
+        spaces = np.zeros(width, dtype=bool)
+        spaces[4::4] = True
+        garbled = np.any(text[:, spaces] != ord(" "), axis=1) | np.any(digits[:, ~spaces] < 0, axis=1)
+        pair = digits[:, :4].astype(np.int64)
+        pair = np.where(np.any(pair > 15, axis=1), -1, pair @ np.array([4096, 256, 16, 1]))
+        garbled |= pair != GRAY
+        if garbled.any():
+            bad = int(np.flatnonzero(garbled)[0])
+            raise RtlError(f"{path.name} line {start + bad + 2}: {block[bad][:80]!r} is not the results of "
+                           f"A B = {GRAY[bad]:04x}")
+
+        # results in the order of golden.operands, A first
+        order = np.argsort(GRAY)
+        digits, text = digits[order].astype(np.int64), text[order]
+        high, middle, low = digits[:, 5::4], digits[:, 6::4], digits[:, 7::4]
+        values = high * 256 + middle * 16 + low
+        values[(high > 15) | (middle > 15) | (low > 15)] = -1
+        for index, col in enumerate(members):
+            results[col.name, iso] = (values[:, index], text[:, 5 + 4 * index:8 + 4 * index])
+    return results
+
+
+def judge(results, columns):
+    """(label, problems) of every column and ISO level against the golden model."""
+    a, b = golden.operands()
+    verdicts = []
+    for iso, members in passes(columns):
+        for col in members:
+            value, digits = results[col.name, iso]
+            expected = golden_results(col, iso)
+            problems = []
+            unknown = np.flatnonzero(value < 0)
+            if unknown.size:
+                first = unknown[0]
+                problems.append(f"{label(col, iso)}: {unknown.size:,} of {PAIRS:,} results hold an X or Z bit, "
+                                f"first at A = 0x{a[first]:02x}, B = 0x{b[first]:02x}: "
+                                f"0x{bytes(digits[first]).decode()} against 0x{expected[first]:03x}")
+            wrong = np.flatnonzero((value >= 0) & (value != expected))
+            if wrong.size:
+                first = wrong[0]
+                problems.append(f"{label(col, iso)}: {wrong.size:,} of {PAIRS:,} results differ from the golden "
+                                f"model, first at A = 0x{a[first]:02x}, B = 0x{b[first]:02x}: "
+                                f"0x{value[first]:03x} against 0x{expected[first]:03x}")
+            verdicts.append((label(col, iso), problems))
+    return verdicts
+
+
+def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
+    """Writes the columns' Verilog, runs them all in one testbench and returns read_results of the run.
+    sources maps a column name to Verilog text that replaces the generated one."""
+    columns = list(configurations() if columns is None else columns)
+    names = [col.name for col in columns]
+    if len(set(names)) != len(names) or not names:
+        raise RtlError(f"the columns to run must be distinct and at least one, got {names}")
+    sources = dict(sources or {})
+    if set(sources) - set(names):
+        raise RtlError(f"Verilog given for {', '.join(sorted(set(sources) - set(names)))}, which is not run")
+    tools()
+
+    cells = Path(cells or ROOT / "cells")
+    used = {column.EXACT, column.SHIFTER, column.ISOLATION} | {col.low_cell for col in columns if col.low_cell}
+    models = []
+    for cell in sorted(used):
+        model = cells / cell / f"{cell}.v"
+        if not model.is_file():
+            raise RtlError(f"{cell}: no Verilog model at {model}")
+        models.append(str(model.resolve()))
+
+    # sources and testbench
+    work = Path(work or ROOT / "build" / "rtl" / "columns")
+    work.mkdir(parents=True, exist_ok=True)
+    rules = rules or rule_table.load()
+    for col in columns:
+        text = sources[col.name] if col.name in sources else column.verilog(col, rules)
+        (work / f"{col.name}.v").write_text(text)
+    (work / "tb.v").write_text(column_testbench(columns))
+    # a stale output of an earlier run must never be read as this run's
+    (work / OUTPUT).unlink(missing_ok=True)
+
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "columns.vvp", "tb.v",
+                               *(f"{name}.v" for name in names), *models],
+                              cwd=work, capture_output=True, text=True)
+    if compiled.returncode:
+        raise RtlError(f"columns: iverilog failed: {(compiled.stderr or compiled.stdout).strip()[:600]}")
+    run = subprocess.run(["vvp", "-n", "columns.vvp"], cwd=work, capture_output=True, text=True)
+    if run.returncode:
+        raise RtlError(f"columns: vvp exited with {run.returncode}: {(run.stderr or run.stdout).strip()[:600]}")
+    return read_results(work / OUTPUT, columns)
+
+
+def check_columns(work=None, columns=None, sources=None, cells=None, rules=None):
+    """Runs every column configuration over all 65,536 operand pairs in Icarus, with ISO low and then
+    ISO high for the dual columns, and returns the problems against the golden model."""
+    columns = list(configurations() if columns is None else columns)
+    results = run_columns(work, columns, sources, cells, rules)
+    return [problem for _, problems in judge(results, columns) for problem in problems]
+
+
+# COMMAND LINE
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m daslice.rtlcheck")
-    parser.add_argument("cells", nargs="*", default=list(golden.CELLS))
+    parser.add_argument("cells", nargs="*", help="slices to run; default every slice of the golden model")
+    parser.add_argument("--columns", action="store_true",
+                        help="run every column configuration against the golden model instead of the slices")
+    parser.add_argument("--work", type=Path, help="work folder of the column run; default build/rtl/columns")
     args = parser.parse_args(argv)
+    if args.columns:
+        if args.cells:
+            parser.error("--columns runs every column and takes no slice names")
+        return columns_main(args.work)
     failed = False
-    for cell in args.cells:
+    for cell in args.cells or list(golden.CELLS):
         try:
             problems = check(cell)
         except RtlError as error:
@@ -114,6 +340,18 @@ def main(argv=None):
         failed |= bool(problems)
         print("\n".join(problems) if problems else f"{cell}: 8 rows agree with the golden model")
     return 1 if failed else 0
+
+
+def columns_main(work):
+    columns = configurations()
+    try:
+        verdicts = judge(run_columns(work, columns), columns)
+    except RtlError as error:
+        print(error)
+        return 1
+    for name, problems in verdicts:
+        print("\n".join(problems) if problems else f"{name}: {PAIRS:,} results agree with the golden model")
+    return 1 if any(problems for _, problems in verdicts) else 0
 
 
 if __name__ == "__main__":
