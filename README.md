@@ -136,6 +136,8 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 
 `daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model.
 
+`python -m daslice.rtlcheck --columns` checks the column Verilog against the same model. It writes the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) under `build/rtl/columns` and compiles them together with the cell models of `cells/` into one testbench. The testbench applies all 65,536 operand pairs with CIN = 0 and ISO low, and then again with ISO high for the dual columns, stepping A and B in Gray code so that one input bit changes per step. Each {COUT, S} is compared with `golden.ripple`, and an X or Z on any output counts as a difference. One line is printed per configuration and ISO level, and the exit code is 1 on any difference. A missing tool or model, a compile or simulator error, or an output file that is short or cannot be parsed stops the check with an error. The run takes about 20 s, and `tests/test_13_column_rtl.py` runs it under `make test`.
+
 ## Build and test
 
 ```
