@@ -2,8 +2,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 # every step prints its wall time and the core-seconds of all its processes
-TIME = $(PYTHON_EXE) -m daslice.steptime $@ --
-CHARACTERIZE = $(PYTHON_EXE) -m daslice.steptime "characterisation of $(1)" -- \
+STEP = $(PYTHON_EXE) -m daslice.steptime
+TIME = $(STEP) $@ --
+CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
 .PHONY: all gds lef columns extract lib verilog picture views test pytest golden signoff study boundary_check \
@@ -82,8 +83,8 @@ golden: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.golden
 
 signoff: gds lef lib verilog
-	$(TIME) signoff run signoff/daslice.toml
-	$(TIME) signoff run signoff/daslice_low.toml
+	$(STEP) "signoff run daslice" -- signoff run signoff/daslice.toml
+	$(STEP) "signoff run daslice_low" -- signoff run signoff/daslice_low.toml
 
 # the study columns, drawn checks and logic; their benches come later
 study: gds lef verilog
