@@ -1,5 +1,4 @@
 import argparse
-import functools
 import re
 import sys
 from dataclasses import dataclass, field
@@ -20,7 +19,7 @@ NABS = range(0, 5)
 EXACT = "daslice_cma"
 SHIFTER = "daslice_lsbuf_lh"
 ISOLATION = "daslice_iso0"
-DIRECTIONS = {"INPUT": "I", "OUTPUT": "O", "INOUT": "B"}
+LEF_DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
 class ColumnError(ValueError):
@@ -61,7 +60,7 @@ class Column:
 
 
 def column(kind, nab, nominal=False):
-    if nab not in NABS or isinstance(nab, bool):
+    if not isinstance(nab, int) or isinstance(nab, bool) or nab not in NABS:
         raise ColumnError(f"NAB {nab!r} is outside 0 to 4")
     if nab == 0:
         if nominal:
@@ -92,18 +91,16 @@ def library():
 
 # CELLS
 
-@functools.lru_cache(maxsize=None)
-def _drawn(name, rules_id):
-    return GENERATORS[name](_RULES[rules_id])
-
-
-_RULES = {}
+_DRAWN = {}                        # (cell, id of the rule table): (rule table, canvas)
 
 
 def drawn(name, rules):
     """The generator's canvas of a library cell, drawn once for each rule table."""
-    _RULES[id(rules)] = rules
-    return _drawn(name, id(rules))
+    key = (name, id(rules))
+    if key not in _DRAWN:
+        # the table is kept with its canvas, so that its id cannot be taken by another table
+        _DRAWN[key] = (rules, GENERATORS[name](rules))
+    return _DRAWN[key][1]
 
 
 def width_of(canvas):
@@ -246,19 +243,19 @@ def verilog(col, rules):
     lines.append("`ifdef USE_POWER_PINS")
     lines += [f"    inout  wire {name}," for name in power]
     lines.append("`endif")
-    signals = []
+    signals, seen = [], set()
     for name, direction in col.ports:
-        if direction == "B" or name[-1:] == "]" and not name.endswith("[0]"):
-            continue
         base = name.split("[")[0]
-        vector = " [7:0]" if name.endswith("[0]") else ""
+        if direction == "B" or base in seen:
+            continue
+        seen.add(base)
+        vector = f" [{BITS - 1}:0]" if "[" in name else ""
         signals.append(f"    {'input ' if direction == 'I' else 'output'} wire{vector} {base}")
     lines += [line + "," for line in signals[:-1]] + [signals[-1], ");"]
 
-    nets = sorted({net for row in layout for instance in row.instances if not instance.grids
-                   for net in instance.nets.values()} - {name for name, _ in col.ports}
-                  - {name.split("[")[0] for name, _ in col.ports}, key=_natural)
-    nets = [net for net in nets if "[" not in net]
+    nets = {net for row in layout for instance in row.instances if not instance.grids
+            for net in instance.nets.values()}
+    nets = sorted(nets - {name for name, _ in col.ports}, key=_natural)
     lines += [f"    wire {net};" for net in nets]
     lines.append("")
     for row in layout:
@@ -379,7 +376,7 @@ def boundary_routing(canvas, rules, row, y):
     top = round(y + rules.row.height, 3)
     met2, met3 = rules.rules.met2_width, rules.met3.width
 
-    # up from the low rows on the carry track, along track 0, up the jog to the shifter's input track
+    # up from the low rows on the carry track, along the A track, up the jog to the S track and the shifter
     canvas.wire("met2", (carry, y), (carry, track[0]), met2)
     devices.via2(canvas, carry, track[0])
     canvas.wire("met3", (carry, track[0]), (jog, track[0]), met3)
@@ -388,7 +385,7 @@ def boundary_routing(canvas, rules, row, y):
     devices.via2(canvas, jog, track[2])
     canvas.wire("met3", (jog, track[2]), (shifter.x, track[2]), met3)
 
-    # from the isolation cell's X riser along track 1 back to the carry track and up to the top edge
+    # from the isolation cell's X riser back along the B track to the carry track, and up to the top edge
     riser = round(isolation.x + drawn(ISOLATION, rules).x_riser, 3)
     devices.via2(canvas, riser, track[1])
     canvas.wire("met3", (riser, track[1]), (carry, track[1]), met3)
@@ -408,7 +405,7 @@ def write(col, out, rules=None):
     for path in paths.values():
         path.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(paths["gds"])
-    directions = {name: {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}[code] for name, code in col.ports}
+    directions = {name: LEF_DIRECTIONS[code] for name, code in col.ports}
     paths["lef"].write_text(lef.write(canvas, directions=directions, generator="python -m daslice.column",
                                       covered=lef.METALS[:-1]))
     paths["cdl"].write_text(cdl(col, rules))

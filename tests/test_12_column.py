@@ -28,6 +28,7 @@ def pins(canvas, net):
     ("afa6", 5, False, "NAB 5 is outside 0 to 4"),
     ("afa6", -1, False, "NAB -1 is outside 0 to 4"),
     ("afa6", True, False, "NAB True is outside 0 to 4"),
+    ("afa6", 2.0, False, "NAB 2.0 is outside 0 to 4"),
     ("afa6", 0, True, "no single-supply variant"),
 ])
 def test_columns_that_cannot_be_built(kind, nab, nominal, message):
@@ -249,7 +250,7 @@ def test_verilog_ports_and_power(rules):
 def test_lef_of_a_column(rules):
     col = column.parse("daslice_rca8_afa6_nab2")
     canvas = column.draw(col, rules)
-    directions = {name: {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}[code] for name, code in col.ports}
+    directions = {name: column.LEF_DIRECTIONS[code] for name, code in col.ports}
     text = lef.write(canvas, directions=directions, covered=lef.METALS[:-1])
     assert f"SIZE {canvas.width:.3f} BY {canvas.height:.3f} ;" in text
     for net in ("A[0]", "S[7]", "ISO", "VDDL"):
