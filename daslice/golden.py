@@ -1,6 +1,7 @@
 import argparse
 import functools
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -171,6 +172,81 @@ def ripple(name, nab, a, b, cin=0, iso=False, tables=None):
         result |= table[index, 1] << bit
         carry = table[index, 0]
     return result | carry << WIDTH
+
+
+# LONGEST CARRY CHAIN
+
+@dataclass(frozen=True)
+class Chain:
+    pin: str                               # A[i], B[i] or CIN
+    bit: int                               # first carry of the chain
+    length: int                            # consecutive carries that toggle
+    low: tuple                             # (a, b, cin) with the first carry low
+    high: tuple                            # the same with the pin changed and the first carry high
+
+    def rising(self):
+        return self.low, self.high
+
+    def falling(self):
+        return self.high, self.low
+
+
+def carries(name, nab, a, b, cin=0, width=WIDTH, tables=None):
+    """Carry out of every bit, last axis from bit 0, with the approximate adder in the nab low bits."""
+    if not 0 <= nab <= width:
+        raise ModelError(f"NAB {nab} is outside 0 to {width}")
+    rows = np.array((tables or TABLES)[name])
+    exact_rows = np.array(TABLES["CMA"])
+    a, b = np.asarray(a, dtype=np.int64), np.asarray(b, dtype=np.int64)
+    carry = np.broadcast_to(np.asarray(cin, dtype=np.int64), a.shape)
+    result = []
+    for bit in range(width):
+        index = (a >> bit & 1) * 4 + (b >> bit & 1) * 2 + carry
+        carry = (rows if bit < nab else exact_rows)[index, 0]
+        result.append(carry.astype(np.int8))
+    return np.stack(result, axis=-1)
+
+
+def pins(width=WIDTH):
+    """(name, place in the state word, bit) of every input, CIN first and then A before B bit by bit.
+
+    A state word holds A in its low bits, B above it and CIN on top."""
+    order = [("CIN", 2 * width, 0)]
+    for bit in range(width):
+        order += [(f"A[{bit}]", bit, bit), (f"B[{bit}]", width + bit, bit)]
+    return order
+
+
+def longest_chain(name, nab, width=WIDTH, tables=None):
+    """The single-input change that toggles the most consecutive carries from the changed bit on.
+
+    Every start state and every input is tried. A tie goes to the input that comes first in pins(), and
+    then to the lowest start word among those in which the first carry rises."""
+    words = np.arange(1 << (2 * width + 1), dtype=np.int64)
+    mask = (1 << width) - 1
+    carry = carries(name, nab, words & mask, words >> width & mask, words >> 2 * width, width, tables)
+    best = None
+    for pin, place, bit in pins(width):
+        changed = words ^ (1 << place)
+        toggled = carry[:, bit:] != carry[changed, bit:]
+        length = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+        length[carry[:, bit] == 1] = 0
+        start = int(np.argmax(length))
+        if length[start] and (best is None or length[start] > best[0]):
+            best = int(length[start]), pin, bit, start, int(changed[start])
+    if best is None:
+        raise ModelError(f"{name} at NAB {nab}: no single-input change toggles a carry")
+    length, pin, bit, low, high = best
+    state = lambda word: (word & mask, word >> width & mask, word >> 2 * width)
+    return Chain(pin, bit, length, state(low), state(high))
+
+
+def outputs(name, nab, a, b, cin):
+    """Levels of S[0] to S[7] and COUT from the golden model, by port name."""
+    result = int(ripple(name, nab, a, b, cin))
+    levels = {f"S[{bit}]": result >> bit & 1 for bit in range(WIDTH)}
+    levels["COUT"] = result >> WIDTH & 1
+    return levels
 
 
 def operands():

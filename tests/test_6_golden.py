@@ -153,3 +153,89 @@ def test_metrics_refuse_bad_input():
         golden.metrics([0, 1], [0], greatest=1)
     with pytest.raises(ModelError, match="greatest exact result must be positive"):
         golden.metrics([0], [0], greatest=0)
+
+
+# LONGEST CARRY CHAIN
+
+def brute_chain(name, nab, width):
+    """longest_chain by plain loops over every start state and input, with the same tie-break."""
+    rows, exact = golden.TABLES[name], golden.TABLES["CMA"]
+
+    def carries(a, b, cin):
+        result, carry = [], cin
+        for bit in range(width):
+            table = rows if bit < nab else exact
+            carry = table[(a >> bit & 1) * 4 + (b >> bit & 1) * 2 + carry][0]
+            result.append(carry)
+        return result
+
+    best = None
+    for pin, place, bit in golden.pins(width):
+        for word in range(1 << (2 * width + 1)):
+            state = [word & (1 << width) - 1, word >> width & (1 << width) - 1, word >> 2 * width]
+            changed = word ^ 1 << place
+            after = [changed & (1 << width) - 1, changed >> width & (1 << width) - 1, changed >> 2 * width]
+            before_carries, after_carries = carries(*state), carries(*after)
+            if before_carries[bit] == 1:
+                continue
+            length = 0
+            while bit + length < width and before_carries[bit + length] != after_carries[bit + length]:
+                length += 1
+            if length and (best is None or length > best.length):
+                best = golden.Chain(pin, bit, length, tuple(state), tuple(after))
+    return best
+
+
+@pytest.mark.parametrize("width", [3, 4])
+@pytest.mark.parametrize("name", ["CMA", *golden.KINDS.values()])
+def test_no_change_toggles_a_longer_chain(name, width):
+    for nab in range(width + 1):
+        assert golden.longest_chain(name, nab, width=width) == brute_chain(name, nab, width)
+
+
+def test_exact_chain_runs_from_cin_through_every_bit():
+    chain = golden.longest_chain("CMA", 0)
+    assert (chain.pin, chain.bit, chain.length) == ("CIN", 0, 8)
+    (a, b, cin), (a_after, b_after, cin_after) = chain.rising()
+    assert a ^ b == 0xFF and (a, b) == (a_after, b_after)
+    assert (cin, cin_after) == (0, 1)
+
+
+@pytest.mark.parametrize("name", ["AFA5", "AFA4", "LOA"])
+def test_chain_starts_at_the_top_low_bit_where_the_carry_ignores_cin(name):
+    # AFA4's carry is A B as well, so it leaves CIN out just as AFA5 and LOA do
+    chain = golden.longest_chain(name, 4)
+    assert (chain.bit, chain.length) == (3, 5)
+    assert chain.pin in ("A[3]", "B[3]")
+
+
+def test_cin_chain_through_low_rows_that_take_cin():
+    for name in ("AFA6", "AMA1"):
+        chain = golden.longest_chain(name, 4)
+        assert (chain.pin, chain.length) == ("CIN", 8)
+
+
+@pytest.mark.parametrize("name", ["CMA", *golden.KINDS.values()])
+def test_every_carry_of_the_chain_moves_with_the_first(name):
+    for nab in (0, *golden.NABS):
+        chain = golden.longest_chain(name, nab)
+        before, after = (golden.carries(name, nab, *state)[chain.bit:chain.bit + chain.length]
+                         for state in chain.rising())
+        assert not before.any() and after.all()
+
+
+def test_falling_is_the_rising_change_reversed():
+    chain = golden.longest_chain("AFA6", 2)
+    assert chain.falling() == chain.rising()[::-1]
+
+
+def test_golden_outputs_of_the_exact_chain():
+    chain = golden.longest_chain("CMA", 0)
+    before, after = (golden.outputs("CMA", 0, *state) for state in chain.rising())
+    assert before == {**{f"S[{bit}]": 1 for bit in range(8)}, "COUT": 0}
+    assert after == {**{f"S[{bit}]": 0 for bit in range(8)}, "COUT": 1}
+
+
+def test_chain_needs_a_nab_within_the_width():
+    with pytest.raises(ModelError, match="outside 0 to 4"):
+        golden.longest_chain("AFA5", 5, width=4)
