@@ -1,0 +1,2 @@
+[library
+cells = ["daslice_rca8_exact"]
