@@ -35,9 +35,12 @@ MARGIN = 1.5                       # least step_ns over the worst settling delay
 MAX_JOBS = 4                       # ngspice runs at once, to leave cores for signoff runs
 RAMP_NS = 0.05                     # 0 to 100% of the swing
 EDGE_NS = 0.5                      # the changed input starts its ramp here
-STOP_NS = 10.0                     # about three times the slowest column's settling delay
 LOAD_FF = 5.0
 SETTLED = 0.1                      # share of VDD an output may lie from its rail at either end of a run
+
+# From its schematic the slowest column (daslice_rca8_afa6_nab4) settles in 3.0 ns. Extraction slows every column,
+# and a run that has not settled by the stop fails on its outputs' end levels.
+STOP_NS = 10.0
 
 # The 1 ps step bound sets the resolution. On daslice_rca8_exact the CIN chain's delay moves by 0.04 ps when
 # the bound is halved and by 4 ps at a 10 ps bound, and reltol of 1e-3 to 1e-5 moves it by less than 0.1 ps.

@@ -162,6 +162,37 @@ Signoff plants five faults in a copy of the project.
 | ls_cross_cut_schematic | the same, with MP5's drain on a net of its own in the CDL, so QN loses its pull-up | logic on daslice_lsbuf_lh |
 | iso_enable_inverted | puts an inverter on ISO in front of the NOR of daslice_iso0, in the generator and CDL together | logic on daslice_iso0 |
 
+## Column settling
+
+Signoff's logic check gives each column `step_ns` to settle after every input vector, and the plan requires it to be at least 1.5 times the column's worst settling delay at ss (process ss, VDD 1.60 V, VDDL 1.08 V, 100 C). `python benches/columns/settle.py` measures that delay from each column's CDL and writes `benches/columns/settle_ss.csv`. `tests/test_14_column_settle.py` holds every column's `step_ns` in `signoff/daslice.toml` and `signoff/daslice_study.toml` to it.
+
+The stimulus is the single-input change that toggles the longest run of carries, as the approximate adder itself computes them. `golden.longest_chain` finds it by trying every start state with every input (CIN, A or B). Where the low rows' carry leaves out CIN (AFA4, AFA5 and LOA), the chain starts at bit NAB - 1. Otherwise it runs from CIN through all eight bits. Each column runs the change with the carries rising and then reversed, each direction a transient of its own with ISO low. The inputs swing 0 to VDD with a 50 ps ramp, and every output carries 5 fF. The delay is taken from the changed input at VDD/2 to the last VDD/2 crossing of the outputs that the golden model toggles, and the worse direction is kept. A run fails, and no figure is written, when ngspice reports an error, when a crossing is missing, or when an output starts or ends more than 10% of VDD from the level the golden model gives.
+
+| Column | Worst settling (ps) | Direction | Least step_ns |
+|---|---|---|---|
+| daslice_rca8_exact | 1379 | fall | 2.07 |
+| daslice_rca8_afa4_nab1 | 1989 | fall | 2.98 |
+| daslice_rca8_afa4_nab2 | 1836 | fall | 2.75 |
+| daslice_rca8_afa4_nab3 | 1684 | fall | 2.53 |
+| daslice_rca8_afa4_nab4 | 1537 | rise | 2.31 |
+| daslice_rca8_afa5_nab1 | 2100 | rise | 3.15 |
+| daslice_rca8_afa5_nab2 | 1955 | rise | 2.93 |
+| daslice_rca8_afa5_nab3 | 1810 | rise | 2.72 |
+| daslice_rca8_afa5_nab4 | 1664 | rise | 2.50 |
+| daslice_rca8_afa6_nab1 | 2049 | fall | 3.07 |
+| daslice_rca8_afa6_nab2 | 2294 | rise | 3.44 |
+| daslice_rca8_afa6_nab3 | 2632 | rise | 3.95 |
+| daslice_rca8_afa6_nab4 | 2971 | rise | 4.46 |
+| daslice_rca8_ama1_nab4 | 2509 | rise | 3.76 |
+| daslice_rca8_loa_nab4 | 1537 | rise | 2.31 |
+| daslice_rca8_afa4_nab4_nominal | 913 | rise | 1.37 |
+| daslice_rca8_afa5_nab4_nominal | 943 | rise | 1.41 |
+| daslice_rca8_afa6_nab4_nominal | 1481 | rise | 2.22 |
+| daslice_rca8_ama1_nab4_nominal | 1306 | rise | 1.96 |
+| daslice_rca8_loa_nab4_nominal | 902 | rise | 1.35 |
+
+S[7] settles last in every column. The 40 runs take about 13 minutes at four ngspice processes. `--extracted` runs the same changes on `build/extracted/NAME.spice` from `signoff extract signoff/daslice.toml NAME`, prints its figures and writes no table. These schematic figures stand until a column bench measures the extracted columns.
+
 ## Required tools
 
 - `signoff`, the project's sign-off command. It judges DRC (KLayout and Magic), LVS, extraction, LEF, originality, logic, Liberty, arcs, committed views and planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
