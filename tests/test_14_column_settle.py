@@ -15,15 +15,16 @@ SettleError = settle.SettleError
 
 # SIGNOFF STEPS AGAINST THE SCHEMATIC SETTLING DELAYS
 
+@pytest.mark.parametrize("table", [settle.TABLE, settle.TABLE_EXTRACTED], ids=lambda path: path.stem)
 @pytest.mark.parametrize("configuration", settle.CONFIGURATIONS, ids=lambda path: path.name)
-def test_every_column_step_covers_its_settling_delay(configuration):
-    problems = settle.check_steps(settle.read_table(settle.TABLE), settle.read_steps(configuration))
+def test_every_column_step_covers_its_settling_delay(configuration, table):
+    problems = settle.check_steps(settle.read_table(table), settle.read_steps(configuration))
     assert not problems, "\n".join(problems)
 
 
-def test_every_column_of_the_library_has_a_row():
-    table = settle.read_table(settle.TABLE)
-    assert sorted(table) == sorted(col.name for col in columns.library())
+@pytest.mark.parametrize("table", [settle.TABLE, settle.TABLE_EXTRACTED], ids=lambda path: path.stem)
+def test_every_column_of_the_library_has_a_row(table):
+    assert sorted(settle.read_table(table)) == sorted(col.name for col in columns.library())
 
 
 def test_both_configurations_name_columns():
@@ -93,7 +94,7 @@ def test_garbled_or_missing_table_fails(name, message):
 def test_table_round_trip(tmp_path):
     path = tmp_path / "settle.csv"
     settle.write_table(path, [settle.Settle("daslice_rca8_exact", "fall", 1378.6, "S[7]")])
-    assert path.read_text().splitlines()[0] == settle.TITLE
+    assert path.read_text().splitlines()[0] == settle.TITLE.format(source="schematic")
     assert settle.read_table(path) == {"daslice_rca8_exact": 1379.0}
 
 

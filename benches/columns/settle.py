@@ -24,15 +24,17 @@ from daslice.characterize.measure import MeasureError, crossing, read_data  # no
 
 HERE = Path(__file__).resolve().parent
 TABLE = HERE / "settle_ss.csv"
+TABLE_EXTRACTED = HERE / "settle_ss_extracted.csv"
 EXTRACTED = ROOT / "build" / "extracted"
 WORK = ROOT / "build" / "settle"
 CONFIGURATIONS = (ROOT / "signoff" / "daslice.toml", ROOT / "signoff" / "daslice_study.toml")
 HEADER = ["column", "worst_settle_ps", "direction", "last_output"]
-TITLE = ("# Written by benches/columns/settle.py from schematic runs at ss (process ss, VDD 1.60 V, VDDL 1.08 V, "
+TITLE = ("# Written by benches/columns/settle.py from {source} runs at ss (process ss, VDD 1.60 V, VDDL 1.08 V, "
          "100 C); do not edit.")
 
+
 MARGIN = 1.5                       # least step_ns over the worst settling delay
-MAX_JOBS = 4                       # ngspice runs at once, to leave cores for signoff runs
+MAX_JOBS = os.cpu_count() or 1    # ngspice runs at once; the default of 4 leaves cores for signoff runs
 RAMP_NS = 0.05                     # 0 to 100% of the swing
 EDGE_NS = 0.5                      # the changed input starts its ramp here
 LOAD_FF = 5.0
@@ -313,9 +315,9 @@ def run_all(runs, work, jobs, corner=SS):
 
 # TABLE AND STEP CHECK
 
-def write_table(path, worsts):
+def write_table(path, worsts, source="schematic"):
     with open(path, "w", newline="") as handle:
-        handle.write(TITLE + "\n")
+        handle.write(TITLE.format(source=source) + "\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(HEADER)
         for settle in worsts:
@@ -393,8 +395,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python benches/columns/settle.py")
     parser.add_argument("columns", nargs="*", help="column names; default every column the library ships")
     parser.add_argument("--extracted", action="store_true",
-                        help="simulate build/extracted/NAME.spice from signoff extract; prints, writes no table")
-    parser.add_argument("--jobs", type=int, default=min(MAX_JOBS, os.cpu_count() or 1))
+                        help="simulate build/extracted/NAME.spice from signoff extract")
+    parser.add_argument("--jobs", type=int, default=min(4, MAX_JOBS))
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
@@ -427,9 +429,10 @@ def main(argv=None):
     for settle in worsts:
         print(f"{settle.column:34} {settle.delay_ps:8.0f}  {settle.direction:9}  {settle.output:11}  "
               f"{MARGIN * settle.delay_ps / 1e3:.3f}")
-    if not args.extracted and names == library:
-        write_table(TABLE, worsts)
-        print(f"{TABLE.relative_to(ROOT)} written")
+    if names == library:
+        table = TABLE_EXTRACTED if args.extracted else TABLE
+        write_table(table, worsts, "extracted (signoff extract)" if args.extracted else "schematic")
+        print(f"{table.relative_to(ROOT)} written")
     return 0
 
 
