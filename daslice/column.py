@@ -147,7 +147,7 @@ def rows(col, rules):
         widths[low] = width_of(drawn(low, rules))
     width = widths[EXACT]
     if col.dual:
-        width = max(width, widths[low] + widths[SHIFTER] + widths[ISOLATION])
+        width = max(width, round(widths[low] + widths[SHIFTER] + widths[ISOLATION], 3))
     elif low:
         width = max(width, widths[low])
     supply = "VDDL" if col.dual else "VDD"

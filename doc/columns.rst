@@ -125,3 +125,142 @@ met3 between via2 and via3 is stretched to 0.74 um along x to meet m3.6.
 The VSS stacks lie left of the low met2 track that carries CIN through every
 slice, and the supply stacks clear of the carry and isolation tracks, which
 are the only met2 near the top rail.
+
+Settling and logic steps
+========================
+
+Signoff's logic check has no Liberty for a column, so it waits ``step_ns``
+after every input vector and judges the outputs at 90% of it. Every column sets
+``step_ns`` to at least 1.5 times its worst settling delay at ss (process ss,
+VDD 1.60 V, VDDL 1.08 V, 100 C), rounded up to 0.5 ns.
+
+``python benches/columns/settle.py`` measures that delay. The stimulus is the
+single-input change that toggles the longest run of carries, as the
+approximate adder itself computes them, which ``golden.longest_chain`` finds
+by trying every start state with every input. Where the low rows' carry does
+not depend on CIN (AFA4, AFA5 and LOA), the chain starts at bit NAB - 1.
+Otherwise it runs from CIN through all eight bits. The change is applied with
+the carries rising and then reversed, each direction a transient of its own
+with ISO low, 50 ps input ramps and 5 fF on every output. The delay runs from
+the changed input at VDD/2 to the last VDD/2 crossing among the outputs that the
+golden model toggles, and the worse direction is kept. A run fails, and writes
+no figure, on an ngspice error, a missing crossing, or an output that starts or
+ends more than 10% of VDD from its golden level.
+
+The script runs on each column's CDL and writes ``settle_ss.csv``, and with
+``--extracted`` on the netlists of ``signoff extract`` and writes
+``settle_ss_extracted.csv``, both in ``benches/columns``. The wiring slows
+every column by 1.6 to 2.0 times, so the extracted figure sets each step, and
+``tests/test_14_column_settle.py`` holds every ``step_ns`` to both tables.
+S[7] settles last in every run. The figures below are those of the two
+committed tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 12 18
+
+   * - Column (daslice_rca8\_)
+     - Schematic (ps)
+     - Extracted (ps)
+     - Ratio
+     - step_ns
+   * - exact
+     - 1379 (fall)
+     - 2263 (fall)
+     - 1.64
+     - 3.5
+   * - afa4_nab1
+     - 1989 (fall)
+     - 3736 (rise)
+     - 1.88
+     - 6
+   * - afa4_nab2
+     - 1836 (fall)
+     - 3485 (rise)
+     - 1.90
+     - 5.5
+   * - afa4_nab3
+     - 1684 (fall)
+     - 3234 (rise)
+     - 1.92
+     - 5
+   * - afa4_nab4
+     - 1537 (rise)
+     - 2984 (rise)
+     - 1.94
+     - 4.5
+   * - afa5_nab1
+     - 2100 (rise)
+     - 3903 (rise)
+     - 1.86
+     - 6
+   * - afa5_nab2
+     - 1955 (rise)
+     - 3652 (rise)
+     - 1.87
+     - 5.5
+   * - afa5_nab3
+     - 1810 (rise)
+     - 3401 (rise)
+     - 1.88
+     - 5.5
+   * - afa5_nab4
+     - 1664 (rise)
+     - 3149 (rise)
+     - 1.89
+     - 5
+   * - afa6_nab1
+     - 2049 (fall)
+     - 3697 (fall)
+     - 1.80
+     - 6
+   * - afa6_nab2
+     - 2294 (rise)
+     - 4401 (rise)
+     - 1.92
+     - 7
+   * - afa6_nab3
+     - 2632 (rise)
+     - 5142 (rise)
+     - 1.95
+     - 8
+   * - afa6_nab4
+     - 2971 (rise)
+     - 5882 (rise)
+     - 1.98
+     - 9
+   * - ama1_nab4
+     - 2509 (rise)
+     - 4802 (rise)
+     - 1.91
+     - 7.5
+   * - loa_nab4
+     - 1537 (rise)
+     - 2924 (rise)
+     - 1.90
+     - 4.5
+   * - afa4_nab4_nominal
+     - 913 (rise)
+     - 1577 (rise)
+     - 1.73
+     - 2.5
+   * - afa5_nab4_nominal
+     - 943 (rise)
+     - 1627 (rise)
+     - 1.73
+     - 2.5
+   * - afa6_nab4_nominal
+     - 1481 (rise)
+     - 2711 (rise)
+     - 1.83
+     - 4.5
+   * - ama1_nab4_nominal
+     - 1306 (rise)
+     - 2307 (rise)
+     - 1.77
+     - 3.5
+   * - loa_nab4_nominal
+     - 902 (rise)
+     - 1547 (rise)
+     - 1.72
+     - 2.5

@@ -35,8 +35,10 @@ project also holds the golden model of the Table 1 adders and a generator test
 (pytest) that every n-well a generator draws contains a contacted tap on its
 own supply. The characteriser writes Liberty for all eight cells at tt and ss
 and for the five approximate slices on VDDL, which ``signoff/daslice_low.toml``
-signs off with the ``slices`` bench. The columns and the column benches do not
-exist yet.
+signs off with the ``slices`` bench. The column generator draws every kind at
+every NAB. ``signoff/daslice.toml`` holds the three CI columns and
+``signoff/daslice_study.toml`` the seventeen others, and the column benches do
+not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +122,13 @@ exist yet.
      - Taps are covered by the generator test on n-well taps and by signoff
        drc and lvs on every cell. daslice_lsbuf_lh passes both alone, with
        its VDDL and VDD wells 1.45 um apart, each tapped on its own supply,
-       and a test holds each well under its own rail segment. The split rail
-       of a column is covered by COLUMN_static and is open under
-       ``column:daslice_rca8_*``.
+       and a test holds each well under its own rail segment. In every column
+       the low rows and the boundary row have split rails, and
+       ``tests/test_12_column.py`` checks that each via stack lands on a rail
+       of its own strap's supply only and that every n-well reaches a strap of
+       its own supply through its tap. Signoff drc and lvs pass on all twenty
+       columns. COLUMN_static, which would show a wrong supply as current, is
+       open under ``daslice:spec:*`` and ``daslice_study:spec:*``.
    * - R5
      - medium
      - The plan claimed that the energy of the low bits falls to 0.44. A slice
@@ -188,8 +194,13 @@ exist yet.
      - Each column sets ``step_ns`` to at least 1.5 times the worst settling
        delay that its own bench measures at ss. The CI budget includes the
        longer steps.
-     - A test that compares the ``step_ns`` of each column with the settling
-       figure of its bench. Open under ``column:daslice_rca8_*`` and
+     - Until the bench exists, ``benches/columns/settle.py`` measures each
+       column's worst settling delay at ss on the longest carry chain, rising
+       and falling, from its schematic and from its extracted netlist, and
+       ``tests/test_14_column_settle.py`` holds every ``step_ns`` to 1.5 times
+       both. The wiring slows the columns by 1.6 to 2.0 times. The afa6_nab4
+       column settles in 2.97 ns from its schematic and 5.88 ns extracted,
+       and its step is 9 ns. The figure of the bench itself is open under
        ``study:column_bench``.
    * - R9
      - low

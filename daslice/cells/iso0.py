@@ -63,6 +63,6 @@ def draw(rules=None):
     canvas.wire("met2", (sx(3), x_track), (sx(3), out_y), r.met2_width)
     devices.via2(canvas, sx(3), out_y)
     cell.output_track("X", sx(3))
-    # the n-side riser of X, where a column's boundary row takes the isolated carry onto met3 track 1
+    # the n-side riser of X, where a column's boundary row takes the isolated carry onto the B track
     canvas.x_riser = sx(4)
     return canvas

@@ -132,20 +132,41 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 | `daslice__tt_025C_1v80`, `daslice__ss_100C_1v60` | all eight | slew 0.01, 0.05, 0.2, 0.8 ns; load 1, 5, 12, 30 fF |
 | `daslice_low__tt_025C_1v20`, `daslice_low__ss_100C_1v08` | the five approximate slices | the same |
 
+## Columns
+
+A column is an 8-bit ripple-carry adder drawn as a stack of rows at the slice pitch, bit 0 at the bottom. `python -m daslice.column` draws it from the slice kind (afa4, afa5, afa6, ama1, loa) and NAB, the number of approximate low bits, and writes its GDS, LEF, CDL and structural Verilog. In a dual-supply column (daslice_rca8_KIND_nabN) each low row holds the slice on VDDL followed by daslice_lsbuf_lh and daslice_iso0 on its sum, and a boundary row shifts and isolates the carry into bit NAB. A single-supply column (suffix `_nominal`) keeps the same low slices on VDD with no level shifter, isolation cell, ISO or VDDL, and daslice_rca8_exact has eight daslice_cma rows. Free width in a row holds decoupling nfets on that row's supply. Met4 straps of VSS, VDD and VDDL run the full height, and each rail reaches its own strap through one via stack per row. `doc/columns.rst` gives the rows, ports, straps and settling figures.
+
+| Column | Rows | Size (um) | Area (um2) |
+|---|---|---|---|
+| daslice_rca8_exact, and every `_nominal` column | 8 | 10.12 x 27.20 | 275.3 |
+| daslice_rca8_afa4_nab1 to _nab4 | 9 | 19.78 x 30.60 | 605.3 |
+| daslice_rca8_afa5_nab1 to _nab4 | 9 | 16.56 x 30.60 | 506.7 |
+| daslice_rca8_afa6_nab1 to _nab4, daslice_rca8_ama1_nab4 | 9 | 20.70 x 30.60 | 633.4 |
+| daslice_rca8_loa_nab4 | 9 | 17.94 x 30.60 | 549.0 |
+
+Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml` and `make study`. Eight sky130_fd_sc_hd__fa_1 cover 160 um2 of core area without their taps, so the exact column is 1.72 times that. Its slices are 3.40 um tall against the kit's 2.72 um rows and carry their own taps. A dual-supply column is as wide as its low row (slice, level shifter and isolation cell), whatever its NAB, and its high rows fill the rest of that width with decoupling capacitance.
+
+The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss. The column benches, and with them the locked column rows, come next.
+
+Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times its worst settling delay at ss, from `python benches/columns/settle.py` on the schematic and with `--extracted` on the netlist of `signoff extract`. The extracted delays are 1.6 to 2.0 times the schematic ones, and the slowest column, daslice_rca8_afa6_nab4, settles in 5.88 ns, so its step is 9 ns. `tests/test_14_column_settle.py` holds every column's `step_ns` to both tables.
+
+`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. `tests/test_13_column_rtl.py` runs it in about 20 s.
+
 ## Golden model
 
 `daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model.
-
-`python -m daslice.rtlcheck --columns` checks the column Verilog against the same model. It writes the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) under `build/rtl/columns` and compiles them together with the cell models of `cells/` into one testbench. The testbench applies all 65,536 operand pairs with CIN = 0 and ISO low, and then again with ISO high for the dual columns, stepping A and B in Gray code so that one input bit changes per step. Each {COUT, S} is compared with `golden.ripple`, and an X or Z on any output counts as a difference. One line is printed per configuration and ISO level, and the exit code is 1 on any difference. A missing tool or model, a compile or simulator error, or an output file that is short or cannot be parsed stops the check with an error. The run takes about 20 s, and `tests/test_13_column_rtl.py` runs it under `make test`.
 
 ## Build and test
 
 ```
 make          # GDS in build/gds, LEF in build/lef, Liberty in build/lib, Verilog models in
-              # build/verilog, and the boundary cells beside the kit's in build/pictures
+              # build/verilog, column schematics in build/columns, and the boundary cells beside
+              # the kit's in build/pictures
 make test     # pytest (with the Icarus runs), the golden report, signoff run of signoff/daslice.toml
               # and signoff/daslice_low.toml, the cross-checks of the boundary bench and lib_check
-make views    # copy the rebuilt LEF, Liberty and Verilog models over lef/, lib/ and cells/
+make study    # signoff run of signoff/daslice_study.toml, the study columns
+make views    # copy the rebuilt LEF, Liberty, Verilog models and column schematics over lef/, lib/
+              # and cells/
 ```
 
 `.ci/run` installs what CI needs and runs `make test`, then prints the open items. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
@@ -163,37 +184,6 @@ Signoff plants five faults in a copy of the project.
 | ls_cross_cut | takes the licons off the drain of the level shifter's latch pfet MP5, in the generator only | lvs on daslice_lsbuf_lh |
 | ls_cross_cut_schematic | the same, with MP5's drain on a net of its own in the CDL, so QN loses its pull-up | logic on daslice_lsbuf_lh |
 | iso_enable_inverted | puts an inverter on ISO in front of the NOR of daslice_iso0, in the generator and CDL together | logic on daslice_iso0 |
-
-## Column settling
-
-Signoff's logic check gives each column `step_ns` to settle after every input vector, and the plan requires it to be at least 1.5 times the column's worst settling delay at ss (process ss, VDD 1.60 V, VDDL 1.08 V, 100 C). `python benches/columns/settle.py` measures that delay from each column's CDL and writes `benches/columns/settle_ss.csv`. `tests/test_14_column_settle.py` holds every column's `step_ns` in `signoff/daslice.toml` and `signoff/daslice_study.toml` to it.
-
-The stimulus is the single-input change that toggles the longest run of carries, as the approximate adder itself computes them. `golden.longest_chain` finds it by trying every start state with every input (CIN, A or B). Where the low rows' carry leaves out CIN (AFA4, AFA5 and LOA), the chain starts at bit NAB - 1. Otherwise it runs from CIN through all eight bits. Each column runs the change with the carries rising and then reversed, each direction a transient of its own with ISO low. The inputs swing 0 to VDD with a 50 ps ramp, and every output carries 5 fF. The delay is taken from the changed input at VDD/2 to the last VDD/2 crossing of the outputs that the golden model toggles, and the worse direction is kept. A run fails, and no figure is written, when ngspice reports an error, when a crossing is missing, or when an output starts or ends more than 10% of VDD from the level the golden model gives.
-
-| Column | Worst settling (ps) | Direction | Least step_ns |
-|---|---|---|---|
-| daslice_rca8_exact | 1379 | fall | 2.07 |
-| daslice_rca8_afa4_nab1 | 1989 | fall | 2.98 |
-| daslice_rca8_afa4_nab2 | 1836 | fall | 2.75 |
-| daslice_rca8_afa4_nab3 | 1684 | fall | 2.53 |
-| daslice_rca8_afa4_nab4 | 1537 | rise | 2.31 |
-| daslice_rca8_afa5_nab1 | 2100 | rise | 3.15 |
-| daslice_rca8_afa5_nab2 | 1955 | rise | 2.93 |
-| daslice_rca8_afa5_nab3 | 1810 | rise | 2.72 |
-| daslice_rca8_afa5_nab4 | 1664 | rise | 2.50 |
-| daslice_rca8_afa6_nab1 | 2049 | fall | 3.07 |
-| daslice_rca8_afa6_nab2 | 2294 | rise | 3.44 |
-| daslice_rca8_afa6_nab3 | 2632 | rise | 3.95 |
-| daslice_rca8_afa6_nab4 | 2971 | rise | 4.46 |
-| daslice_rca8_ama1_nab4 | 2509 | rise | 3.76 |
-| daslice_rca8_loa_nab4 | 1537 | rise | 2.31 |
-| daslice_rca8_afa4_nab4_nominal | 913 | rise | 1.37 |
-| daslice_rca8_afa5_nab4_nominal | 943 | rise | 1.41 |
-| daslice_rca8_afa6_nab4_nominal | 1481 | rise | 2.22 |
-| daslice_rca8_ama1_nab4_nominal | 1306 | rise | 1.96 |
-| daslice_rca8_loa_nab4_nominal | 902 | rise | 1.35 |
-
-S[7] settles last in every column. The 40 runs take about 13 minutes at four ngspice processes. `--extracted` runs the same changes on `build/extracted/NAME.spice` from `signoff extract signoff/daslice.toml NAME`, prints its figures and writes no table. These schematic figures stand until a column bench measures the extracted columns.
 
 ## Required tools
 
