@@ -391,6 +391,7 @@ def boundary_routing(canvas, rules, row, y):
     canvas.wire("met3", (riser, track[1]), (carry, track[1]), met3)
     devices.via2(canvas, carry, track[1])
     canvas.wire("met2", (carry, track[1]), (carry, top), met2)
+    # as wide as the carry pin of the slice above, which it meets at the edge
     canvas.box("met2", carry - rules.carry.width / 2, top - rules.met2.cin_y[1], carry + rules.carry.width / 2, top)
 
 

@@ -64,14 +64,19 @@ not exist yet.
        and before a release. The CI budget is counted in core-seconds, with
        6,000 as the ceiling, and CI prints the time of each step. The exact
        slice is left out of the VDDL configuration.
-     - The split between CI and study is decided (the Daslice architecture,
-       section "The column"). Today ``signoff/daslice.toml`` holds the
-       eight cells, and the three columns join it under
-       ``column:daslice_rca8_*``. CI prints the wall time of each step from
-       the start. Open under ``study:ci_two_cores`` is one ``make test``
-       timed under ``taskset -c 0,1`` and recorded in the results.
-       ``signoff/daslice_low.toml`` holds the five approximate slices and not
-       the exact one, and runs in CI.
+     - ``signoff/daslice.toml`` holds the eight cells and the three CI
+       columns, and ``signoff/daslice_study.toml`` the seventeen others,
+       which ``make study`` runs. ``signoff/daslice_low.toml`` holds the five
+       approximate slices and not the exact one, and runs in CI. CI prints the
+       wall time and core-seconds of every step. The whole of ``.ci/run`` on
+       a clean clone at cc8067b, under ``taskset -c 0,1``, took 2,209 s wall
+       (36.8 minutes). ``make`` took 1,001 core-seconds and ``make test``
+       3,175, so 4,176 in all against 6,000. Of that, characterisation took
+       971 core-seconds against its line of 900, while ``make study`` ran on
+       the other six cores (576 in a quiet run at b55f864), and ``signoff run
+       signoff/daslice.toml`` took 2,898 against 4,000. The column logic
+       runs at the steps of R8 (3.5, 5 and 9 ns). ``make study`` at fe254c2
+       took 14,992 core-seconds (2,579 s wall on six cores).
    * - R2
      - high
      - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on
@@ -86,8 +91,8 @@ not exist yet.
        budget.
      - The COLUMN_skew rows at ss (exact_skew, afa5_nab4_skew and
        afa6_nab4_skew in CI, the rest in the study), open under
-       ``column:daslice_rca8_*``, ``daslice:spec:*`` and
-       ``daslice_study:spec:*``. The hand calculation of stage delay times
+       ``daslice:spec:*`` and ``daslice_study:spec:*`` until the column
+       benches exist. The hand calculation of stage delay times
        stage count, set beside the bench figure of the exact column, is open
        under ``study:column_bench``.
    * - R3
@@ -106,9 +111,8 @@ not exist yet.
      - The COLUMN_vddl_off, COLUMN_vddl_off_peak, COLUMN_static and
        ls_off_peak rows at both corners. ls_off_peak passes in the boundary
        bench: 0.048 nA at tt and 0.263 nA at ss, with X held high in one
-       copy and low in another, against 50 nA. The columns are open under
-       ``column:daslice_rca8_*`` and their rows under ``daslice:spec:*`` and
-       ``daslice_study:spec:*``.
+       copy and low in another, against 50 nA. The column rows are open under
+       ``daslice:spec:*`` and ``daslice_study:spec:*``.
    * - R4
      - high
      - A single ntap at the left end of a cell cannot tap the level shifter's
@@ -144,8 +148,8 @@ not exist yet.
        results state where VDDL pays off.
      - The energy stretch rows, and a hand sum of slice and level-shifter
        energies that must agree with the bench figure within a factor of 2.
-       The columns are open under ``column:daslice_rca8_*``, their rows under
-       ``daslice:spec:*`` and ``daslice_study:spec:*``, and the hand sum under
+       The column rows are open under ``daslice:spec:*`` and
+       ``daslice_study:spec:*``, and the hand sum under
        ``study:column_bench``. The level shifter misses its target. It takes
        116.7 fJ per rise and fall at tt after extraction, with the 5 fF load,
        against 60 fJ (``miss:ls_energy``). The kit's cell takes 135.8 fJ in
@@ -211,8 +215,7 @@ not exist yet.
        far below the current of a single contention path.
      - As R3, together with ls_static, which passes at 0.069 nA at tt and
        0.80 nA at ss against 10 nA. The column rows are open under
-       ``column:daslice_rca8_*``, ``daslice:spec:*`` and
-       ``daslice_study:spec:*``.
+       ``daslice:spec:*`` and ``daslice_study:spec:*``.
 
 Planted faults
 ==============
@@ -269,8 +272,8 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
 Found while building
 ====================
 
-Building the boundary cells and the characteriser showed four places where
-the plan could not be followed as written.
+Building the boundary cells, the characteriser and the columns showed six
+places where the plan could not be followed as written.
 
 - The level shifter of the plan has one inverter on VDDL. X then rises two
   stages after A and falls four stages after it, because a falling X waits
@@ -294,6 +297,16 @@ the plan could not be followed as written.
   A to COUT is 0.116 ns against a table that starts at 0.151 ns). The
   approximate slices therefore have a second model in ``cells/CELL/low/`` with
   the delays of the typical VDDL Liberty.
+- The plan takes each column's ``step_ns`` from a schematic run until the
+  column bench exists. After extraction the columns settle 1.6 to 2.0 times
+  later than from their schematics (daslice_rca8_afa6_nab4: 5.88 ns against
+  2.97 ns at ss), so a step of 1.5 times the schematic figure would be shorter
+  than the extracted settling delay that signoff's logic check simulates.
+  ``benches/columns/settle.py`` measures both, and every step is at least 1.5
+  times the extracted figure.
+- AFA5 and LOA take no carry in, so in their columns with NAB above 0 the CIN
+  pin connects to nothing. It is kept so that every column has the same
+  ports, and LVS and logic pass with it unconnected.
 
 Second reading
 ==============
@@ -328,8 +341,7 @@ run, and all five hold for the plan as it stood. The decks are in
        through each (A, B, CIN) row it can reach and reports the worst DC
        current.
      - COLUMN_static rows. The column bench is open under
-       ``study:column_bench`` and the columns under
-       ``column:daslice_rca8_*``.
+       ``study:column_bench``.
    * - R11
      - high
      - The slice sizing at VDDL drove A and B at VDDL, while in a column they
