@@ -6,6 +6,7 @@ import pytest
 from daslice import column, lef, wells
 from daslice.column import ColumnError
 from daslice.cells import decap
+from daslice.devices import DrawError
 
 SHOWN = ["daslice_rca8_exact", "daslice_rca8_afa6_nab4", "daslice_rca8_afa5_nab4", "daslice_rca8_loa_nab1",
          "daslice_rca8_ama1_nab3", "daslice_rca8_afa4_nab2_nominal", "daslice_rca8_afa6_nab4_nominal"]
@@ -232,6 +233,14 @@ def test_fill_schematic_counts_the_fingers(rules):
         canvas = decap.draw(rules, grids)
         text = column.decap_cdl(canvas.name, grids, rules)
         assert len(re.findall(r"^XMN\d+ VSS VDD VSS VSS ", text, re.M)) == canvas.fingers
+
+
+def test_fill_narrower_than_its_tap_column_fails(rules):
+    with pytest.raises(DrawError, match="too narrow for the tap column"):
+        decap.draw(rules, 2)
+    with pytest.raises(DrawError, match="whole number"):
+        decap.draw(rules, 2.5)
+    assert decap.draw(rules, 3).fingers == 0 and decap.draw(rules, 4).fingers == 1
 
 
 def test_missing_cell_schematic_fails(monkeypatch, tmp_path):

@@ -31,6 +31,9 @@ def test_table_loads(rules):
     ("gate_contact_y = 1.335", "gate_contact_y = 1.31", "closer to the n band than licon.14"),
     ("nwell_bottom = 1.38", "nwell_bottom = 1.20", "n band is too close to the n well"),
     ("break_pitch = 1.00", "break_pitch = 0.995", "closer than difftap.3"),
+    ("vss_x = 0.60 ", "vss_x = 0.595 ", "the VSS strap reaches past the column's left edge"),
+    ("low_x = 2.10 ", "low_x = 2.095 ", "the VSS and VDDL straps are closer than m4.2"),
+    ("[column]", "[columns]", "section [column] is missing"),
 ])
 def test_garbled_table_names_the_entry(tmp_path, table_text, old, new, entry):
     assert old in table_text
