@@ -155,6 +155,14 @@ every column by 1.6 to 2.0 times, so the extracted figure sets each step, and
 S[7] settles last in every run. The figures below are those of the two
 committed tables.
 
+The same test sets the exact column's extracted figure beside a sum of stage
+delays from the slow Liberty: seven CIN-to-COUT stages, each loaded by the
+next slice's CIN and driven by the slew of the stage before, then CIN to S of
+bit 7 into 5 fF. With the carries falling the sum is 2272 ps against the
+measured 2263 ps, and the test requires 10%. The sum with the carries rising
+is 2257 ps, so the comparison would catch a factor of 2 but not a swapped
+direction.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 20 20 12 18
