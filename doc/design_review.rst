@@ -75,8 +75,9 @@ not exist yet.
        971 core-seconds against its line of 900, while ``make study`` ran on
        the other six cores (576 in a quiet run at b55f864), and ``signoff run
        signoff/daslice.toml`` took 2,898 against 4,000. The column logic
-       runs at the steps of R8 (3.5, 5 and 9 ns). ``make study`` at fe254c2
-       took 14,992 core-seconds (2,579 s wall on six cores).
+       runs at the steps of R8 (3.5, 5 and 9 ns). ``make study`` at 6ec4ff8
+       took 14,842 core-seconds (2,494 s wall on eight cores, shared with a
+       CI run for its first 25 minutes).
    * - R2
      - high
      - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on
