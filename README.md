@@ -146,7 +146,7 @@ A column is an 8-bit ripple-carry adder drawn as a stack of rows at the slice pi
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml` in the CI run at cc8067b and from `make study` at 6ec4ff8. Eight sky130_fd_sc_hd__fa_1 cover 160 um2 of core area without their taps, so the exact column is 1.72 times that. Its slices are 3.40 um tall against the kit's 2.72 um rows and carry their own taps. A dual-supply column is as wide as its low row (slice, level shifter and isolation cell), whatever its NAB, and its high rows fill the rest of that width with decoupling capacitance.
 
-The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss. In the CI runs at cc8067b and 6ec4ff8 and in `make study` at 6ec4ff8 every column passed all six, and both runs ended SIGNOFF OPEN with only the locked column rows of the specification open. The column benches that judge those rows come next.
+The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss. In the CI runs at cc8067b and 6ec4ff8 and in `make study` at 6ec4ff8 every column passed all six, and each run ended SIGNOFF OPEN with only the locked column rows of the specification open. The column benches that judge those rows come next.
 
 Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times its worst settling delay at ss, from `python benches/columns/settle.py` on the schematic and with `--extracted` on the netlist of `signoff extract`. The extracted delays are 1.6 to 2.0 times the schematic ones, and the slowest column, daslice_rca8_afa6_nab4, settles in 5.88 ns, so its step is 9 ns. `tests/test_14_column_settle.py` holds every column's `step_ns` to both tables.
 
