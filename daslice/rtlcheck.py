@@ -98,14 +98,19 @@ def check(cell, verilog=None, work=None):
     work = Path(work or ROOT / "build" / "rtl" / cell)
     work.mkdir(parents=True, exist_ok=True)
     (work / "tb.v").write_text(testbench(cell, names))
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", "tb.v", str(verilog.resolve())],
-                              cwd=work, capture_output=True, text=True)
+    return compare(cell, simulate(work, cell, ["tb.v", str(verilog.resolve())]), table)
+
+
+def simulate(work, label, sources):
+    """Compiles the sources in work with Icarus and runs them; the simulator's standard output."""
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", *sources], cwd=work, capture_output=True,
+                              text=True)
     if compiled.returncode:
-        raise RtlError(f"{cell}: iverilog failed: {(compiled.stderr or compiled.stdout).strip()[:400]}")
+        raise RtlError(f"{label}: iverilog failed: {(compiled.stderr or compiled.stdout).strip()[:600]}")
     run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True)
     if run.returncode:
-        raise RtlError(f"{cell}: vvp exited with {run.returncode}: {run.stderr.strip()[:400]}")
-    return compare(cell, run.stdout, table)
+        raise RtlError(f"{label}: vvp exited with {run.returncode}: {(run.stderr or run.stdout).strip()[:600]}")
+    return run.stdout
 
 
 def tools():
@@ -299,14 +304,7 @@ def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
     # a stale output of an earlier run must never be read as this run's
     (work / OUTPUT).unlink(missing_ok=True)
 
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", "columns.vvp", "tb.v",
-                               *(f"{name}.v" for name in names), *models],
-                              cwd=work, capture_output=True, text=True)
-    if compiled.returncode:
-        raise RtlError(f"columns: iverilog failed: {(compiled.stderr or compiled.stdout).strip()[:600]}")
-    run = subprocess.run(["vvp", "-n", "columns.vvp"], cwd=work, capture_output=True, text=True)
-    if run.returncode:
-        raise RtlError(f"columns: vvp exited with {run.returncode}: {(run.stderr or run.stdout).strip()[:600]}")
+    simulate(work, "columns", ["tb.v", *(f"{name}.v" for name in names), *models])
     return read_results(work / OUTPUT, columns)
 
 
