@@ -163,7 +163,7 @@ def ripple(name, nab, a, b, cin=0, iso=False, tables=None):
     carry = np.broadcast_to(np.asarray(cin, dtype=np.int64), a.shape).copy()
     result = np.zeros_like(a)
     if iso:
-        carry[:] = 0
+        carry[...] = 0
     for bit in range(WIDTH):
         index = (a >> bit & 1) * 4 + (b >> bit & 1) * 2 + carry
         table = rows if bit < nab else exact_rows
@@ -247,6 +247,109 @@ def outputs(name, nab, a, b, cin):
     levels = {f"S[{bit}]": result >> bit & 1 for bit in range(WIDTH)}
     levels["COUT"] = result >> WIDTH & 1
     return levels
+
+
+# COLUMN BENCH VECTORS
+# The column bench applies, in this order: the row vectors, which put every slice through each (A, B, carry-in)
+# row it can reach with the carry-in that the adder itself produces there; the longest-chain change with its
+# carries rising and then falling; for a dual-supply column, ISO high through the isolated vectors and the two
+# held vectors of the VDDL-off phase, then ISO low again; and last the random additions for energy. The row
+# vectors are also the held vectors of the static-current readings, with ISO low.
+
+BENCH_SEED = 20260601                      # seed of the random additions; fixed, so every run sees the same adds
+RANDOM_ADDS = 64
+ISOLATED_VECTORS = 8
+
+
+@dataclass(frozen=True)
+class Vector:
+    a: int
+    b: int
+    cin: int
+    iso: int = 0
+
+    def word(self, width=WIDTH):
+        return self.a | self.b << width | self.cin << 2 * width
+
+
+@dataclass(frozen=True)
+class BenchVectors:
+    name: str                              # Table 1 adder of the low bits; CMA for the exact column
+    nab: int
+    dual: bool                             # the column has ISO and VDDL
+    rows: tuple                            # ISO low; also the held vectors of the static readings
+    unreachable: tuple                     # (bit, row) that no input reaches, row = 4 A + 2 B + carry-in
+    chain: Chain
+    isolated: tuple                        # ISO high; empty for a single-supply column
+    held: tuple                            # ISO high, all zeros and all ones, for the VDDL-off phase
+    recovery: tuple                        # ISO low again, the held vectors once more, after VDDL returns
+    random: tuple                          # ISO low, after the recovery
+
+    def timed(self):
+        """(phase, vector) of every vector the transient applies, in order."""
+        low, high = (Vector(*state) for state in self.chain.rising())
+        sequence = [("rows", vector) for vector in self.rows]
+        sequence += [("chain", low), ("chain_rise", high), ("chain_fall", low)]
+        sequence += [("isolated", vector) for vector in self.isolated]
+        sequence += [("held", vector) for vector in self.held]
+        sequence += [("recovery", vector) for vector in self.recovery]
+        sequence += [("random", vector) for vector in self.random]
+        return sequence
+
+    def expected(self, vector, width=WIDTH):
+        """Sum word with COUT on top, from the normal model, or the isolated one with ISO high."""
+        return int(ripple(self.name, self.nab, vector.a, vector.b, vector.cin, iso=bool(vector.iso)))
+
+
+def slice_rows(name, nab, a, b, cin=0, width=WIDTH, tables=None):
+    """Row 4 A + 2 B + carry-in that every bit's slice sees, last axis from bit 0, the carry-in being the
+    carry that the adder itself produces below that bit."""
+    a, b = np.asarray(a, dtype=np.int64), np.asarray(b, dtype=np.int64)
+    carry = carries(name, nab, a, b, cin, width, tables).astype(np.int64)
+    carry_in = np.concatenate([np.broadcast_to(np.asarray(cin, dtype=np.int64), a.shape)[..., None],
+                               carry[..., :-1]], axis=-1)
+    bits = np.arange(width)
+    return (a[..., None] >> bits & 1) * 4 + (b[..., None] >> bits & 1) * 2 + carry_in
+
+
+def row_vectors(name, nab, width=WIDTH, tables=None):
+    """Input states, each with CIN as the column's pin, that together apply every reachable (bit, row).
+
+    A greedy cover over every input state: each pick is the state that applies the most rows not yet applied,
+    the lowest state word on a tie. Returns the states and the (bit, row) pairs that no state reaches."""
+    words = np.arange(1 << (2 * width + 1), dtype=np.int64)
+    mask = (1 << width) - 1
+    rows = slice_rows(name, nab, words & mask, words >> width & mask, words >> 2 * width, width, tables)
+    hits = np.zeros((len(words), 8 * width), dtype=bool)
+    hits[np.arange(len(words))[:, None], np.arange(width) * 8 + rows] = True
+    open_rows = hits.any(axis=0)
+    unreachable = tuple((int(code) // 8, int(code) % 8) for code in np.nonzero(~open_rows)[0])
+    picked = []
+    while open_rows.any():
+        gains = hits[:, open_rows].sum(axis=1)
+        best = int(np.argmax(gains))
+        picked.append(Vector(best & mask, best >> width & mask, best >> 2 * width))
+        open_rows &= ~hits[best]
+    return tuple(picked), unreachable
+
+
+def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None):
+    """The column bench's vectors for the adder name in the nab low bits of the 8-bit column."""
+    if dual and nab == 0:
+        raise ModelError("a column without approximate bits has no second supply")
+    rows, unreachable = row_vectors(name, nab, tables=tables)
+    chain = longest_chain(name, nab, tables=tables)
+    mask = (1 << WIDTH) - 1
+    isolated, held, recovery = (), (), ()
+    if dual:
+        # the row vectors again, in their order and from the first once they run out
+        isolated = tuple(Vector(vector.a, vector.b, vector.cin, 1)
+                         for vector in (rows * ISOLATED_VECTORS)[:ISOLATED_VECTORS])
+        held = (Vector(0, 0, 0, 1), Vector(mask, mask, 1, 1))
+        recovery = (Vector(0, 0, 0), Vector(mask, mask, 1))
+    draw = np.random.default_rng(seed).integers(0, 1 << WIDTH, size=(RANDOM_ADDS, 2))
+    random = tuple(Vector(int(a), int(b), 0) for a, b in draw)
+    return BenchVectors(name, nab, dual, rows, unreachable, chain, isolated, held, recovery, random)
 
 
 def operands():

@@ -1,0 +1,113 @@
+"""The column bench's vectors (daslice.golden.bench_vectors), against plain enumeration on small columns."""
+import pytest
+
+from daslice import golden
+from daslice.golden import ModelError, Vector
+
+
+def plain_rows(name, nab, width, tables=None):
+    """(bit, row) of every slice for every input state, by plain loops: the carry-in of each bit is the carry
+    that the adder itself gives below it, and CIN for bit 0."""
+    rows, exact = (tables or golden.TABLES)[name], golden.TABLES["CMA"]
+    reached = {}
+    for word in range(1 << (2 * width + 1)):
+        a, b, carry = word & (1 << width) - 1, word >> width & (1 << width) - 1, word >> 2 * width
+        for bit in range(width):
+            row = (a >> bit & 1) * 4 + (b >> bit & 1) * 2 + carry
+            reached.setdefault((bit, row), word)
+            carry = (rows if bit < nab else exact)[row][0]
+    return reached
+
+
+def applied(name, nab, vectors, width, tables=None):
+    """(bit, row) that the given vectors apply, by plain loops."""
+    rows, exact = (tables or golden.TABLES)[name], golden.TABLES["CMA"]
+    result = set()
+    for vector in vectors:
+        carry = vector.cin
+        for bit in range(width):
+            row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2 + carry
+            result.add((bit, row))
+            carry = (rows if bit < nab else exact)[row][0]
+    return result
+
+
+@pytest.mark.parametrize("width", [3, 4])
+@pytest.mark.parametrize("name", ["CMA", *golden.KINDS.values()])
+def test_row_vectors_apply_every_row_that_any_state_reaches(name, width):
+    for nab in range(width + 1):
+        vectors, unreachable = golden.row_vectors(name, nab, width=width)
+        reached = plain_rows(name, nab, width)
+        assert applied(name, nab, vectors, width) == set(reached)
+        assert set(unreachable) == {(bit, row) for bit in range(width) for row in range(8)} - set(reached)
+
+
+def test_every_row_of_every_shipped_kind_is_reached_at_eight_bits():
+    for name in ["CMA", *golden.KINDS.values()]:
+        for nab in (0, *golden.NABS):
+            vectors, unreachable = golden.row_vectors(name, nab)
+            assert unreachable == ()
+            assert len(applied(name, nab, vectors, golden.WIDTH)) == 64
+            assert len(vectors) <= 12
+
+
+def test_bit_zero_takes_cin_high_for_its_carry_in_rows():
+    vectors, _ = golden.row_vectors("AFA6", 4)
+    assert {vector.cin for vector in vectors} == {0, 1}
+    assert {(vector.a & 1) * 4 + (vector.b & 1) * 2 + 1 for vector in vectors if vector.cin} == {1, 3, 5, 7}
+
+
+def test_a_row_that_no_state_reaches_is_listed_not_hidden():
+    # a made-up slice whose carry is always 0: above bit 0 no slice sees a carry-in of 1
+    never = {"X": tuple((0, 0) for _ in range(8))}
+    vectors, unreachable = golden.row_vectors("X", 3, width=3, tables=never)
+    assert set(unreachable) == {(bit, row) for bit in (1, 2) for row in (1, 3, 5, 7)}
+    assert applied("X", 3, vectors, 3, tables=never) == {(0, row) for row in range(8)} | {
+        (bit, row) for bit in (1, 2) for row in (0, 2, 4, 6)}
+
+
+def test_greedy_picks_the_lowest_word_on_a_tie():
+    vectors, _ = golden.row_vectors("CMA", 0, width=3)
+    # the first pick applies three rows, as every state does; the lowest such word is 0
+    assert vectors[0] == Vector(0, 0, 0)
+
+
+def test_the_bench_sequence_of_a_dual_column():
+    vectors = golden.bench_vectors("AFA6", 4, dual=True)
+    phases = [phase for phase, _ in vectors.timed()]
+    assert phases[:len(vectors.rows)] == ["rows"] * len(vectors.rows)
+    assert phases[len(vectors.rows):len(vectors.rows) + 3] == ["chain", "chain_rise", "chain_fall"]
+    assert phases.count("isolated") == golden.ISOLATED_VECTORS == 8
+    assert phases.count("held") == 2 and phases.count("recovery") == 2
+    assert phases.count("random") == golden.RANDOM_ADDS == 64
+    assert vectors.chain == golden.longest_chain("AFA6", 4)
+    timed = vectors.timed()
+    assert all(vector.iso for phase, vector in timed if phase in ("isolated", "held"))
+    assert not any(vector.iso for phase, vector in timed if phase not in ("isolated", "held"))
+    low, high = (Vector(*state) for state in vectors.chain.rising())
+    assert [vector for phase, vector in timed if phase.startswith("chain")] == [low, high, low]
+    assert vectors.held == (Vector(0, 0, 0, 1), Vector(255, 255, 1, 1))
+
+
+def test_a_single_supply_column_has_no_isolated_or_held_vectors():
+    vectors = golden.bench_vectors("AFA6", 4, dual=False)
+    assert vectors.isolated == vectors.held == vectors.recovery == ()
+    assert {phase for phase, _ in vectors.timed()} == {"rows", "chain", "chain_rise", "chain_fall", "random"}
+    with pytest.raises(ModelError, match="no second supply"):
+        golden.bench_vectors("CMA", 0, dual=True)
+
+
+def test_random_additions_come_from_the_fixed_seed():
+    first = golden.bench_vectors("LOA", 4, dual=True).random
+    assert first == golden.bench_vectors("LOA", 4, dual=True).random
+    assert first != golden.bench_vectors("LOA", 4, dual=True, seed=golden.BENCH_SEED + 1).random
+    assert all(vector.cin == 0 and vector.iso == 0 for vector in first)
+    assert len({(vector.a, vector.b) for vector in first}) > 60
+
+
+def test_expected_follows_the_isolated_model_while_iso_is_high():
+    vectors = golden.bench_vectors("AFA6", 4, dual=True)
+    ones = Vector(255, 255, 1, 1)
+    # isolated: low sums 0, no carry into bit 4, so 0xF0 + 0xF0 = 0x1E0
+    assert vectors.expected(ones) == 0x1E0
+    assert vectors.expected(Vector(255, 255, 1, 0)) == int(golden.ripple("AFA6", 4, 255, 255, 1))
