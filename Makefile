@@ -7,7 +7,7 @@ TIME = $(STEP) $@ --
 CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
-.PHONY: all gds lef columns extract lib verilog picture views test pytest golden signoff study boundary_check \
+.PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden signoff study boundary_check \
 	lib_check clean
 
 all: gds lef lib verilog picture
@@ -24,6 +24,10 @@ lef: $(PYTHON) columns
 # GDS and LEF of every column in build/gds and build/lef, its CDL and Verilog in build/columns
 columns: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.column --out build
+
+# the committed column schematics, which copy the slices' own CDL
+schematics: columns
+	for schematic in build/columns/*.cdl; do cp $$schematic cells/$$(basename $$schematic .cdl)/; done
 
 # netlists of signoff extract, which the characteriser and signoff's own runs simulate
 extract: gds
@@ -59,13 +63,12 @@ picture: gds
 	$(TIME) $(PYTHON) -m daslice.picture --gds build/gds --out build/pictures/boundary_cells.png
 
 # refresh the committed LEF, Liberty, Verilog models and column schematics from their builds
-views: lef lib
+views: lef lib schematics
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	$(MAKE) verilog
 	for model in build/verilog/*.v; do mkdir -p cells/$$(basename $$model .v); \
 		cp $$model cells/$$(basename $$model .v)/; done
-	for schematic in build/columns/*.cdl; do cp $$schematic cells/$$(basename $$schematic .cdl)/; done
 	for model in build/verilog_low/*.v; do mkdir -p cells/$$(basename $$model .v)/low; \
 		cp $$model cells/$$(basename $$model .v)/low/; done
 	# a new specify block changes no function, so the Liberty just built stays current
