@@ -1,8 +1,10 @@
 import argparse
+import functools
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +20,8 @@ OUTPUT = "columns.out"
 # off its run time. GRAY holds {A, B} of each line of a pass.
 GRAY = np.arange(PAIRS) ^ np.arange(PAIRS) >> 1
 SETTLE_NS = 10                             # above the slowest ripple in the specify blocks
+BENCH_LINE = re.compile(r"([0-9a-f]{2}) ([0-9a-f]{2}) ([01]) ([01]) ([01xz]{9})")
+OUTPUTS = ["COUT"] + [f"S[{bit}]" for bit in reversed(range(golden.WIDTH))]   # as a bench line prints them
 
 
 class RtlError(RuntimeError):
@@ -144,8 +148,20 @@ def golden_results(col, iso):
     return golden.ripple(golden.KINDS.get(col.kind, "CMA"), col.nab, a, b, iso=bool(iso))
 
 
+@functools.cache
+def bench(col):
+    """The column bench's vectors of a configuration."""
+    return golden.bench_vectors(golden.KINDS.get(col.kind, "CMA"), col.nab, col.dual)
+
+
+def describe(phase, vector):
+    return (f"{phase}, A = 0x{vector.a:02x}, B = 0x{vector.b:02x}, CIN = {vector.cin}, "
+            f"ISO {'high' if vector.iso else 'low'}")
+
+
 def column_testbench(columns):
-    lines = ["// Every column over all operand pairs, ISO low and then ISO high for the dual columns.",
+    lines = ["// Every column over all operand pairs, ISO low and then ISO high for the dual columns, and then",
+             "// each column through its own bench vectors.",
              "`timescale 1ns / 1ps", "`default_nettype none", "", "module tb;",
              "    reg [7:0] A, B;", "    reg CIN, ISO;", "    integer out, pair;"]
     lines += [f"    wire [8:0] {col.name}_result;" for col in columns]
@@ -167,6 +183,19 @@ def column_testbench(columns):
                   f'            #{SETTLE_NS} $fdisplay(out, "%h{" %h" * len(members)}", {{A, B}}, '
                   + ", ".join(f"{col.name}_result" for col in members) + ");",
                   "        end"]
+
+    # bench vectors, with only the column's own result printed
+    # The held vectors are applied with ISO high and judged by the isolated model. The transistor bench
+    # switches VDDL off for them, but the RTL has no supplies.
+    lines += ["", "        // BENCH VECTORS"]
+    for col in columns:
+        lines.append(f'        $fdisplay(out, "BENCH {col.name}");')
+        for _, vector in bench(col).timed():
+            if vector.iso and not col.dual:
+                raise RtlError(f"{col.name}: a bench vector sets ISO, but the column has no ISO port")
+            lines.append(f"        {{A, B, CIN, ISO}} = {{8'h{vector.a:02x}, 8'h{vector.b:02x}, 1'b{vector.cin}, "
+                         f"1'b{vector.iso}}}; #{SETTLE_NS} "
+                         f'$fdisplay(out, "%h %h %b %b %b", A, B, CIN, ISO, {col.name}_result);')
     lines += ["", '        $fdisplay(out, "END");', "        $fclose(out);", "        $finish;", "    end",
               "endmodule", "", "`default_nettype wire"]
     return "\n".join(lines) + "\n"
@@ -182,7 +211,8 @@ for character in "xXzZ":
 
 def read_results(path, columns):
     """{(column name, ISO level): (results, digits)} from the testbench's output. A result with an X or
-    Z bit reads -1, and digits holds each result's three hex digits as printed."""
+    Z bit reads -1, and digits holds each result's three hex digits as printed. The bench vectors add
+    {(column name, "bench"): levels}, as read_bench gives them."""
     path = Path(path)
     try:
         lines = path.read_bytes().split(b"\n")
@@ -193,7 +223,8 @@ def read_results(path, columns):
     if lines[-1:] != [b"END"] or lines.count(b"END") != 1:
         raise RtlError(f"{path.name} does not end with its END line after {len(lines):,} lines, "
                        "so the run stopped early")
-    headers = [index for index, line in enumerate(lines) if line.startswith(b"ISO ")] + [len(lines) - 1]
+    bench_start = next((index for index, line in enumerate(lines) if line.startswith(b"BENCH ")), len(lines) - 1)
+    headers = [index for index, line in enumerate(lines[:bench_start]) if line.startswith(b"ISO ")] + [bench_start]
     expected = passes(columns)
     if len(headers) - 1 != len(expected):
         raise RtlError(f"{path.name} holds {len(headers) - 1} passes, not {len(expected)}")
@@ -244,11 +275,41 @@ def read_results(path, columns):
         values[(high > 15) | (middle > 15) | (low > 15)] = -1
         for index, col in enumerate(members):
             results[col.name, iso] = (values[:, index], text[:, 5 + 4 * index:8 + 4 * index])
+    results.update(read_bench(path.name, lines, bench_start, columns))
+    return results
+
+
+def read_bench(filename, lines, start, columns):
+    """{(column name, "bench"): levels} from the bench section of the output, lines[start] up to the END
+    line. levels holds the nine output levels printed for each vector, COUT first, as text."""
+    marks = [index for index in range(start, len(lines)) if lines[index].startswith(b"BENCH ")]
+    found = [lines[index][6:].decode(errors="replace") for index in marks]
+    expected = [col.name for col in columns]
+    if found != expected:
+        raise RtlError(f"{filename}: the bench section names {' '.join(found) or 'no column'}, "
+                       f"not {' '.join(expected)}")
+
+    results = {}
+    for col, mark, end in zip(columns, marks, marks[1:] + [len(lines) - 1]):
+        timed = bench(col).timed()
+        block = lines[mark + 1:end]
+        if len(block) != len(timed):
+            raise RtlError(f"{filename}: the bench vectors of {col.name} hold {len(block)} lines, not {len(timed)}")
+        levels = []
+        for index, (line, (phase, vector)) in enumerate(zip(block, timed)):
+            match = BENCH_LINE.fullmatch(line.decode(errors="replace").lower())
+            if not match or [int(match[1], 16), int(match[2], 16), int(match[3]), int(match[4])] != \
+                    [vector.a, vector.b, vector.cin, vector.iso]:
+                raise RtlError(f"{filename} line {mark + index + 2}: {line[:80]!r} is not the result of {col.name} "
+                               f"bench vector {index} ({describe(phase, vector)})")
+            levels.append(match[5])
+        results[col.name, "bench"] = levels
     return results
 
 
 def judge(results, columns):
-    """(label, problems) of every column and ISO level against the golden model."""
+    """(label, results compared, problems) of every column and ISO level, and of every column's bench
+    vectors, against the golden model."""
     a, b = golden.operands()
     verdicts = []
     for iso, members in passes(columns):
@@ -268,8 +329,27 @@ def judge(results, columns):
                 problems.append(f"{label(col, iso)}: {wrong.size:,} of {PAIRS:,} results differ from the golden "
                                 f"model, first at A = 0x{a[first]:02x}, B = 0x{b[first]:02x}: "
                                 f"0x{value[first]:03x} against 0x{expected[first]:03x}")
-            verdicts.append((label(col, iso), problems))
+            verdicts.append((label(col, iso), PAIRS, problems))
+    verdicts += [judge_bench(col, results[col.name, "bench"]) for col in columns]
     return verdicts
+
+
+def judge_bench(col, levels):
+    """A column's bench vectors bit by bit against the golden model; an X or Z never agrees."""
+    vectors = bench(col)
+    timed = vectors.timed()
+    wrong = [index for index, ((_, vector), printed) in enumerate(zip(timed, levels))
+             if printed != f"{vectors.expected(vector):09b}"]
+    problems = []
+    if wrong:
+        first = wrong[0]
+        phase, vector = timed[first]
+        expected = f"{vectors.expected(vector):09b}"
+        bits = ", ".join(f"{output} = {printed} against {want}"
+                         for output, printed, want in zip(OUTPUTS, levels[first], expected) if printed != want)
+        problems.append(f"{col.name}, bench vectors: {len(wrong)} of {len(timed)} vectors differ from the golden "
+                        f"model, first vector {first} ({describe(phase, vector)}): {bits}")
+    return f"{col.name}, bench vectors", len(timed), problems
 
 
 def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
@@ -293,6 +373,10 @@ def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
             raise RtlError(f"{cell}: no Verilog model at {model}")
         models.append(str(model.resolve()))
 
+    # bench vectors, about half a second of numpy each, so they are worked out side by side
+    with ThreadPoolExecutor() as pool:
+        list(pool.map(bench, columns))
+
     # sources and testbench
     work = Path(work or ROOT / "build" / "rtl" / "columns")
     work.mkdir(parents=True, exist_ok=True)
@@ -310,10 +394,11 @@ def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
 
 def check_columns(work=None, columns=None, sources=None, cells=None, rules=None):
     """Runs every column configuration over all 65,536 operand pairs in Icarus, with ISO low and then
-    ISO high for the dual columns, and returns the problems against the golden model."""
+    ISO high for the dual columns, and then through its own bench vectors, and returns the problems
+    against the golden model."""
     columns = list(configurations() if columns is None else columns)
     results = run_columns(work, columns, sources, cells, rules)
-    return [problem for _, problems in judge(results, columns) for problem in problems]
+    return [problem for _, _, problems in judge(results, columns) for problem in problems]
 
 
 # COMMAND LINE
@@ -347,9 +432,9 @@ def columns_main(work):
     except RtlError as error:
         print(error)
         return 1
-    for name, problems in verdicts:
-        print("\n".join(problems) if problems else f"{name}: {PAIRS:,} results agree with the golden model")
-    return 1 if any(problems for _, problems in verdicts) else 0
+    for name, count, problems in verdicts:
+        print("\n".join(problems) if problems else f"{name}: {count:,} results agree with the golden model")
+    return 1 if any(problems for _, _, problems in verdicts) else 0
 
 
 if __name__ == "__main__":

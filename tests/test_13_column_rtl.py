@@ -25,7 +25,10 @@ def planted(col, rules, *edits, count=1):
 def test_every_column_agrees_with_the_golden_model(tmp_path, rules):
     columns = rtlcheck.configurations()
     assert len(columns) == 41 and sum(col.dual for col in columns) == 20
-    assert rtlcheck.check_columns(work=tmp_path, rules=rules) == []
+    verdicts = rtlcheck.judge(rtlcheck.run_columns(tmp_path, columns, rules=rules), columns)
+    assert [problem for _, _, problems in verdicts for problem in problems] == []
+    benches = [(name, count) for name, count, _ in verdicts if name.endswith(", bench vectors")]
+    assert benches == [(f"{col.name}, bench vectors", len(rtlcheck.bench(col).timed())) for col in columns]
 
 
 # PLANTED COLUMNS
@@ -35,7 +38,9 @@ def test_swapped_sum_bits_are_caught(tmp_path, rules):
                       ("COUT(c5), .S(S[5])", "COUT(c5), .S(S[2])"))
     assert rtlcheck.check_columns(tmp_path, [EXACT], sources, rules=rules) == [
         "daslice_rca8_exact: 32,768 of 65,536 results differ from the golden model, "
-        "first at A = 0x00, B = 0x04: 0x020 against 0x004"]
+        "first at A = 0x00, B = 0x04: 0x020 against 0x004",
+        "daslice_rca8_exact, bench vectors: 37 of 75 vectors differ from the golden model, first vector 3 "
+        "(rows, A = 0xd2, B = 0x57, CIN = 0, ISO low): S[5] = 0 against 1, S[2] = 1 against 0"]
 
 
 def test_isolation_that_ignores_iso_is_caught_with_iso_high(tmp_path, rules):
@@ -44,7 +49,9 @@ def test_isolation_that_ignores_iso_is_caught_with_iso_high(tmp_path, rules):
     differ = np.count_nonzero(golden.ripple("AFA4", 2, a, b) != golden.ripple("AFA4", 2, a, b, iso=True))
     assert rtlcheck.check_columns(tmp_path, [DUAL], sources, rules=rules) == [
         f"daslice_rca8_afa4_nab2, ISO high: {differ:,} of 65,536 results differ from the golden model, "
-        "first at A = 0x00, B = 0x01: 0x001 against 0x000"]
+        "first at A = 0x00, B = 0x01: 0x001 against 0x000",
+        "daslice_rca8_afa4_nab2, bench vectors: 8 of 89 vectors differ from the golden model, first vector 14 "
+        "(isolated, A = 0xff, B = 0x00, CIN = 0, ISO high): S[1] = 1 against 0, S[0] = 1 against 0"]
 
 
 def test_wrong_carry_into_the_first_exact_bit_is_caught(tmp_path, rules):
@@ -52,17 +59,22 @@ def test_wrong_carry_into_the_first_exact_bit_is_caught(tmp_path, rules):
     col = column.column("afa6", 3, nominal=True)
     sources = planted(col, rules, (".CIN(c2), .COUT(c3)", ".CIN(c1), .COUT(c3)"))
     problems = rtlcheck.check_columns(tmp_path, [col], sources, rules=rules)
-    assert len(problems) == 1
+    assert len(problems) == 2
     assert problems[0].startswith("daslice_rca8_afa6_nab3_nominal: ")
     assert problems[0].endswith(" results differ from the golden model, first at A = 0x02, B = 0x02: "
                                 "0x00c against 0x004")
+    assert problems[1] == ("daslice_rca8_afa6_nab3_nominal, bench vectors: 24 of 76 vectors differ from the "
+                           "golden model, first vector 3 (rows, A = 0xd4, B = 0x57, CIN = 0, ISO low): "
+                           "S[3] = 0 against 1")
 
 
 def test_undriven_output_is_caught(tmp_path, rules):
     sources = planted(EXACT, rules, (".COUT(COUT), .S(S[7])", ".COUT(COUT), .S()"))
     assert rtlcheck.check_columns(tmp_path, [EXACT], sources, rules=rules) == [
         "daslice_rca8_exact: 65,536 of 65,536 results hold an X or Z bit, "
-        "first at A = 0x00, B = 0x00: 0x0Z0 against 0x000"]
+        "first at A = 0x00, B = 0x00: 0x0Z0 against 0x000",
+        "daslice_rca8_exact, bench vectors: 75 of 75 vectors differ from the golden model, first vector 0 "
+        "(rows, A = 0x00, B = 0x00, CIN = 0, ISO low): S[7] = z against 0"]
 
 
 def test_column_that_does_not_compile_fails(tmp_path, rules):
@@ -75,6 +87,22 @@ def test_simulator_error_fails(tmp_path, rules):
     sources = planted(EXACT, rules, ("endmodule", 'initial $fatal(1, "stop");\nendmodule'))
     with pytest.raises(RtlError, match="vvp exited with 1"):
         rtlcheck.check_columns(tmp_path, [EXACT], sources, rules=rules)
+
+
+def test_swapped_afa6_inputs_are_caught_by_the_bench_vectors(tmp_path, rules):
+    # with CIN = 0 the swap is invisible at NAB 1, so only the bench's carry-in of 1 shows it
+    cells = tmp_path / "cells"
+    for cell in ("daslice_cma", "daslice_afa6", "daslice_lsbuf_lh", "daslice_iso0"):
+        (cells / cell).mkdir(parents=True)
+        shutil.copy(rtlcheck.ROOT / "cells" / cell / f"{cell}.v", cells / cell)
+    model = cells / "daslice_afa6" / "daslice_afa6.v"
+    text = model.read_text()
+    assert text.count("assign COUT = A & (B | CIN);") == 1
+    model.write_text(text.replace("assign COUT = A & (B | CIN);", "assign COUT = B & (A | CIN);"))
+    col = column.column("afa6", 1)
+    assert rtlcheck.check_columns(tmp_path / "work", [col], cells=cells, rules=rules) == [
+        "daslice_rca8_afa6_nab1, bench vectors: 3 of 88 vectors differ from the golden model, first vector 4 "
+        "(rows, A = 0x29, B = 0xaa, CIN = 1, ISO low): S[2] = 0 against 1, S[1] = 1 against 0"]
 
 
 def test_missing_model_or_tool_fails(tmp_path, rules, monkeypatch):
@@ -95,7 +123,9 @@ def test_command_line_prints_each_column_and_mode(tmp_path, monkeypatch, capsys)
     assert rtlcheck.main(["--columns", "--work", str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines() == [
         "daslice_rca8_afa4_nab2, ISO low: 65,536 results agree with the golden model",
-        "daslice_rca8_afa4_nab2, ISO high: 65,536 results agree with the golden model"]
+        "daslice_rca8_afa4_nab2, ISO high: 65,536 results agree with the golden model",
+        f"daslice_rca8_afa4_nab2, bench vectors: {len(rtlcheck.bench(DUAL).timed())} results agree with the "
+        "golden model"]
 
 
 # OUTPUT FILE
@@ -109,13 +139,18 @@ def output():
         results = [rtlcheck.golden_results(col, iso)[rtlcheck.GRAY] for col in members]
         lines += [f"{pair:04x} " + " ".join(f"{result[line]:03x}" for result in results)
                   for line, pair in enumerate(rtlcheck.GRAY)]
+    for col in SMALL:
+        vectors = rtlcheck.bench(col)
+        lines.append(f"BENCH {col.name}")
+        lines += [f"{vector.a:02x} {vector.b:02x} {vector.cin} {vector.iso} {vectors.expected(vector):09b}"
+                  for _, vector in vectors.timed()]
     return lines + ["END"]
 
 
 def judged(tmp_path, lines):
     path = tmp_path / rtlcheck.OUTPUT
     path.write_text("\n".join(lines) + "\n")
-    return [problem for _, problems in rtlcheck.judge(rtlcheck.read_results(path, SMALL), SMALL)
+    return [problem for _, _, problems in rtlcheck.judge(rtlcheck.read_results(path, SMALL), SMALL)
             for problem in problems]
 
 
@@ -187,7 +222,7 @@ def test_missing_extra_or_reordered_lines_fail(tmp_path, output):
     with pytest.raises(RtlError, match="the ISO 0 pass holds 65,535 lines, not 65,536"):
         judged(tmp_path, output[:500] + output[501:])
     with pytest.raises(RtlError, match="the ISO 1 pass holds 65,537 lines, not 65,536"):
-        judged(tmp_path, output[:-2] + output[-3:])
+        judged(tmp_path, output[:2 * rtlcheck.PAIRS + 2] + output[2 * rtlcheck.PAIRS + 1:])
     lines = list(output)
     lines[3], lines[4] = lines[4], lines[3]
     with pytest.raises(RtlError, match=rf"line 4: .* is not the results of A B = {rtlcheck.GRAY[2]:04x}"):
@@ -205,3 +240,67 @@ def test_column_missing_from_the_output_fails(tmp_path, output):
     lines[0] += " daslice_rca8_loa_nab4"
     with pytest.raises(RtlError, match="names .* daslice_rca8_loa_nab4, not"):
         judged(tmp_path, lines)
+
+
+# BENCH VECTORS IN THE OUTPUT
+
+def bench_line(output, col, phase, occurrence=0):
+    """Index in the output of a column's bench line, and its vector's index and vector."""
+    start = output.index(f"BENCH {col.name}") + 1
+    timed = rtlcheck.bench(col).timed()
+    index = [number for number, (name, _) in enumerate(timed) if name == phase][occurrence]
+    return start + index, index, timed[index][1]
+
+
+def test_bench_difference_names_the_vector_and_bits(tmp_path, output):
+    lines = list(output)
+    place, index, vector = bench_line(output, DUAL, "isolated", 2)
+    printed = lines[place].split()
+    expected = printed[4]
+    printed[4] = ("1" if expected[0] == "0" else "0") + expected[1:5] + "x" + expected[6:]
+    lines[place] = " ".join(printed)
+    assert judged(tmp_path, lines) == [
+        f"daslice_rca8_afa4_nab2, bench vectors: 1 of {len(rtlcheck.bench(DUAL).timed())} vectors differ from "
+        f"the golden model, first vector {index} (isolated, A = 0x{vector.a:02x}, B = 0x{vector.b:02x}, "
+        f"CIN = {vector.cin}, ISO high): COUT = {printed[4][0]} against {expected[0]}, "
+        f"S[3] = x against {expected[5]}"]
+
+
+def test_wrong_expected_value_fails(tmp_path, output, monkeypatch):
+    right = golden.BenchVectors.expected
+    monkeypatch.setattr(golden.BenchVectors, "expected",
+                        lambda self, vector, width=golden.WIDTH: right(self, vector) ^ vector.iso)
+    place, index, vector = bench_line(output, DUAL, "isolated")
+    level = output[place].split()[4][-1]
+    isolated = sum(vector.iso for _, vector in rtlcheck.bench(DUAL).timed())
+    assert judged(tmp_path, output) == [
+        f"daslice_rca8_afa4_nab2, bench vectors: {isolated} of {len(rtlcheck.bench(DUAL).timed())} vectors "
+        f"differ from the golden model, first vector {index} (isolated, A = 0x{vector.a:02x}, "
+        f"B = 0x{vector.b:02x}, CIN = {vector.cin}, ISO high): S[0] = {level} against {1 - int(level)}"]
+
+
+def test_garbled_or_missing_bench_line_fails(tmp_path, output):
+    place, index, _ = bench_line(output, EXACT, "chain_rise")
+    lines = list(output)
+    lines[place] = lines[place][:-1] + "2"
+    with pytest.raises(RtlError, match=rf"line {place + 1}: .* is not the result of daslice_rca8_exact bench "
+                                       rf"vector {index} \(chain_rise, "):
+        judged(tmp_path, lines)
+
+    # inputs that are not the vector's, as a reordered or wrongly driven line would print
+    lines = list(output)
+    lines[place], lines[place + 1] = lines[place + 1], lines[place]
+    with pytest.raises(RtlError, match=rf"line {place + 1}: .* is not the result of daslice_rca8_exact"):
+        judged(tmp_path, lines)
+
+    count = len(rtlcheck.bench(EXACT).timed())
+    with pytest.raises(RtlError, match=f"the bench vectors of daslice_rca8_exact hold {count - 1} lines, "
+                                       f"not {count}"):
+        judged(tmp_path, output[:place] + output[place + 1:])
+
+    start = output.index(f"BENCH {DUAL.name}")
+    with pytest.raises(RtlError, match="the bench section names daslice_rca8_exact, not daslice_rca8_exact "
+                                       "daslice_rca8_afa4_nab2"):
+        judged(tmp_path, output[:start] + ["END"])
+    with pytest.raises(RtlError, match="the bench section names no column"):
+        judged(tmp_path, output[:output.index(f"BENCH {EXACT.name}")] + ["END"])

@@ -150,7 +150,7 @@ The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rc
 
 Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times its worst settling delay at ss, from `python benches/columns/settle.py` on the schematic and with `--extracted` on the netlist of `signoff extract`. The extracted delays are 1.6 to 2.0 times the schematic ones, and the slowest column, daslice_rca8_afa6_nab4, settles in 5.88 ns, so its step is 9 ns. `tests/test_14_column_settle.py` holds every column's `step_ns` to both tables.
 
-`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. `tests/test_13_column_rtl.py` runs it in about 20 s.
+`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 75 to 89 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 18 s, and `tests/test_13_column_rtl.py` runs it in about 30 s.
 
 ## Golden model
 
