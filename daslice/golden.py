@@ -333,12 +333,21 @@ def row_vectors(name, nab, width=WIDTH, tables=None):
     return tuple(picked), unreachable
 
 
+@functools.lru_cache(maxsize=None)
+def _shipped_cover(name, nab):
+    # a dual column and its nominal twin share these, and each takes about half a second
+    return (*row_vectors(name, nab), longest_chain(name, nab))
+
+
 def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None):
     """The column bench's vectors for the adder name in the nab low bits of the 8-bit column."""
     if dual and nab == 0:
         raise ModelError("a column without approximate bits has no second supply")
-    rows, unreachable = row_vectors(name, nab, tables=tables)
-    chain = longest_chain(name, nab, tables=tables)
+    if tables is None:
+        rows, unreachable, chain = _shipped_cover(name, nab)
+    else:
+        rows, unreachable = row_vectors(name, nab, tables=tables)
+        chain = longest_chain(name, nab, tables=tables)
     mask = (1 << WIDTH) - 1
     isolated, held, recovery = (), (), ()
     if dual:
