@@ -4,7 +4,6 @@ from pathlib import Path
 import pytest
 
 from daslice import column as columns
-from daslice.characterize import specify
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "settle"
@@ -12,6 +11,9 @@ spec = importlib.util.spec_from_file_location("settle", ROOT / "benches" / "colu
 settle = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(settle)
 SettleError = settle.SettleError
+spec = importlib.util.spec_from_file_location("handcalc", ROOT / "benches" / "columns" / "handcalc.py")
+handcalc = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(handcalc)
 
 
 # SIGNOFF STEPS AGAINST THE SCHEMATIC SETTLING DELAYS
@@ -235,30 +237,13 @@ def test_unreadable_data_fails(name, message):
 
 
 # SECOND CALCULATION
-# The exact column's chain from CIN, summed stage by stage from the slow Liberty: seven CIN-to-COUT stages, each
-# loaded by the next slice's CIN and driven by the slew of the one before, then CIN to S of bit 7 into 5 fF.
-# With A xor B = 1 in every bit, S7 moves against the carries.
-
-def liberty_chain(liberty, direction):
-    library = specify.parse(liberty)
-    names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-    carry = specify.timing_tables(library, liberty, "daslice_cma", "CIN", "COUT", names)
-    total = specify.timing_tables(library, liberty, "daslice_cma", "CIN", "S", names)
-    cin = next(float(pin.value("capacitance")) for cell in library.children("cell") if cell.names == ["daslice_cma"]
-               for pin in cell.children("pin") if pin.names == ["CIN"])
-    other = "fall" if direction == "rise" else "rise"
-    slew, delay = settle.RAMP_NS * 0.6, 0.0              # 20 to 80% of the bench's ramp
-    for _ in range(7):
-        point = {"input_net_transition": slew, "total_output_net_capacitance": cin}
-        delay += specify.lookup(carry[f"cell_{direction}"], point)
-        slew = specify.lookup(carry[f"{direction}_transition"], point)
-    point = {"input_net_transition": slew, "total_output_net_capacitance": settle.LOAD_FF * 1e-3}
-    return (delay + specify.lookup(total[f"cell_{other}"], point)) * 1e3
-
+# The exact column's chain from CIN, summed stage by stage from the slow Liberty by handcalc.chain: seven
+# CIN-to-COUT stages, each loaded by the next slice's CIN and driven by the slew of the one before, then CIN to S
+# of bit 7 into 5 fF. With A xor B = 1 in every bit, S7 moves against the carries.
 
 def test_extracted_exact_column_against_the_liberty_chain():
     rows = [line.split(",") for line in settle.TABLE_EXTRACTED.read_text().splitlines()[2:]]
     name, measured, direction, output = next(row for row in rows if row[0] == "daslice_rca8_exact")
     assert output == "S[7]"
-    expected = liberty_chain(ROOT / "lib" / "daslice__ss_100C_1v60.lib", direction)
+    expected = handcalc.chain(ROOT / "lib" / "daslice__ss_100C_1v60.lib", direction).settle_ps
     assert abs(float(measured) / expected - 1) < 0.10, (measured, expected)

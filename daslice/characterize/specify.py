@@ -10,6 +10,9 @@ from .config import ROOT
 
 GENERATOR = "python -m daslice.characterize.specify"
 BENCH_POINT = {"input_net_transition": 0.05, "total_output_net_capacitance": 0.005}   # the cell benches: 50 ps into 5 fF
+# a power_lut_template names the slew axis input_transition_time
+AXES = {"input_net_transition": "input_net_transition", "input_transition_time": "input_net_transition",
+        "total_output_net_capacitance": "total_output_net_capacitance"}
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TOKEN = re.compile(r'\\[ \t]*\r?\n|\s+|/\*.*?\*/|"[^"\n]*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
 PUNCTUATION = set("(){}:;,")
@@ -146,9 +149,9 @@ def _numbers(text, path, line):
         raise SpecifyError(f"{path}:{line}: '{text}' is not a list of numbers") from None
 
 
-def _templates(library, path):
+def _templates(library, path, kind="lu_table_template"):
     templates = {}
-    for group in library.children("lu_table_template"):
+    for group in library.children(kind):
         axes = []
         for number in (1, 2, 3):
             variable = group.value(f"variable_{number}")
@@ -167,16 +170,16 @@ def _table(group, templates, path):
                            "which the library does not define")
     axes = []
     for number, (variable, index, line) in enumerate(templates[template], 1):
-        if variable not in BENCH_POINT:
+        if variable not in AXES:
             raise SpecifyError(f"{path}:{group.line}: {group.kind} has an axis {variable}, "
-                               f"not {' or '.join(BENCH_POINT)}")
+                               f"not {' or '.join(AXES)}")
         own, own_line = group.attributes.get(f"index_{number}", ([index], line))
         if not own or own[0] is None:
             raise SpecifyError(f"{path}:{group.line}: {group.kind} has no index_{number}")
         index = _numbers(own[0], path, own_line)
         if any(later <= earlier for earlier, later in zip(index, index[1:])):
             raise SpecifyError(f"{path}:{own_line}: index_{number} does not increase")
-        axes.append((variable, index))
+        axes.append((AXES[variable], index))
     if not axes:
         raise SpecifyError(f"{path}:{group.line}: template '{template}' has no variables")
     if len(axes) > 2:
@@ -219,6 +222,31 @@ def timing_tables(library, path, cell, related, output, names):
                         found = timing.children(name)
                         if len(found) != 1:
                             raise SpecifyError(f"{path}:{timing.line}: {cell} {related} to {output} has "
+                                               f"{'no' if not found else len(found)} {name} table")
+                        tables[name] = _table(found[0], templates, path)
+                    return tables
+    return None
+
+
+def power_tables(library, path, cell, pin, related=None):
+    """rise_power and fall_power of the internal_power group of a cell's pin from related, or of an input pin's
+    own group with related None; None without that group."""
+    templates = _templates(library, path, "power_lut_template")
+    for group in library.children("cell"):
+        if group.names[:1] != [cell]:
+            continue
+        for pin_group in group.children("pin"):
+            if pin not in pin_group.names:
+                continue
+            for power in pin_group.children("internal_power"):
+                pins = (power.value("related_pin") or "").split()
+                if (related in pins) if related else not pins:
+                    tables = {}
+                    for name in ("rise_power", "fall_power"):
+                        found = power.children(name)
+                        if len(found) != 1:
+                            where = f"from {related}" if related else "of the pin"
+                            raise SpecifyError(f"{path}:{power.line}: {cell} {pin} internal power {where} has "
                                                f"{'no' if not found else len(found)} {name} table")
                         tables[name] = _table(found[0], templates, path)
                     return tables

@@ -1,0 +1,573 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import heapq
+import math
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from daslice import column as columns  # noqa: E402
+from daslice import golden  # noqa: E402
+from daslice import rules as rule_table  # noqa: E402
+from daslice.characterize import cells as cell_views  # noqa: E402
+from daslice.characterize import specify  # noqa: E402
+from daslice.characterize.config import ConfigError  # noqa: E402
+from daslice.characterize.deck import SLEW_LOWER, SLEW_UPPER  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+RESULTS = HERE / "results.csv"
+RESULTS_TITLE = "# Written by benches/columns/results.py"
+RESULTS_HEADER = ["column", "corner", "output_errors", "sum_skew_ps", "settle_ps", "energy_fj", "static_na",
+                  "vddl_off_added_na", "vddl_off_peak_na"]
+
+# The hand figures must see the column bench's own stimulus, so these repeat its settings.
+RAMP_NS = 0.05                     # 0 to 100% of the swing, every input
+LOAD_FF = 5.0                      # on every output port
+PERIOD_NS = 10.0                   # each random addition
+INPUT_SLEW_NS = RAMP_NS * (SLEW_UPPER - SLEW_LOWER)
+
+LIBRARIES = ROOT / "lib"
+CORNERS = {                        # VDD Liberty, VDDL Liberty of the approximate slices
+    "tt_025C_1v80": (LIBRARIES / "daslice__tt_025C_1v80.lib", LIBRARIES / "daslice_low__tt_025C_1v20.lib"),
+    "ss_100C_1v60": (LIBRARIES / "daslice__ss_100C_1v60.lib", LIBRARIES / "daslice_low__ss_100C_1v08.lib"),
+}
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW", "capacitive_load_unit": "1 pf"}
+SHARED = "VDD and VDDL"            # the level shifter's own energy, which its Liberty does not split
+
+# Bench figure over hand figure. The logic count of energy leaves out glitches and wiring, which only add to the
+# bench's figure, so its band starts at 1.
+SKEW_BAND = (0.97, 1.03)
+ENERGY_BAND = (1.0, 1.8)
+
+
+class HandcalcError(Exception):
+    pass
+
+
+# RESULTS TABLE
+
+def read_results(path=RESULTS):
+    """{(column, corner): {figure: number or None}} of the column bench's results table."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (FileNotFoundError, IsADirectoryError):
+        raise HandcalcError(f"{path}: no results table") from None
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith(RESULTS_TITLE):
+        raise HandcalcError(f"{path}: the first line does not say that benches/columns/results.py wrote it")
+    rows = list(csv.reader(lines[1:]))
+    if not rows or rows[0] != RESULTS_HEADER:
+        raise HandcalcError(f"{path}: the header is not {','.join(RESULTS_HEADER)}")
+    results = {}
+    for number, row in enumerate(rows[1:], 3):
+        where = f"{path}:{number}"
+        if len(row) != len(RESULTS_HEADER):
+            raise HandcalcError(f"{where}: garbled row, {len(row)} fields, not {len(RESULTS_HEADER)}")
+        name, corner = row[0], row[1]
+        try:
+            columns.parse(columns.PREFIX + name)
+        except columns.ColumnError:
+            raise HandcalcError(f"{where}: garbled row, '{name}' is not a column of the library") from None
+        if corner not in CORNERS:
+            raise HandcalcError(f"{where}: garbled row, corner '{corner}' is not one of {', '.join(CORNERS)}")
+        if (name, corner) in results:
+            raise HandcalcError(f"{where}: a second row of {name} at {corner}")
+        figures = {}
+        for key, text in zip(RESULTS_HEADER[2:], row[2:]):
+            figures[key] = _figure(text, key, where)
+        results[name, corner] = figures
+    if not results:
+        raise HandcalcError(f"{path}: no rows")
+    return results
+
+
+def _figure(text, key, where):
+    if text == "":
+        return None
+    try:
+        number = int(text) if key == "output_errors" else float(text)
+    except ValueError:
+        raise HandcalcError(f"{where}: garbled row, {key} '{text}' is not a number") from None
+    if not math.isfinite(number):
+        raise HandcalcError(f"{where}: garbled row, {key} is {text}")
+    return number
+
+
+def bench_figure(results, name, corner, key, path=RESULTS):
+    try:
+        value = results[name, corner][key]
+    except KeyError:
+        raise HandcalcError(f"{path}: no row of {name} at {corner}") from None
+    if value is None:
+        raise HandcalcError(f"{path}: {name} at {corner} has no {key}")
+    return value
+
+
+def check(label, bench, hand, band):
+    """A problem where the bench figure over the hand figure lies outside band, else None."""
+    if hand <= 0:
+        return f"{label}: the hand figure is {hand:.6g}"
+    ratio = bench / hand
+    if not band[0] <= ratio <= band[1]:
+        return f"{label}: bench {bench:.6g} over hand {hand:.6g} is {ratio:.3f}, outside {band[0]} to {band[1]}"
+    return None
+
+
+# LIBERTY
+
+class Liberty:
+    def __init__(self, path):
+        self.path = Path(path)
+        try:
+            self.library = specify.parse(self.path)
+        except specify.SpecifyError as error:
+            raise HandcalcError(str(error)) from None
+        for name, expected in UNITS.items():
+            values, line = self.library.attributes.get(name, ([], self.library.line))
+            found = " ".join(value.strip() for value in values).lower()
+            if found != expected.lower():
+                raise HandcalcError(f"{self.path}:{line}: {name} is '{found}', not {expected}")
+        try:
+            self.voltage = float(self.library.value("nom_voltage"))
+        except (TypeError, ValueError):
+            raise HandcalcError(f"{self.path}: no nom_voltage") from None
+        self.cells = {group.names[0]: group for group in self.library.children("cell") if group.names}
+        self._tables = {}
+
+    def cell(self, name):
+        try:
+            return self.cells[name]
+        except KeyError:
+            raise HandcalcError(f"{self.path}: no cell {name}") from None
+
+    def pin(self, cell, name):
+        for group in self.cell(cell).children("pin"):
+            if name in group.names:
+                return group
+        raise HandcalcError(f"{self.path}: {cell} has no pin {name}")
+
+    def capacitance(self, cell, name):
+        """pF"""
+        pin = self.pin(cell, name)
+        try:
+            return float(pin.value("capacitance"))
+        except (TypeError, ValueError):
+            raise HandcalcError(f"{self.path}:{pin.line}: {cell} pin {name} has no capacitance") from None
+
+    def power_pin(self, cell, name):
+        pin = self.pin(cell, name)
+        power = pin.value("related_power_pin")
+        if not power:
+            raise HandcalcError(f"{self.path}:{pin.line}: {cell} pin {name} has no related_power_pin")
+        return power
+
+    def timing(self, cell, related, output):
+        names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+        return self._read(("timing", cell, related, output), lambda: specify.timing_tables(
+            self.library, self.path, cell, related, output, names), f"no timing arc from {related} to {output}")
+
+    def energy(self, cell, output, related):
+        return self._read(("energy", cell, output, related), lambda: specify.power_tables(
+            self.library, self.path, cell, output, related), f"no internal power of {output} from {related}")
+
+    def input_energy(self, cell, pin):
+        """The pin's own internal power, for edges that move no output, or None where the Liberty has none."""
+        self.pin(cell, pin)
+        return self._read(("input", cell, pin), lambda: specify.power_tables(self.library, self.path, cell, pin),
+                          None)
+
+    def _read(self, key, reader, missing):
+        if key not in self._tables:
+            try:
+                self._tables[key] = reader()
+            except specify.SpecifyError as error:
+                raise HandcalcError(str(error)) from None
+        if self._tables[key] is None and missing:
+            raise HandcalcError(f"{self.path}: {key[1]} has {missing}")
+        return self._tables[key]
+
+    def leakage(self, cell, inputs):
+        """{input levels in the order of inputs: nW} over every input state."""
+        power = {}
+        for group in self.cell(cell).children("leakage_power"):
+            when, value = group.value("when"), group.value("value")
+            levels = {}
+            for term in (when or "").split("&"):
+                term = term.strip()
+                levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
+            if sorted(levels) != sorted(inputs):
+                raise HandcalcError(f"{self.path}:{group.line}: {cell} leakage when '{when}' does not name "
+                                    f"exactly {', '.join(inputs)}")
+            try:
+                power[tuple(levels[name] for name in inputs)] = float(value)
+            except (TypeError, ValueError):
+                raise HandcalcError(f"{self.path}:{group.line}: {cell} leakage when '{when}' has no value") from None
+        if len(power) != 2 ** len(inputs):
+            raise HandcalcError(f"{self.path}: {cell} has leakage for {len(power)} of {2 ** len(inputs)} input states")
+        return power
+
+
+def value(table, slew, load, where):
+    """A table at an input slew (ns) and output load (pF)."""
+    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
+    for variable, index in table.axes:
+        # An output that drives nothing, such as the unused carry of an AFA5 slice, is read at the grid's
+        # smallest load because the tables stop there.
+        if variable == "total_output_net_capacitance" and load < index[0]:
+            point[variable] = index[0]
+    try:
+        return specify.lookup(table, point)
+    except ValueError as error:
+        raise HandcalcError(f"{where}: {error}") from None
+
+
+# SUM SKEW OF THE EXACT COLUMN
+
+@dataclass(frozen=True)
+class Chain:
+    direction: str                 # of the carries
+    stages_ps: tuple               # CIN to COUT of bits 0 to 6, each into the next slice's CIN
+    first_ps: float                # CIN to S of bit 0 into LOAD_FF
+    last_ps: float                 # CIN to S of bit 7, driven by the slew of bit 6's COUT
+
+    @property
+    def settle_ps(self):
+        return sum(self.stages_ps) + self.last_ps
+
+    @property
+    def skew_ps(self):
+        return self.settle_ps - self.first_ps
+
+
+def chain(liberty, direction):
+    """The exact column's longest chain (CIN changing with A = 255, B = 0) stage by stage from a Liberty.
+
+    With A xor B = 1 in every bit the sums move against the carries."""
+    longest = golden.longest_chain("CMA", 0)
+    a, b, _ = longest.low
+    if (longest.pin, longest.bit, longest.length, a ^ b) != ("CIN", 0, columns.BITS, (1 << columns.BITS) - 1):
+        raise HandcalcError(f"the exact column's longest chain starts at {longest.pin}, not CIN through every bit")
+    if direction not in ("rise", "fall"):
+        raise HandcalcError(f"carries {direction}: a chain rises or falls")
+    if not isinstance(liberty, Liberty):
+        liberty = Liberty(liberty)
+    carry = liberty.timing(columns.EXACT, "CIN", "COUT")
+    total = liberty.timing(columns.EXACT, "CIN", "S")
+    cin = liberty.capacitance(columns.EXACT, "CIN")
+    against = "fall" if direction == "rise" else "rise"
+    load = LOAD_FF * 1e-3
+    where = f"{liberty.path}: {columns.EXACT}"
+    first = value(total[f"cell_{against}"], INPUT_SLEW_NS, load, where)
+    stages, slew = [], INPUT_SLEW_NS
+    for _ in range(columns.BITS - 1):
+        stages.append(value(carry[f"cell_{direction}"], slew, cin, where) * 1e3)
+        slew = value(carry[f"{direction}_transition"], slew, cin, where)
+    last = value(total[f"cell_{against}"], slew, load, where)
+    return Chain(direction, tuple(stages), first * 1e3, last * 1e3)
+
+
+# ENERGY PER ADDITION
+
+@dataclass
+class ColumnEnergy:
+    column: str
+    corner: str
+    delays: str                    # logic, inertial or transport
+    adds: int
+    parts: dict = field(default_factory=lambda: defaultdict(float))    # (supply, kind): fJ over every add
+    output_edges: int = 0          # output transitions, each priced by one arc or the mean of several
+    input_edges: int = 0           # input transitions that move no output, priced by the pin's own table
+    unpriced_edges: int = 0        # input transitions that move no output and have no table of their own
+
+    def supply(self, name, kind=None):
+        """fJ per addition."""
+        return sum(energy for (supply, part), energy in self.parts.items()
+                   if supply == name and kind in (None, part)) / self.adds
+
+    @property
+    def total(self):
+        return sum(self.parts.values()) / self.adds
+
+
+def random_sequence(vectors):
+    """The vector before the first random addition, then the random additions."""
+    timed = vectors.timed()
+    first = next(index for index, (phase, _) in enumerate(timed) if phase == "random")
+    if first == 0 or [vector for _, vector in timed[first:]] != list(vectors.random):
+        raise HandcalcError("the random additions are not the last vectors of the bench")
+    return [vector for _, vector in timed[first - 1:]]
+
+
+def net_levels(vectors, layout, vector):
+    """Level of every net of the column from the golden model: the slices' outputs from their Table 1 rows, the
+    level shifters' and isolation cells' from their data inputs."""
+    if vector.iso:
+        raise HandcalcError("the energy count runs with ISO low")
+    entries = golden.slice_rows(vectors.name, vectors.nab, vector.a, vector.b, vector.cin)
+    level = {f"A[{bit}]": vector.a >> bit & 1 for bit in range(columns.BITS)}
+    level.update({f"B[{bit}]": vector.b >> bit & 1 for bit in range(columns.BITS)})
+    level.update({"CIN": vector.cin, "ISO": 0})
+    for row in layout:
+        for instance in row.instances:
+            if instance.grids:
+                continue
+            nets = instance.nets
+            if instance.cell in golden.CELLS:
+                entry = int(entries[row.bit])
+                seen = (level[nets["A"]], level[nets["B"]], level[nets["CIN"]] if "CIN" in nets else entry & 1)
+                if seen != (entry >> 2 & 1, entry >> 1 & 1, entry & 1):
+                    raise HandcalcError(f"{instance.name}: the golden row {entry:03b} of bit {row.bit} is not "
+                                        "the levels of its input nets")
+                level[nets["COUT"]], level[nets["S"]] = golden.TABLES[golden.CELLS[instance.cell]][entry]
+            elif instance.cell == columns.SHIFTER:
+                level[nets["X"]] = level[nets["A"]]
+            elif instance.cell == columns.ISOLATION:
+                level[nets["X"]] = level[nets["A"]] & (1 - level[nets["ISO"]])
+            else:
+                raise HandcalcError(f"{instance.name}: no logic for cell {instance.cell}")
+    word = vectors.expected(vector)
+    ports = {f"S[{bit}]": word >> bit & 1 for bit in range(columns.BITS)}
+    ports["COUT"] = word >> columns.BITS & 1
+    for port, expected in ports.items():
+        if level[port] != expected:
+            raise HandcalcError(f"({vector.a}, {vector.b}, CIN {vector.cin}): {port} is {level[port]} from the "
+                                f"slices and {expected} from golden.ripple")
+    return level
+
+
+class _Column:
+    """The instances of a column with their cells, Liberty, supplies and loads at a corner."""
+
+    def __init__(self, col, libraries, rules):
+        main_path, low_path = libraries
+        main = Liberty(main_path)
+        low = Liberty(low_path) if col.dual else None
+        self.volts = {"VDD": main.voltage, "VDDL": low.voltage if low else None}
+        self.layout, _ = columns.rows(col, rules)
+        self.instances = [instance for row in self.layout for instance in row.instances if not instance.grids]
+        self.views, self.libraries, self.supplies = {}, {}, {}
+        try:
+            for instance in self.instances:
+                if instance.cell not in self.views:
+                    self.views[instance.cell] = cell_views.read(instance.cell)
+        except ConfigError as error:
+            raise HandcalcError(str(error)) from None
+        for instance in self.instances:
+            cell = self.views[instance.cell]
+            rails = sorted({instance.nets[power] for power in cell.powers})
+            self.libraries[instance.name] = low if cell.powers == ("VDD",) and rails == ["VDDL"] else main
+            self.supplies[instance.name] = rails[0] if len(rails) == 1 else SHARED
+        self.driven, self.fanout, self.loads = {}, defaultdict(list), defaultdict(float)
+        for instance in self.instances:
+            cell, liberty = self.views[instance.cell], self.libraries[instance.name]
+            for pin in cell.outputs:
+                self.driven[instance.nets[pin]] = instance
+            for pin in cell.inputs:
+                self.fanout[instance.nets[pin]].append((instance, pin))
+                self.loads[instance.nets[pin]] += liberty.capacitance(instance.cell, pin)
+        for port, direction in col.ports:
+            if direction == "O":
+                self.loads[port] += LOAD_FF * 1e-3
+        self._senses = {}
+
+    def moves(self, instance, pin, output):
+        key = instance.cell, pin, output
+        if key not in self._senses:
+            self._senses[key] = self.views[instance.cell].sense(pin, output) is not None
+        return self._senses[key]
+
+    def where(self, instance):
+        return f"{self.libraries[instance.name].path}: {instance.name} ({instance.cell})"
+
+    def price_output(self, result, instance, output, rising, causes):
+        """Adds one output transition, priced by the mean over causes [(pin, input slew)]; returns its slew."""
+        liberty, net = self.libraries[instance.name], instance.nets[output]
+        edge = "rise" if rising else "fall"
+        energies, slews = [], []
+        for pin, slew in causes:
+            tables = liberty.energy(instance.cell, output, pin)
+            energies.append(value(tables[f"{edge}_power"], slew, self.loads[net], self.where(instance)))
+            tables = liberty.timing(instance.cell, pin, output)
+            slews.append(value(tables[f"{edge}_transition"], slew, self.loads[net], self.where(instance)))
+        result.parts[self.supplies[instance.name], "internal"] += sum(energies) / len(energies) * 1e3
+        if rising:
+            rail = instance.nets[liberty.power_pin(instance.cell, output)]
+            result.parts[rail, "load"] += self.loads[net] * self.volts[rail] ** 2 * 1e3
+        result.output_edges += 1
+        return sum(slews) / len(slews)
+
+    def price_input(self, result, instance, pin, rising, slew):
+        """Adds an input transition that moves no output."""
+        tables = self.libraries[instance.name].input_energy(instance.cell, pin)
+        if tables is None:
+            result.unpriced_edges += 1
+            return
+        table = tables["rise_power" if rising else "fall_power"]
+        result.parts[self.supplies[instance.name], "internal"] += value(table, slew, 0.0, self.where(instance)) * 1e3
+        result.input_edges += 1
+
+    def leak(self, result, state):
+        for instance in self.instances:
+            cell = self.views[instance.cell]
+            leakage = self.libraries[instance.name].leakage(instance.cell, cell.inputs)
+            power = leakage[tuple(state[instance.nets[pin]] for pin in cell.inputs)]
+            result.parts[self.supplies[instance.name], "leakage"] += power * PERIOD_NS * 1e-3
+
+
+def energy(name, corner, delays="logic", rules=None, libraries=None):
+    """Energy of one column per random addition of the bench at a corner, by supply and kind.
+
+    delays "logic" counts the transitions between the golden model's levels of one addition and the next.
+    "inertial" and "transport" run the addition through the Liberty's delays instead, and count the glitches
+    that a cell with that kind of delay would pass. libraries replaces the corner's VDD and VDDL Liberty."""
+    try:
+        col = columns.parse(columns.PREFIX + name)
+    except columns.ColumnError as error:
+        raise HandcalcError(str(error)) from None
+    if corner not in CORNERS:
+        raise HandcalcError(f"corner '{corner}' is not one of {', '.join(CORNERS)}")
+    if delays not in ("logic", "inertial", "transport"):
+        raise HandcalcError(f"delays '{delays}' are not logic, inertial or transport")
+    column = _Column(col, libraries or CORNERS[corner], rules or rule_table.load())
+    vectors = golden.bench_vectors(golden.KINDS[col.kind] if col.nab else "CMA", col.nab, col.dual)
+    states = [net_levels(vectors, column.layout, vector) for vector in random_sequence(vectors)]
+    result = ColumnEnergy(name, corner, delays, len(states) - 1)
+    for before, after in zip(states, states[1:]):
+        if delays == "logic":
+            _logic(column, before, after, result)
+        else:
+            _timed(column, before, after, result, delays == "inertial")
+        column.leak(result, after)
+    return result
+
+
+def _logic(column, before, after, result):
+    slews = {}
+
+    def slew_of(instance, pin):
+        net = instance.nets[pin]
+        if net not in column.driven:
+            return INPUT_SLEW_NS
+        if net not in slews:
+            raise HandcalcError(f"{instance.name}: net {net} is used before its driver is counted")
+        return slews[net]
+
+    for instance in column.instances:
+        cell, nets = column.views[instance.cell], instance.nets
+        changed = [pin for pin in cell.inputs if before[nets[pin]] != after[nets[pin]]]
+        charged = set()
+        for output in cell.outputs:
+            if before[nets[output]] == after[nets[output]]:
+                continue
+            causes = [pin for pin in changed if column.moves(instance, pin, output)]
+            if not causes:
+                raise HandcalcError(f"{instance.name}: {output} changes and no input that moves it does")
+            # The carry arrives after the operands, so an output is priced by the arcs from the inputs that other
+            # cells drive when any of those changed, and by the mean of the column inputs' arcs otherwise.
+            causes = [pin for pin in causes if nets[pin] in column.driven] or causes
+            slews[nets[output]] = column.price_output(result, instance, output, after[nets[output]] == 1,
+                                                      [(pin, slew_of(instance, pin)) for pin in causes])
+            charged.update(causes)
+        for pin in changed:
+            if pin not in charged:
+                column.price_input(result, instance, pin, after[nets[pin]] == 1, slew_of(instance, pin))
+
+
+def _timed(column, before, after, result, inertial):
+    """One addition as an event run with the Liberty's delays at each edge's slew and load."""
+    level, slews = dict(before), {}
+    queue, pending, cancelled, order = [], defaultdict(dict), set(), 0
+    for net in level:
+        if net not in column.driven and before[net] != after[net]:
+            order += 1
+            heapq.heappush(queue, (RAMP_NS / 2, order, net, after[net], None))
+    while queue:
+        moment, number, net, new, cause = heapq.heappop(queue)
+        if number in cancelled:
+            continue
+        pending[net].pop(number, None)
+        if level[net] == new:
+            continue
+        level[net] = new
+        if cause is None:
+            slews[net] = INPUT_SLEW_NS
+        else:
+            instance, pin, output, slew = cause
+            slews[net] = column.price_output(result, instance, output, new == 1, [(pin, slew)])
+        for instance, pin in column.fanout[net]:
+            cell, liberty = column.views[instance.cell], column.libraries[instance.name]
+            state = {name: level[instance.nets[name]] for name in cell.inputs}
+            scheduled = False
+            for output in cell.outputs:
+                if not column.moves(instance, pin, output):
+                    continue
+                target, out = cell.value(output, state), instance.nets[output]
+                edge = "rise" if target else "fall"
+                delay = value(liberty.timing(instance.cell, pin, output)[f"cell_{edge}"], slews[net],
+                              column.loads[out], column.where(instance))
+                # Inertial delay drops every pending change of the output, as a pulse shorter than the cell's
+                # delay never leaves it. Transport delay drops only those due at or after the new one.
+                for waiting, (due, _) in list(pending[out].items()):
+                    if inertial or due >= moment + delay:
+                        cancelled.add(waiting)
+                        del pending[out][waiting]
+                latest = max(pending[out], key=lambda waiting: (pending[out][waiting][0], waiting), default=None)
+                projected = level[out] if latest is None else pending[out][latest][1]
+                if target != projected:
+                    order += 1
+                    pending[out][order] = (moment + delay, target)
+                    heapq.heappush(queue, (moment + delay, order, out, target, (instance, pin, output, slews[net])))
+                    scheduled = True
+            if not scheduled:
+                column.price_input(result, instance, pin, new == 1, slews[net])
+    wrong = sorted(net for net in after if level[net] != after[net])
+    if wrong:
+        raise HandcalcError(f"the event run ends with {', '.join(wrong)} off the golden levels")
+
+
+# REPORT
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/columns/handcalc.py")
+    parser.add_argument("--results", type=Path, default=RESULTS, help="the column bench's results table")
+    parser.add_argument("--energy", nargs="*", default=["exact", "afa5_nab4"], help="columns, without daslice_rca8_")
+    parser.add_argument("--corner", choices=list(CORNERS), help="only this corner")
+    args = parser.parse_args(argv)
+    corners = [args.corner] if args.corner else list(CORNERS)
+    try:
+        results = read_results(args.results) if args.results.exists() else {}
+
+        def beside(name, corner, key, hand):
+            bench = results.get((name, corner), {}).get(key)
+            return f", bench {bench:g}, ratio {bench / hand:.3f}" if bench else ""
+
+        for corner in corners:
+            for direction in ("rise", "fall"):
+                found = chain(CORNERS[corner][0], direction)
+                stages = " ".join(f"{stage:.1f}" for stage in found.stages_ps)
+                print(f"exact {corner}, carries {direction}: stages {stages}, S[0] {found.first_ps:.1f}, "
+                      f"S[7] {found.last_ps:.1f}, settle {found.settle_ps:.1f}, sum_skew_ps {found.skew_ps:.1f}"
+                      + beside("exact", corner, "sum_skew_ps", found.skew_ps))
+        rules = rule_table.load()
+        for name in args.energy:
+            for corner in corners:
+                for delays in ("logic", "inertial", "transport"):
+                    found = energy(name, corner, delays, rules)
+                    parts = ", ".join(f"{supply} {found.supply(supply):.1f}" for supply in ("VDD", "VDDL", SHARED))
+                    print(f"{name} {corner}, {delays}: energy_fj {found.total:.1f} ({parts}), "
+                          f"{found.output_edges} output edges, {found.input_edges} input edges, "
+                          f"{found.unpriced_edges} unpriced" + beside(name, corner, "energy_fj", found.total))
+    except HandcalcError as error:
+        print(f"handcalc: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
