@@ -180,7 +180,13 @@ def test_results_table_is_read():
     results = handcalc.read_results(PROTOTYPE)
     assert sorted(results) == [("afa5_nab4", TT), ("afa6_nab4", SS), ("exact", SS), ("exact", TT)]
     assert results["exact", TT]["sum_skew_ps"] == 1229 and results["exact", TT]["energy_fj"] == 339.7
-    assert results["afa5_nab4", TT]["sum_skew_ps"] is None
+    assert results["afa5_nab4", TT]["sum_skew_ps"] is None and results["exact", TT]["output_errors"] is None
+
+
+def test_error_count_may_be_written_as_a_float(tmp_path):
+    path = tmp_path / "results.csv"
+    path.write_text("\n".join(PROTOTYPE.read_text().splitlines()[:2] + ["exact,tt_025C_1v80,0.0,1229,,,,,"]) + "\n")
+    assert handcalc.read_results(path)["exact", TT]["output_errors"] == 0
 
 
 @pytest.mark.parametrize("name, message", [
@@ -190,7 +196,7 @@ def test_results_table_is_read():
     ("results_short_row.csv", "results_short_row.csv:3: garbled row, 8 fields, not 9"),
     ("results_not_a_number.csv", "sum_skew_ps '1229 ps' is not a number"),
     ("results_nan.csv", "garbled row, sum_skew_ps is nan"),
-    ("results_fractional_errors.csv", "output_errors '0.5' is not a number"),
+    ("results_fractional_errors.csv", "output_errors '0.5' is not a whole number"),
     ("results_prefixed_column.csv", "'daslice_rca8_exact' is not a column of the library"),
     ("results_unknown_corner.csv", "corner 'tt' is not one of"),
     ("results_twice.csv", "results_twice.csv:4: a second row of exact at tt_025C_1v80"),

@@ -91,11 +91,15 @@ def _figure(text, key, where):
     if text == "":
         return None
     try:
-        number = int(text) if key == "output_errors" else float(text)
+        number = float(text)
     except ValueError:
         raise HandcalcError(f"{where}: garbled row, {key} '{text}' is not a number") from None
     if not math.isfinite(number):
         raise HandcalcError(f"{where}: garbled row, {key} is {text}")
+    if key == "output_errors":
+        if not number.is_integer():
+            raise HandcalcError(f"{where}: garbled row, {key} '{text}' is not a whole number")
+        return int(number)
     return number
 
 
