@@ -37,8 +37,8 @@ own supply. The characteriser writes Liberty for all eight cells at tt and ss
 and for the five approximate slices on VDDL, which ``signoff/daslice_low.toml``
 signs off with the ``slices`` bench. The column generator draws every kind at
 every NAB. ``signoff/daslice.toml`` holds the three CI columns and
-``signoff/daslice_study.toml`` the seventeen others, and the column benches do
-not exist yet.
+``signoff/daslice_study.toml`` the seventeen others, each with its column
+bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -90,12 +90,13 @@ not exist yet.
        and AMA1 dual-supply columns, where the carry ripples through VDDL
        rows. Designers may still alternate the carry polarity to beat the
        budget.
-     - The COLUMN_skew rows at ss (exact_skew, afa5_nab4_skew and
-       afa6_nab4_skew in CI, the rest in the study), open under
-       ``daslice:spec:*`` and ``daslice_study:spec:*`` until the column
-       benches exist. The hand calculation of stage delay times
-       stage count, set beside the bench figure of the exact column, is open
-       under ``study:column_bench``.
+     - The COLUMN_skew rows at ss, all met in the signoff runs at 66c884e.
+       The worst skews are 1799 ps (exact), 1855 ps (afa5_nab4) and 3589 ps
+       (afa6_nab4) in CI, and 2954 ps (afa6_nab3, bound 6000) and 2865 ps
+       (afa5_nab1, bound 3000) in the study. The hand calculation of seven
+       Liberty carry stages gives 1807 ps for the exact column at ss and
+       1227 ps at tt, against the bench's 1799 and 1231 ps
+       (``doc/column_handcalc.rst``, ``tests/test_17_column_handcalc.py``).
    * - R3
      - high
      - The 20 nA bound on total VDD current ignored the normal leakage of the
@@ -112,8 +113,11 @@ not exist yet.
      - The COLUMN_vddl_off, COLUMN_vddl_off_peak, COLUMN_static and
        ls_off_peak rows at both corners. ls_off_peak passes in the boundary
        bench: 0.048 nA at tt and 0.263 nA at ss, with X held high in one
-       copy and low in another, against 50 nA. The column rows are open under
-       ``daslice:spec:*`` and ``daslice_study:spec:*``.
+       copy and low in another, against 50 nA. The column rows are met in
+       every column at both corners in the signoff runs at 66c884e. The worst
+       static current is 39.9 nA (ama1_nab4 at ss), the worst current that
+       VDDL off adds is 9.36 nA (afa4_nab4, afa6_nab4 and loa_nab4 at ss), and
+       the worst peak after VDDL falls is 1.09 nA (afa5_nab1).
    * - R4
      - high
      - A single ntap at the left end of a cell cannot tap the level shifter's
@@ -132,8 +136,8 @@ not exist yet.
        ``tests/test_12_column.py`` checks that each via stack lands on a rail
        of its own strap's supply only and that every n-well reaches a strap of
        its own supply through its tap. Signoff drc and lvs pass on all twenty
-       columns. COLUMN_static, which would show a wrong supply as current, is
-       open under ``daslice:spec:*`` and ``daslice_study:spec:*``.
+       columns, and COLUMN_static, which would show a wrong supply as
+       current, is met in all twenty (39.9 nA at most).
    * - R5
      - medium
      - The plan claimed that the energy of the low bits falls to 0.44. A slice
@@ -149,9 +153,14 @@ not exist yet.
        results state where VDDL pays off.
      - The energy stretch rows, and a hand sum of slice and level-shifter
        energies that must agree with the bench figure within a factor of 2.
-       The column rows are open under ``daslice:spec:*`` and
-       ``daslice_study:spec:*``, and the hand sum under
-       ``study:column_bench``. The level shifter misses its target. It takes
+       At tt the exact column takes 340.2 fJ per addition, the dual NAB 4
+       columns 360.2 (LOA) to 457.9 fJ (AFA6) and the nominal ones 222.6 to
+       303.6 fJ, so every dual column costs more than the exact one and 1.45
+       to 1.71 times its nominal twin (``doc/column_bench.rst``). The hand sum
+       over the golden model's transitions gives 222.7 and 297.6 fJ for exact
+       and afa5_nab4, within the band of 1.0 to 1.8 that
+       ``tests/test_17_column_handcalc.py`` holds, the rest being glitches of
+       the ripple. The level shifter misses its target. It takes
        116.7 fJ per rise and fall at tt after extraction, with the 5 fF load,
        against 60 fJ (``miss:ls_energy``). The kit's cell takes 135.8 fJ in
        the same bench. The case where VDDL is expected to pay off is
@@ -170,8 +179,9 @@ not exist yet.
        (layout and CDL) must fail logic.
      - The fault entries, with each patched copy simulated once and its log
        checked for singular-matrix warnings (see Planted faults below). All
-       three are caught. The column entry of iso_enable_inverted is open
-       under ``fault:iso_enable_inverted``.
+       three are caught, and so are the column entries
+       afa6_swap_ab_column and iso_enable_inverted_column on
+       afa6_nab4_errors.
    * - R7
      - medium
      - The plan sized the level-shifter pull-downs at ss and 100 C. With the
@@ -199,14 +209,13 @@ not exist yet.
      - Each column sets ``step_ns`` to at least 1.5 times the worst settling
        delay that its own bench measures at ss. The CI budget includes the
        longer steps.
-     - Until the bench exists, ``benches/columns/settle.py`` measures each
-       column's worst settling delay at ss on the longest carry chain, rising
-       and falling, from its schematic and from its extracted netlist, and
-       ``tests/test_14_column_settle.py`` holds every ``step_ns`` to 1.5 times
-       both. The wiring slows the columns by 1.6 to 2.0 times. The afa6_nab4
-       column settles in 2.97 ns from its schematic and 5.88 ns extracted,
-       and its step is 9 ns. The figure of the bench itself is open under
-       ``study:column_bench``.
+     - ``tests/test_19_column_results.py`` holds every ``step_ns`` to 1.5
+       times the worst settling delay of its column bench at ss
+       (``benches/columns/results.csv``), and ``tests/test_14_column_settle.py``
+       to 1.5 times the longest chain of ``benches/columns/settle.py`` on the
+       schematic and the extracted netlist. The wiring slows the columns by
+       1.6 to 2.0 times. The afa6_nab4 column settles in 5.88 ns in its bench
+       at ss, and its step is 9 ns.
    * - R9
      - low
      - At ss and 100 C, pfet_01v8 leaks about 1.7 nA per um of width. Bounds
@@ -215,8 +224,7 @@ not exist yet.
      - Every current bound is set as expected leakage plus margin, and stays
        far below the current of a single contention path.
      - As R3, together with ls_static, which passes at 0.069 nA at tt and
-       0.80 nA at ss against 10 nA. The column rows are open under
-       ``daslice:spec:*`` and ``daslice_study:spec:*``.
+       0.80 nA at ss against 10 nA. The column rows are met (see R3).
 
 Planted faults
 ==============
@@ -245,8 +253,10 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
        simulates nothing, so no simulation of this copy can end in a
        singular matrix.
    * - afa6_swap_ab_column
-     - The AFA6 swap, judged by afa6_nab4_errors.
-     - Open under ``fault:afa6_swap_ab_column`` until the column bench.
+     - The AFA6 swap, judged by afa6_nab4_errors. The build remakes the
+       column CDL from the patched slice (``make schematics``).
+     - Caught by ``spec:afa6_nab4_errors``. The bench finds 50 wrong bits at
+       tt.
    * - ls_cross_cut
      - Takes the licons off the p side of the contact where the latch pfet
        MP5 meets QN, in the generator only. The drain of MP5 is then a
@@ -267,8 +277,9 @@ runs it. Every patch says in its first lines that it is a deliberate test bug.
      - Caught by ``logic:daslice_iso0``, where X differs from the model in 24
        of 48 steps at tt and at ss. The logic logs of the copy at both corners
        hold no singular-matrix warning (read after ``signoff run
-       signoff/daslice.toml --only faults``). The afa6_nab4_errors part waits
-       for the column bench.
+       signoff/daslice.toml --only faults``). Its second entry,
+       iso_enable_inverted_column, is caught by ``spec:afa6_nab4_errors``,
+       where every low sum stays at 0 with ISO low.
 
 Found while building
 ====================
@@ -341,8 +352,10 @@ run, and all five hold for the plan as it stood. The decks are in
      - With ISO low, the column bench holds vectors that put every slice
        through each (A, B, CIN) row it can reach and reports the worst DC
        current.
-     - COLUMN_static rows. The column bench is open under
-       ``study:column_bench``.
+     - COLUMN_static rows, met in every column. The study configuration plants
+       the same fault in the column (afa6_cin_pfet_missing, must fail
+       afa6_nab3_static). Its column bench gives 113 uA at tt and 44.8 uA at
+       ss, against 5.4 and 35.5 nA intact.
    * - R11
      - high
      - The slice sizing at VDDL drove A and B at VDDL, while in a column they
@@ -381,8 +394,9 @@ run, and all five hold for the plan as it stood. The decks are in
        isolated.
      - Restore VDDL, let it settle, lower ISO and check the column against
        the normal golden model, then run the 64 additions.
-     - COLUMN_errors over the recovery vectors and the energy rows. Open
-       under ``study:column_bench``.
+     - COLUMN_errors over the recovery vectors, which are strobed against the
+       normal model after VDDL returns and ISO falls, and the energy rows. No
+       column has an output error.
    * - R14
      - medium
      - The longest carry chain was toggled one way only.
@@ -392,8 +406,9 @@ run, and all five hold for the plan as it stood. The decks are in
        rising carries would understate skew and settling by 6% at ss.
      - The longest-chain change is applied with carries rising and falling,
        and skew and settling take the worse.
-     - COLUMN_skew rows and the ``step_ns`` test. Open under
-       ``study:column_bench``.
+     - COLUMN_skew rows and the ``step_ns`` test. The bench applies the chain
+       both ways. In the exact column at tt the falling chain settles in
+       1491 ps against 1423 ps rising.
 
 Not a fault
 ===========

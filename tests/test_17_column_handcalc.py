@@ -14,7 +14,7 @@ handcalc = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(handcalc)
 HandcalcError = handcalc.HandcalcError
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
-TABLES = pytest.mark.parametrize("table", [handcalc.RESULTS, PROTOTYPE], ids=["committed", "prototype"])
+TABLES = pytest.mark.parametrize("table", [handcalc.bench_results.TABLE, PROTOTYPE], ids=["committed", "prototype"])
 
 
 @pytest.fixture(scope="module")
@@ -38,7 +38,7 @@ def skews(corner):
 @TABLES
 @pytest.mark.parametrize("corner", [TT, SS])
 def test_sum_skew_of_the_exact_column(table, corner):
-    bench = handcalc.bench_figure(handcalc.read_results(table), "exact", corner, "sum_skew_ps", table)
+    bench = handcalc.bench_results.figure(handcalc.bench_results.read_table(table)[0], "exact", corner, "sum_skew_ps")
     worst, other = skews(corner)
     assert handcalc.check(f"exact {corner} sum_skew_ps", bench, worst.skew_ps, handcalc.SKEW_BAND) is None
     for wrong in (bench * 2, bench / 2):
@@ -52,7 +52,7 @@ def test_sum_skew_of_the_exact_column(table, corner):
 @TABLES
 @pytest.mark.parametrize("name", ["exact", "afa5_nab4"])
 def test_energy_per_addition(table, name, energies):
-    bench = handcalc.bench_figure(handcalc.read_results(table), name, TT, "energy_fj", table)
+    bench = handcalc.bench_results.figure(handcalc.bench_results.read_table(table)[0], name, TT, "energy_fj")
     hand = energies(name).total
     assert handcalc.check(f"{name} energy_fj", bench, hand, handcalc.ENERGY_BAND) is None
     for wrong in (bench * 2, bench / 2):
@@ -172,45 +172,3 @@ def test_energy_from_a_bad_liberty_fails(tmp_path, rules, which, cell, old, new,
 def test_energy_of_an_unknown_case_fails(name, corner, delays, message):
     with pytest.raises(HandcalcError, match=message):
         handcalc.energy(name, corner, delays)
-
-
-# RESULTS TABLE
-
-def test_results_table_is_read():
-    results = handcalc.read_results(PROTOTYPE)
-    assert sorted(results) == [("afa5_nab4", TT), ("afa6_nab4", SS), ("exact", SS), ("exact", TT)]
-    assert results["exact", TT]["sum_skew_ps"] == 1229 and results["exact", TT]["energy_fj"] == 339.7
-    assert results["afa5_nab4", TT]["sum_skew_ps"] is None and results["exact", TT]["output_errors"] is None
-
-
-def test_error_count_may_be_written_as_a_float(tmp_path):
-    path = tmp_path / "results.csv"
-    path.write_text("\n".join(PROTOTYPE.read_text().splitlines()[:2] + ["exact,tt_025C_1v80,0.0,1229,,,,,"]) + "\n")
-    assert handcalc.read_results(path)["exact", TT]["output_errors"] == 0
-
-
-@pytest.mark.parametrize("name, message", [
-    ("absent.csv", "no results table"),
-    ("results_no_title.csv", "does not say that benches/columns/results.py wrote it"),
-    ("results_wrong_header.csv", "the header is not"),
-    ("results_short_row.csv", "results_short_row.csv:3: garbled row, 8 fields, not 9"),
-    ("results_not_a_number.csv", "sum_skew_ps '1229 ps' is not a number"),
-    ("results_nan.csv", "garbled row, sum_skew_ps is nan"),
-    ("results_fractional_errors.csv", "output_errors '0.5' is not a whole number"),
-    ("results_prefixed_column.csv", "'daslice_rca8_exact' is not a column of the library"),
-    ("results_unknown_corner.csv", "corner 'tt' is not one of"),
-    ("results_twice.csv", "results_twice.csv:4: a second row of exact at tt_025C_1v80"),
-    ("results_no_rows.csv", "no rows"),
-])
-def test_garbled_or_missing_results_table_fails(name, message):
-    with pytest.raises(HandcalcError, match=message):
-        handcalc.read_results(CASES / name)
-
-
-@pytest.mark.parametrize("name, corner, key, message", [
-    ("afa5_nab4", TT, "sum_skew_ps", "afa5_nab4 at tt_025C_1v80 has no sum_skew_ps"),
-    ("afa4_nab4", TT, "energy_fj", "no row of afa4_nab4 at tt_025C_1v80"),
-])
-def test_figure_that_the_table_lacks_fails(name, corner, key, message):
-    with pytest.raises(HandcalcError, match=message):
-        handcalc.bench_figure(handcalc.read_results(PROTOTYPE), name, corner, key, PROTOTYPE)

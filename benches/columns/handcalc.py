@@ -20,15 +20,11 @@ from daslice.characterize.config import ConfigError  # noqa: E402
 from daslice.characterize.deck import SLEW_LOWER, SLEW_UPPER  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RESULTS = HERE / "results.csv"
-RESULTS_TITLE = "# Written by benches/columns/results.py"
-RESULTS_HEADER = ["column", "corner", "output_errors", "sum_skew_ps", "settle_ps", "energy_fj", "static_na",
-                  "vddl_off_added_na", "vddl_off_peak_na"]
+sys.path.insert(0, str(HERE))
 
-# The hand figures must see the column bench's own stimulus, so these repeat its settings.
-RAMP_NS = 0.05                     # 0 to 100% of the swing, every input
-LOAD_FF = 5.0                      # on every output port
-PERIOD_NS = 10.0                   # each random addition
+import results as bench_results  # noqa: E402
+from bench import LOAD_FF, PERIOD_NS, RAMP_NS  # noqa: E402
+
 INPUT_SLEW_NS = RAMP_NS * (SLEW_UPPER - SLEW_LOWER)
 
 LIBRARIES = ROOT / "lib"
@@ -47,70 +43,6 @@ ENERGY_BAND = (1.0, 1.8)
 
 class HandcalcError(Exception):
     pass
-
-
-# RESULTS TABLE
-
-def read_results(path=RESULTS):
-    """{(column, corner): {figure: number or None}} of the column bench's results table."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (FileNotFoundError, IsADirectoryError):
-        raise HandcalcError(f"{path}: no results table") from None
-    lines = text.splitlines()
-    if not lines or not lines[0].startswith(RESULTS_TITLE):
-        raise HandcalcError(f"{path}: the first line does not say that benches/columns/results.py wrote it")
-    rows = list(csv.reader(lines[1:]))
-    if not rows or rows[0] != RESULTS_HEADER:
-        raise HandcalcError(f"{path}: the header is not {','.join(RESULTS_HEADER)}")
-    results = {}
-    for number, row in enumerate(rows[1:], 3):
-        where = f"{path}:{number}"
-        if len(row) != len(RESULTS_HEADER):
-            raise HandcalcError(f"{where}: garbled row, {len(row)} fields, not {len(RESULTS_HEADER)}")
-        name, corner = row[0], row[1]
-        try:
-            columns.parse(columns.PREFIX + name)
-        except columns.ColumnError:
-            raise HandcalcError(f"{where}: garbled row, '{name}' is not a column of the library") from None
-        if corner not in CORNERS:
-            raise HandcalcError(f"{where}: garbled row, corner '{corner}' is not one of {', '.join(CORNERS)}")
-        if (name, corner) in results:
-            raise HandcalcError(f"{where}: a second row of {name} at {corner}")
-        figures = {}
-        for key, text in zip(RESULTS_HEADER[2:], row[2:]):
-            figures[key] = _figure(text, key, where)
-        results[name, corner] = figures
-    if not results:
-        raise HandcalcError(f"{path}: no rows")
-    return results
-
-
-def _figure(text, key, where):
-    if text == "":
-        return None
-    try:
-        number = float(text)
-    except ValueError:
-        raise HandcalcError(f"{where}: garbled row, {key} '{text}' is not a number") from None
-    if not math.isfinite(number):
-        raise HandcalcError(f"{where}: garbled row, {key} is {text}")
-    if key == "output_errors":
-        if not number.is_integer():
-            raise HandcalcError(f"{where}: garbled row, {key} '{text}' is not a whole number")
-        return int(number)
-    return number
-
-
-def bench_figure(results, name, corner, key, path=RESULTS):
-    try:
-        value = results[name, corner][key]
-    except KeyError:
-        raise HandcalcError(f"{path}: no row of {name} at {corner}") from None
-    if value is None:
-        raise HandcalcError(f"{path}: {name} at {corner} has no {key}")
-    return value
 
 
 def check(label, bench, hand, band):
@@ -539,17 +471,20 @@ def _timed(column, before, after, result, inertial):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/columns/handcalc.py")
-    parser.add_argument("--results", type=Path, default=RESULTS, help="the column bench's results table")
+    parser.add_argument("--results", type=Path, default=bench_results.TABLE, help="the column bench's results table")
     parser.add_argument("--energy", nargs="*", default=["exact", "afa5_nab4"], help="columns, without daslice_rca8_")
     parser.add_argument("--corner", choices=list(CORNERS), help="only this corner")
     args = parser.parse_args(argv)
     corners = [args.corner] if args.corner else list(CORNERS)
     try:
-        results = read_results(args.results) if args.results.exists() else {}
+        rows = bench_results.read_table(args.results)[0] if args.results.exists() else []
 
         def beside(name, corner, key, hand):
-            bench = results.get((name, corner), {}).get(key)
-            return f", bench {bench:g}, ratio {bench / hand:.3f}" if bench else ""
+            try:
+                bench = bench_results.figure(rows, name, corner, key)
+            except bench_results.ResultsError:
+                return ""
+            return f", bench {bench:g}, ratio {bench / hand:.3f}"
 
         for corner in corners:
             for direction in ("rise", "fall"):
@@ -567,7 +502,7 @@ def main(argv=None):
                     print(f"{name} {corner}, {delays}: energy_fj {found.total:.1f} ({parts}), "
                           f"{found.output_edges} output edges, {found.input_edges} input edges, "
                           f"{found.unpriced_edges} unpriced" + beside(name, corner, "energy_fj", found.total))
-    except HandcalcError as error:
+    except (HandcalcError, bench_results.ResultsError) as error:
         print(f"handcalc: {error}", file=sys.stderr)
         return 1
     return 0

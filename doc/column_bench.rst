@@ -1,0 +1,168 @@
+============
+Column bench
+============
+
+The column bench runs one extracted column in one ngspice session per corner and judges every output bit against
+the golden model. It is ``benches/columns/bench.py``, a command bench of signoff: signoff extracts the column,
+writes its model header and netlist, and runs the script once for each corner with ``SIGNOFF_VDD`` and
+``SIGNOFF_VDDL`` set. The script writes the deck, runs ngspice, measures the waveforms and prints its figures. The
+three CI columns (exact, afa5_nab4, afa6_nab4) run in ``signoff/daslice.toml``, the other seventeen in
+``signoff/daslice_study.toml`` (``make study``). Every bench is named as its column without the
+``daslice_rca8_`` prefix, as the locked rows name it.
+
+Outside signoff the same deck runs on any netlist with the kit's models::
+
+    python benches/columns/bench.py afa6_nab4 --netlist build/extracted/daslice_rca8_afa6_nab4.spice \
+        --corner ss --out build/column_bench/afa6_nab4_ss
+
+Vectors
+=======
+
+``golden.bench_vectors(name, nab, dual)`` makes the vectors beside the golden model.
+
+- **Row vectors.** A greedy cover over all 131,072 input states (A, B and CIN) picks states until every slice has
+  seen each (A, B, carry-in) row, with the carry-in that the adder itself produces below it. Bit 0 takes its
+  carry-in rows from CIN. Each pick is the state that applies the most rows not yet applied, the lowest state word
+  on a tie. Every shipped kind reaches all 64 rows, in 8 to 10 vectors. A row that no state reaches would be
+  listed, not dropped.
+- **Longest chain.** The single-input change that toggles the most consecutive carries (``golden.longest_chain``),
+  applied with the carries rising and then falling.
+- **Isolated vectors** (dual columns). ISO high through the first eight row vectors, judged against the isolated
+  model (low sums 0, no carry into bit NAB).
+- **Held vectors** (dual columns). All zeros and all ones, ISO high, for the VDDL-off phase.
+- **Recovery** (dual columns). ISO low again with all zeros and then all ones, after VDDL has returned.
+- **Random additions.** 64 uniform (A, B) pairs with CIN = 0 from the fixed seed ``golden.BENCH_SEED``.
+
+``tests/test_16_bench_vectors.py`` checks by plain enumeration on 3-bit and 4-bit columns of every kind and NAB
+that the row vectors apply every reachable row, and the chain is checked against a plain search in
+``tests/test_6_golden.py``.
+
+Session
+=======
+
+One ngspice session holds an operating point at each row vector and then one transient.
+
+========================= ================ ==================================== =============================
+Phase                     ISO              VDDL                                 Held
+========================= ================ ==================================== =============================
+Operating points          low              on                                   each row vector, DC
+Row vectors, chain        low              on                                   10 ns each
+Isolated vectors          high             on                                   10 ns each
+VDDL-off phase            high             on, then off (1 ns ramp), then on    2 us, 2 us, 100 us, 2 us, 1 us
+Recovery, random          low              on                                   10 ns each
+========================= ================ ==================================== =============================
+
+In the VDDL-off phase all zeros and then all ones are held for 2 us each with VDDL on. VDDL then falls with all
+ones held and is watched for 100 us, all zeros are held for 2 us more with VDDL off, and VDDL returns 1 us before
+ISO falls. Every input ramps in 50 ps from an ideal source, each output carries 5 fF, and A, B, CIN and ISO swing
+to VDD.
+
+Every vector is strobed 50 ps before the next event. An output bit counts as an error where it lies more than 10%
+of VDD from the rail that the golden model gives, the isolated model while ISO is high. The strobes include the
+held vectors with VDDL off and the recovery.
+
+Figures
+=======
+
+======================== =======================================================================================
+Figure                   Definition
+======================== =======================================================================================
+output_errors            Output bits (S[0] to S[7], COUT) in error at the strobes
+sum_skew_ps              For each input change, the earliest to the latest last crossing of VDD/2 among the S
+                         outputs that the golden model toggles; the worst change
+settle_ps                For each input change, inputs at VDD/2 to the last crossing of VDD/2 of any output that
+                         the golden model toggles; the worst change (stretch row)
+chain_rise_ps,           settle_ps of the longest-chain change, carries rising or falling
+chain_fall_ps
+static_na                DC current from VDD and VDDL with ISO low, the worst of the operating points
+energy_fj                Energy from VDD and VDDL over the 64 random additions, per addition, leakage included
+                         (stretch row); energy_vdd_fj and energy_vddl_fj give the parts
+vddl_off_added_na        Mean VDD current over the last 200 ns of a hold with VDDL off, less the same with VDDL
+                         on, at all zeros and at all ones; the worse of the two
+vddl_off_peak_na         Highest VDD current from 1 us to 100 us after VDDL falls, less the DC current with VDDL
+                         on and all ones held
+late_outputs             Outputs that the golden model toggles but that do not cross VDD/2 within 10 ns
+======================== =======================================================================================
+
+VDDL off can lower the VDD current, so the two VDDL-off figures may be negative. They are printed with their sign,
+and the benches list them under ``as_printed``.
+
+The transient uses Gear integration with ngspice's default reltol of 1e-3. On the exact column at ss, step bounds
+of 0.02, 0.5 and 2 ns and a reltol of 1e-4 moved the settling delay by under 3 ps and the energy per addition by
+under 0.1%, and the tighter reltol took three times as long. Trapezoidal integration was faster but rang in the
+long VDDL-off steps and gave VDD currents of about -1.5 uA, so it is not used.
+
+Results
+=======
+
+Every column meets every locked row at both corners, with no output error and no late output.
+
+.. include:: column_bench_results.rst
+
+Skew, settling delay and energy are the worst over the bench vectors. The static current is the worst over the
+row vectors and the VDDL-off currents the worse of the two held vectors, each at the corner given. The energy is
+per addition from every supply, with 5 fF on every output.
+
+Energy of the three column types
+================================
+
+VDDL does not pay off in any column. At tt and NAB 4 every dual-supply column uses more energy per addition than
+the exact column, and 1.45 to 1.71 times its nominal twin, which has the same approximate slices on VDD:
+
+========= ================ ================= ================= =====================
+Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact
+========= ================ ================= ================= =====================
+AFA4      412.2            257.8             1.60              +72.0 fJ (+21%)
+AFA5      381.6            223.3             1.71              +41.4 fJ (+12%)
+AFA6      457.9            303.6             1.51              +117.7 fJ (+35%)
+AMA1      410.8            283.5             1.45              +70.6 fJ (+21%)
+LOA       360.2            222.6             1.62              +20.0 fJ (+6%)
+========= ================ ================= ================= =====================
+
+The exact column takes 340.2 fJ. The nominal columns take 11% (AFA6) to 35% (LOA) less than it, so the saving
+comes from the approximate slices themselves and not from the reduced supply. The dual columns' cost does not fall
+with NAB. At NAB 1 they already take 401.5 (AFA5) to 417.7 fJ (AFA6), because even one low bit puts two level
+shifters in the column (S[0] and the carry into bit 1), and each transition of a level shifter costs about 50 fJ
+while an approximate slice on 1.20 V saves a few fJ. At ss the order is the same.
+
+This is the finding of design review case R5, now measured after extraction. The review expected +20 fJ at NAB 1
+and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. Our base is the exact column's 340.2 fJ, and the dual
+columns cost +61 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4.
+
+Hand calculations
+=================
+
+``doc/column_handcalc.rst`` sets two figures against sums that need no simulation. The exact column's sum skew is
+seven CIN-to-COUT stages from the Liberty plus the difference of two CIN-to-S delays, and the energy per addition
+of the exact column and of afa5_nab4 is a Liberty sum over the transitions that the golden model gives for the
+same 64 additions. ``tests/test_17_column_handcalc.py`` holds both to the committed results.
+
+Settling delay and logic steps
+==============================
+
+Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
+bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. The bench's settling delay
+at ss is the longest-chain change for every column. It agrees with ``benches/columns/settle.py`` on the extracted
+netlist within 1 ps for afa5_nab4 and 4 ps for afa6_nab4. For the exact column the bench gives 2191 ps against
+2263 ps, because ``settle.py`` starts each run from an operating point while the bench reaches the chain's start
+state through earlier vectors, and the charge left on the inner nodes of the mirror adders differs. The settling
+tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
+
+Planted faults
+==============
+
+Two entries of ``signoff/daslice.toml`` plant faults of the boundary and AFA6 cells in a copy and require the
+afa6_nab4 bench to fail afa6_nab4_errors. The build runs ``make schematics``, so the column's CDL copies the
+patched slice and LVS of the patched column still matches.
+
+- afa6_swap_ab_column uses the AFA6 swap of A and B (generator and CDL). The bench finds 50 wrong bits at tt.
+- iso_enable_inverted_column uses the inverted isolation enable. With ISO low every low sum and the carry into
+  bit 4 stay at 0.
+
+``signoff/daslice_study.toml`` holds one more, afa6_cin_pfet_missing, which leaves the CIN pfet out of the AFA6
+carry pull-up (design review case R10) and must fail afa6_nab3_static. The faulty column draws 113 uA at tt and
+44.8 uA at ss in the row A = 1, B = 0, CIN = 1, against 5.4 and 35.5 nA intact. With our widths the B pfet wins
+against the pull-down, so the logic is wrong in that row too.
+
+A command bench's run is voided by signoff when the command prints a line that starts with "error". The bench
+lists each wrong bit as "differs:", so that a column with wrong outputs still gives its figures and fails its rows.

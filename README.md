@@ -146,15 +146,29 @@ A column is an 8-bit ripple-carry adder drawn as a stack of rows at the slice pi
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml` in the CI run at cc8067b and from `make study` at 6ec4ff8. Eight sky130_fd_sc_hd__fa_1 cover 160 um2 of core area without their taps, so the exact column is 1.72 times that. Its slices are 3.40 um tall against the kit's 2.72 um rows and carry their own taps. A dual-supply column is as wide as its low row (slice, level shifter and isolation cell), whatever its NAB, and its high rows fill the rest of that width with decoupling capacitance.
 
-The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss. In the CI runs at cc8067b and 6ec4ff8 and in `make study` at 6ec4ff8 every column passed all six, and each run ended SIGNOFF OPEN with only the locked column rows of the specification open. The column benches that judge those rows come next.
+The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss, and run the column bench on each.
 
-Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times its worst settling delay at ss, from `python benches/columns/settle.py` on the schematic and with `--extracted` on the netlist of `signoff extract`. The extracted delays are 1.6 to 2.0 times the schematic ones, and the slowest column, daslice_rca8_afa6_nab4, settles in 5.88 ns, so its step is 9 ns. `tests/test_14_column_settle.py` holds every column's `step_ns` to both tables.
+### Column bench
+
+`benches/columns/bench.py` runs one extracted column in one ngspice session per corner, as a command bench of signoff named after the column (exact, afa5_nab4, afa4_nab2_nominal and so on). Its vectors come from `golden.bench_vectors`: vectors that put every slice through each (A, B, carry-in) row with the carry-in the adder itself produces, the longest carry chain rising and falling, for a dual column ISO high through eight vectors and a VDDL-off phase (all zeros and all ones held, VDDL off for 100 us) followed by the recovery, and 64 random additions from a fixed seed. Every output bit is strobed against the golden model, the isolated one while ISO is high. The bench prints the figures of the locked rows (output_errors, sum_skew_ps, static_na, vddl_off_added_na, vddl_off_peak_na) and two stretch rows of our own, the worst settling delay and the energy per addition from all supplies. `doc/column_bench.rst` describes the session and holds the results of every column at both corners, which `python benches/columns/results.py` writes from the spec values of the last signoff runs into `benches/columns/results.csv` and `doc/column_bench_results.rst`.
+
+In `signoff run signoff/daslice.toml` at 66c884e all thirteen locked column rows are met at both corners:
+
+| Column | Skew at ss (ps) | Static (nA) | VDDL off adds (nA) | VDDL-off peak (nA) | Energy per add at tt (fJ) |
+|---|---|---|---|---|---|
+| daslice_rca8_exact | 1799 (3000) | 35.8 | - | - | 340.2 |
+| daslice_rca8_afa5_nab4 | 1855 (3000) | 34.3 | 0.80 | 0.80 | 381.6 |
+| daslice_rca8_afa6_nab4 | 3589 (6000) | 36.4 | 9.36 | 0.51 | 457.9 |
+
+No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. Both dual columns use more energy per addition than the exact one, because each of their five level shifters costs about 50 fJ per transition while the VDDL slices save only a few fJ. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
+
+Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 5.88 ns at ss, so its step is 9 ns. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
 
 `python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 75 to 89 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 18 s, and `tests/test_13_column_rtl.py` runs it in about 30 s.
 
 ## Golden model
 
-`daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model.
+`daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. It makes the column bench's vectors (`golden.bench_vectors`). `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model, and each column's over all operand pairs and its bench vectors (see Columns).
 
 ## Build and test
 
