@@ -90,7 +90,9 @@ and the benches list them under ``as_printed``.
 The transient uses Gear integration with ngspice's default reltol of 1e-3. On the exact column at ss, step bounds
 of 0.02, 0.5 and 2 ns and a reltol of 1e-4 moved the settling delay by under 3 ps and the energy per addition by
 under 0.1%, and the tighter reltol took three times as long. Trapezoidal integration was faster but rang in the
-long VDDL-off steps and gave VDD currents of about -1.5 uA, so it is not used.
+long VDDL-off steps and gave VDD currents of about -1.5 uA, so it is not used. The KLU solver took 14% less time
+than ngspice's default on afa5_nab4 at tt and gave the same figures to four significant figures, so the bench uses
+it. The study runs at 66c884e used the default solver.
 
 Results
 =======
