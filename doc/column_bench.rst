@@ -108,7 +108,8 @@ per addition from every supply, with 5 fF on every output.
 Energy of the three column types
 ================================
 
-VDDL does not pay off in any column. At tt and NAB 4 every dual-supply column uses more energy per addition than
+The figures here come from the runs that the results table names. VDDL does not pay off in any column. At tt and
+NAB 4 every dual-supply column uses more energy per addition than
 the exact column, and 1.45 to 1.71 times its nominal twin, which has the same approximate slices on VDD:
 
 ========= ================ ================= ================= =====================
@@ -143,9 +144,9 @@ Settling delay and logic steps
 ==============================
 
 Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
-bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. The bench's settling delay
-at ss is the longest-chain change for every column. It agrees with ``benches/columns/settle.py`` on the extracted
-netlist within 1 ps for afa5_nab4 and 4 ps for afa6_nab4. For the exact column the bench gives 2191 ps against
+bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. In the three CI columns the
+slowest change at ss is the longest chain. The bench agrees with ``benches/columns/settle.py`` on the extracted
+netlist within 34 ps (1%) in every column but one. For the exact column the bench gives 2191 ps against
 2263 ps, because ``settle.py`` starts each run from an operating point while the bench reaches the chain's start
 state through earlier vectors, and the charge left on the inner nodes of the mirror adders differs. The settling
 tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
@@ -165,6 +166,9 @@ patched slice and LVS of the patched column still matches.
 carry pull-up (design review case R10) and must fail afa6_nab3_static. The faulty column draws 113 uA at tt and
 44.8 uA at ss in the row A = 1, B = 0, CIN = 1, against 5.4 and 35.5 nA intact. With our widths the B pfet wins
 against the pull-down, so the logic is wrong in that row too.
+
+All three were caught, the first two in ``signoff run signoff/daslice.toml --only faults`` at 6843821 and the
+third in ``signoff run signoff/daslice_study.toml --only faults`` at 68b7230.
 
 A command bench's run is voided by signoff when the command prints a line that starts with "error". The bench
 lists each wrong bit as "differs:", so that a column with wrong outputs still gives its figures and fails its rows.

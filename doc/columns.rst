@@ -134,6 +134,17 @@ after every input vector and judges the outputs at 90% of it. Every column sets
 ``step_ns`` to at least 1.5 times its worst settling delay at ss (process ss,
 VDD 1.60 V, VDDL 1.08 V, 100 C), rounded up to 0.5 ns.
 
+Three figures set the step. The column bench (``doc/column_bench.rst``) gives
+the worst settling delay over all its vectors on the extracted column, and
+``tests/test_19_column_results.py`` holds every step to 1.5 times it. In the
+three CI columns its slowest change is the longest chain. The two tables below
+come from ``benches/columns/settle.py`` on the schematic and the extracted
+netlist, and ``tests/test_14_column_settle.py`` holds every step to both. The
+bench and the extracted table agree within 34 ps (1%) in every column but the
+exact one, where the bench gives 2191 ps against 2263 ps because it reaches
+the chain's start state through earlier vectors rather than from an operating
+point.
+
 ``python benches/columns/settle.py`` measures that delay. The stimulus is the
 single-input change that toggles the longest run of carries, as the
 approximate adder itself computes them, which ``golden.longest_chain`` finds

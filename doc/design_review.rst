@@ -354,8 +354,8 @@ run, and all five hold for the plan as it stood. The decks are in
        current.
      - COLUMN_static rows, met in every column. The study configuration plants
        the same fault in the column (afa6_cin_pfet_missing, must fail
-       afa6_nab3_static). Its column bench gives 113 uA at tt and 44.8 uA at
-       ss, against 5.4 and 35.5 nA intact.
+       afa6_nab3_static), which is caught. Its column bench gives 113 uA at
+       tt and 44.8 uA at ss, against 5.4 and 35.5 nA intact.
    * - R11
      - high
      - The slice sizing at VDDL drove A and B at VDDL, while in a column they

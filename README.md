@@ -56,7 +56,7 @@ Slowest carry stage in an eight-stage chain, each stage loaded by the next one's
 | daslice_afa6 | 360 ps | 956 ps | 513 ps | 1368 ps |
 | daslice_ama1 | 270 ps | 687 ps | 408 ps | 1177 ps |
 
-The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`, and the column benches' skew rows will judge them.
+The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`. The columns' skew rows, which the budgets were set for, are met all the same: the worst is 3589 ps in daslice_rca8_afa6_nab4 at ss against 6000 ps (see Columns).
 
 ### Pins
 
@@ -189,15 +189,20 @@ The signoff configuration runs one bench of our own, `boundary` (`benches/bounda
 
 `make lib_check` runs a hand-made deck (`benches/characterize/check_point.sp`) on the extracted daslice_afa6 at tt, with a 50 ps ramp on A into 5 fF, and compares the delay and slew of COUT and S in the slowest side state with the typical Liberty in `lib/` at that grid point. Each must be within 3%.
 
-Signoff plants five faults in a copy of the project.
+Signoff plants seven faults in a copy of the project in CI, and one more in `make study`.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | afa6_swap_ab | swaps A and B in the AFA6 generator and CDL together | logic on daslice_afa6 |
+| afa6_swap_ab_column | the same patch, with the column CDL remade from the patched slice | afa6_nab4_errors (column bench) |
 | afa6_swap_ab_layout | swaps A and B in the AFA6 generator only | lvs on daslice_afa6 |
 | ls_cross_cut | takes the licons off the drain of the level shifter's latch pfet MP5, in the generator only | lvs on daslice_lsbuf_lh |
 | ls_cross_cut_schematic | the same, with MP5's drain on a net of its own in the CDL, so QN loses its pull-up | logic on daslice_lsbuf_lh |
 | iso_enable_inverted | puts an inverter on ISO in front of the NOR of daslice_iso0, in the generator and CDL together | logic on daslice_iso0 |
+| iso_enable_inverted_column | the same patch, with the column CDL remade | afa6_nab4_errors (column bench) |
+| afa6_cin_pfet_missing (study) | leaves the CIN pfet out of the AFA6 carry pull-up, in the generator and CDL together | afa6_nab3_static (column bench) |
+
+All eight were caught, the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230.
 
 ## Required tools
 
