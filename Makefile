@@ -89,7 +89,7 @@ signoff: gds lef lib verilog
 	$(STEP) "signoff run daslice" -- signoff run signoff/daslice.toml
 	$(STEP) "signoff run daslice_low" -- signoff run signoff/daslice_low.toml
 
-# the study columns, drawn checks and logic; their benches come later
+# the study columns: drawn checks, logic, their column benches and the planted fault of the study
 study: gds lef verilog
 	$(TIME) signoff run signoff/daslice_study.toml
 

@@ -36,12 +36,13 @@ DC_WINDOW_US = 0.2                 # a DC current is the mean over the last stre
 SUPPLY_RAMP_NS = 1.0               # VDDL falling and rising
 RESTORE_US = 1.0                   # VDDL on again before ISO falls
 
-# The truncation-error control and the breakpoint at every ramp set the steps through an edge. On the exact
-# column at ss, step bounds of 0.02, 0.5 and 2 ns and reltol of 1e-4 moved the settling delay by under 3 ps and
-# the energy per add by under 0.1%, while reltol of 1e-4 took three times as long. The bound of 100 ns only
-# keeps a long hold from being crossed in a few steps. KLU takes about 14% less time than the default solver on a
-# dual column, and its figures agree with the default's to four significant figures.
-OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-16"
+# The truncation-error control and the breakpoint at every ramp set the steps through an edge, and chgtol sets how
+# finely. Against chgtol of 1e-16, which agrees with benches/columns/settle.py at 1 ps steps within 4 ps on the CI's
+# dual columns, 1e-15 takes half the time and reads the settling delays 0.6% (exact) to 1.1% (afa6_nab4) longer, the
+# energy within 0.3% and the currents within 0.02 nA; 1e-14 reads afa5_nab4's chain 8% short. reltol of 1e-4 changes
+# nothing that 1e-3 gives, at three times the cost. KLU takes 14% less time than the default solver for the same
+# figures. The bound of 100 ns only keeps a long hold from being crossed in a few steps.
+OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
 MAX_STEP_NS = 100.0
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small", re.IGNORECASE | re.MULTILINE)
 DATA = "column.txt"
@@ -150,6 +151,10 @@ def deck_text(name, ports, vectors, vdd, vddl, header_lines):
         lines.append(f"v{node(port)} {node(port)} 0 dc {wave[0][1]:g}" + (f" {pwl(wave)}" if len(wave) > 1 else ""))
     lines += ["", "* COLUMN AND LOADS", f"xcolumn {' '.join(node(port) for port in ports)} {name}"]
     lines += [f"c{node(port)} {node(port)} 0 {LOAD_FF:g}f" for port in outputs]
+    supply_vectors = "i(vvdd)" + (" i(vvddl)" if vectors.dual else "")
+    probes = " ".join(f"v({node(port)})" for port in outputs)
+    lines += ["", "* only what the bench reads, which keeps the run about a tenth shorter",
+              f".save {probes} {supply_vectors}"]
 
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += ["* static current at each row vector, ISO low and every supply on"]
@@ -160,8 +165,6 @@ def deck_text(name, ports, vectors, vdd, vddl, header_lines):
                   f'echo "static {index} $&ivdd $&ivddl"']
     lines += ["* the transient starts from the first vector"]
     lines += [f"alter v{node(port)} dc = {points[port][0][1]:g}" for port in inputs]
-    supply_vectors = "i(vvdd)" + (" i(vvddl)" if vectors.dual else "")
-    probes = " ".join(f"v({node(port)})" for port in outputs)
     lines += [
         f"tran 10p {stop:.9g}n 0 {MAX_STEP_NS:g}n",
         f"wrdata {DATA} {probes} {supply_vectors}",

@@ -178,7 +178,7 @@ make          # GDS in build/gds, LEF in build/lef, Liberty in build/lib, Verilo
               # the kit's in build/pictures
 make test     # pytest (with the Icarus runs), the golden report, signoff run of signoff/daslice.toml
               # and signoff/daslice_low.toml, the cross-checks of the boundary bench and lib_check
-make study    # signoff run of signoff/daslice_study.toml, the study columns
+make study    # signoff run of signoff/daslice_study.toml: the study columns, their benches and one fault
 make views    # copy the rebuilt LEF, Liberty, Verilog models and column schematics over lef/, lib/
               # and cells/
 ```
