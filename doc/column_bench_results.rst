@@ -2,50 +2,50 @@
 
 The figures come from these runs:
 
-- ``daslice``: signoff run signoff/daslice.toml --only spec at 194ebeb
-- ``daslice_study``: signoff run signoff/daslice_study.toml at 66c884e
+- ``daslice``: signoff run signoff/daslice.toml --only spec at fbada66
+- ``daslice_study``: signoff run signoff/daslice_study.toml --only spec at fbada66
 
 ================= ====== ====== ========= =========== =========== =========== ============= =========
 Column            Corner Errors Skew (ps) Settle (ps) Energy (fJ) Static (nA) VDDL off (nA) Peak (nA)
 ================= ====== ====== ========= =========== =========== =========== ============= =========
-exact             tt     0      1230      1491        340.2       5.9         -             -
-exact             ss     0      1799      2191        273.9       35.8        -             -
-afa5_nab4         tt     0      1196      2031        381.6       5.0         -0.21         0.01
-afa5_nab4         ss     0      1855      3149        311.0       34.3        0.80          0.80
-afa6_nab4         tt     0      2363      3722        457.9       5.3         1.15          -0.05
-afa6_nab4         ss     0      3589      5878        373.5       36.4        9.36          0.51
-afa4_nab1         tt     0      1718      2414        415.5       6.4         0.46          -0.10
-afa4_nab1         ss     0      2684      3740        335.1       39.3        3.74          1.02
-afa4_nab2         tt     0      1214      2251        416.7       5.8         0.69          -0.09
-afa4_nab2         ss     0      1932      3489        336.8       36.6        5.62          0.85
-afa4_nab3         tt     0      1499      2094        435.2       5.7         0.92          -0.08
-afa4_nab3         ss     0      2318      3251        352.4       37.2        7.49          0.68
-afa4_nab4         tt     0      1307      1923        412.2       5.2         1.15          -0.06
-afa4_nab4         ss     0      2058      2987        336.3       35.7        9.36          0.51
-afa5_nab1         tt     0      1834      2523        401.5       6.4         -0.02         -0.09
-afa5_nab1         ss     0      2865      3901        323.9       38.7        1.09          1.09
-afa5_nab2         tt     0      1328      2360        404.2       5.8         -0.27         -0.06
-afa5_nab2         ss     0      2103      3651        326.9       35.9        1.00          1.00
-afa5_nab3         tt     0      1622      2209        420.2       5.6         -0.24         -0.02
-afa5_nab3         ss     0      2505      3427        340.1       35.5        0.90          0.90
-afa6_nab1         tt     0      1683      2452        417.7       6.4         0.46          -0.10
-afa6_nab1         ss     0      2624      3664        336.9       39.2        3.74          1.02
-afa6_nab2         tt     0      1794      2824        433.6       5.9         0.69          -0.09
-afa6_nab2         ss     0      2679      4399        350.6       37.4        5.62          0.85
-afa6_nab3         tt     0      2020      3273        454.2       5.4         0.92          -0.07
-afa6_nab3         ss     0      2954      5140        367.3       35.5        7.49          0.68
-ama1_nab4         tt     0      1595      3114        410.8       6.1         1.11          -0.04
-ama1_nab4         ss     0      2612      4815        331.6       39.9        9.30          0.51
-loa_nab4          tt     0      1133      1887        360.2       5.0         1.14          -0.04
-loa_nab4          ss     0      1760      2929        293.6       33.4        9.36          0.51
-afa4_nab4_nominal tt     0      793       1030        257.8       4.5         -             -
-afa4_nab4_nominal ss     0      1197      1576        210.3       28.8        -             -
-afa5_nab4_nominal tt     0      782       1064        223.3       3.2         -             -
-afa5_nab4_nominal ss     0      1194      1624        180.8       19.3        -             -
-afa6_nab4_nominal tt     0      1269      1747        303.6       4.7         -             -
-afa6_nab4_nominal ss     0      1959      2699        243.8       28.6        -             -
-ama1_nab4_nominal tt     0      662       1511        283.5       5.4         -             -
-ama1_nab4_nominal ss     0      949       2313        227.6       32.0        -             -
-loa_nab4_nominal  tt     0      764       1013        222.6       3.5         -             -
-loa_nab4_nominal  ss     0      1176      1546        180.3       22.5        -             -
+exact             tt     0      1238      1501        339.6       5.9         -             -
+exact             ss     0      1809      2205        273.0       35.8        -             -
+afa5_nab4         tt     0      1201      2038        381.7       5.0         -0.19         0.02
+afa5_nab4         ss     0      1872      3167        310.9       34.3        0.81          0.81
+afa6_nab4         tt     0      2386      3756        458.1       5.3         1.15          -0.04
+afa6_nab4         ss     0      3619      5941        373.1       36.4        9.36          0.51
+afa4_nab1         tt     0      1730      2430        415.1       6.4         0.46          -0.07
+afa4_nab1         ss     0      2699      3760        334.2       39.3        3.74          1.03
+afa4_nab2         tt     0      1220      2265        416.5       5.8         0.69          -0.07
+afa4_nab2         ss     0      1937      3502        336.3       36.6        5.61          0.85
+afa4_nab3         tt     0      1510      2106        435.0       5.7         0.92          -0.06
+afa4_nab3         ss     0      2339      3276        351.7       37.2        7.49          0.68
+afa4_nab4         tt     0      1316      1933        412.3       5.2         1.15          -0.05
+afa4_nab4         ss     0      2076      2996        336.0       35.7        9.36          0.51
+afa5_nab1         tt     0      1846      2533        401.1       6.4         -0.02         -0.07
+afa5_nab1         ss     0      2886      3920        323.0       38.7        1.10          1.10
+afa5_nab2         tt     0      1336      2370        404.1       5.8         -0.25         -0.04
+afa5_nab2         ss     0      2118      3672        326.1       35.9        1.00          1.00
+afa5_nab3         tt     0      1631      2219        420.1       5.6         -0.22         -0.01
+afa5_nab3         ss     0      2519      3443        339.4       35.5        0.91          0.91
+afa6_nab1         tt     0      1694      2469        417.5       6.4         0.46          -0.09
+afa6_nab1         ss     0      2639      3696        336.1       39.2        3.74          1.03
+afa6_nab2         tt     0      1802      2846        433.5       5.9         0.69          -0.07
+afa6_nab2         ss     0      2687      4434        349.8       37.4        5.61          0.85
+afa6_nab3         tt     0      2042      3299        454.3       5.4         0.92          -0.06
+afa6_nab3         ss     0      2980      5194        366.6       35.5        7.49          0.68
+ama1_nab4         tt     0      1611      3152        410.5       6.1         1.11          -0.03
+ama1_nab4         ss     0      2637      4904        331.0       39.9        9.30          0.51
+loa_nab4          tt     0      1141      1895        360.0       5.0         1.14          -0.03
+loa_nab4          ss     0      1771      2944        292.9       33.4        9.36          0.51
+afa4_nab4_nominal tt     0      796       1034        257.0       4.5         -             -
+afa4_nab4_nominal ss     0      1202      1582        209.4       28.8        -             -
+afa5_nab4_nominal tt     0      787       1067        222.4       3.2         -             -
+afa5_nab4_nominal ss     0      1201      1627        180.1       19.3        -             -
+afa6_nab4_nominal tt     0      1282      1762        303.0       4.7         -             -
+afa6_nab4_nominal ss     0      1981      2728        243.1       28.6        -             -
+ama1_nab4_nominal tt     0      665       1519        282.5       393.9       -             -
+ama1_nab4_nominal ss     0      956       2333        226.7       32.0        -             -
+loa_nab4_nominal  tt     0      769       1016        221.6       3.5         -             -
+loa_nab4_nominal  ss     0      1184      1551        179.4       22.5        -             -
 ================= ====== ====== ========= =========== =========== =========== ============= =========

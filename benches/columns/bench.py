@@ -40,9 +40,10 @@ RESTORE_US = 1.0                   # VDDL on again before ISO falls
 # finely. Against chgtol of 1e-16, which agrees with benches/columns/settle.py at 1 ps steps within 4 ps on the CI's
 # dual columns, 1e-15 takes half the time and reads the settling delays 0.6% (exact) to 1.1% (afa6_nab4) longer, the
 # energy within 0.3% and the currents within 0.02 nA; 1e-14 reads afa5_nab4's chain 8% short. reltol of 1e-4 changes
-# nothing that 1e-3 gives, at three times the cost. KLU takes 14% less time than the default solver for the same
-# figures. The bound of 100 ns only keeps a long hold from being crossed in a few steps.
-OPTIONS = "klu method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
+# nothing that 1e-3 gives, at three times the cost. The KLU solver was 14% faster but found an operating point of
+# daslice_rca8_ama1_nab4_nominal at tt with -394 nA from VDD, where the default solver finds 1.7 nA, so it is not
+# used. The bound of 100 ns only keeps a long hold from being crossed in a few steps.
+OPTIONS = "method=gear reltol=1e-3 abstol=1e-12 vntol=1e-6 chgtol=1e-15"
 MAX_STEP_NS = 100.0
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|singular matrix|timestep too small", re.IGNORECASE | re.MULTILINE)
 DATA = "column.txt"
