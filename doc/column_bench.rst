@@ -87,12 +87,14 @@ late_outputs             Outputs that the golden model toggles but that do not c
 VDDL off can lower the VDD current, so the two VDDL-off figures may be negative. They are printed with their sign,
 and the benches list them under ``as_printed``.
 
-The transient uses Gear integration with ngspice's default reltol of 1e-3. On the exact column at ss, step bounds
-of 0.02, 0.5 and 2 ns and a reltol of 1e-4 moved the settling delay by under 3 ps and the energy per addition by
-under 0.1%, and the tighter reltol took three times as long. Trapezoidal integration was faster but rang in the
-long VDDL-off steps and gave VDD currents of about -1.5 uA, so it is not used. The KLU solver took 14% less time
-than ngspice's default on afa5_nab4 at tt and gave the same figures to four significant figures, so the bench uses
-it. The study runs at 66c884e used the default solver.
+The transient uses Gear integration with ngspice's default reltol of 1e-3 and a chgtol of 1e-15. The
+truncation-error control then sets the steps through an edge. Against a chgtol of 1e-16, which agrees with
+``benches/columns/settle.py`` at 1 ps steps within 4 ps on afa5_nab4 and afa6_nab4, 1e-15 takes half the time and
+reads the settling delays 0.6% (exact) to 1.1% (afa6_nab4) longer, the energy within 0.3% and the currents within
+0.02 nA. A chgtol of 1e-14 read afa5_nab4's rising chain 8% short, and a reltol of 1e-4 changed nothing at three
+times the cost. Trapezoidal integration was faster but rang in the long VDDL-off steps and gave VDD currents of
+about -1.5 uA. The KLU solver was 14% faster, but at one operating point of daslice_rca8_ama1_nab4_nominal at tt it
+found -394 nA from VDD where the default solver finds 1.7 nA. Neither is used.
 
 Results
 =======
@@ -110,27 +112,27 @@ Energy of the three column types
 
 The figures here come from the runs that the results table names. VDDL does not pay off in any column. At tt and
 NAB 4 every dual-supply column uses more energy per addition than
-the exact column, and 1.45 to 1.71 times its nominal twin, which has the same approximate slices on VDD:
+the exact column, and 1.45 to 1.72 times its nominal twin, which has the same approximate slices on VDD:
 
 ========= ================ ================= ================= =====================
 Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact
 ========= ================ ================= ================= =====================
-AFA4      412.2            257.8             1.60              +72.0 fJ (+21%)
-AFA5      381.6            223.3             1.71              +41.4 fJ (+12%)
-AFA6      457.9            303.6             1.51              +117.7 fJ (+35%)
-AMA1      410.8            283.5             1.45              +70.6 fJ (+21%)
-LOA       360.2            222.6             1.62              +20.0 fJ (+6%)
+AFA4      412.3            257.0             1.60              +72.7 fJ (+21%)
+AFA5      381.7            222.4             1.72              +42.1 fJ (+12%)
+AFA6      458.1            303.0             1.51              +118.4 fJ (+35%)
+AMA1      410.5            282.5             1.45              +70.9 fJ (+21%)
+LOA       360.0            221.6             1.62              +20.4 fJ (+6%)
 ========= ================ ================= ================= =====================
 
-The exact column takes 340.2 fJ. The nominal columns take 11% (AFA6) to 35% (LOA) less than it, so the saving
+The exact column takes 339.6 fJ. The nominal columns take 11% (AFA6) to 35% (AFA5 and LOA) less than it, so the saving
 comes from the approximate slices themselves and not from the reduced supply. The dual columns' cost does not fall
-with NAB. At NAB 1 they already take 401.5 (AFA5) to 417.7 fJ (AFA6), because even one low bit puts two level
+with NAB. At NAB 1 they already take 401.1 (AFA5) to 417.5 fJ (AFA6), because even one low bit puts two level
 shifters in the column (S[0] and the carry into bit 1), and each transition of a level shifter costs about 50 fJ
 while an approximate slice on 1.20 V saves a few fJ. At ss the order is the same.
 
 This is the finding of design review case R5, now measured after extraction. The review expected +20 fJ at NAB 1
-and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. Our base is the exact column's 340.2 fJ, and the dual
-columns cost +61 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4.
+and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. Our base is the exact column's 339.6 fJ, and the dual
+columns cost +62 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4.
 
 Hand calculations
 =================
@@ -145,11 +147,13 @@ Settling delay and logic steps
 
 Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
 bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. In the three CI columns the
-slowest change at ss is the longest chain. The bench agrees with ``benches/columns/settle.py`` on the extracted
-netlist within 34 ps (1%) in every column but one. For the exact column the bench gives 2191 ps against
-2263 ps, because ``settle.py`` starts each run from an operating point while the bench reaches the chain's start
-state through earlier vectors, and the charge left on the inner nodes of the mirror adders differs. The settling
-tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
+slowest change at ss is the longest chain. Against ``benches/columns/settle.py`` on the extracted netlist, which
+steps by 1 ps, the bench reads between 1 ps shorter and 102 ps (2.1%, ama1_nab4) longer in every column but one,
+about half of it from its chgtol. For the exact column the bench gives 2205 ps against 2263 ps, because
+``settle.py`` starts each run from an operating point while the bench reaches the chain's start state through
+earlier vectors, and the charge left on the inner nodes of the mirror adders differs. The settling tables of
+``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them. afa5_nab2's step rose
+from 5.5 to 6 ns with the bench, whose 3672 ps at ss asks for 5.51 ns.
 
 Planted faults
 ==============
@@ -158,9 +162,10 @@ Two entries of ``signoff/daslice.toml`` plant faults of the boundary and AFA6 ce
 afa6_nab4 bench to fail afa6_nab4_errors. The build runs ``make schematics``, so the column's CDL copies the
 patched slice and LVS of the patched column still matches.
 
-- afa6_swap_ab_column uses the AFA6 swap of A and B (generator and CDL). The bench finds 50 wrong bits at tt.
+- afa6_swap_ab_column uses the AFA6 swap of A and B (generator and CDL). In the CI run at 902c092 the bench found
+  50 wrong bits at each corner.
 - iso_enable_inverted_column uses the inverted isolation enable. With ISO low every low sum and the carry into
-  bit 4 stay at 0.
+  bit 4 stay at 0, and the same run found 307 wrong bits at each corner.
 
 ``signoff/daslice_study.toml`` holds one more, afa6_cin_pfet_missing, which leaves the CIN pfet out of the AFA6
 carry pull-up (design review case R10) and must fail afa6_nab3_static. The faulty column draws 113 uA at tt and

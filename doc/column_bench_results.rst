@@ -2,8 +2,8 @@
 
 The figures come from these runs:
 
-- ``daslice``: signoff run signoff/daslice.toml --only spec at fbada66
-- ``daslice_study``: signoff run signoff/daslice_study.toml --only spec at fbada66
+- ``daslice``: signoff run signoff/daslice.toml --only spec at e80a0d9
+- ``daslice_study``: signoff run signoff/daslice_study.toml --only spec at e80a0d9
 
 ================= ====== ====== ========= =========== =========== =========== ============= =========
 Column            Corner Errors Skew (ps) Settle (ps) Energy (fJ) Static (nA) VDDL off (nA) Peak (nA)
@@ -44,7 +44,7 @@ afa5_nab4_nominal tt     0      787       1067        222.4       3.2         - 
 afa5_nab4_nominal ss     0      1201      1627        180.1       19.3        -             -
 afa6_nab4_nominal tt     0      1282      1762        303.0       4.7         -             -
 afa6_nab4_nominal ss     0      1981      2728        243.1       28.6        -             -
-ama1_nab4_nominal tt     0      665       1519        282.5       393.9       -             -
+ama1_nab4_nominal tt     0      665       1519        282.5       5.4         -             -
 ama1_nab4_nominal ss     0      956       2333        226.7       32.0        -             -
 loa_nab4_nominal  tt     0      769       1016        221.6       3.5         -             -
 loa_nab4_nominal  ss     0      1184      1551        179.4       22.5        -             -

@@ -15,7 +15,7 @@ for the approximate slices on VDDL.
 
 The bench figures below are those of the results table
 ``benches/columns/results.csv``, from ``signoff run signoff/daslice.toml --only
-spec`` at 194ebeb, and every ratio is the bench figure over the hand figure.
+spec`` at e80a0d9, and every ratio is the bench figure over the hand figure.
 
 Sum skew of the exact column
 ============================
@@ -48,32 +48,32 @@ delays. The sums move against the carries.
      - 164.5, 175.3
      - 299.6, 310.6
      - 1227
-     - 1230
-     - 1.003
+     - 1238
+     - 1.009
    * - tt, 1.80 V, 25 C
      - rising
      - 150.1, 164.8
      - 306.5, 320.4
      - 1153
-     - 1230
-     - 1.067
+     - 1238
+     - 1.074
    * - ss, 1.60 V, 100 C
      - falling
      - 236.5, 258.0
      - 465.3, 487.5
      - 1807
-     - 1799
-     - 0.996
+     - 1809
+     - 1.001
    * - ss, 1.60 V, 100 C
      - rising
      - 229.0, 255.8
      - 467.7, 493.9
      - 1790
-     - 1799
-     - 1.005
+     - 1809
+     - 1.011
 
 The carries falling give the larger skew at both corners, and the bench's
-figure at tt matches the falling chain and lies 6.7% above the rising one, so
+figure at tt matches the falling chain and lies 7.4% above the rising one, so
 the bench's worst vector is the chain with its carries falling. At ss the two
 directions are 0.9% apart and the figures alone cannot say which it is.
 
@@ -134,14 +134,14 @@ energy is given apart.
      - 143.8
      - 78.9
      - 222.7
-     - 340.2
-     - 1.527
+     - 339.6
+     - 1.525
    * - afa5_nab4
      - 226.9
      - 70.6
      - 297.6
-     - 381.6
-     - 1.282
+     - 381.7
+     - 1.283
 
 Leakage is under 0.1 fJ per addition in both columns. The dual column's hand
 figure splits as below.
@@ -197,15 +197,15 @@ gate lies between the two.
      - 222.7
      - 294.1
      - 591.5
-     - 340.2
+     - 339.6
    * - afa5_nab4
      - 297.6
      - 351.0
      - 546.4
-     - 381.6
+     - 381.7
 
 The bench lies between the inertial and the transport count in both columns,
-so the glitches account for the gap. The inertial count leaves 14% of the
+so the glitches account for the gap. The inertial count leaves 13% of the
 exact column's bench figure and 8% of the dual column's. Other parts of that
 remainder, not computed:
 
@@ -237,7 +237,7 @@ holds each bench figure to its hand figure as a ratio.
 The energy band starts at 1.0 because the logic count leaves out only energy
 that the bench sees. Both bands fail when either figure is doubled or halved.
 At tt a swapped carry edge also fails the skew band (the rising chain gives
-1.067). At ss the two directions lie 0.9% apart and the band cannot tell them
+1.074). At ss the two directions lie 0.9% apart and the band cannot tell them
 apart.
 
 A missing arc, a missing internal power table, a garbled table, a missing pin
@@ -252,7 +252,7 @@ Not done
 - The skew is calculated for the exact column only, and the dual columns'
   sum_skew_ps is not checked.
 - The energy is held at tt only. At ss the exact column's logic count is
-  179.6 fJ against the bench's 273.9 fJ (1.525), and afa5_nab4's is 243.1 fJ
-  against 311.0 fJ (1.279). The calculation runs for any
+  179.6 fJ against the bench's 273.0 fJ (1.520), and afa5_nab4's is 243.1 fJ
+  against 310.9 fJ (1.279). The calculation runs for any
   column at either corner.
 - The level shifter's energy is not split between VDDL and VDD.

@@ -140,9 +140,9 @@ the worst settling delay over all its vectors on the extracted column, and
 three CI columns its slowest change is the longest chain. The two tables below
 come from ``benches/columns/settle.py`` on the schematic and the extracted
 netlist, and ``tests/test_14_column_settle.py`` holds every step to both. The
-bench and the extracted table agree within 34 ps (1%) in every column but the
-exact one, where the bench gives 2191 ps against 2263 ps because it reaches
-the chain's start state through earlier vectors rather than from an operating
+bench reads up to 102 ps (2.1%) longer than the extracted table, except in the
+exact column, where it gives 2205 ps against 2263 ps because it reaches the
+chain's start state through earlier vectors rather than from an operating
 point.
 
 ``python benches/columns/settle.py`` measures that delay. The stimulus is the

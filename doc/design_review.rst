@@ -90,12 +90,12 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        and AMA1 dual-supply columns, where the carry ripples through VDDL
        rows. Designers may still alternate the carry polarity to beat the
        budget.
-     - The COLUMN_skew rows at ss, all met in the signoff runs at 66c884e.
-       The worst skews are 1799 ps (exact), 1855 ps (afa5_nab4) and 3589 ps
-       (afa6_nab4) in CI, and 2954 ps (afa6_nab3, bound 6000) and 2865 ps
+     - The COLUMN_skew rows at ss, all met in the signoff runs at e80a0d9.
+       The worst skews are 1809 ps (exact), 1872 ps (afa5_nab4) and 3619 ps
+       (afa6_nab4) in CI, and 2980 ps (afa6_nab3, bound 6000) and 2886 ps
        (afa5_nab1, bound 3000) in the study. The hand calculation of seven
        Liberty carry stages gives 1807 ps for the exact column at ss and
-       1227 ps at tt, against the bench's 1799 and 1231 ps
+       1227 ps at tt, against the bench's 1809 and 1238 ps
        (``doc/column_handcalc.rst``, ``tests/test_17_column_handcalc.py``).
    * - R3
      - high
@@ -114,10 +114,10 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        ls_off_peak rows at both corners. ls_off_peak passes in the boundary
        bench: 0.048 nA at tt and 0.263 nA at ss, with X held high in one
        copy and low in another, against 50 nA. The column rows are met in
-       every column at both corners in the signoff runs at 66c884e. The worst
+       every column at both corners in the signoff runs at e80a0d9. The worst
        static current is 39.9 nA (ama1_nab4 at ss), the worst current that
        VDDL off adds is 9.36 nA (afa4_nab4, afa6_nab4 and loa_nab4 at ss), and
-       the worst peak after VDDL falls is 1.09 nA (afa5_nab1).
+       the worst peak after VDDL falls is 1.10 nA (afa5_nab1).
    * - R4
      - high
      - A single ntap at the left end of a cell cannot tap the level shifter's
@@ -153,10 +153,10 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        results state where VDDL pays off.
      - The energy stretch rows, and a hand sum of slice and level-shifter
        energies that must agree with the bench figure within a factor of 2.
-       At tt the exact column takes 340.2 fJ per addition, the dual NAB 4
-       columns 360.2 (LOA) to 457.9 fJ (AFA6) and the nominal ones 222.6 to
-       303.6 fJ, so every dual column costs more than the exact one and 1.45
-       to 1.71 times its nominal twin (``doc/column_bench.rst``). The hand sum
+       At tt the exact column takes 339.6 fJ per addition, the dual NAB 4
+       columns 360.0 (LOA) to 458.1 fJ (AFA6) and the nominal ones 221.6 to
+       303.0 fJ, so every dual column costs more than the exact one and 1.45
+       to 1.72 times its nominal twin (``doc/column_bench.rst``). The hand sum
        over the golden model's transitions gives 222.7 and 297.6 fJ for exact
        and afa5_nab4, within the band of 1.0 to 1.8 that
        ``tests/test_17_column_handcalc.py`` holds, the rest being glitches of
@@ -214,7 +214,7 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        (``benches/columns/results.csv``), and ``tests/test_14_column_settle.py``
        to 1.5 times the longest chain of ``benches/columns/settle.py`` on the
        schematic and the extracted netlist. The wiring slows the columns by
-       1.6 to 2.0 times. The afa6_nab4 column settles in 5.88 ns in its bench
+       1.6 to 2.0 times. The afa6_nab4 column settles in 5.94 ns in its bench
        at ss, and its step is 9 ns.
    * - R9
      - low
@@ -408,7 +408,7 @@ run, and all five hold for the plan as it stood. The decks are in
        and skew and settling take the worse.
      - COLUMN_skew rows and the ``step_ns`` test. The bench applies the chain
        both ways. In the exact column at tt the falling chain settles in
-       1491 ps against 1423 ps rising.
+       1501 ps against 1431 ps rising.
 
 Not a fault
 ===========
