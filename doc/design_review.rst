@@ -69,15 +69,17 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        which ``make study`` runs. ``signoff/daslice_low.toml`` holds the five
        approximate slices and not the exact one, and runs in CI. CI prints the
        wall time and core-seconds of every step. The whole of ``.ci/run`` on
-       a clean clone at cc8067b, under ``taskset -c 0,1``, took 2,209 s wall
-       (36.8 minutes). ``make`` took 1,001 core-seconds and ``make test``
-       3,175, so 4,176 in all against 6,000. Of that, characterisation took
-       971 core-seconds against its line of 900, while ``make study`` ran on
-       the other six cores (576 in a quiet run at b55f864), and ``signoff run
-       signoff/daslice.toml`` took 2,898 against 4,000. The column logic
-       runs at the steps of R8 (3.5, 5 and 9 ns). ``make study`` at 6ec4ff8
-       took 14,842 core-seconds (2,494 s wall on eight cores, shared with a
-       CI run for its first 25 minutes).
+       a clean clone at 4af52ee, under ``taskset -c 0,1``, took 3,104 s wall
+       (51.7 minutes). ``make`` took 1,032 core-seconds and ``make test``
+       4,906, so 5,938 in all against 6,000. Of that, characterisation took
+       998 core-seconds against its line of 900, and ``signoff run
+       signoff/daslice.toml`` took 4,547 against 4,000, because the column
+       benches and the two column faults came in with this release
+       (``miss:ci_signoff_budget``). The column logic runs at the steps of R8
+       (3.5, 5 and 9 ns). The same CI on eight quiet cores at 902c092 took
+       1,455 s wall. ``signoff run signoff/daslice_study.toml`` at 66c884e
+       took 19,879 core-seconds on eight cores shared with other runs, and
+       its fault run at 68b7230 another 6,393.
    * - R2
      - high
      - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on

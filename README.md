@@ -183,7 +183,7 @@ make views    # copy the rebuilt LEF, Liberty, Verilog models and column schemat
               # and cells/
 ```
 
-`.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at cc8067b under `taskset -c 0,1`, the whole of `.ci/run` took 36.8 minutes and 4,176 core-seconds (1,001 for `make` and 3,175 for `make test`), against a budget of 6,000. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
+`.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at 4af52ee under `taskset -c 0,1`, the whole of `.ci/run` took 51.7 minutes and 5,938 core-seconds (1,032 for `make` and 4,906 for `make test`), against a budget of 6,000. Of that, `signoff run signoff/daslice.toml` took 4,547 against its line of 4,000, mostly for the column benches and the two column faults, which run afa6_nab4's bench at both corners (`miss:ci_signoff_budget`). `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
 
 The signoff configuration runs one bench of our own, `boundary` (`benches/boundary/boundary.sp`). It holds the level shifter, the isolation cell and daslice_cma beside the kit's lpflow_lsbuf_lh_isowell_tap_1, lpflow_inputiso0p_1, lpflow_isobufsrc_1 and fa_1 in one deck, and gives the locked rows ls_mismatch, iso_mismatch, ls_static, ls_swing and ls_off_peak together with stretch rows for delay, slew and energy. `make boundary_check` compares each kind of figure it gives with a second deck or a hand calculation. `doc/boundary.rst` has the results beside the kit's.
 
@@ -202,7 +202,7 @@ Signoff plants seven faults in a copy of the project in CI, and one more in `mak
 | iso_enable_inverted_column | the same patch, with the column CDL remade | afa6_nab4_errors (column bench) |
 | afa6_cin_pfet_missing (study) | leaves the CIN pfet out of the AFA6 carry pull-up, in the generator and CDL together | afa6_nab3_static (column bench) |
 
-All eight were caught, the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230.
+All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230, before the bench's chgtol changed.
 
 ## Required tools
 
