@@ -7,7 +7,8 @@ TIME = $(STEP) $@ --
 CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
-.PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden signoff study boundary_check \
+.PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden signoff study reference \
+	boundary_check \
 	lib_check clean
 
 all: gds lef lib verilog picture
@@ -92,6 +93,22 @@ signoff: gds lef lib verilog
 # the study columns: drawn checks, logic, their column benches and the planted fault of the study
 study: gds lef verilog
 	$(TIME) signoff run signoff/daslice_study.toml
+
+# The synthesised reference adders (python -m daslice.reference names), each routed by the flow in its own
+# run folder; the six runs share the cores
+REFERENCES = ref_rca8_exact ref_rca8_afa4_nab4 ref_rca8_afa5_nab4 ref_rca8_afa6_nab4 ref_rca8_ama1_nab4 \
+	ref_rca8_loa_nab4
+REFERENCE_CORES = $(shell n=$$(nproc); echo $$(( (n + 5) / 6 )))
+reference: $(PYTHON)
+	$(TIME) $(MAKE) -j6 $(addprefix reference-,$(REFERENCES))
+
+reference-%: $(PYTHON)
+	rm -rf build/reference/$*
+	$(PYTHON) -m daslice.reference sources $* --out build/reference/$*/src
+	# the flow runs serially within itself, outside this make's job server
+	$(STEP) "flow of $*" -- sh -c 'env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/reference/config.mk REFERENCE=$* WORK_HOME=$(CURDIR)/build/reference/$* \
+		NUM_CORES=$(REFERENCE_CORES) > build/reference/$*/flow.log 2>&1' || (tail -20 build/reference/$*/flow.log; exit 1)
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations
 BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
