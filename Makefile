@@ -90,25 +90,29 @@ signoff: gds lef lib verilog
 	$(STEP) "signoff run daslice" -- signoff run signoff/daslice.toml
 	$(STEP) "signoff run daslice_low" -- signoff run signoff/daslice_low.toml
 
-# the study columns: drawn checks, logic, their column benches and the planted fault of the study
-study: gds lef verilog
+# the study columns: drawn checks, logic, their column benches, the comparison with the synthesised references
+# and the planted fault of the study
+study: gds lef verilog reference
 	$(TIME) signoff run signoff/daslice_study.toml
 
-# The synthesised reference adders (python -m daslice.reference names), each routed by the flow in its own
-# run folder; the six runs share the cores
+# The synthesised reference adders (python -m daslice.reference names), each in its own run folder, and the six
+# runs share the cores: the flow, signoff's checks that fit a combinational block (README), and Magic's netlist
 REFERENCES = ref_rca8_exact ref_rca8_afa4_nab4 ref_rca8_afa5_nab4 ref_rca8_afa6_nab4 ref_rca8_ama1_nab4 \
 	ref_rca8_loa_nab4
 REFERENCE_CORES = $(shell n=$$(nproc); echo $$(( (n + 5) / 6 )))
+REFERENCE_CHECKS = placement,macros,grid,antenna,routing,drc,lvs,size,structure,equiv,rtl
 reference: $(PYTHON)
 	$(TIME) $(MAKE) -j6 $(addprefix reference-,$(REFERENCES))
 
 reference-%: $(PYTHON)
-	rm -rf build/reference/$*
+	rm -rf build/reference/$* build/signoff/$*
 	$(PYTHON) -m daslice.reference sources $* --out build/reference/$*/src
 	# the flow runs serially within itself, outside this make's job server
 	$(STEP) "flow of $*" -- sh -c 'env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f $(FLOW_HOME)/Makefile \
 		DESIGN_CONFIG=$(CURDIR)/flow/reference/config.mk REFERENCE=$* WORK_HOME=$(CURDIR)/build/reference/$* \
 		NUM_CORES=$(REFERENCE_CORES) > build/reference/$*/flow.log 2>&1' || (tail -20 build/reference/$*/flow.log; exit 1)
+	$(STEP) "signoff of $*" -- signoff run signoff/reference.toml -D variant=$* --only $(REFERENCE_CHECKS)
+	$(PYTHON) -m daslice.reference extract $*
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations
 BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1

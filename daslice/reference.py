@@ -7,11 +7,14 @@ ngspice deck. The flow in flow/reference/ synthesises, places and routes it.
     python -m daslice.reference sources ref_rca8_afa5_nab4 --out build/reference/ref_rca8_afa5_nab4/src
 
 writes the Verilog into src/ and signoff's design.json beside it.
+    python -m daslice.reference extract ref_rca8_afa5_nab4
     python -m daslice.reference names
 """
 import argparse
 import json
+import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -41,13 +44,13 @@ def _read(path):
     try:
         return path.read_text()
     except FileNotFoundError:
-        raise ReferenceError(f"no Verilog at {path.relative_to(ROOT)}") from None
+        raise ReferenceError(f"no Verilog at {path}") from None
 
 
 def _module(text, module, path):
     found = re.search(rf"^module\s+{module}\b.*?^endmodule\b", text, re.M | re.S)
     if not found:
-        raise ReferenceError(f"{path.relative_to(ROOT)} has no module {module}")
+        raise ReferenceError(f"{path.name} has no module {module}")
     return found[0]
 
 
@@ -93,18 +96,82 @@ def design(name):
     }
 
 
+# EXTRACTION
+
+PORTS = ([f"A[{bit}]" for bit in range(8)] + [f"B[{bit}]" for bit in range(8)] + ["CIN", "COUT"]
+         + [f"S[{bit}]" for bit in range(8)] + ["VDD", "VSS"])
+MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def routed_gds(name, build=ROOT / "build" / "reference"):
+    return build / name / "results" / "sky130hd" / name / "base" / "6_final.gds"
+
+
+def subckt_ports(text, name):
+    """The port list of .subckt NAME, continuation lines included."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\b(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not found:
+        raise ReferenceError(f"the netlist has no .subckt {name}")
+    return found[1].replace("\n+", " ").split()
+
+
+def check_netlist(text, name):
+    """A reference's extracted netlist: one subcircuit with exactly the column's ports, and transistors in it."""
+    ports = subckt_ports(text, name)
+    if sorted(ports) != sorted(PORTS):
+        missing, extra = sorted(set(PORTS) - set(ports)), sorted(set(ports) - set(PORTS))
+        raise ReferenceError(f"{name}: the extracted ports lack {' '.join(missing) or 'nothing'} "
+                             f"and add {' '.join(extra) or 'nothing'}")
+    if not re.search(r"^X\S*\s.*sky130_fd_pr__[np]fet_01v8", text, re.M):
+        raise ReferenceError(f"{name}: the extracted netlist holds no transistor")
+    return ports
+
+
+def extract(name, build=ROOT / "build" / "reference"):
+    """Magic's extraction of the routed GDS, capacitance only, to build/reference/NAME/NAME.spice."""
+    column_of(name)
+    gds = routed_gds(name, build)
+    if not gds.is_file():
+        raise ReferenceError(f"{name}: no routed GDS at {gds}; run make reference first")
+    folder = build / name / "extract"
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.iterdir():
+        old.unlink()
+    environment = dict(os.environ, REFERENCE_GDS=str(gds), REFERENCE_TOP=name)
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(Path(os.environ["PDK_ROOT"]) / MAGICRC),
+               str(ROOT / "flow" / "reference" / "extract.tcl")]
+    completed = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True)
+    log = completed.stdout + completed.stderr
+    (folder / "extract.log").write_text(log)
+    if completed.returncode != 0 or "EXTRACTION FINISHED" not in log or re.search(r"^Error", log, re.M):
+        raise ReferenceError(f"{name}: Magic's extraction failed ({folder / 'extract.log'})")
+    netlist = folder / f"{name}.spice"
+    if not netlist.is_file():
+        raise ReferenceError(f"{name}: Magic wrote no netlist ({folder / 'extract.log'})")
+    text = netlist.read_text()
+    check_netlist(text, name)
+    target = build / name / f"{name}.spice"
+    target.write_text(text)
+    return target
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m daslice.reference", description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
     sources = commands.add_parser("sources", help="write the Verilog that the flow synthesises, and design.json")
     sources.add_argument("name")
     sources.add_argument("--out", type=Path, required=True)
+    extraction = commands.add_parser("extract", help="Magic's netlist of the routed reference, capacitance only")
+    extraction.add_argument("name")
     commands.add_parser("names", help="print every reference and the column it is made from")
     args = parser.parse_args(argv)
     try:
         if args.command == "names":
             for name, column in REFERENCES.items():
                 print(name, column)
+            return 0
+        if args.command == "extract":
+            print(extract(args.name).relative_to(ROOT))
             return 0
         text = source(args.name)
     except ReferenceError as error:

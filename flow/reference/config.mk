@@ -21,6 +21,10 @@ export PDN_TCL = $(dir $(DESIGN_CONFIG))pdn.tcl
 
 export EQUIVALENCE_CHECK = 0
 
+# No buffers on the ports: the reference stands for an adder inside a datapath, as our column does, and the
+# SDC's buf_4 drivers and 5 fF loads stand for its neighbours
+export DONT_BUFFER_PORTS = 1
+
 # Full adders go to ABC with the rest of the logic, not to the platform's map onto the kit's fa cells.
 # With that map the exact reference became a ripple chain of fa_1 and fa_2 cells that OpenSTA put at
 # 2.80 ns at tt against the 1.5 ns of constraint.sdc; without it the flow meets 1.5 ns (doc/reference.rst).
