@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import heapq
-import math
 import sys
 from collections import defaultdict
 from dataclasses import dataclass, field

@@ -176,10 +176,11 @@ def document(rows, runs):
 
 
 def configured(config):
-    """The columns that a signoff configuration names, in its order, without the prefix."""
+    """The columns whose column bench a signoff configuration runs, in its order, without the prefix. The
+    study's library also holds the exact column for its comparison bench, which is not a column bench."""
     path = ROOT / "signoff" / f"{config}.toml"
-    library = tomllib.loads(path.read_text()).get("library", {}).get("cells", [])
-    return [name.removeprefix(columns.PREFIX) for name in library if name.startswith(columns.PREFIX)]
+    benches = tomllib.loads(path.read_text()).get("bench", [])
+    return [bench["name"] for bench in benches if "benches/columns/bench.py" in bench.get("command", "")]
 
 
 def main(argv=None):

@@ -146,7 +146,7 @@ A column is an 8-bit ripple-carry adder drawn as a stack of rows at the slice pi
 
 Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml` in the CI run at cc8067b and from `make study` at 6ec4ff8. Eight sky130_fd_sc_hd__fa_1 cover 160 um2 of core area without their taps, so the exact column is 1.72 times that. Its slices are 3.40 um tall against the kit's 2.72 um rows and carry their own taps. A dual-supply column is as wide as its low row (slice, level shifter and isolation cell), whatever its NAB, and its high rows fill the rest of that width with decoupling capacitance.
 
-The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss, and run the column bench on each.
+The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss, and run the column bench on each. The study configuration also holds daslice_rca8_exact, for its comparison with the synthesised reference, and signs it off a second time there.
 
 ### Column bench
 
@@ -166,6 +166,12 @@ Without Liberty, signoff's logic check waits `step_ns` after every vector. Each 
 
 `python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 75 to 89 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 18 s, and `tests/test_13_column_rtl.py` runs it in about 30 s.
 
+### Synthesised references
+
+`flow/reference/` synthesises the exact column and each single-supply NAB4 column into sky130_fd_sc_hd and routes it with OpenROAD-flow-scripts on sky130hd (ref_rca8_exact, ref_rca8_afa4_nab4 and so on). `make reference` runs the six flows side by side, then signoff on each routed reference and Magic's extraction of its GDS with capacitance only. `benches/reference/bench.py` runs each reference in one ngspice session with our extracted column, on the column bench's vectors, and prints both adders' errors, settling delay, sum skew, energy per addition and area, and the ratios ours over the reference's. The six comparison benches run in `signoff/daslice_study.toml`. `doc/reference.rst` describes the flow settings and the bench and gives the results.
+
+`signoff run signoff/reference.toml -D variant=NAME` judges a reference with `--only placement,macros,grid,antenna,routing,drc,lvs,size,structure,equiv,rtl`. The function group is left out because the reference has no Verilator testbench and its function is judged bit by bit in the comparison bench. The timing group is left out because it is written for a clocked top level, with port buffers, derates, clock uncertainty and port budgets, and a reference is a combinational fragment with its target taken from tt. Power and IR drop need the function group's workload, crossings need a register, and frozen needs an earlier layout. Delay and energy are measured in the comparison bench instead, and cross-checked with OpenSTA on the flow's own parasitics.
+
 ## Golden model
 
 `daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. It makes the column bench's vectors (`golden.bench_vectors`). `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model, and each column's over all operand pairs and its bench vectors (see Columns).
@@ -178,7 +184,9 @@ make          # GDS in build/gds, LEF in build/lef, Liberty in build/lib, Verilo
               # the kit's in build/pictures
 make test     # pytest (with the Icarus runs), the golden report, signoff run of signoff/daslice.toml
               # and signoff/daslice_low.toml, the cross-checks of the boundary bench and lib_check
-make study    # signoff run of signoff/daslice_study.toml: the study columns, their benches and one fault
+make study    # make reference, then signoff run of signoff/daslice_study.toml: the study columns, their
+              # benches, the comparison with the references and one fault
+make reference  # the six synthesised reference adders: flow, signoff's checks and Magic's netlist
 make views    # copy the rebuilt LEF, Liberty, Verilog models and column schematics over lef/, lib/
               # and cells/
 ```
@@ -208,6 +216,7 @@ All eight were caught: the first seven in `signoff run signoff/daslice.toml --on
 
 - `signoff`, the project's sign-off command. It judges DRC (KLayout and Magic), LVS, extraction, LEF, originality, logic, Liberty, arcs, committed views and planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - The sky130A PDK in `$PDK_ROOT`, KLayout with its Python module and NumPy in `$PYTHON_EXE` (the characteriser reads ngspice output with NumPy), Magic, Netgen, ngspice and Icarus Verilog.
+- For `make reference` and `make study`: OpenROAD-flow-scripts in `$FLOW_HOME` with its sky130hd platform, Yosys, OpenROAD and OpenSTA.
 - pytest, which `make` installs from PyPI into `build/venv`.
 
 Every package named in the plan is served here, so none had to stand in for another.
