@@ -8,7 +8,7 @@ CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
 .PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden signoff study reference \
-	boundary_check \
+	reference-sta reference-crosscheck boundary_check \
 	lib_check clean
 
 all: gds lef lib verilog picture
@@ -113,6 +113,15 @@ reference-%: $(PYTHON)
 		NUM_CORES=$(REFERENCE_CORES) > build/reference/$*/flow.log 2>&1' || (tail -20 build/reference/$*/flow.log; exit 1)
 	$(STEP) "signoff of $*" -- signoff run signoff/reference.toml -D variant=$* --only $(REFERENCE_CHECKS)
 	$(PYTHON) -m daslice.reference extract $*
+
+# OpenSTA's worst delay and report_power of every routed reference at tt, into benches/reference/sta.csv. It
+# reads the flow runs as they stand and starts none.
+reference-sta: $(PYTHON)
+	$(TIME) $(PYTHON) benches/reference/sta.py
+
+# sta.csv against the comparison bench's figures in benches/reference/results.csv
+reference-crosscheck: $(PYTHON)
+	$(TIME) $(PYTHON) benches/reference/crosscheck.py
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations
 BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
