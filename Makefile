@@ -95,6 +95,7 @@ signoff: gds lef lib verilog
 # and the planted fault of the study
 study: gds lef verilog reference
 	$(TIME) signoff run signoff/daslice_study.toml
+	$(MAKE) reference-sta
 
 # The synthesised reference adders (python -m daslice.reference names), each in its own run folder, and the six
 # runs share the cores: the flow, signoff's checks that fit a combinational block (README), and Magic's netlist

@@ -123,3 +123,104 @@ Results
 =======
 
 .. include:: reference_results.rst
+
+Every reference gives 0 output errors at tt and ss, and so does every column in the same session.
+
+Finding
+=======
+
+Our single-supply columns beat their references on energy per addition and on the routed area, and lose on
+delay.
+
+- **Energy.** Our column takes less energy than its reference for five of the six kinds, at both corners:
+  exact 0.68 (340 against 499 fJ at tt), AFA6 0.62, AMA1 0.74, AFA4 0.89 and LOA 0.95. AFA5 is level, 1%
+  above its reference at tt and 2% at ss. The references glitch where our slices do not, which is most of
+  the gap between the bench and report_power above.
+- **Area.** Every column is 275.3 um2. Against the reference's core at 30% utilisation, our column takes 0.22
+  (AFA6) to 0.44 (AFA5) of the area. Against the reference's placed cells alone, it is smaller for exact
+  (0.85) and AFA6 (0.81), level for AMA1 (1.02), and larger for AFA4 (1.40), LOA (1.72) and AFA5 (1.88),
+  whose four low bits synthesise to a few gates.
+- **Delay.** Every reference settles sooner than our column, at both corners. Our settling delay is 1.04 to
+  1.14 times the reference's for LOA, AFA4 and AFA5, 1.15 to 1.23 for exact, 1.43 to 1.45 for AMA1 and 1.95
+  to 1.96 for AFA6. The sum skew follows, 1.07 to 1.80 times the reference's. The references were synthesised to 1.5 ns at tt and restructure the carry logic freely, while
+  our columns ripple through every slice.
+
+The dual-supply NAB4 columns, which put the low bits on VDDL, do not pay off against synthesis either. They
+settle in 2.0 to 4.3 times the reference's delay and take more energy for every kind but AFA6: AFA4 1.42 to
+1.45 times the reference's, AFA5 1.72 to 1.76, AMA1 1.08 and LOA 1.54 to 1.57. AFA6 takes 0.93 to 0.95 of its
+reference's energy. Its reference is the largest of the approximate ones, 44 placed cells against 21 to 35.
+Every ratio that favours the reference is listed as a ``miss:`` row in ``signoff/pending``.
+
+OpenSTA cross-check
+===================
+
+The bench's settling delay and energy of each reference are checked at tt against OpenSTA on the flow's own
+views. ``make reference-sta`` (the last step of ``make study``) runs ``benches/reference/sta.py``, which reads
+the flow runs as they stand and writes ``benches/reference/sta.csv``. For each reference:
+
+- OpenSTA reads the kit's tt Liberty (sky130_fd_sc_hd__tt_025C_1v80), ``6_final.v``, ``6_final.sdc`` and
+  ``6_final.spef``. Every driver must be annotated from the SPEF, except CIN of afa5 and loa, which no cell
+  reads. ``report_checks`` gives the slowest path to a rising output and the slowest to a falling one, and the
+  slower of the two is the worst delay. It includes the SDC's buf_4 at the input port, which ``sta.csv`` also
+  gives on its own as ``drive_ps``.
+- Icarus simulates ``6_final.v`` on the kit's functional models (``-DFUNCTIONAL``) with the column bench's
+  vectors for the reference's column, 10 ns each, and every sum word must match the golden model. The VCD
+  opens 1 ps before the first random edge, because Icarus writes the values of ``$dumpvars`` at the end of its
+  time step, and closes 10 ns after the last random edge.
+- OpenSTA reads the VCD (``read_vcd -scope reference_bench/adder``) and every pin must be annotated from it.
+  The energy per addition is the total of ``report_power`` times the 640.001 ns window, over 64.
+
+``UNIT_DELAY`` is defined empty. In this kit it only delays the flip-flop and latch primitives, and a run with
+``-DUNIT_DELAY=#1`` gave the same VCD as one without it. Every cell therefore switches in zero time, so the
+activity holds no glitch and each net toggles at most once per addition.
+
+``make reference-crosscheck`` runs ``benches/reference/crosscheck.py``. It divides the bench's ``ref_settle_ps``
+and ``ref_energy_fj`` at tt from ``benches/reference/results.csv`` by the STA figures, and each ratio must lie in
+its band. ``tests/test_21_reference_sta.py`` holds the committed tables to the same bands.
+
+================ ============== =========================================================================
+Ratio            Band           Side of 1 and why
+================ ============== =========================================================================
+settle / STA     0.85 to 1.03   below, because STA adds the buf_4 drive and takes its slowest path
+                                whether any bench vector runs it or not
+energy / power   1.05 to 1.35   above, because the bench draws every glitch from VDD and the STA
+                                activity has none
+================ ============== =========================================================================
+
+The two sides also differ in their models. STA works on the Liberty's tables with the flow's SPEF of the
+routing. The bench works on the transistors of Magic's extraction of the whole GDS, driven by ideal 50 ps
+ramps. A factor of 2 on either figure leaves its band. A rise delay taken for a fall, or the reverse, leaves the
+settling band on afa4, afa5, ama1 and loa, whose two edges lie 7 to 11% apart. On exact, whose edges lie 2.6%
+apart, and on afa6 it stays inside the band. There the check of ``sta.csv`` itself catches it, because the
+worst delay must be the slower of ``sta_rise_ps`` and ``sta_fall_ps`` and carry that edge.
+
+The STA figures come from ``sta.py`` at d6753cc on the flow step of ``make reference`` at aac58a8, and the
+flow runs of ``make study`` at aac58a8 gave the same netlists and SPEF (``sta.csv`` holds a hash of each run's
+``6_final.v``, ``.spef`` and ``.sdc``, without the SPEF's date line). The bench figures are those of
+``make study`` at aac58a8.
+
+================== ====== ====== ===== ========== ========== =============== =========== ======= =======
+Reference          Start  End    Edge  STA (ps)   Drive (ps) Bench (ps)      Ratio       Power   Bench
+                                                                                         (fJ)    (fJ)
+================== ====== ====== ===== ========== ========== =============== =========== ======= =======
+ref_rca8_exact     CIN    S[7]   rise  1287.5     31.7       1220.6          0.948       420.9   499.0
+ref_rca8_afa4_nab4 A[4]   COUT   fall  993.8      31.6       947.2           0.953       243.3   289.9
+ref_rca8_afa5_nab4 A[4]   COUT   fall  995.6      29.9       940.5           0.945       185.7   221.4
+ref_rca8_afa6_nab4 B[0]   COUT   fall  1018.9     25.4       897.9           0.881       429.9   491.5
+ref_rca8_ama1_nab4 CIN    COUT   fall  1035.0     19.6       1044.2          1.009       315.6   380.8
+ref_rca8_loa_nab4  A[4]   COUT   fall  987.3      30.0       947.5           0.960       197.9   234.5
+================== ====== ====== ===== ========== ========== =============== =========== ======= =======
+
+The energy ratios, bench over report_power, are 1.19, 1.19, 1.19, 1.14, 1.21 and 1.19 in the same order.
+Every ratio lies in its band, and ``make reference-crosscheck`` reports the same. Internal and switching power
+each make about half of the report_power figure, and leakage 0.5 to 1.2 aJ per addition.
+
+Every reference meets the SDC's 1.5 ns at tt in STA, with 213 to 513 ps to spare. Only on exact and ama1 does
+a bench vector run STA's path from its start port alone (the longest chain, falling). The column bench's
+longest chain starts at A[3] on afa4, afa5 and loa and at CIN on afa6, so none of their vectors runs STA's
+path on its own, and the bench's settling delay of those four references may read 5 to 12% short of their
+worst path. That makes their settle ratios read high, against our columns.
+
+In a run outside ``sta.py``, not kept in the repository, the same Icarus testbench on the kit's timing models
+with OpenSTA's SDF of each reference raised report_power by 8% (loa) to 21% (exact), and the bench then read
+0.98 to 1.09 of it. Most of the energy gap is therefore glitching, which the zero-delay activity leaves out.

@@ -118,3 +118,18 @@ def test_a_missing_table_or_row_fails(tmp_path):
 def test_an_unknown_reference_has_no_bench():
     with pytest.raises(reference.ReferenceError):
         results.bench_of("ref_rca8_nokit_nab4")
+
+
+# SECOND PATHS
+
+def test_the_committed_tables_agree_with_opensta_within_their_bands():
+    sys.path.insert(0, str(ROOT / "benches" / "reference"))
+    crosscheck_spec = importlib.util.spec_from_file_location(
+        "reference_crosscheck", ROOT / "benches" / "reference" / "crosscheck.py")
+    crosscheck = importlib.util.module_from_spec(crosscheck_spec)
+    crosscheck_spec.loader.exec_module(crosscheck)
+    sta_rows, _ = crosscheck.read_table(crosscheck.STA_TABLE)
+    comparisons = crosscheck.compare(sta_rows, crosscheck.read_results(results.TABLE))
+    assert len(comparisons) == 2 * len(reference.REFERENCES)
+    outside = [item for item in comparisons if not item.inside]
+    assert not outside, outside
