@@ -77,9 +77,11 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        benches and the two column faults came in with this release
        (``miss:ci_signoff_budget``). The column logic runs at the steps of R8
        (3.5, 5 and 9 ns). The same CI on eight quiet cores at 902c092 took
-       1,455 s wall. ``signoff run signoff/daslice_study.toml`` at 66c884e
-       took 19,879 core-seconds on eight cores shared with other runs, and
-       its fault run at 68b7230 another 6,393.
+       1,455 s wall. ``make study`` at aac58a8, with the six reference
+       flows and the comparison benches, took 739 core-seconds for the
+       references and 22,606 for ``signoff run
+       signoff/daslice_study.toml`` (3,388 s wall on eight cores, its
+       planted fault included), and ended SIGNOFF PASS.
    * - R2
      - high
      - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on

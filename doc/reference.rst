@@ -124,7 +124,9 @@ Results
 
 .. include:: reference_results.rst
 
-Every reference gives 0 output errors at tt and ss, and so does every column in the same session.
+Every reference gives 0 output errors at tt and ss, and so does every column in the same session. Our
+columns' settling delay, skew and energy in the comparison session lie within 0.6% of their own column bench
+(runs at e80a0d9), which ``tests/test_22_reference_results.py`` holds to 2%.
 
 Finding
 =======
@@ -194,10 +196,10 @@ settling band on afa4, afa5, ama1 and loa, whose two edges lie 7 to 11% apart. O
 apart, and on afa6 it stays inside the band. There the check of ``sta.csv`` itself catches it, because the
 worst delay must be the slower of ``sta_rise_ps`` and ``sta_fall_ps`` and carry that edge.
 
-The STA figures come from ``sta.py`` at d6753cc on the flow step of ``make reference`` at aac58a8, and the
-flow runs of ``make study`` at aac58a8 gave the same netlists and SPEF (``sta.csv`` holds a hash of each run's
-``6_final.v``, ``.spef`` and ``.sdc``, without the SPEF's date line). The bench figures are those of
-``make study`` at aac58a8.
+The STA figures come from ``sta.py`` at d6753cc on the flow step of ``make reference`` at aac58a8.
+``sta.py`` run again on the flow runs of ``make study`` at aac58a8 wrote the same rows, including the hash of
+each run's ``6_final.v``, ``.spef`` and ``.sdc`` (without the SPEF's date line), so the flow repeats. The bench
+figures are those of ``make study`` at aac58a8.
 
 ================== ====== ====== ===== ========== ========== =============== =========== ======= =======
 Reference          Start  End    Edge  STA (ps)   Drive (ps) Bench (ps)      Ratio       Power   Bench

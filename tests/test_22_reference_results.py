@@ -133,3 +133,17 @@ def test_the_committed_tables_agree_with_opensta_within_their_bands():
     assert len(comparisons) == 2 * len(reference.REFERENCES)
     outside = [item for item in comparisons if not item.inside]
     assert not outside, outside
+
+
+def test_our_columns_read_as_in_their_own_column_bench():
+    # the same netlist on the same vectors in another session; a swap of the two adders would miss by far more
+    rows, _ = results.read_table()
+    column_rows, _ = results.column_results.read_table()
+    for name, column in reference.REFERENCES.items():
+        short = column.removeprefix("daslice_rca8_")
+        for corner in results.CORNERS:
+            for ours, own in (("col_settle_ps", "settle_ps"), ("col_sum_skew_ps", "sum_skew_ps"),
+                              ("col_energy_fj", "energy_fj")):
+                ratio = results.figure(rows, name, corner, ours) / results.column_results.figure(
+                    column_rows, short, corner, own)
+                assert 0.98 <= ratio <= 1.02, (name, corner, ours, ratio)

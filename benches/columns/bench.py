@@ -313,27 +313,33 @@ def vectors_of(name):
     return golden.bench_vectors(kind, col.nab, col.dual)
 
 
+def simulate(folder, deck, text, data_file):
+    """(log, data) of one ngspice run of DECK.sp in folder. A non-zero exit, an error in the log or data that
+    cannot be read fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.SPICEINIT)
+    (folder / f"{deck}.sp").write_text(text)
+    (folder / data_file).unlink(missing_ok=True)
+    completed = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, capture_output=True, text=True)
+    log = completed.stdout + completed.stderr
+    (folder / f"{deck}.log").write_text(log)
+    if completed.returncode != 0:
+        raise BenchError(f"ngspice exited with {completed.returncode} ({folder / f'{deck}.log'})")
+    bad = NGSPICE_ERROR.search(log)
+    if bad:
+        raise BenchError(f"ngspice says '{bad.group(0).strip()}' ({folder / f'{deck}.log'})")
+    try:
+        return log, read_data(folder / data_file)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+
+
 def run(name, netlist, folder, vdd, vddl, header_lines):
     vectors = vectors_of(name)
     ports = ports_of(netlist, name)
     text, run_events, stop, outputs = deck_text(name, ports, vectors, vdd, vddl,
                                                 header_lines + [f'.include "{netlist}"'])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    (folder / "column.sp").write_text(text)
-    (folder / DATA).unlink(missing_ok=True)
-    completed = subprocess.run(["ngspice", "-b", "column.sp"], cwd=folder, capture_output=True, text=True)
-    log = completed.stdout + completed.stderr
-    (folder / "column.log").write_text(log)
-    if completed.returncode != 0:
-        raise BenchError(f"ngspice exited with {completed.returncode} ({folder / 'column.log'})")
-    bad = NGSPICE_ERROR.search(log)
-    if bad:
-        raise BenchError(f"ngspice says '{bad.group(0).strip()}' ({folder / 'column.log'})")
-    try:
-        data = read_data(folder / DATA)
-    except MeasureError as error:
-        raise BenchError(str(error)) from None
+    log, data = simulate(folder, "column", text, DATA)
     return figures(name, vectors, run_events, stop, data, read_static(log, len(vectors.rows)), vdd, vddl, outputs)
 
 

@@ -9,7 +9,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,9 +20,8 @@ from daslice import column as columns  # noqa: E402
 from daslice import golden  # noqa: E402
 from daslice import reference as references  # noqa: E402
 from daslice.characterize import deck as kit  # noqa: E402
-from daslice.characterize.measure import MeasureError, read_data  # noqa: E402
-from bench import (LOAD_FF, MAX_STEP_NS, NGSPICE_ERROR, OPTIONS, BenchError, energy, events, judge,  # noqa: E402
-                   port_sets, pwl, waves)
+from bench import (LOAD_FF, MAX_STEP_NS, OPTIONS, BenchError, energy, events, judge, port_sets,  # noqa: E402
+                   pwl, simulate, waves)
 from settle import SettleError, node, ports_of  # noqa: E402
 
 DATA = "compare.txt"
@@ -188,22 +186,7 @@ def run(reference, column_netlist, reference_netlist, report, folder, vdd, heade
     text, run_events, stop, outputs = deck_text(
         column, reference, ports_of(column_netlist, column), ports_of(reference_netlist, reference), vectors, vdd,
         header_lines + [f'.include "{column_netlist}"', f'.include "{reference_netlist}"'])
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit.SPICEINIT)
-    (folder / "compare.sp").write_text(text)
-    (folder / DATA).unlink(missing_ok=True)
-    completed = subprocess.run(["ngspice", "-b", "compare.sp"], cwd=folder, capture_output=True, text=True)
-    log = completed.stdout + completed.stderr
-    (folder / "compare.log").write_text(log)
-    if completed.returncode != 0:
-        raise CompareError(f"ngspice exited with {completed.returncode} ({folder / 'compare.log'})")
-    bad = NGSPICE_ERROR.search(log)
-    if bad:
-        raise CompareError(f"ngspice says '{bad.group(0).strip()}' ({folder / 'compare.log'})")
-    try:
-        data = read_data(folder / DATA)
-    except MeasureError as error:
-        raise CompareError(str(error)) from None
+    _, data = simulate(folder, "compare", text, DATA)
     result, differs, slowest = measure(vectors, run_events, stop, data, vdd, outputs)
     return ratios(result, column_area, routed), differs, slowest
 

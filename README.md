@@ -223,7 +223,9 @@ Signoff plants seven faults in a copy of the project in CI, and one more in `mak
 | iso_enable_inverted_column | the same patch, with the column CDL remade | afa6_nab4_errors (column bench) |
 | afa6_cin_pfet_missing (study) | leaves the CIN pfet out of the AFA6 carry pull-up, in the generator and CDL together | afa6_nab3_static (column bench) |
 
-All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230, before the bench's chgtol changed.
+All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230 and again in `make study` at aac58a8.
+
+`make study` at aac58a8 ended SIGNOFF PASS. It took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
 
 ## Required tools
 
