@@ -252,18 +252,30 @@ def test_the_bench_results_read():
     assert sorted(bench) == sorted(references.REFERENCES)
 
 
-@pytest.mark.parametrize("name, message", [
-    ("absent.csv", "no bench results"),
-    ("empty.csv", "header lacks"),
-    ("results_garbled.csv", "ref_energy_fj '28x.933' is not a number"),
-    ("results_missing_reference.csv", "no row at tt_025C_1v80 of ref_rca8_ama1_nab4"),
-    ("results_no_energy.csv", "header lacks"),
-    ("results_second_row.csv", "a second row of ref_rca8_exact at tt_025C_1v80"),
-    ("results_empty_figure.csv", "ref_settle_ps '' is not a number"),
+def edited(tmp_path, change):
+    lines = (CASES / "results.csv").read_text().splitlines()
+    return write(tmp_path, "results.csv", "\n".join(change(lines)) + "\n")
+
+
+def test_a_missing_or_empty_table_fails(tmp_path):
+    with pytest.raises(CrosscheckError, match="no comparison table"):
+        crosscheck.read_results(CASES / "absent.csv")
+    with pytest.raises(CrosscheckError, match="does not say what wrote"):
+        crosscheck.read_results(CASES / "empty.csv")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: [line.replace("498.989", "49x.989") for line in lines], "ref_energy_fj '49x.989' is not a number"),
+    (lambda lines: [line for line in lines if not line.startswith("ref_rca8_ama1_nab4,tt")],
+     "no row of ref_rca8_ama1_nab4 at tt_025C_1v80"),
+    (lambda lines: lines + [next(line for line in lines if line.startswith("ref_rca8_exact,tt"))],
+     "a second row of ref_rca8_exact at tt_025C_1v80"),
+    (lambda lines: [line.replace(",1220.64,", ",-1220.64,") for line in lines], "ref_settle_ps -1220.64 at tt"),
+    (lambda lines: [line.replace(",ref_energy_fj,", ",ref_energy,") for line in lines], "the header is not"),
 ])
-def test_bad_bench_results_fail(name, message):
-    with pytest.raises(CrosscheckError, match=message):
-        crosscheck.read_results(CASES / name)
+def test_bad_bench_results_fail(tmp_path, change, message):
+    with pytest.raises(CrosscheckError, match=re.escape(message)):
+        crosscheck.read_results(edited(tmp_path, change))
 
 
 @pytest.mark.parametrize("figure", ["settle", "energy"])

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
-import csv
-import math
+import importlib.util
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,9 +14,13 @@ from daslice import reference as references  # noqa: E402
 from sta import TABLE as STA_TABLE  # noqa: E402
 from sta import StaError, read_table  # noqa: E402
 
-RESULTS = HERE / "results.csv"
+# the comparison table's own reader, loaded under its own name beside the column bench's results module
+_spec = importlib.util.spec_from_file_location("reference_results", HERE / "results.py")
+comparison = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(comparison)
+
+RESULTS = comparison.TABLE
 CORNER = "tt_025C_1v80"
-CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 FIGURES = ("ref_settle_ps", "ref_energy_fj")
 
 # BANDS OF BENCH OVER STA
@@ -57,51 +60,19 @@ class Comparison:
 
 
 def read_results(path=RESULTS, corner=CORNER):
-    """{reference: {figure: value}} of the bench's results at one corner. The leading lines that start with '#'
-    are comments. A missing or empty file, a header without the reference, corner and figure columns, an
-    unknown reference or corner, a second row of one reference and corner, a figure at any corner that is not a
-    positive number, or a reference without a row at the corner fails."""
-    path = Path(path)
+    """{reference: {figure: value}} of the bench's results at one corner, from the comparison table as its own
+    reader takes it. A table that the reader refuses, a reference without a row at the corner, or a figure that
+    is not positive fails."""
     try:
-        lines = path.read_text().splitlines()
-    except (FileNotFoundError, IsADirectoryError):
-        raise CrosscheckError(f"{path}: no bench results; run the study and benches/reference/results.py") from None
-    comments = 0
-    while comments < len(lines) and lines[comments].startswith("#"):
-        comments += 1
-    reader = csv.reader(lines[comments:])
-    header = next(reader, None)
-    needed = ["reference", "corner", *FIGURES]
-    if not header or any(column not in header for column in needed):
-        raise CrosscheckError(f"{path}: the header lacks one of {', '.join(needed)}")
-    found, seen = {}, set()
-    for number, fields in enumerate(reader, start=comments + 2):
-        where = f"{path}:{number}"
-        if len(fields) != len(header):
-            raise CrosscheckError(f"{where}: {len(fields)} fields, not {len(header)}")
-        row = dict(zip(header, fields))
-        name, row_corner = row["reference"], row["corner"]
-        if name not in references.REFERENCES:
-            raise CrosscheckError(f"{where}: {name!r} is not a reference")
-        if row_corner not in CORNERS:
-            raise CrosscheckError(f"{where}: no corner {row_corner!r}")
-        if (name, row_corner) in seen:
-            raise CrosscheckError(f"{where}: a second row of {name} at {row_corner}")
-        seen.add((name, row_corner))
-        values = {}
-        for figure in FIGURES:
-            try:
-                value = float(row[figure])
-            except ValueError:
-                raise CrosscheckError(f"{where}: {figure} {row[figure]!r} is not a number") from None
-            if not math.isfinite(value) or value <= 0:
-                raise CrosscheckError(f"{where}: {figure} {row[figure]!r} is not a figure")
-            values[figure] = value
-        if row_corner == corner:
-            found[name] = values
-    missing = [name for name in references.REFERENCES if name not in found]
-    if missing:
-        raise CrosscheckError(f"{path}: no row at {corner} of {', '.join(missing)}")
+        rows, _ = comparison.read_table(path)
+        found = {name: {figure: comparison.figure(rows, name, corner, figure) for figure in FIGURES}
+                 for name in references.REFERENCES}
+    except comparison.ResultsError as error:
+        raise CrosscheckError(str(error)) from None
+    for name, values in found.items():
+        for figure, value in values.items():
+            if value <= 0:
+                raise CrosscheckError(f"{name}: {figure} {value:g} at {corner} is not a figure")
     return found
 
 
