@@ -7,14 +7,15 @@ TIME = $(STEP) $@ --
 CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
-.PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden signoff study reference \
-	reference-sta reference-crosscheck boundary_check \
+.PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden sharpening signoff study \
+	reference reference-sta reference-crosscheck boundary_check \
 	lib_check clean
 
 all: gds lef lib verilog picture
 
 $(PYTHON):
-	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && $(VENV)/bin/pip install --quiet pytest'
+	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && \
+		$(VENV)/bin/pip install --quiet pytest scikit-image==0.26.0'
 
 gds: $(PYTHON) columns
 	$(TIME) $(PYTHON) -m daslice.build gds --out build/gds
@@ -76,7 +77,7 @@ views: lef lib schematics
 	# a new specify block changes no function, so the Liberty just built stays current
 	touch build/lib/.characterized
 
-test: pytest golden signoff
+test: pytest golden sharpening signoff
 	$(MAKE) boundary_check
 	$(MAKE) lib_check
 
@@ -86,6 +87,10 @@ pytest: $(PYTHON)
 # error figures of every Table 1 adder, as doc/error_metrics.rst holds them
 golden: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.golden
+
+# PSNR and MSSIM of the sharpening filter for every Table 1 adder, as doc/sharpening_results.rst holds them
+sharpening: $(PYTHON)
+	$(TIME) $(PYTHON) -m daslice.sharpen --check
 
 signoff: gds lef lib verilog
 	$(STEP) "signoff run daslice" -- signoff run signoff/daslice.toml

@@ -148,13 +148,15 @@ def one_bit(name, tables=None):
     return metrics(exact, [2 * c + s for c, s in rows], greatest=3)
 
 
-def ripple(name, nab, a, b, cin=0, iso=False, tables=None):
-    """Result of the 8-bit ripple-carry adder with the approximate adder in its nab low bits.
+def ripple(name, nab, a, b, cin=0, iso=False, tables=None, width=WIDTH):
+    """Result of the ripple-carry adder of width bits with the approximate adder in its nab low bits.
 
     With iso, the low sums are 0 and the carry into bit nab is 0, as a dual-supply column gives
     with ISO high."""
-    if not 0 <= nab <= WIDTH:
-        raise ModelError(f"NAB {nab} is outside 0 to {WIDTH}")
+    if width < 1:
+        raise ModelError(f"an adder of {width} bits has no rows")
+    if not 0 <= nab <= width:
+        raise ModelError(f"NAB {nab} is outside 0 to {width}")
     if iso and nab == 0:
         raise ModelError("a column without approximate bits has no isolated mode")
     rows = np.array((tables or TABLES)[name])
@@ -164,14 +166,14 @@ def ripple(name, nab, a, b, cin=0, iso=False, tables=None):
     result = np.zeros_like(a)
     if iso:
         carry[...] = 0
-    for bit in range(WIDTH):
+    for bit in range(width):
         index = (a >> bit & 1) * 4 + (b >> bit & 1) * 2 + carry
         table = rows if bit < nab else exact_rows
         if iso and bit < nab:
             continue
         result |= table[index, 1] << bit
         carry = table[index, 0]
-    return result | carry << WIDTH
+    return result | carry << width
 
 
 # LONGEST CARRY CHAIN

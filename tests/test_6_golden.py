@@ -70,6 +70,17 @@ def test_ripple_of_single_operands():
     assert int(golden.ripple("LOA", 4, 0b1111, 0b1111)) == 0b11111      # exact 30
 
 
+def test_ripple_of_other_widths():
+    a, b = np.random.default_rng(3).integers(0, 1 << 17, size=(2, 1000))
+    assert np.array_equal(golden.ripple("CMA", 0, a, b, width=17), a + b)
+    # AFA5 in all three bits of a 3-bit adder: S = not (A B) and no carry but the top one
+    assert int(golden.ripple("AFA5", 3, 0b101, 0b100, width=3)) == 0b1011
+    with pytest.raises(ModelError, match="outside 0 to 3"):
+        golden.ripple("AFA5", 4, 1, 1, width=3)
+    with pytest.raises(ModelError, match="no rows"):
+        golden.ripple("CMA", 0, 1, 1, width=0)
+
+
 # ISOLATED MODE
 
 def test_isolated_mode_zeroes_the_low_bits():

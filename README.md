@@ -189,14 +189,30 @@ Our columns (275.3 um2 each) beat their references on energy for every kind but 
 
 `daslice/golden.py` holds the CS columns of Table 1 for all fourteen adders of the paper as data, checks them against equations 1 to 3 and Table 2, and computes ER, MRED, NMED, worst-case error and mean squared error by exhaustive enumeration, for the 1-bit adders and for the 8-bit ripple-carry adders with NAB 1 to 4. It also knows the isolated mode of a dual-supply column (ISO high: the low sums are 0 and the carry into bit NAB is 0). `doc/error_metrics.rst` is its report, with every Table 1 figure and the paper's 8-bit figures beside ours. It makes the column bench's vectors (`golden.bench_vectors`). `daslice/rtlcheck.py` runs each slice's Verilog model in Icarus over every row of its truth table against the model, and each column's over all operand pairs and its bench vectors (see Columns).
 
+## Sharpening study
+
+`daslice/sharpen.py` models the sharpening filter of the approximate arithmetic paper (equations 12 and 13) bit by bit from the golden model's full adders: an 8x6 ripple-carry array multiplier and a 17-bit accumulation whose low 14 bits are the paper's 14-bit adder. It runs five synthetic 256 x 256 images (gradient, edges, disks, stripes near the Nyquist rate and noise, made from fixed seeds) through every Table 1 adder at Config1 (multiplier P1 to P6 and 7 adder bits approximate), at Config2 (P1 to P5 and 6 bits), and with the adder alone at NAB 1 to 7. It gives PSNR (equation 15) and MSSIM (scikit-image's SSIM) against the exact datapath. `doc/sharpening.rst` describes the datapath, our reading of which full adders produce P1 to P6, and the ranking beside the paper's Table 9, and `doc/sharpening_results.rst` holds the tables, which `make test` checks.
+
+| Adder | PSNR, Config1 (dB) | PSNR, Config2 (dB) | Table 9, Config1 / Config2 (dB) |
+|---|---|---|---|
+| AFA4 | 40.88 | 48.04 | 27.72 / 31.17 |
+| AFA5 | 39.98 | 44.72 | 29.83 / 31.46 |
+| AFA6 | 47.80 | 53.38 | 33.21 / 36.81 |
+| AMA1 | 40.71 | 46.28 | 31.84 / 36.34 |
+| LOA | 45.75 | 50.21 | 31.83 / 33.11 |
+
+AFA6 ranks first at both configurations, as in the paper, and AMA3 last. Our figures lie above the paper's, from synthetic images and our own reading of the array, and AMA1 ranks fifth where the paper has it second, which follows from the order of the adders' operands (see `doc/sharpening.rst`).
+
 ## Build and test
 
 ```
 make          # GDS in build/gds, LEF in build/lef, Liberty in build/lib, Verilog models in
               # build/verilog, column schematics in build/columns, and the boundary cells beside
               # the kit's in build/pictures
-make test     # pytest (with the Icarus runs), the golden report, signoff run of signoff/daslice.toml
-              # and signoff/daslice_low.toml, the cross-checks of the boundary bench and lib_check
+make test     # pytest (with the Icarus runs), the golden report, the sharpening study, signoff run of
+              # signoff/daslice.toml and signoff/daslice_low.toml, the cross-checks of the boundary bench
+              # and lib_check
+make sharpening  # the sharpening study alone, against doc/sharpening_results.rst
 make study    # make reference, then signoff run of signoff/daslice_study.toml: the study columns, their
               # benches, the comparison with the references and one fault
 make reference  # the six synthesised reference adders: flow, signoff's checks and Magic's netlist
@@ -232,7 +248,7 @@ All eight were caught: the first seven in `signoff run signoff/daslice.toml --on
 - `signoff`, the project's sign-off command. It judges DRC (KLayout and Magic), LVS, extraction, LEF, originality, logic, Liberty, arcs, committed views and planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 - The sky130A PDK in `$PDK_ROOT`, KLayout with its Python module and NumPy in `$PYTHON_EXE` (the characteriser reads ngspice output with NumPy), Magic, Netgen, ngspice and Icarus Verilog.
 - For `make reference` and `make study`: OpenROAD-flow-scripts in `$FLOW_HOME` with its sky130hd platform, Yosys, OpenROAD and OpenSTA.
-- pytest, which `make` installs from PyPI into `build/venv`.
+- pytest and scikit-image 0.26.0 (the sharpening study's SSIM), which `make` installs from PyPI into `build/venv`.
 
 Every package named in the plan is served here, so none had to stand in for another.
 
