@@ -102,7 +102,7 @@ Results
 =======
 
 The figures below are written by ``python -m daslice.sharpen --write`` and are checked again by ``make test`` at
-every CI run. They were last written at commit c0c8b4a.
+every CI run. They were written at commit 016ad3e.
 
 .. include:: sharpening_results.rst
 

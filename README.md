@@ -201,7 +201,7 @@ Our columns (275.3 um2 each) beat their references on energy for every kind but 
 | AMA1 | 40.71 | 46.28 | 31.84 / 36.34 |
 | LOA | 45.75 | 50.21 | 31.83 / 33.11 |
 
-AFA6 ranks first at both configurations, as in the paper, and AMA3 last. Our figures lie above the paper's, from synthetic images and our own reading of the array, and AMA1 ranks fifth where the paper has it second, which follows from the order of the adders' operands (see `doc/sharpening.rst`).
+AFA6 ranks first at both configurations, as in the paper, and AMA3 last. Our figures lie above the paper's, from synthetic images and our own reading of the array, and AMA1 ranks fifth where the paper has it second, which follows from the order of the adders' operands (see `doc/sharpening.rst`). The figures are those of `python -m daslice.sharpen --write` at 016ad3e, which `make test` checks at every CI run.
 
 ## Build and test
 
