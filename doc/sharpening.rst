@@ -95,7 +95,8 @@ Tests
 - a hand-worked pixel of AFA5 at Config1: 3 x 1 gives 127, 0 x c gives 126, and a black image accumulates 1663;
 - the multiplier against a loop over its full adders, for AFA6, AMA1 and AMA3 at both regions;
 - the adder against the golden model's ripple-carry adder at 17 bits, for every adder and NAB 0 to 7;
-- PSNR of identical images (infinite) and of known offsets, and MSSIM of identical images;
+- PSNR of identical images (infinite) and of known offsets, MSSIM of identical images, of a flat image against
+  the same image one level brighter by hand, and of one output against a second SSIM written with SciPy;
 - that a wrong-sized, garbled or out-of-range image fails, as do regions, NABs and operands past their limits.
 
 Results

@@ -176,6 +176,31 @@ def test_psnr_of_a_known_offset():
     assert sharpen.psnr(shifted, image) == sharpen.psnr(image, shifted)
 
 
+def test_mssim_of_a_flat_offset_by_hand():
+    # flat images have no variance, so SSIM is the luminance term (2 mx my + C1) / (mx^2 + my^2 + C1)
+    # with C1 = (0.01 x 255)^2
+    first = np.full((256, 256), 100, dtype=np.uint8)
+    c1 = (0.01 * 255) ** 2
+    assert sharpen.mssim(first, first + 1) == pytest.approx((2 * 100 * 101 + c1) / (100 ** 2 + 101 ** 2 + c1),
+                                                            rel=1e-9)
+
+
+def test_mssim_against_a_second_implementation():
+    from scipy.ndimage import gaussian_filter
+
+    exact = sharpen.sharpen(sharpen.images()["noise"]).astype(float)
+    approximate = sharpen.sharpen(sharpen.images()["noise"], sharpen.configuration("AMA3", "Config1")).astype(float)
+    blur = lambda image: gaussian_filter(image, 1.5, truncate=3.5, mode="reflect")
+    mx, my = blur(exact), blur(approximate)
+    vx, vy = blur(exact * exact) - mx * mx, blur(approximate * approximate) - my * my
+    cov = blur(exact * approximate) - mx * my
+    c1, c2 = (0.01 * 255) ** 2, (0.03 * 255) ** 2
+    ssim = (2 * mx * my + c1) * (2 * cov + c2) / ((mx * mx + my * my + c1) * (vx + vy + c2))
+    inner = ssim[5:-5, 5:-5]                            # the window reaches 5 pixels, and the edges are left out
+    assert sharpen.mssim(exact.astype(np.uint8), approximate.astype(np.uint8)) == pytest.approx(inner.mean(),
+                                                                                              abs=1e-9)
+
+
 @pytest.mark.parametrize("image", [
     np.zeros((255, 256), dtype=np.uint8),
     np.zeros((256, 256, 3), dtype=np.uint8),
