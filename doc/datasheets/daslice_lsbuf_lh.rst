@@ -1,0 +1,64 @@
+.. Written by python -m daslice.datasheet pages (make datasheets) from the committed views; do not edit.
+
+daslice_lsbuf_lh
+================
+
+Level shifter from the swing of VDDL to that of VDD. Its latch holds X while VDDL is off. Its schematic
+holds 16 transistors, and the approximate arithmetic paper gives no count for this cell. The cell is
+8.28 x 3.40 um, and signoff gives its area as 28.2 um2. It is compared with
+sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 below.
+
+**Function.** X = A, as the Liberty and the Verilog model give it. The truth table is evaluated from the
+function, and each pin is drawn on the edge where the LEF places it::
+
+       +--------------------+         A | X
+    A -|  daslice_lsbuf_lh  |- X      --+--
+       |   VDDL, VDD, VSS   |         0 | 0
+       +--------------------+         1 | 1
+
+====  =========  =====  ===============================================  ======================
+Pin   Direction  Layer  Place (um)                                       Cap, tt_025C_1v80 (fF)
+====  =========  =====  ===============================================  ======================
+A     input      met3   y = 2.38, x 0.00 to 1.66 (left edge)             3.08
+X     output     met3   y = 2.38, x 7.57 to 8.28 (right edge)            -
+VDDL  power      met1   y = 3.09, x 0.00 to 2.62 (left edge)             -
+VDD   power      met1   y = 3.09, x 4.07 to 8.28 (right edge)            -
+VSS   ground     met1   y = 0.31, x 0.00 to 8.28 (left and right edges)  -
+====  =========  =====  ===============================================  ======================
+
+**Timing.** Each arc of the Liberty at 50 ps input slew and 5 fF load, output rise / fall, with its
+internal energy and ``|tr - tf| / max(tr, tf)``.
+
+======  ============  =============  ===============  =============  ========
+Arc     Corner        Delay (ps)     Transition (ps)  Energy (fJ)    Mismatch
+======  ============  =============  ===============  =============  ========
+A to X  tt_025C_1v80  438.3 / 460.6  124.6 / 67.5     46.01 / 54.44  0.048
+A to X  ss_100C_1v60  699.1 / 693.5  176.7 / 107.3    39.10 / 45.02  0.008
+======  ============  =============  ===============  =============  ========
+
+**Leakage and balance.** Leakage states are given as A. An output's mismatch is taken between its
+slowest rise and slowest fall over the arcs above.
+
+============  ==================  =====================  ==========
+Corner        Least leakage (nW)  Greatest leakage (nW)  X mismatch
+============  ==================  =====================  ==========
+tt_025C_1v80  0.104 (1)           0.126 (0)              0.048
+ss_100C_1v60  1.07 (1)            1.26 (0)               0.008
+============  ==================  =====================  ==========
+
+**Kit.** Signoff's boundary bench runs the extracted cell beside the kit's at tt_025C_1v80 unless a
+figure names its corner (runs at a26dd5b). The kit cells are those of sky130_fd_sc_hd.
+
+=================================  ======================  =============================
+Figure                             daslice_lsbuf_lh        lpflow_lsbuf_lh_isowell_tap_1
+=================================  ======================  =============================
+A to X rise / fall (ps)            427.7 / 450.8           251.8 / 477.1
+Mismatch                           0.051                   0.472
+Energy per rise and fall (fJ)      116.7                   135.8
+Static current (nA)                0.797 (ss_100C_1v60)    0.0161
+X distance from its rail (V)       4.8e-07 (ss_100C_1v60)  4.6e-09
+VDD current after VDDL falls (nA)  0.263 (ss_100C_1v60)    0.0179
+=================================  ======================  =============================
+
+**Layout.** ``make datasheets`` renders build/datasheets/daslice_lsbuf_lh.png from
+build/gds/daslice_lsbuf_lh.gds, and the picture is not committed.
