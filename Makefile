@@ -7,11 +7,12 @@ TIME = $(STEP) $@ --
 CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
-.PHONY: all gds lef columns schematics extract lib verilog picture views test pytest golden signoff study reference \
+.PHONY: all gds lef columns schematics extract lib verilog picture datasheets views test pytest golden signoff study \
+	reference \
 	reference-sta reference-crosscheck boundary_check \
 	lib_check clean
 
-all: gds lef lib verilog picture
+all: gds lef lib verilog picture datasheets
 
 $(PYTHON):
 	$(TIME) sh -c '$(PYTHON_EXE) -m venv --system-site-packages $(VENV) && $(VENV)/bin/pip install --quiet pytest'
@@ -64,7 +65,13 @@ verilog: $(PYTHON) columns
 picture: gds
 	$(TIME) $(PYTHON) -m daslice.picture --gds build/gds --out build/pictures/boundary_cells.png
 
-# refresh the committed LEF, Liberty, Verilog models and column schematics from their builds
+# a one-page datasheet of every cell from the committed views and doc/datasheets/signoff_figures.csv, with its
+# layout picture beside it (not committed)
+datasheets: $(PYTHON) gds
+	rm -rf build/datasheets
+	$(TIME) $(PYTHON) -m daslice.datasheet pages --out build/datasheets --gds build/gds
+
+# refresh the committed LEF, Liberty, Verilog models, column schematics and datasheets from their builds
 views: lef lib schematics
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
@@ -73,6 +80,9 @@ views: lef lib schematics
 		cp $$model cells/$$(basename $$model .v)/; done
 	for model in build/verilog_low/*.v; do mkdir -p cells/$$(basename $$model .v)/low; \
 		cp $$model cells/$$(basename $$model .v)/low/; done
+	$(MAKE) datasheets
+	mkdir -p doc/datasheets
+	cp build/datasheets/*.rst doc/datasheets/
 	# a new specify block changes no function, so the Liberty just built stays current
 	touch build/lib/.characterized
 
@@ -87,7 +97,7 @@ pytest: $(PYTHON)
 golden: $(PYTHON)
 	$(TIME) $(PYTHON) -m daslice.golden
 
-signoff: gds lef lib verilog
+signoff: gds lef lib verilog datasheets
 	$(STEP) "signoff run daslice" -- signoff run signoff/daslice.toml
 	$(STEP) "signoff run daslice_low" -- signoff run signoff/daslice_low.toml
 
