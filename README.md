@@ -132,6 +132,14 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 | `daslice__tt_025C_1v80`, `daslice__ss_100C_1v60` | all eight | slew 0.01, 0.05, 0.2, 0.8 ns; load 1, 5, 12, 30 fF |
 | `daslice_low__tt_025C_1v20`, `daslice_low__ss_100C_1v08` | the five approximate slices | the same |
 
+### Datasheets
+
+`make datasheets` writes a one-page datasheet of each of the eight cells to `build/datasheets/CELL.rst`, and `make views` copies the pages to `doc/datasheets/`. A page is made from the committed views alone: the Liberty of every corner that holds the cell, its LEF, CDL and Verilog model, and the table of signoff's figures in `doc/datasheets/signoff_figures.csv`. It gives the function and a truth table evaluated from it, a text symbol with each pin on the edge where the LEF places it, our transistor count from the CDL beside the paper's, size and area, the pins, and the delay, transition and internal energy of every arc at 50 ps and 5 fF in each corner. It also gives the leakage range over input states, the rise/fall mismatch of each arc and output, and for daslice_cma, daslice_lsbuf_lh and daslice_iso0 the kit cells that the boundary bench runs beside them. A page may hold at most 80 lines of at most 110 characters, which fits one printed page. The layout picture `build/datasheets/CELL.png` is rendered with the pages and is not committed.
+
+The Liberty function must agree with the Verilog model, and every arc that the function needs must be in the Liberty with its internal power. The generator stops with the file and line on a missing view, a missing arc, a table that is short or holds something other than numbers, and a figure that the table of signoff's figures lacks or holds garbled.
+
+Signoff empties its report.json at every run, so a clean clone has none when the pages are built. `python -m daslice.datasheet figures` copies the figures that the pages need from `build/signoff/daslice/report.json` and `build/signoff/daslice_low/report.json` into the table, each with the corner that the spec check printed for it. It checks that every committed file the runs read equals its copy at the commit given with `--run` (HEAD by default), and names that commit in the table's first line. The committed table holds the runs of `make test` at a26dd5b. Note that report.json gives a stretch row at tt and a bounded row at its worst corner, so signoff's slice mismatch is printed at tt only. After a change that moves signoff's figures, the table must be written again from fresh runs of both configurations before `make views`. Signoff's rebuilt check holds the committed pages to the built ones, and `tests/test_24_datasheets.py` holds them to the page limit.
+
 ## Columns
 
 A column is an 8-bit ripple-carry adder drawn as a stack of rows at the slice pitch, bit 0 at the bottom. `python -m daslice.column` draws it from the slice kind (afa4, afa5, afa6, ama1, loa) and NAB, the number of approximate low bits, and writes its GDS, LEF, CDL and structural Verilog. In a dual-supply column (daslice_rca8_KIND_nabN) each low row holds the slice on VDDL followed by daslice_lsbuf_lh and daslice_iso0 on its sum, and a boundary row shifts and isolates the carry into bit NAB. A single-supply column (suffix `_nominal`) keeps the same low slices on VDD with no level shifter, isolation cell, ISO or VDDL, and daslice_rca8_exact has eight daslice_cma rows. Free width in a row holds decoupling nfets on that row's supply. Met4 straps of VSS, VDD and VDDL run the full height, and each rail reaches its own strap through one via stack per row. `doc/columns.rst` gives the rows, ports, straps and settling figures.
@@ -193,15 +201,16 @@ Our columns (275.3 um2 each) beat their references on energy for every kind but 
 
 ```
 make          # GDS in build/gds, LEF in build/lef, Liberty in build/lib, Verilog models in
-              # build/verilog, column schematics in build/columns, and the boundary cells beside
-              # the kit's in build/pictures
+              # build/verilog, column schematics in build/columns, the boundary cells beside
+              # the kit's in build/pictures, and the datasheets in build/datasheets
+make datasheets  # a one-page datasheet and a layout picture of every cell in build/datasheets
 make test     # pytest (with the Icarus runs), the golden report, signoff run of signoff/daslice.toml
               # and signoff/daslice_low.toml, the cross-checks of the boundary bench and lib_check
 make study    # make reference, then signoff run of signoff/daslice_study.toml: the study columns, their
               # benches, the comparison with the references and one fault
 make reference  # the six synthesised reference adders: flow, signoff's checks and Magic's netlist
-make views    # copy the rebuilt LEF, Liberty, Verilog models and column schematics over lef/, lib/
-              # and cells/
+make views    # copy the rebuilt LEF, Liberty, Verilog models, column schematics and datasheets over
+              # lef/, lib/, cells/ and doc/datasheets/
 ```
 
 `.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at d607f16 under `taskset -c 0,1`, the whole of `.ci/run` took 46.9 minutes and 5,337 core-seconds (955 for `make` and 4,382 for `make test`), against a budget of 6,000. Of that, `signoff run signoff/daslice.toml` took 4,057 against its line of 4,000 (4,547 at 4af52ee on a busier machine), mostly for the column benches and the two column faults, which run afa6_nab4's bench at both corners (`miss:ci_signoff_budget`), and characterisation took 923 against 900. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
