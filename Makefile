@@ -37,8 +37,8 @@ extract: gds
 
 # Liberty of every cell at the VDD corners and of the approximate slices at the VDDL corners. It is redone
 # only when a generator, a schematic, a model, the rule table or the characteriser changes.
-LIB_INPUTS = $(filter-out %/column.py %/steptime.py %/reference.py cells/daslice_rca8_% lef/daslice_rca8_% \
-	signoff/daslice_study% signoff/reference%, \
+LIB_INPUTS = $(filter-out %/column.py %/steptime.py %/reference.py %/datasheet.py cells/daslice_rca8_% \
+	lef/daslice_rca8_% signoff/daslice_study% signoff/reference%, \
 	$(wildcard daslice/*.py daslice/cells/*.py daslice/characterize/*.py rules/*.toml cells/*/*.cdl \
 	cells/*/*.v lef/*.lef signoff/*.toml))
 lib: build/lib/.characterized
