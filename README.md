@@ -136,6 +136,8 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 
 `make datasheets` writes a one-page datasheet of each of the eight cells to `build/datasheets/CELL.rst`, and `make views` copies the pages to `doc/datasheets/`. A page is made from the committed views alone: the Liberty of every corner that holds the cell, its LEF, CDL and Verilog model, and the table of signoff's figures in `doc/datasheets/signoff_figures.csv`. It gives the function and a truth table evaluated from it, a text symbol with each pin on the edge where the LEF places it, our transistor count from the CDL beside the paper's, size and area, the pins, and the delay, transition and internal energy of every arc at 50 ps and 5 fF in each corner. It also gives the leakage range over input states, the rise/fall mismatch of each arc and output, and for daslice_cma, daslice_lsbuf_lh and daslice_iso0 the kit cells that the boundary bench runs beside them. A page may hold at most 80 lines of at most 110 characters, which fits one printed page. The layout picture `build/datasheets/CELL.png` is rendered with the pages and is not committed.
 
+The Liberty arcs carry no `when`, so the rise and fall of a non-unate arc may come from different side states, and the mismatch of such an arc can exceed that of any single input change (CIN to S of daslice_afa6 reads 0.660 at tt). The mismatch of an output, between its slowest rise and slowest fall over all its arcs, is the figure that the slices bench measures, and the pages print the two side by side.
+
 The Liberty function must agree with the Verilog model, and every arc that the function needs must be in the Liberty with its internal power. The generator stops with the file and line on a missing view, a missing arc, a table that is short or holds something other than numbers, and a figure that the table of signoff's figures lacks or holds garbled.
 
 Signoff empties its report.json at every run, so a clean clone has none when the pages are built. `python -m daslice.datasheet figures` copies the figures that the pages need from `build/signoff/daslice/report.json` and `build/signoff/daslice_low/report.json` into the table, each with the corner that the spec check printed for it. It checks that every committed file the runs read equals its copy at the commit given with `--run` (HEAD by default), and names that commit in the table's first line. The committed table holds the runs of `make test` at a26dd5b. Note that report.json gives a stretch row at tt and a bounded row at its worst corner, so signoff's slice mismatch is printed at tt only. After a change that moves signoff's figures, the table must be written again from fresh runs of both configurations before `make views`. Signoff's rebuilt check holds the committed pages to the built ones, and `tests/test_24_datasheets.py` holds them to the page limit.
