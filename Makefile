@@ -8,7 +8,7 @@ CHARACTERIZE = $(STEP) "characterisation of $(1)" -- \
 	$(PYTHON) -m daslice.characterize signoff/$(1).toml --out build/lib
 
 .PHONY: all gds lef columns schematics extract lib verilog picture datasheets views test pytest golden sharpening \
-	signoff study reference reference-sta reference-crosscheck boundary_check \
+	signoff study reference reference-sta reference-crosscheck datasheet_check boundary_check \
 	lib_check clean
 
 all: gds lef lib verilog picture datasheets
@@ -87,6 +87,7 @@ views: lef lib schematics
 	touch build/lib/.characterized
 
 test: pytest golden sharpening signoff
+	$(MAKE) datasheet_check
 	$(MAKE) boundary_check
 	$(MAKE) lib_check
 
@@ -138,6 +139,10 @@ reference-sta: $(PYTHON)
 # sta.csv against the comparison bench's figures in benches/reference/results.csv
 reference-crosscheck: $(PYTHON)
 	$(TIME) $(PYTHON) benches/reference/crosscheck.py
+
+# the datasheets' table of signoff's figures against the last runs of both configurations
+datasheet_check: $(PYTHON)
+	$(TIME) $(PYTHON) -m daslice.datasheet current
 
 # figures of the last signoff run's boundary bench against second decks and hand calculations
 BOUNDARY_CELLS = daslice_lsbuf_lh daslice_iso0 daslice_cma sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1

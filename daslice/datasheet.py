@@ -210,6 +210,37 @@ def write_figures(reports, run, out):
     print(f"{out}: {len(needed())} figures of the runs at {run}")
 
 
+# A figure of a new run may move by 1% or by this much in its unit before the table counts as stale. The floors
+# keep the solver's noise on near-zero currents and swings from failing the check.
+STALE_FLOORS = {"ps": 0.5, "fJ": 0.5, "nA": 0.05, "V": 0.001, "": 0.002, "um2": 0.01}
+
+
+def stale_figures(loaded, figures):
+    """Lines naming every figure of the new runs that differs from the committed table."""
+    problems = []
+    for configuration, figure, corner, value, unit in figure_rows(loaded):
+        committed = figures.get(configuration, figure)
+        if unit not in STALE_FLOORS:
+            raise DatasheetError(f"{figures.path}: no tolerance for the unit '{unit}' of {figure}")
+        if (corner, unit) != (committed.corner, committed.unit):
+            problems.append(f"{configuration} {figure}: at {corner or '-'} in {unit or '-'} now, "
+                            f"{committed.corner or '-'} in {committed.unit or '-'} in the table")
+        elif abs(float(value) - committed.value) > max(0.01 * abs(committed.value), STALE_FLOORS[unit]):
+            problems.append(f"{configuration} {figure}: {float(value):.6g} {unit} now, "
+                            f"{committed.value:.6g} in the table")
+    return problems
+
+
+def check_figures(reports, table):
+    figures = Figures(table)
+    problems = stale_figures(read_reports(reports), figures)
+    if problems:
+        raise DatasheetError(f"{table}: {len(problems)} figures differ from the last signoff runs; write the "
+                             f"table again with {GENERATOR} figures and remake the pages:\n  "
+                             + "\n  ".join(problems))
+    print(f"{table}: the {len(needed())} figures of the runs at {figures.run} agree with the last signoff runs")
+
+
 @dataclass
 class Figure:
     value: float
@@ -1014,10 +1045,16 @@ def main(argv=None):
                                  help="folder of the signoff runs, NAME/report.json")
     figures_command.add_argument("--run", default="HEAD", help="the commit that the runs were made at")
     figures_command.add_argument("--out", type=Path, default=FIGURES)
+    current_command = commands.add_parser("current", help=f"fail when {FIGURES} differs from the last runs")
+    current_command.add_argument("--reports", type=Path, default=Path("build/signoff"),
+                                 help="folder of the signoff runs, NAME/report.json")
+    current_command.add_argument("--table", type=Path, default=FIGURES)
     args = parser.parse_args(argv)
     try:
         if args.command == "pages":
             write_pages(args.out, args.gds)
+        elif args.command == "current":
+            check_figures(args.reports, args.table)
         else:
             write_figures(args.reports, args.run, args.out)
     except DatasheetError as error:

@@ -151,6 +151,53 @@ def test_run_must_match_the_report_inputs():
         datasheet.check_run(report, "case.json", "HEAD")
 
 
+# STALE TABLE
+
+def committed_table():
+    return datasheet.Figures(COMMITTED / "signoff_figures.csv")
+
+
+def moved(rows, figure, value):
+    return [entry[:3] + [value] + entry[4:] if entry[1] == figure else entry for entry in rows]
+
+
+def test_table_agrees_with_reports_of_the_same_figures():
+    assert datasheet.stale_figures(reports(committed_figures()), committed_table()) == []
+
+
+@pytest.mark.parametrize("figure, scale, offset, stale", [
+    ("spec.ls_energy", 1.011, 0, True),                 # 1.1% over, past the 1%
+    ("spec.ls_energy", 0.989, 0, True),                 # and under
+    ("spec.ls_energy", 1.009, 0, False),
+    ("spec.ls_static", 1, 0.06, True),                  # under 1 nA, so the 0.05 nA floor holds
+    ("spec.ls_static", 1, 0.04, False),
+    ("spec.ls_swing", 1, 0.0011, True),                 # past the 1 mV floor
+    ("spec.ls_swing", 1, -0.0009, False),
+])
+def test_table_is_stale_past_its_tolerance(figure, scale, offset, stale):
+    rows = committed_figures()
+    value = {entry[1]: float(entry[3]) for entry in rows}[figure] * scale + offset
+    problems = datasheet.stale_figures(reports(moved(rows, figure, repr(value))), committed_table())
+    assert [problem.split(":")[0] for problem in problems] == ([f"daslice {figure}"] if stale else [])
+
+
+def test_table_is_stale_when_a_corner_moves():
+    rows = [entry[:2] + ["ss_100C_1v60"] + entry[3:] if entry[1] == "spec.ls_rise" else entry
+            for entry in committed_figures()]
+    problems = datasheet.stale_figures(reports(rows), committed_table())
+    assert problems == ["daslice spec.ls_rise: at ss_100C_1v60 in ps now, tt_025C_1v80 in ps in the table"]
+
+
+def test_stale_check_fails_without_reports_or_with_a_figure_missing(tmp_path):
+    assert datasheet.main(["current", "--reports", str(tmp_path)]) == 1
+    (tmp_path / "daslice").mkdir()
+    (tmp_path / "daslice" / "report.json").write_text("{not json")
+    assert datasheet.main(["current", "--reports", str(tmp_path)]) == 1
+    rows = [entry for entry in committed_figures() if entry[1] != "spec.iso_a_rise"]
+    with pytest.raises(DatasheetError, match="no figure spec.iso_a_rise"):
+        datasheet.stale_figures(reports(rows), committed_table())
+
+
 # WORST AND RANGE
 
 def test_output_mismatch_takes_the_slowest_edges_in_either_order():
