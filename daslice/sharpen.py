@@ -26,7 +26,6 @@ PIXEL_MAX = 255
 # THE DATAPATH
 PIXEL_BITS = 8                             # multiplier X
 COEFFICIENT_BITS = 6                       # multiplier Y
-PRODUCT_BITS = PIXEL_BITS + COEFFICIENT_BITS
 ADDER_BITS = 14                            # the paper's adder, whose low NAB bits are approximate
 SUM_BITS = 17                              # the accumulation: 255 x 273 = 69,615 needs 17 bits
 TOP_WEIGHT = PIXEL_BITS - 1 + COEFFICIENT_BITS - 1
