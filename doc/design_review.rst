@@ -69,14 +69,16 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        which ``make study`` runs. ``signoff/daslice_low.toml`` holds the five
        approximate slices and not the exact one, and runs in CI. CI prints the
        wall time and core-seconds of every step. The whole of ``.ci/run`` on
-       a clean clone at d607f16, under ``taskset -c 0,1``, took 2,814 s wall
-       (46.9 minutes). ``make`` took 955 core-seconds and ``make test``
-       4,382, so 5,337 in all against 6,000. Of that, characterisation took
-       923 core-seconds against its line of 900, and ``signoff run
-       signoff/daslice.toml`` took 4,057 against 4,000 (4,547 at 4af52ee),
-       because the column benches and the two column faults came in with
-       this release (``miss:ci_signoff_budget``). The column logic runs at the steps of R8
-       (3.5, 5 and 9 ns). The same CI on eight quiet cores at 902c092 took
+       a clean clone at f4f04ef, under ``taskset -c 0,1``, took 1,127 s wall
+       (18.8 minutes). ``make`` took 436 core-seconds and ``make test``
+       1,662, so 2,097 in all against 6,000. Of that, characterisation took
+       412 core-seconds against its line of 900, and ``signoff run
+       signoff/daslice.toml`` took 1,446 against 4,000. At d607f16 the same
+       run had taken 4,057 on two cores (4,547 at 4af52ee) and 5,337 in all,
+       but signoff took 1,438 core-seconds on eight cores at a26dd5b, whose
+       tree adds only the locked limits of release 2 to 1665f2a (4,404 on
+       eight cores), so the machine and not the tree made that difference.
+       The column logic runs at the steps of R8 (3.5, 5 and 9 ns). The same CI on eight quiet cores at 902c092 took
        1,455 s wall. ``make study`` at aac58a8, with the six reference
        flows and the comparison benches, took 739 core-seconds for the
        references and 22,606 for ``signoff run

@@ -231,7 +231,7 @@ make views    # copy the rebuilt LEF, Liberty, Verilog models, column schematics
               # lef/, lib/, cells/ and doc/datasheets/
 ```
 
-`.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at d607f16 under `taskset -c 0,1`, the whole of `.ci/run` took 46.9 minutes and 5,337 core-seconds (955 for `make` and 4,382 for `make test`), against a budget of 6,000. Of that, `signoff run signoff/daslice.toml` took 4,057 against its line of 4,000 (4,547 at 4af52ee on a busier machine), mostly for the column benches and the two column faults, which run afa6_nab4's bench at both corners (`miss:ci_signoff_budget`), and characterisation took 923 against 900. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
+`.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at f4f04ef under `taskset -c 0,1`, the whole of `.ci/run` took 18.8 minutes and 2,097 core-seconds (436 for `make` and 1,662 for `make test`), against a budget of 6,000. Of that, `signoff run signoff/daslice.toml` took 1,446 against its line of 4,000, characterisation 412 against 900, and pytest, the golden report and the sharpening study 95 against 400. The same signoff run had taken 4,057 core-seconds on two cores at d607f16 and 4,404 on eight at 1665f2a, and took 1,438 on eight cores at a26dd5b, a tree that differs from 1665f2a only in the locked limits of release 2, so the machine and not the tree made that difference. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
 
 The signoff configuration runs one bench of our own, `boundary` (`benches/boundary/boundary.sp`). It holds the level shifter, the isolation cell and daslice_cma beside the kit's lpflow_lsbuf_lh_isowell_tap_1, lpflow_inputiso0p_1, lpflow_isobufsrc_1 and fa_1 in one deck, and gives the locked rows ls_mismatch, iso_mismatch, ls_static, ls_swing and ls_off_peak together with stretch rows for delay, slew and energy. `make boundary_check` compares each kind of figure it gives with a second deck or a hand calculation. `doc/boundary.rst` has the results beside the kit's.
 
