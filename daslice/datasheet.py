@@ -2,7 +2,6 @@ import argparse
 import csv
 import hashlib
 import io
-import itertools
 import json
 import math
 import re
@@ -13,7 +12,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from daslice import rtlcheck
+from daslice.characterize import cells as models
 from daslice.characterize import specify
+from daslice.characterize.config import ConfigError
 from daslice.characterize.specify import SpecifyError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -290,123 +291,6 @@ class Figures:
 
 
 # FUNCTIONS
-# Liberty and Verilog bind ^ differently against & and |, so an expression that mixes them without
-# parentheses is refused rather than read one way.
-
-FUNCTION_TOKEN = re.compile(r"\s*(?:(\w+)|(\S))")
-
-
-class Expression:
-    def __init__(self, text, where):
-        self.text = text
-        self.where = where
-        self.tokens = [match[1] or match[2] for match in FUNCTION_TOKEN.finditer(text) if match[0].strip()]
-        self.position = 0
-        self.tree = self.either()
-        if self.position != len(self.tokens):
-            self.fail(f"unexpected '{self.tokens[self.position]}'")
-        self.names = sorted(self._names(self.tree))
-
-    def fail(self, message):
-        raise DatasheetError(f"{self.where}: function '{self.text}': {message}")
-
-    def peek(self):
-        return self.tokens[self.position] if self.position < len(self.tokens) else None
-
-    def take(self):
-        token = self.peek()
-        if token is None:
-            self.fail("ends early")
-        self.position += 1
-        return token
-
-    def chain(self, kind, operators, inner):
-        terms = [inner()]
-        while self.peek() in operators:
-            self.take()
-            terms.append(inner())
-        if len(terms) == 1:
-            return terms[0]
-        if any((term[0] == "xor") != (kind == "xor") and term[0] in ("and", "or", "xor") for term in terms):
-            self.fail("mixes ^ with & or | without parentheses")
-        return (kind, terms)
-
-    def either(self):
-        return self.chain("or", ("|", "+"), self.exclusive)
-
-    def exclusive(self):
-        return self.chain("xor", ("^",), self.both)
-
-    def both(self):
-        terms = [self.unary()]
-        while self.peek() in ("&", "*") or self.peek() not in (None, ")", "|", "+", "^", "'"):
-            if self.peek() in ("&", "*"):
-                self.take()
-            terms.append(self.unary())
-        return terms[0] if len(terms) == 1 else ("and", terms)
-
-    def unary(self):
-        if self.peek() in ("!", "~"):
-            self.take()
-            term = ("not", self.unary())
-        else:
-            term = self.atom()
-        while self.peek() == "'":
-            self.take()
-            term = ("not", term)
-        return term
-
-    def atom(self):
-        token = self.take()
-        if token == "(":
-            term = self.either()
-            if self.take() != ")":
-                self.fail("a parenthesis is not closed")
-            return ("group", term)
-        if token in ("0", "1"):
-            return ("constant", int(token))
-        if re.fullmatch(r"[A-Za-z_]\w*", token):
-            return ("name", token)
-        self.fail(f"unexpected '{token}'")
-
-    def _names(self, term):
-        kind, body = term
-        if kind == "name":
-            return {body}
-        if kind == "constant":
-            return set()
-        if kind in ("not", "group"):
-            return self._names(body)
-        return set().union(*(self._names(inner) for inner in body))
-
-    def value(self, inputs, term=None):
-        kind, body = self.tree if term is None else term
-        if kind == "name":
-            return inputs[body]
-        if kind == "constant":
-            return body
-        if kind == "group":
-            return self.value(inputs, body)
-        if kind == "not":
-            return 1 - self.value(inputs, body)
-        values = [self.value(inputs, inner) for inner in body]
-        if kind == "and":
-            return int(all(values))
-        if kind == "or":
-            return int(any(values))
-        return sum(values) % 2
-
-
-def states(inputs):
-    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-
-
-def depends(expression, inputs):
-    """Inputs whose change moves the output in some state of the others."""
-    return [name for name in inputs
-            if any(expression.value(state) != expression.value({**state, name: 1 - state[name]})
-                   for state in states(inputs))]
-
 
 def shown(text):
     text = text.strip()
@@ -534,18 +418,6 @@ def read_cdl(path, cell):
     return pins, count
 
 
-def read_assigns(path, cell, outputs):
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: no Verilog model of {cell}") from None
-    assigns = dict(re.findall(r"^\s*assign\s+(\w+)\s*=\s*([^;]+);", text, re.M))
-    missing = [output for output in outputs if output not in assigns]
-    if missing:
-        raise DatasheetError(f"{path}: no continuous assignment of {', '.join(missing)}")
-    return assigns
-
-
 # LIBERTY
 
 @dataclass
@@ -600,14 +472,14 @@ class Libraries:
             self.loaded[path] = (library, corner)
         return path, *self.loaded[path]
 
-    def timing(self, name, cell):
+    def timing(self, name, cell, model):
         path, library, corner = self.library(name)
         try:
-            return self._timing(path, library, corner, cell)
+            return self._timing(path, library, corner, cell, model)
         except SpecifyError as error:
             raise DatasheetError(str(error)) from None
 
-    def _timing(self, path, library, corner, cell):
+    def _timing(self, path, library, corner, cell, model):
         groups = [group for group in library.children("cell") if group.names[:1] == [cell]]
         if len(groups) != 1:
             raise DatasheetError(f"{path}: {'no' if not groups else len(groups)} cell {cell}")
@@ -631,12 +503,14 @@ class Libraries:
             if not text:
                 raise DatasheetError(f"{path}:{pin.line}: {cell} {output} has no function")
             where = f"{path}:{pin.line}: {cell} {output}"
-            expression = Expression(text, where)
-            unknown = [name for name in expression.names if name not in inputs]
-            if unknown:
-                raise DatasheetError(f"{where}: the function names {', '.join(unknown)}, not an input of the cell")
+            if output not in model.outputs:
+                raise DatasheetError(f"{where}: the Verilog model has no output {output}")
+            # the characteriser writes the model's expression, so any other text is a Liberty out of step
+            if text != model.liberty_function(output):
+                raise DatasheetError(f"{where}: the function {text} differs from the model's "
+                                     f"{model.liberty_function(output)}")
             functions[output] = text
-            implied = depends(expression, inputs)
+            implied = [name for name in model.inputs if model.sense(name, output)]
             for timing in pin.children("timing"):
                 for related in (timing.value("related_pin") or "").split():
                     if related not in implied:
@@ -658,17 +532,18 @@ class Libraries:
                                 (point["rise_transition"], point["fall_transition"]),
                                 (point["rise_power"], point["fall_power"])))
 
+        # the characteriser names each state A&!B&..., every input in pin order
+        named = {"&".join(name if level else f"!{name}" for name, level in state.items()): state
+                 for state in model.states(inputs)}
         leakage = []
         for entry in group.children("leakage_power"):
             when = entry.value("when")
             if not when:
                 raise DatasheetError(f"{path}:{entry.line}: {cell} leakage_power has no when")
-            state = Expression(when, f"{path}:{entry.line}: {cell} leakage_power")
-            matches = [bits for bits in states(inputs) if state.value(bits)]
-            if len(matches) != 1:
+            if when not in named:
                 raise DatasheetError(f"{path}:{entry.line}: {cell} leakage state '{when}' does not name "
                                      "one state of every input")
-            leakage.append(("".join(str(matches[0][name]) for name in inputs),
+            leakage.append(("".join(str(named[when][name]) for name in inputs),
                             number(entry.value("value"), path, entry.line, f"{cell} leakage '{when}'")))
         if not leakage:
             raise DatasheetError(f"{path}:{group.line}: {cell} has no leakage_power states")
@@ -781,13 +656,12 @@ def place(pin, lef):
     return "; ".join(parts)
 
 
-def truth_table(inputs, expressions):
-    outputs = list(expressions)
+def truth_table(inputs, model, outputs):
     header = " ".join(inputs) + " | " + " ".join(outputs)
     lines = []
-    for state in states(inputs):
+    for state in model.states(inputs):
         bits = " ".join(str(state[name]).center(len(name)) for name in inputs)
-        values = " ".join(str(expressions[name].value(state)).center(len(name)) for name in outputs)
+        values = " ".join(str(model.value(name, state)).center(len(name)) for name in outputs)
         lines.append(f"{bits} | {values}".rstrip())
     rule = re.sub(r"[^|]", "-", header).replace("|", "+")
     # three inputs fold into two halves side by side
@@ -815,7 +689,7 @@ class Cell:
     lef: Lef
     transistors: int
     corners: list           # Timing of each Liberty that holds the cell, the typical first
-    expressions: dict       # output -> Expression of its Liberty function
+    model: models.Cell      # functions of the Verilog model, as the characteriser reads them
 
     @property
     def typical(self):
@@ -823,24 +697,28 @@ class Cell:
 
     @property
     def outputs(self):
-        return list(self.expressions)
+        return list(self.typical.functions)
 
 
 def read_cell(cell, root, libraries):
     lef = read_lef(root / "lef" / f"{cell}.lef", cell)
     cdl_pins, transistors = read_cdl(root / "cells" / cell / f"{cell}.cdl", cell)
-    corners = [libraries.timing(name, cell) for name, cells in LIBERTY if cell in cells]
+    try:
+        model = models.read(cell, root)
+    except ConfigError as error:
+        raise DatasheetError(str(error)) from None
+    corners = [libraries.timing(name, cell, model) for name, cells in LIBERTY if cell in cells]
     typical = corners[0]
-    for timing in corners[1:]:
-        if timing.inputs != typical.inputs or timing.functions != typical.functions:
-            raise DatasheetError(f"{timing.path}: {cell} has other pins or functions than in {typical.path}")
-    expressions = {output: Expression(text, f"{typical.path}: {cell} {output}")
-                   for output, text in typical.functions.items()}
-    outputs = list(expressions)
+    outputs = list(typical.functions)
+    for timing in corners:
+        if sorted(timing.inputs) != sorted(model.inputs) or sorted(timing.functions) != sorted(model.outputs):
+            raise DatasheetError(f"{timing.path}: {cell} has pins {', '.join(timing.inputs + list(timing.functions))}, "
+                                 f"and the model {', '.join(model.inputs + model.outputs)}")
+        if timing.inputs != typical.inputs:
+            raise DatasheetError(f"{timing.path}: {cell} orders its pins unlike {typical.path}")
 
     # VIEWS AGREE
     verilog = root / "cells" / cell / f"{cell}.v"
-    assigns = read_assigns(verilog, cell, outputs)
     try:
         ports = rtlcheck.ports(verilog, cell)
     except rtlcheck.RtlError as error:
@@ -848,15 +726,6 @@ def read_cell(cell, root, libraries):
     signals = typical.inputs + outputs
     if sorted(ports) != sorted(signals):
         raise DatasheetError(f"{verilog}: ports {', '.join(ports)}, and the Liberty pins are {', '.join(signals)}")
-    for output in outputs:
-        model = Expression(assigns[output], f"{verilog}: {output}")
-        if any(name not in typical.inputs for name in model.names):
-            raise DatasheetError(f"{verilog}: {output} reads {', '.join(model.names)}, "
-                                 f"and the Liberty inputs are {', '.join(typical.inputs)}")
-        for state in states(typical.inputs):
-            if model.value(state) != expressions[output].value(state):
-                raise DatasheetError(f"{verilog}: {output} differs from the Liberty function at "
-                                     + " ".join(f"{name}={value}" for name, value in state.items()))
     lef_names = [pin.name for pin in lef.pins]
     if sorted(cdl_pins) != sorted(lef_names):
         raise DatasheetError(f"{cell}: the CDL pins are {', '.join(cdl_pins)} and the LEF pins {', '.join(lef_names)}")
@@ -867,7 +736,7 @@ def read_cell(cell, root, libraries):
         if pin.direction != expected:
             raise DatasheetError(f"{cell}: LEF pin {pin.name} is {pin.direction or 'undirected'}, "
                                  f"the Liberty gives {expected or 'no such pin'}")
-    return Cell(cell, lef, transistors, corners, expressions)
+    return Cell(cell, lef, transistors, corners, model)
 
 
 def introduction(cell, figures):
@@ -893,7 +762,7 @@ def function_lines(cell):
                             "where the LEF places it::"), ""]
     supplies = ", ".join(pin.name for pin in cell.lef.pins if pin.use in ("POWER", "GROUND"))
     left = symbol(cell.name, cell.lef, supplies)
-    right = truth_table(cell.typical.inputs, cell.expressions)
+    right = truth_table(cell.typical.inputs, cell.model, cell.outputs)
     margin = max(len(line) for line in left) + 6
     for number in range(max(len(left), len(right))):
         first = left[number] if number < len(left) else ""

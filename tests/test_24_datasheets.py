@@ -87,17 +87,20 @@ def test_missing_schematic_fails(tmp_path):
         lsbuf_page(tmp_path, **{f"cells/{LSBUF}/{LSBUF}.cdl": None})
 
 
-def test_model_that_differs_from_the_liberty_fails(tmp_path):
+def model_page(tmp_path, assign):
     model = tmp_path / "model.v"
-    model.write_text((ROOT / f"cells/{LSBUF}/{LSBUF}.v").read_text().replace("assign X = A;", "assign X = ~A;"))
-    with pytest.raises(DatasheetError, match="X differs from the Liberty function at A=0"):
-        lsbuf_page(tmp_path / "views", **{f"cells/{LSBUF}/{LSBUF}.v": model})
+    model.write_text((ROOT / f"cells/{LSBUF}/{LSBUF}.v").read_text().replace("assign X = A;", assign))
+    return lsbuf_page(tmp_path / "views", **{f"cells/{LSBUF}/{LSBUF}.v": model})
 
 
-def test_function_that_mixes_xor_without_parentheses_fails():
-    with pytest.raises(DatasheetError, match="mixes"):
-        datasheet.Expression("A ^ B & CIN", "case")
-    assert datasheet.Expression("(A ^ B) & CIN", "case").value({"A": 1, "B": 0, "CIN": 1}) == 1
+def test_model_that_differs_from_the_liberty_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"function \(A\) differs from the model's \(!A\)"):
+        model_page(tmp_path, "assign X = ~A;")
+
+
+def test_model_that_reads_no_input_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="names VDD, which are not inputs"):
+        model_page(tmp_path, "assign X = A & VDD;")
 
 
 # FIGURES TABLE

@@ -138,7 +138,7 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 
 The Liberty arcs carry no `when`, so the rise and fall of a non-unate arc may come from different side states, and the mismatch of such an arc can exceed that of any single input change (CIN to S of daslice_afa6 reads 0.660 at tt). The mismatch of an output, between its slowest rise and slowest fall over all its arcs, is the figure that the slices bench measures, and the pages print the two side by side.
 
-The Liberty function must agree with the Verilog model, and every arc that the function needs must be in the Liberty with its internal power. The generator stops with the file and line on a missing view, a missing arc, a table that is short or holds something other than numbers, and a figure that the table of signoff's figures lacks or holds garbled.
+The functions come from the Verilog model through the characteriser's own reader (`daslice/characterize/cells.py`), and each Liberty function must be the text that the characteriser writes from it. Every arc that the function needs must be in the Liberty with its internal power. The generator stops with the file and line on a missing view, a missing arc, a table that is short or holds something other than numbers, and a figure that the table of signoff's figures lacks or holds garbled.
 
 Signoff empties its report.json at every run, so a clean clone has none when the pages are built. `python -m daslice.datasheet figures` copies the figures that the pages need from `build/signoff/daslice/report.json` and `build/signoff/daslice_low/report.json` into the table, each with the corner that the spec check printed for it. It checks that every committed file the runs read equals its copy at the commit given with `--run` (HEAD by default), and names that commit in the table's first line. The committed table holds the runs of `make test` at a26dd5b. Note that report.json gives a stretch row at tt and a bounded row at its worst corner, so signoff's slice mismatch is printed at tt only. After a change that moves signoff's figures, the table must be written again from fresh runs of both configurations before `make views`. `make test` runs `make datasheet_check` after both signoff runs (`python -m daslice.datasheet current`), which fails when a figure of the new runs differs from the table by more than 1%, or by more than a floor in its unit (0.5 ps, 0.5 fJ, 0.05 nA, 1 mV, 0.002 for a ratio) that keeps solver noise on near-zero figures from failing it. Signoff's rebuilt check holds the committed pages to the built ones, and `tests/test_24_datasheets.py` holds them to the page limit.
 
