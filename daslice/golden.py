@@ -209,6 +209,19 @@ def carries(name, nab, a, b, cin=0, width=WIDTH, tables=None):
     return np.stack(result, axis=-1)
 
 
+def propagates(name, nab, a, b, width=WIDTH, tables=None):
+    """Whether each bit's carry out follows its carry-in at these operands, last axis from bit 0."""
+    rows = np.array((tables or TABLES)[name])
+    exact_rows = np.array(TABLES["CMA"])
+    a, b = np.asarray(a, dtype=np.int64), np.asarray(b, dtype=np.int64)
+    result = []
+    for bit in range(width):
+        table = rows if bit < nab else exact_rows
+        index = (a >> bit & 1) * 4 + (b >> bit & 1) * 2
+        result.append(table[index, 0] != table[index + 1, 0])
+    return np.stack(result, axis=-1)
+
+
 def pins(width=WIDTH):
     """(name, place in the state word, bit) of every input, CIN first and then A before B bit by bit.
 
@@ -243,6 +256,64 @@ def longest_chain(name, nab, width=WIDTH, tables=None):
     return Chain(pin, bit, length, state(low), state(high))
 
 
+@dataclass(frozen=True)
+class Change:
+    phase: str                             # the bench's name of the edge: path_..., search_skew or search_settle
+    before: "Vector"
+    after: "Vector"
+
+
+def longest_path(name, nab, cin, rising, both, highest=False, width=WIDTH, tables=None):
+    """The change with CIN held at cin that toggles the most consecutive carries, started by one operand bit.
+
+    With both, the other operand changes too, in every bit from the start to the one below the top, so both
+    operands change at once and the top sum still follows its carry-in. rising gives the first carry's
+    direction. A tie goes to the operand pin that comes first in pins(), and then to the lowest start word, or
+    with highest to the highest, which in the exact part has the other operand high where the carries propagate.
+    Returns (Change, length), or None where no such change toggles a carry."""
+    mask = (1 << width) - 1
+    operands = np.arange(1 << (2 * width), dtype=np.int64)
+    carry = carries(name, nab, operands & mask, operands >> width & mask, cin, width, tables)
+    follows = propagates(name, nab, operands & mask, operands >> width & mask, width, tables)
+    best = None
+    for pin, place, bit in pins(width)[1:]:
+        other = width if place < width else 0
+        flips = 1 << place
+        if both:
+            flips |= sum(1 << (other + k) for k in range(bit, width - 1))
+            if flips == 1 << place:
+                continue
+        changed = operands ^ flips
+        # above the start each carry must follow its carry-in in the new state, so that it ripples
+        toggled = (carry[:, bit:] != carry[changed, bit:]) & (follows[changed, bit:] | (np.arange(bit, width) == bit))
+        length = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+        length[carry[:, bit] == (1 if rising else 0)] = 0
+        start = len(length) - 1 - int(np.argmax(length[::-1])) if highest else int(np.argmax(length))
+        if length[start] and (best is None or length[start] > best[0]):
+            best = int(length[start]), start, int(changed[start])
+    if best is None:
+        return None
+    length, first, second = best
+    phase = f"path_cin{cin}{'_both' if both else ''}_{'rise' if rising else 'fall'}{'_high' if highest else ''}"
+    vector = lambda word: Vector(word & mask, word >> width & mask, cin)
+    return Change(phase, vector(first), vector(second)), length
+
+
+def longest_paths(name, nab, width=WIDTH, tables=None):
+    """The bench's longest-path changes: with CIN held at 1 and then at 0, one operand bit changing and then both
+    operands at once, from the lowest and then the highest start word, carries falling and then rising. A change
+    found twice is kept once."""
+    found = []
+    for cin in (1, 0):
+        for both in (False, True):
+            for highest in (False, True):
+                for rising in (False, True):
+                    path = longest_path(name, nab, cin, rising, both, highest, width, tables)
+                    if path and (path[0].before, path[0].after) not in [(old.before, old.after) for old in found]:
+                        found.append(path[0])
+    return tuple(found)
+
+
 def outputs(name, nab, a, b, cin):
     """Levels of S[0] to S[7] and COUT from the golden model, by port name."""
     result = int(ripple(name, nab, a, b, cin))
@@ -254,13 +325,16 @@ def outputs(name, nab, a, b, cin):
 # COLUMN BENCH VECTORS
 # The column bench applies, in this order: the row vectors, which put every slice through each (A, B, carry-in)
 # row it can reach with the carry-in that the adder itself produces there; the longest-chain change with its
-# carries rising and then falling; for a dual-supply column, ISO high through the isolated vectors and the two
-# held vectors of the VDDL-off phase, then ISO low again; and last the random additions for energy. The row
-# vectors are also the held vectors of the static-current readings, with ISO low.
+# carries rising and then falling; the longest paths with CIN held; the changes of largest predicted sum skew and
+# settle that daslice.timeline picks with the Liberty's delays; for a dual-supply column, ISO high through the
+# isolated vectors and the two held vectors of the VDDL-off phase, then ISO low again; and last the random
+# additions for energy. The row vectors are also the held vectors of the static-current readings, with ISO low.
 
 BENCH_SEED = 20260601                      # seed of the random additions; fixed, so every run sees the same adds
 RANDOM_ADDS = 64
 ISOLATED_VECTORS = 8
+RAMP_NS = 0.05                             # 0 to 100% of the swing, every input
+LOAD_FF = 5.0                              # on every output
 
 
 @dataclass(frozen=True)
@@ -273,6 +347,11 @@ class Vector:
     def word(self, width=WIDTH):
         return self.a | self.b << width | self.cin << 2 * width
 
+    @classmethod
+    def of(cls, word, width=WIDTH):
+        mask = (1 << width) - 1
+        return cls(word & mask, word >> width & mask, word >> 2 * width & 1)
+
 
 @dataclass(frozen=True)
 class BenchVectors:
@@ -282,6 +361,8 @@ class BenchVectors:
     rows: tuple                            # ISO low; also the held vectors of the static readings
     unreachable: tuple                     # (bit, row) that no input reaches, row = 4 A + 2 B + carry-in
     chain: Chain
+    paths: tuple                           # Change: the longest paths with CIN held (longest_paths)
+    searched: tuple                        # Change: the search's picks of largest predicted skew and settle
     isolated: tuple                        # ISO high; empty for a single-supply column
     held: tuple                            # ISO high, all zeros and all ones, for the VDDL-off phase
     recovery: tuple                        # ISO low again, the held vectors once more, after VDDL returns
@@ -292,6 +373,11 @@ class BenchVectors:
         low, high = (Vector(*state) for state in self.chain.rising())
         sequence = [("rows", vector) for vector in self.rows]
         sequence += [("chain", low), ("chain_rise", high), ("chain_fall", low)]
+        for change in (*self.paths, *self.searched):
+            # a change that starts where the last one ended needs no vector of its own to start from
+            if sequence[-1][1] != change.before:
+                sequence.append(("path" if change.phase.startswith("path") else "search", change.before))
+            sequence.append((change.phase, change.after))
         sequence += [("isolated", vector) for vector in self.isolated]
         sequence += [("held", vector) for vector in self.held]
         sequence += [("recovery", vector) for vector in self.recovery]
@@ -338,18 +424,37 @@ def row_vectors(name, nab, width=WIDTH, tables=None):
 @functools.lru_cache(maxsize=None)
 def _shipped_cover(name, nab):
     # a dual column and its nominal twin share these, and each takes about half a second
-    return (*row_vectors(name, nab), longest_chain(name, nab))
+    return (*row_vectors(name, nab), longest_chain(name, nab), longest_paths(name, nab))
 
 
-def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None):
-    """The column bench's vectors for the adder name in the nab low bits of the 8-bit column."""
+@functools.lru_cache(maxsize=None)
+def _shipped_search(name, nab, dual):
+    from daslice import timeline    # it reads the Liberty and the column's cells, and imports this module
+
+    rows, _, chain, paths = _shipped_cover(name, nab)
+    applied = [(Vector(*chain.low), Vector(*chain.high)), *((change.before, change.after) for change in paths)]
+    try:
+        return timeline.search(name, nab, dual, applied)
+    except timeline.TimelineError as error:
+        raise ModelError(f"search of {name} at NAB {nab}: {error}") from None
+
+
+def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None, searched=None):
+    """The column bench's vectors for the adder name in the nab low bits of the 8-bit column.
+
+    searched replaces the search's picks, which a made-up table must give, as it has no column to search."""
     if dual and nab == 0:
         raise ModelError("a column without approximate bits has no second supply")
     if tables is None:
-        rows, unreachable, chain = _shipped_cover(name, nab)
+        rows, unreachable, chain, paths = _shipped_cover(name, nab)
     else:
         rows, unreachable = row_vectors(name, nab, tables=tables)
         chain = longest_chain(name, nab, tables=tables)
+        paths = longest_paths(name, nab, tables=tables)
+    if searched is None:
+        if tables is not None:
+            raise ModelError("a made-up table has no column to search; give the searched changes")
+        searched = _shipped_search(name, nab, dual)
     mask = (1 << WIDTH) - 1
     isolated, held, recovery = (), (), ()
     if dual:
@@ -360,7 +465,8 @@ def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None):
         recovery = (Vector(0, 0, 0), Vector(mask, mask, 1))
     draw = np.random.default_rng(seed).integers(0, 1 << WIDTH, size=(RANDOM_ADDS, 2))
     random = tuple(Vector(int(a), int(b), 0) for a, b in draw)
-    return BenchVectors(name, nab, dual, rows, unreachable, chain, isolated, held, recovery, random)
+    return BenchVectors(name, nab, dual, rows, unreachable, chain, paths, tuple(searched), isolated, held, recovery,
+                        random)
 
 
 def operands():

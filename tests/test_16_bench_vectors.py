@@ -92,7 +92,9 @@ def test_the_bench_sequence_of_a_dual_column():
 def test_a_single_supply_column_has_no_isolated_or_held_vectors():
     vectors = golden.bench_vectors("AFA6", 4, dual=False)
     assert vectors.isolated == vectors.held == vectors.recovery == ()
-    assert {phase for phase, _ in vectors.timed()} == {"rows", "chain", "chain_rise", "chain_fall", "random"}
+    changes = {change.phase for change in (*vectors.paths, *vectors.searched)}
+    assert {phase for phase, _ in vectors.timed()} == {"rows", "chain", "chain_rise", "chain_fall", "path", "search",
+                                                       "random"} | changes
     with pytest.raises(ModelError, match="no second supply"):
         golden.bench_vectors("CMA", 0, dual=True)
 

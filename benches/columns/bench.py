@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Column bench: the extracted column in one ngspice session per corner, judged against the golden model.
-
-Under signoff it reads the SIGNOFF_ variables of a command bench; outside it, --netlist and --corner run the same
-deck on any netlist with the kit's models.
-"""
 import argparse
 import os
 import re
@@ -25,8 +20,8 @@ from daslice.characterize.measure import MeasureError, read_data  # noqa: E402
 from settle import SettleError, last_crossing, node, ports_of  # noqa: E402
 
 PERIOD_NS = 10.0                   # each timed vector; the slowest extracted column settles in 5.9 ns at ss
-RAMP_NS = 0.05                     # 0 to 100% of the swing, every input
-LOAD_FF = 5.0                      # on every output
+RAMP_NS = golden.RAMP_NS           # 0 to 100% of the swing, every input
+LOAD_FF = golden.LOAD_FF           # on every output
 STROBE_NS = 0.05                   # a vector is strobed this long before the next event
 SETTLED = 0.1                      # share of VDD an output may lie from its golden rail at a strobe
 HOLD_US = 2.0                      # each held vector of the VDDL-off phase, VDDL on, and all zeros with it off
@@ -358,6 +353,10 @@ def figures(name, vectors, run_events, stop, data, static, vdd, vddl, outputs):
     for edge in edges:
         if edge.phase in ("chain_rise", "chain_fall") and edge.settle_ps is not None:
             result[f"{edge.phase}_ps"] = edge.settle_ps
+    chain_skews = [edge.skew_ps for edge in edges if edge.phase in ("chain_rise", "chain_fall")
+                   and edge.skew_ps is not None]
+    if chain_skews:
+        result["chain_skew_ps"] = max(chain_skews)
     result["static_na"] = max(abs(from_vdd) + abs(from_vddl) for from_vdd, from_vddl in static) * 1e9
     total, from_vdd, from_vddl = energy(run_events, stop, data, vdd, vddl, vectors.dual)
     result["energy_fj"] = total * 1e15

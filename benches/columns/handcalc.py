@@ -12,10 +12,8 @@ sys.path.insert(0, str(ROOT))
 from daslice import column as columns  # noqa: E402
 from daslice import golden  # noqa: E402
 from daslice import rules as rule_table  # noqa: E402
-from daslice.characterize import cells as cell_views  # noqa: E402
-from daslice.characterize import specify  # noqa: E402
-from daslice.characterize.config import ConfigError  # noqa: E402
-from daslice.characterize.deck import SLEW_LOWER, SLEW_UPPER  # noqa: E402
+from daslice import timeline  # noqa: E402
+from daslice.timeline import CORNERS, INPUT_SLEW_NS, SHARED, Liberty, value  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
@@ -23,24 +21,14 @@ sys.path.insert(0, str(HERE))
 import results as bench_results  # noqa: E402
 from bench import LOAD_FF, PERIOD_NS, RAMP_NS  # noqa: E402
 
-INPUT_SLEW_NS = RAMP_NS * (SLEW_UPPER - SLEW_LOWER)
-
-LIBRARIES = ROOT / "lib"
-CORNERS = {                        # VDD Liberty, VDDL Liberty of the approximate slices
-    "tt_025C_1v80": (LIBRARIES / "daslice__tt_025C_1v80.lib", LIBRARIES / "daslice_low__tt_025C_1v20.lib"),
-    "ss_100C_1v60": (LIBRARIES / "daslice__ss_100C_1v60.lib", LIBRARIES / "daslice_low__ss_100C_1v08.lib"),
-}
-UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1nW", "capacitive_load_unit": "1 pf"}
-SHARED = "VDD and VDDL"            # the level shifter's own energy, which its Liberty does not split
+# The Liberty reader, the column's instances and the corners' Liberty are daslice.timeline's, which the bench's
+# search for its worst changes shares; its errors are this module's.
+HandcalcError = timeline.TimelineError
 
 # Bench figure over hand figure. The logic count of energy leaves out glitches and wiring, which only add to the
 # bench's figure, so its band starts at 1.
 SKEW_BAND = (0.97, 1.03)
 ENERGY_BAND = (1.0, 1.8)
-
-
-class HandcalcError(Exception):
-    pass
 
 
 def check(label, bench, hand, band):
@@ -51,114 +39,6 @@ def check(label, bench, hand, band):
     if not band[0] <= ratio <= band[1]:
         return f"{label}: bench {bench:.6g} over hand {hand:.6g} is {ratio:.3f}, outside {band[0]} to {band[1]}"
     return None
-
-
-# LIBERTY
-
-class Liberty:
-    def __init__(self, path):
-        self.path = Path(path)
-        try:
-            self.library = specify.parse(self.path)
-        except specify.SpecifyError as error:
-            raise HandcalcError(str(error)) from None
-        for name, expected in UNITS.items():
-            values, line = self.library.attributes.get(name, ([], self.library.line))
-            found = " ".join(value.strip() for value in values).lower()
-            if found != expected.lower():
-                raise HandcalcError(f"{self.path}:{line}: {name} is '{found}', not {expected}")
-        try:
-            self.voltage = float(self.library.value("nom_voltage"))
-        except (TypeError, ValueError):
-            raise HandcalcError(f"{self.path}: no nom_voltage") from None
-        self.cells = {group.names[0]: group for group in self.library.children("cell") if group.names}
-        self._tables = {}
-
-    def cell(self, name):
-        try:
-            return self.cells[name]
-        except KeyError:
-            raise HandcalcError(f"{self.path}: no cell {name}") from None
-
-    def pin(self, cell, name):
-        for group in self.cell(cell).children("pin"):
-            if name in group.names:
-                return group
-        raise HandcalcError(f"{self.path}: {cell} has no pin {name}")
-
-    def capacitance(self, cell, name):
-        """pF"""
-        pin = self.pin(cell, name)
-        try:
-            return float(pin.value("capacitance"))
-        except (TypeError, ValueError):
-            raise HandcalcError(f"{self.path}:{pin.line}: {cell} pin {name} has no capacitance") from None
-
-    def power_pin(self, cell, name):
-        pin = self.pin(cell, name)
-        power = pin.value("related_power_pin")
-        if not power:
-            raise HandcalcError(f"{self.path}:{pin.line}: {cell} pin {name} has no related_power_pin")
-        return power
-
-    def timing(self, cell, related, output):
-        names = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-        return self._read(("timing", cell, related, output), lambda: specify.timing_tables(
-            self.library, self.path, cell, related, output, names), f"no timing arc from {related} to {output}")
-
-    def energy(self, cell, output, related):
-        return self._read(("energy", cell, output, related), lambda: specify.power_tables(
-            self.library, self.path, cell, output, related), f"no internal power of {output} from {related}")
-
-    def input_energy(self, cell, pin):
-        """The pin's own internal power, for edges that move no output, or None where the Liberty has none."""
-        self.pin(cell, pin)
-        return self._read(("input", cell, pin), lambda: specify.power_tables(self.library, self.path, cell, pin),
-                          None)
-
-    def _read(self, key, reader, missing):
-        if key not in self._tables:
-            try:
-                self._tables[key] = reader()
-            except specify.SpecifyError as error:
-                raise HandcalcError(str(error)) from None
-        if self._tables[key] is None and missing:
-            raise HandcalcError(f"{self.path}: {key[1]} has {missing}")
-        return self._tables[key]
-
-    def leakage(self, cell, inputs):
-        """{input levels in the order of inputs: nW} over every input state."""
-        power = {}
-        for group in self.cell(cell).children("leakage_power"):
-            when, value = group.value("when"), group.value("value")
-            levels = {}
-            for term in (when or "").split("&"):
-                term = term.strip()
-                levels[term.lstrip("!")] = 0 if term.startswith("!") else 1
-            if sorted(levels) != sorted(inputs):
-                raise HandcalcError(f"{self.path}:{group.line}: {cell} leakage when '{when}' does not name "
-                                    f"exactly {', '.join(inputs)}")
-            try:
-                power[tuple(levels[name] for name in inputs)] = float(value)
-            except (TypeError, ValueError):
-                raise HandcalcError(f"{self.path}:{group.line}: {cell} leakage when '{when}' has no value") from None
-        if len(power) != 2 ** len(inputs):
-            raise HandcalcError(f"{self.path}: {cell} has leakage for {len(power)} of {2 ** len(inputs)} input states")
-        return power
-
-
-def value(table, slew, load, where):
-    """A table at an input slew (ns) and output load (pF)."""
-    point = {"input_net_transition": slew, "total_output_net_capacitance": load}
-    for variable, index in table.axes:
-        # An output that drives nothing, such as the unused carry of an AFA5 slice, is read at the grid's
-        # smallest load because the tables stop there.
-        if variable == "total_output_net_capacitance" and load < index[0]:
-            point[variable] = index[0]
-    try:
-        return specify.lookup(table, point)
-    except ValueError as error:
-        raise HandcalcError(f"{where}: {error}") from None
 
 
 # SUM SKEW OF THE EXACT COLUMN
@@ -275,49 +155,8 @@ def net_levels(vectors, layout, vector):
     return level
 
 
-class _Column:
-    """The instances of a column with their cells, Liberty, supplies and loads at a corner."""
-
-    def __init__(self, col, libraries, rules):
-        main_path, low_path = libraries
-        main = Liberty(main_path)
-        low = Liberty(low_path) if col.dual else None
-        self.volts = {"VDD": main.voltage, "VDDL": low.voltage if low else None}
-        self.layout, _ = columns.rows(col, rules)
-        self.instances = [instance for row in self.layout for instance in row.instances if not instance.grids]
-        self.views, self.libraries, self.supplies = {}, {}, {}
-        try:
-            for instance in self.instances:
-                if instance.cell not in self.views:
-                    self.views[instance.cell] = cell_views.read(instance.cell)
-        except ConfigError as error:
-            raise HandcalcError(str(error)) from None
-        for instance in self.instances:
-            cell = self.views[instance.cell]
-            rails = sorted({instance.nets[power] for power in cell.powers})
-            self.libraries[instance.name] = low if cell.powers == ("VDD",) and rails == ["VDDL"] else main
-            self.supplies[instance.name] = rails[0] if len(rails) == 1 else SHARED
-        self.driven, self.fanout, self.loads = {}, defaultdict(list), defaultdict(float)
-        for instance in self.instances:
-            cell, liberty = self.views[instance.cell], self.libraries[instance.name]
-            for pin in cell.outputs:
-                self.driven[instance.nets[pin]] = instance
-            for pin in cell.inputs:
-                self.fanout[instance.nets[pin]].append((instance, pin))
-                self.loads[instance.nets[pin]] += liberty.capacitance(instance.cell, pin)
-        for port, direction in col.ports:
-            if direction == "O":
-                self.loads[port] += LOAD_FF * 1e-3
-        self._senses = {}
-
-    def moves(self, instance, pin, output):
-        key = instance.cell, pin, output
-        if key not in self._senses:
-            self._senses[key] = self.views[instance.cell].sense(pin, output) is not None
-        return self._senses[key]
-
-    def where(self, instance):
-        return f"{self.libraries[instance.name].path}: {instance.name} ({instance.cell})"
+class _Column(timeline.Column):
+    """The instances of a column with their cells, Liberty, supplies and loads at a corner, priced."""
 
     def price_output(self, result, instance, output, rising, causes):
         """Adds one output transition, priced by the mean over causes [(pin, input slew)]; returns its slew."""

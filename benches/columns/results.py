@@ -21,6 +21,7 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60")
 FIGURES = {
     "output_errors": "errors",
     "sum_skew_ps": "skew",
+    "chain_skew_ps": "chain_skew",
     "settle_ps": "settle",
     "energy_fj": "energy",
     "static_na": "static",
@@ -160,13 +161,14 @@ def document(rows, runs):
         *[f"- ``{config}``: {run}" for config, run in runs.items()],
         "",
     ]
-    header = ("Column", "Corner", "Errors", "Skew (ps)", "Settle (ps)", "Energy (fJ)", "Static (nA)",
-              "VDDL off (nA)", "Peak (nA)")
+    header = ("Column", "Corner", "Errors", "Skew (ps)", "Chain skew (ps)", "Settle (ps)", "Energy (fJ)",
+              "Static (nA)", "VDDL off (nA)", "Peak (nA)")
     cells = []
     for row in rows:
         short = lambda key, digits: "-" if row[key] == "" else f"{float(row[key]):.{digits}f}"
         cells.append((row["column"], row["corner"].split("_")[0], f"{float(row['output_errors']):.0f}",
-                      short("sum_skew_ps", 0), short("settle_ps", 0), short("energy_fj", 1),
+                      short("sum_skew_ps", 0), short("chain_skew_ps", 0), short("settle_ps", 0),
+                      short("energy_fj", 1),
                       short("static_na", 1), short("vddl_off_added_na", 2), short("vddl_off_peak_na", 2)))
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *cells)]
     rule = " ".join("=" * width for width in widths)
