@@ -372,7 +372,7 @@ def search(name, nab, dual, applied=(), corners=None, rules=None, picks=SEARCH_P
         raise TimelineError(str(error)) from None
     if name != "CMA" and not nab:
         raise TimelineError(f"the exact column has no {name} bits")
-    before, after = candidates() if pairs is None else (np.asarray(side, dtype=np.int64) for side in zip(*pairs))
+    before, after = candidates() if pairs is None else _words(pairs)
     rules = rules or rule_table.load()
     skip = _indices(before, after, {(first.word(), second.word()) for first, second in applied})
     found, keys = [], set()
@@ -385,6 +385,16 @@ def search(name, nab, dual, applied=(), corners=None, rules=None, picks=SEARCH_P
                     keys.add(key)
                     found.append(golden.Change(phase, golden.Vector.of(key[0]), golden.Vector.of(key[1])))
     return tuple(found)
+
+
+def _words(pairs):
+    """(before, after) arrays of candidate (before, after) state words; anything but pairs of integers fails."""
+    pairs = list(pairs)
+    if not pairs or any(not isinstance(pair, (tuple, list)) or len(pair) != 2
+                        or any(isinstance(word, bool) or not isinstance(word, (int, np.integer)) for word in pair)
+                        for pair in pairs):
+        raise TimelineError(f"garbled candidate among {pairs[:3]!r}: each must be two state words")
+    return np.array([pair[0] for pair in pairs], dtype=np.int64), np.array([pair[1] for pair in pairs], dtype=np.int64)
 
 
 def _indices(before, after, taken):

@@ -27,15 +27,44 @@ Vectors
   listed, not dropped.
 - **Longest chain.** The single-input change that toggles the most consecutive carries (``golden.longest_chain``),
   applied with the carries rising and then falling.
+- **Longest paths with CIN held** (``golden.longest_paths``). In the exact, AFA6 and AMA1 columns the longest chain
+  starts at CIN, so it never shows a chain that an operand starts. For CIN held at 1 and then at 0, the change that
+  toggles the most consecutive carries from one operand bit, each carry above the first following its carry-in in
+  the new state. It is taken first with that operand bit alone changing, and then with the other operand changing
+  too in every bit from the start to the one below the top, so that both operands change at once and the top sum
+  still follows its carry. Each is applied with its carries falling and rising. A tie goes to the pin that comes
+  first in ``golden.pins()`` and to the lowest start word, and then, for a second change, to the highest start
+  word, which in the exact bits puts the other operand high where the carries propagate. That choice matters: on
+  the extracted exact column at ss, A[0] rising with B high in bits 1 to 7 settles in 2346 ps, and with A high
+  there in 2201 ps (one ngspice run of 23 changes on the extracted netlist outside signoff, before the paths joined the
+  bench, whose deck is not kept). Every
+  column gets 16 such changes, each of them as long as its longest chain.
+- **Searched changes** (``daslice.timeline.search``). A timeline of each candidate change predicts the sum skew and
+  the settling delay from the committed Liberty, with the slices on VDDL read from ``lib/daslice_low__*.lib``.
+  Every input of the change switches at time 0 with the bench's slew. An output settles once a set of its inputs
+  that fixes its new level has settled, at the latest of those inputs' last events plus each one's delay to the
+  new level, the least over such sets (floating mode). The candidates are 16,384 start states drawn from their own
+  fixed seed, with every single-input change from each and one change to a second drawn state, which moves A, B
+  and CIN together. At tt and at ss the search picks the two changes of largest predicted sum skew and the two of
+  longest predicted settle, passing over the changes that the chain and the paths apply already. A change picked
+  twice is applied once, so a column gets 4 to 8 of them. On the CIN chain of the exact column the timeline gives
+  the hand calculation's skew exactly (``tests/test_25_timeline.py``), and on the exact column's bench changes at
+  ss it lies within 5% of the bench's settle and skew.
 - **Isolated vectors** (dual columns). ISO high through the first eight row vectors, judged against the isolated
   model (low sums 0, no carry into bit NAB).
 - **Held vectors** (dual columns). All zeros and all ones, ISO high, for the VDDL-off phase.
 - **Recovery** (dual columns). ISO low again with all zeros and then all ones, after VDDL has returned.
 - **Random additions.** 64 uniform (A, B) pairs with CIN = 0 from the fixed seed ``golden.BENCH_SEED``.
 
+The paths and the searched changes come after the chain and before the isolated vectors, each as its start vector
+and then its end vector. A start vector that the last change left standing is not applied again.
+
 ``tests/test_16_bench_vectors.py`` checks by plain enumeration on 3-bit and 4-bit columns of every kind and NAB
 that the row vectors apply every reachable row, and the chain is checked against a plain search in
-``tests/test_6_golden.py``.
+``tests/test_6_golden.py``. The same file checks by plain loops over the golden rows that every path of every
+shipped column toggles each carry of its longest chain, in the direction it names, with CIN held, and with one
+operand bit or both operands changing. ``tests/test_25_timeline.py`` checks the search's picks, the timeline
+against the hand calculation of the chain, and that a Liberty without a stage arc or a garbled candidate fails.
 
 Session
 =======
@@ -112,27 +141,29 @@ Energy of the three column types
 
 The figures here come from the runs that the results table names. VDDL does not pay off in any column. At tt and
 NAB 4 every dual-supply column uses more energy per addition than
-the exact column, and 1.45 to 1.72 times its nominal twin, which has the same approximate slices on VDD:
+the exact column, and 1.45 to 1.69 times its nominal twin, which has the same approximate slices on VDD. The
+vectors of R20 moved the single-supply columns' energy by up to 1.4%, because their random additions now start
+from the search's last vector, while the dual columns start from the recovery as before:
 
 ========= ================ ================= ================= =====================
 Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact
 ========= ================ ================= ================= =====================
-AFA4      412.3            257.0             1.60              +72.7 fJ (+21%)
-AFA5      381.7            222.4             1.72              +42.1 fJ (+12%)
-AFA6      458.1            303.0             1.51              +118.4 fJ (+35%)
-AMA1      410.5            282.5             1.45              +70.9 fJ (+21%)
-LOA       360.0            221.6             1.62              +20.4 fJ (+6%)
+AFA4      412.3            258.4             1.60              +72.5 fJ (+21%)
+AFA5      381.7            225.6             1.69              +41.9 fJ (+12%)
+AFA6      458.1            306.5             1.49              +118.2 fJ (+35%)
+AMA1      410.5            283.8             1.45              +70.7 fJ (+21%)
+LOA       360.0            222.7             1.62              +20.2 fJ (+6%)
 ========= ================ ================= ================= =====================
 
-The exact column takes 339.6 fJ. The nominal columns take 11% (AFA6) to 35% (AFA5 and LOA) less than it, so the saving
+The exact column takes 339.8 fJ. The nominal columns take 10% (AFA6) to 34% (AFA5 and LOA) less than it, so the saving
 comes from the approximate slices themselves and not from the reduced supply. The dual columns' cost does not fall
 with NAB. At NAB 1 they already take 401.1 (AFA5) to 417.5 fJ (AFA6), because even one low bit puts two level
 shifters in the column (S[0] and the carry into bit 1), and each transition of a level shifter costs about 50 fJ
 while an approximate slice on 1.20 V saves a few fJ. At ss the order is the same.
 
 This is the finding of design review case R5, now measured after extraction. The review expected +20 fJ at NAB 1
-and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. Our base is the exact column's 339.6 fJ, and the dual
-columns cost +62 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4.
+and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. Our base is the exact column's 339.8 fJ, and the dual
+columns cost +61 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4.
 
 Hand calculations
 =================
@@ -146,14 +177,34 @@ Settling delay and logic steps
 ==============================
 
 Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
-bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. In the three CI columns the
-slowest change at ss is the longest chain. Against ``benches/columns/settle.py`` on the extracted netlist, which
-steps by 1 ps, the bench reads between 1 ps shorter and 102 ps (2.1%, ama1_nab4) longer in every column but one,
-about half of it from its chgtol. For the exact column the bench gives 2205 ps against 2263 ps, because
-``settle.py`` starts each run from an operating point while the bench reaches the chain's start state through
-earlier vectors, and the charge left on the inner nodes of the mirror adders differs. The settling tables of
-``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them. afa5_nab2's step rose
-from 5.5 to 6 ns with the bench, whose 3672 ps at ss asks for 5.51 ns.
+bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. Since design review R20 the
+slowest change of every column at both corners is one of the longest paths with CIN held, and in all but two
+columns one from the highest start word (the other operand high where the carries propagate); at ss in
+ama1_nab4 it is a searched change, and in afa6_nab1 the path from the lowest start word. The longest chain is
+slowest in none. In the runs that the results table names, the CI columns moved as follows at ss:
+
+================= ================= ================= ================= ================= =========
+Column            Settle before     Settle now        Skew before       Skew now          Step (ns)
+================= ================= ================= ================= ================= =========
+exact             2204.8            2392.4            1809.2            1905.6            3.5 to 4
+afa5_nab4         3167.5            3273.7            1872.0            2520.2            5
+afa6_nab4         5940.8            6019.4            3618.7            5195.9            9 to 9.5
+================= ================= ================= ================= ================= =========
+
+The figures before are those of ``signoff run signoff/daslice.toml --only spec`` at e80a0d9, on the rows, the
+chain and the random additions alone. Over all twenty columns the settling delay at ss rose by 1.3% (ama1_nab4) to
+8.6% (afa5_nab4_nominal), and nine steps of the study rose by 0.5 ns besides the two above. The sum skew rose by up to 2.1 times
+(ama1_nab4_nominal at ss, 956 to 2015 ps). In afa5_nab1 and afa5_nab2 it now passes the locked bound of 3000 ps
+at ss (3344.6 and 3064.8 ps), which the study lists in ``signoff/pending``. The skew of the longest-chain
+change alone is ``chain_skew_ps``, the figure that ``doc/column_handcalc.rst`` sets against the Liberty.
+
+A change's settling delay depends on the vector before it, because the inner nodes of the mirror adders keep
+charge from it. Against ``benches/columns/settle.py`` on the extracted netlist, which starts each run from an
+operating point and steps by 1 ps, the bench's chain reads between 1 ps shorter and 102 ps (2.1%, ama1_nab4)
+longer in every column but one, about half of it from its chgtol, and for the exact column 2205 ps against
+2263 ps. Design review R20 gives the same change of the exact column 1515 to 1572 ps at tt after 48 different
+vectors. The settling tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every
+step to them.
 
 Planted faults
 ==============

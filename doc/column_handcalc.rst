@@ -15,13 +15,14 @@ for the approximate slices on VDDL.
 
 The bench figures below are those of the results table
 ``benches/columns/results.csv``, from ``signoff run signoff/daslice.toml --only
-spec`` at e80a0d9, and every ratio is the bench figure over the hand figure.
+spec`` at b4f7447, and every ratio is the bench figure over the hand figure.
 
 Sum skew of the exact column
 ============================
 
-The bench's worst skew comes from the longest chain, CIN changing with
-A = 255 and B = 0. Every bit propagates, so S[0] moves one CIN-to-S delay after
+The hand figure is that of the longest chain, CIN changing with A = 255 and
+B = 0, and the bench's figure beside it is ``chain_skew_ps``, the skew of the
+same change. Every bit propagates, so S[0] moves one CIN-to-S delay after
 CIN and S[7] moves after seven CIN-to-COUT delays and one more CIN-to-S delay.
 The skew is the seven carry stages plus the difference of the two CIN-to-S
 delays. The sums move against the carries.
@@ -74,8 +75,16 @@ delays. The sums move against the carries.
 
 The carries falling give the larger skew at both corners, and the bench's
 figure at tt matches the falling chain and lies 7.4% above the rising one, so
-the bench's worst vector is the chain with its carries falling. At ss the two
+the chain's worse edge is the one with its carries falling. At ss the two
 directions are 0.9% apart and the figures alone cannot say which it is.
+
+Since design review R20 the bench's worst skew, ``sum_skew_ps``, comes from
+other changes: in the exact column A[0] rising with B = 255 and CIN at 0, at
+1249 ps at tt and 1906 ps at ss. ``daslice.timeline`` predicts that change from
+the same stage delays at 1178 and 1810 ps, 5.7% and 5.0% short, because the
+Liberty's arcs carry no side state and the bench reads this change, with B high
+where the carries propagate, slower than the chain with A high there. The
+timeline gives the chain's skew exactly as the hand calculation does.
 
 The Liberty's CIN-to-S delay is the slowest over the side states of A and B,
 so it reads late for S[0] of this vector. The same excess is in S[7], and the
@@ -86,8 +95,8 @@ Energy per addition
 
 The bench's energy is the charge from VDD and VDDL over the 64 random
 additions, 10 ns apart, with 5 fF on every output. We count the same additions,
-starting from the vector before the first one (the chain's low state for the
-exact column, the last recovery vector, A = B = 255 with CIN high, for a dual
+starting from the vector before the first one (the end of the search's last
+change for the exact column, the last recovery vector, A = B = 255 with CIN high, for a dual
 column).
 
 The net levels come from the golden model. Each slice's outputs are the
@@ -131,11 +140,11 @@ energy is given apart.
      - Bench (fJ)
      - Ratio
    * - exact
-     - 143.8
-     - 78.9
-     - 222.7
-     - 339.6
-     - 1.525
+     - 143.2
+     - 78.7
+     - 222.0
+     - 339.8
+     - 1.531
    * - afa5_nab4
      - 226.9
      - 70.6
@@ -194,10 +203,10 @@ gate lies between the two.
      - Transport (fJ)
      - Bench (fJ)
    * - exact
-     - 222.7
-     - 294.1
-     - 591.5
-     - 339.6
+     - 222.0
+     - 293.4
+     - 590.8
+     - 339.8
    * - afa5_nab4
      - 297.6
      - 351.0
@@ -205,7 +214,7 @@ gate lies between the two.
      - 381.7
 
 The bench lies between the inertial and the transport count in both columns,
-so the glitches account for the gap. The inertial count leaves 13% of the
+so the glitches account for the gap. The inertial count leaves 14% of the
 exact column's bench figure and 8% of the dual column's. Other parts of that
 remainder, not computed:
 
@@ -227,7 +236,7 @@ holds each bench figure to its hand figure as a ratio.
    * - Figure
      - Hand figure
      - Bench over hand
-   * - sum_skew_ps of exact, tt and ss
+   * - chain_skew_ps of exact, tt and ss
      - the worse carry direction
      - 0.97 to 1.03
    * - energy_fj of exact and afa5_nab4, tt
@@ -249,10 +258,11 @@ corner, or an empty figure that a check needs fails the test.
 Not done
 ========
 
-- The skew is calculated for the exact column only, and the dual columns'
-  sum_skew_ps is not checked.
+- The skew is calculated for the exact column's longest chain only, and the
+  dual columns' skew and the worst skew of any column are not checked against a
+  hand figure.
 - The energy is held at tt only. At ss the exact column's logic count is
-  179.6 fJ against the bench's 273.0 fJ (1.520), and afa5_nab4's is 243.1 fJ
+  179.0 fJ against the bench's 273.4 fJ (1.527), and afa5_nab4's is 243.1 fJ
   against 310.9 fJ (1.279). The calculation runs for any
   column at either corner.
 - The level shifter's energy is not split between VDDL and VDD.

@@ -416,6 +416,41 @@ run, and all five hold for the plan as it stood. The decks are in
        both ways. In the exact column at tt the falling chain settles in
        1501 ps against 1431 ps rising.
 
+A draw on the extracted columns
+===============================
+
+A later review drew 160 uniform random additions with a random carry-in, with a seed that the project had not
+used, on six extracted columns at tt and ss through the column bench's own functions. It found no output error
+and no late output. It found two places where the bench's vectors missed the worst case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case and the run that shows it
+     - Fix
+     - Covered by
+   * - R20
+     - medium
+     - daslice_rca8_exact settles in 2323.7 ps at ss (1566.1 at tt) on A 255 to 254, B 95 to 0 with CIN held at
+       1, which drops all eight carries, against the bench's 2204.8 ps from its longest-chain changes. Its step
+       of 3.5 ns held 1.5 times that case by 14 ps. Random additions also gave up to 24.6% more sum skew than
+       the bench's vectors (ama1_nab4 at tt).
+     - The bench adds the longest paths with CIN held at 1 and at 0, with one operand bit and with both operands
+       changing, in both directions (``golden.longest_paths``), and the changes of largest predicted sum skew and
+       settle that a search with the Liberty's delays picks (``daslice.timeline``). Each ``step_ns`` follows the
+       new worst at ss.
+     - The draw's change is the fixed case ``tests/cases/column_bench/r20_draw.toml``. In
+       ``signoff run signoff/daslice.toml --only spec`` at b4f7447 the exact column settles in 2392.4 ps at ss,
+       on A[0] rising with B high in bits 1 to 7 and CIN at 0, so its step is now 4 ns.
+       ``tests/test_25_timeline.py`` holds the bench's settle at or above the case at both corners. At tt the
+       bench reads 1553.0 ps, 13 ps under the case, and that is ``miss:r20_draw_settle_tt``. In one ngspice run of the
+       extracted column at tt outside signoff at b4f7447, whose deck is not kept, the same change settled in
+       1515 to 1572 ps after 48 different vectors before it (8 chosen, 40 random), so the bench's figure for a
+       change depends on the vector that precedes it. The next review draws again with another seed.
+
 Not a fault
 ===========
 

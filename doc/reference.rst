@@ -126,7 +126,7 @@ Results
 
 Every reference gives 0 output errors at tt and ss, and so does every column in the same session. Our
 columns' settling delay, skew and energy in the comparison session lie within 0.6% of their own column bench
-(runs at e80a0d9), which ``tests/test_22_reference_results.py`` holds to 2%.
+(runs at b4f7447), which ``tests/test_22_reference_results.py`` holds to 2%.
 
 Finding
 =======
@@ -135,21 +135,23 @@ Our single-supply columns beat their references on energy per addition and on th
 delay.
 
 - **Energy.** Our column takes less energy than its reference for five of the six kinds, at both corners:
-  exact 0.68 (340 against 499 fJ at tt), AFA6 0.62, AMA1 0.74, AFA4 0.89 and LOA 0.95. AFA5 is level, 1%
-  above its reference at tt and 2% at ss. The references glitch where our slices do not, which is most of
+  exact 0.68 (340 against 498 fJ at tt), AFA6 0.62, AMA1 0.75, AFA4 0.89 to 0.91 and LOA 0.95 to 0.97. AFA5 is
+  level, 1% above its reference at tt and 3% at ss. The references glitch where our slices do not, which is most of
   the gap between the bench and report_power above.
 - **Area.** Every column is 275.3 um2. Against the reference's core at 30% utilisation, our column takes 0.22
   (AFA6) to 0.44 (AFA5) of the area. Against the reference's placed cells alone, it is smaller for exact
   (0.85) and AFA6 (0.81), level for AMA1 (1.02), and larger for AFA4 (1.40), LOA (1.72) and AFA5 (1.88),
   whose four low bits synthesise to a few gates.
-- **Delay.** Every reference settles sooner than our column, at both corners. Our settling delay is 1.04 to
-  1.14 times the reference's for LOA, AFA4 and AFA5, 1.15 to 1.23 for exact, 1.43 to 1.45 for AMA1 and 1.95
-  to 1.96 for AFA6. The sum skew follows, 1.07 to 1.80 times the reference's. The references were synthesised to 1.5 ns at tt and restructure the carry logic freely, while
+- **Delay.** Every reference settles sooner than our column, at both corners. Our settling delay is 1.07 to
+  1.17 times the reference's for LOA, AFA4 and AFA5, 1.21 to 1.23 for exact, 1.48 to 1.51 for AMA1 and 1.78
+  to 1.82 for AFA6. The sum skew follows, 1.15 to 2.31 times the reference's. Since design review R20 the
+  bench's longest paths and searched changes reach the references' slower paths too: their settling delays
+  rose by up to 13.5% (AFA6 at ss; AMA1's not at all), to 0.98 to 1.01 of OpenSTA's worst at tt. The references were synthesised to 1.5 ns at tt and restructure the carry logic freely, while
   our columns ripple through every slice.
 
 The dual-supply NAB4 columns, which put the low bits on VDDL, do not pay off against synthesis either. They
-settle in 2.0 to 4.3 times the reference's delay and take more energy for every kind but AFA6: AFA4 1.42 to
-1.45 times the reference's, AFA5 1.72 to 1.76, AMA1 1.08 and LOA 1.54 to 1.57. AFA6 takes 0.93 to 0.95 of its
+settle in 1.9 to 3.8 times the reference's delay and take more energy for every kind but AFA6: AFA4 1.42 to
+1.45 times the reference's, AFA5 1.71 to 1.74, AMA1 1.08 and LOA 1.54 to 1.57. AFA6 takes 0.92 to 0.94 of its
 reference's energy. Its reference is the largest of the approximate ones, 44 placed cells against 21 to 35.
 Every ratio that favours the reference is listed as a ``miss:`` row in ``signoff/pending``.
 
@@ -196,32 +198,35 @@ settling band on afa4, afa5, ama1 and loa, whose two edges lie 7 to 11% apart. O
 apart, and on afa6 it stays inside the band. There the check of ``sta.csv`` itself catches it, because the
 worst delay must be the slower of ``sta_rise_ps`` and ``sta_fall_ps`` and carry that edge.
 
-The STA figures come from ``sta.py`` at d6753cc on the flow step of ``make reference`` at aac58a8.
-``sta.py`` run again on the flow runs of ``make study`` at aac58a8 wrote the same rows, including the hash of
-each run's ``6_final.v``, ``.spef`` and ``.sdc`` (without the SPEF's date line), so the flow repeats. The bench
-figures are those of ``make study`` at aac58a8.
+The STA figures come from ``sta.py`` at STA_COMMIT on the flow
+step of ``make reference`` run at 6a1bdea. Every run's ``6_final.v``, ``.spef`` and ``.sdc`` hash to the
+values of the runs at aac58a8 (without the SPEF's date line), so the flow repeats, and the delays and paths are
+those of aac58a8. ``report_power``'s energy moved by up to 1.1 fJ, because the activity window now starts from
+the search's last vector. The bench figures are those of ``signoff run signoff/daslice_study.toml --only spec``
+at b4f7447.
 
 ================== ====== ====== ===== ========== ========== =============== =========== ======= =======
 Reference          Start  End    Edge  STA (ps)   Drive (ps) Bench (ps)      Ratio       Power   Bench
                                                                                          (fJ)    (fJ)
 ================== ====== ====== ===== ========== ========== =============== =========== ======= =======
-ref_rca8_exact     CIN    S[7]   rise  1287.5     31.7       1220.6          0.948       420.9   499.0
-ref_rca8_afa4_nab4 A[4]   COUT   fall  993.8      31.6       947.2           0.953       243.3   289.9
-ref_rca8_afa5_nab4 A[4]   COUT   fall  995.6      29.9       940.5           0.945       185.7   221.4
-ref_rca8_afa6_nab4 B[0]   COUT   fall  1018.9     25.4       897.9           0.881       429.9   491.5
-ref_rca8_ama1_nab4 CIN    COUT   fall  1035.0     19.6       1044.2          1.009       315.6   380.8
-ref_rca8_loa_nab4  A[4]   COUT   fall  987.3      30.0       947.5           0.960       197.9   234.5
+ref_rca8_exact     CIN    S[7]   rise  1287.5     31.7       1258.5          0.977       419.6   498.2
+ref_rca8_afa4_nab4 A[4]   COUT   fall  993.8      31.6       989.3           0.996       241.8   290.2
+ref_rca8_afa5_nab4 A[4]   COUT   fall  995.6      29.9       992.7           0.997       186.5   223.6
+ref_rca8_afa6_nab4 B[0]   COUT   fall  1018.9     25.4       998.9           0.980       431.8   495.7
+ref_rca8_ama1_nab4 CIN    COUT   fall  1035.0     19.6       1044.2          1.009       315.8   381.3
+ref_rca8_loa_nab4  A[4]   COUT   fall  987.3      30.0       983.4           0.996       197.0   234.0
 ================== ====== ====== ===== ========== ========== =============== =========== ======= =======
 
-The energy ratios, bench over report_power, are 1.19, 1.19, 1.19, 1.14, 1.21 and 1.19 in the same order.
+The energy ratios, bench over report_power, are 1.19, 1.20, 1.20, 1.15, 1.21 and 1.19 in the same order.
 Every ratio lies in its band, and ``make reference-crosscheck`` reports the same. Internal and switching power
 each make about half of the report_power figure, and leakage 0.5 to 1.2 aJ per addition.
 
 Every reference meets the SDC's 1.5 ns at tt in STA, with 213 to 513 ps to spare. Only on exact and ama1 does
-a bench vector run STA's path from its start port alone (the longest chain, falling). The column bench's
-longest chain starts at A[3] on afa4, afa5 and loa and at CIN on afa6, so none of their vectors runs STA's
-path on its own, and the bench's settling delay of those four references may read 5 to 12% short of their
-worst path. That makes their settle ratios read high, against our columns.
+a bench vector run STA's path from its start port alone (the longest chain, falling). On afa4, afa5, afa6 and
+loa none does, because the bench's longest chain and longest paths start at A[3] or at bit 0 and STA's worst
+paths start at A[4] or B[0]. Before design review R20 the bench's settling delay of those four references read
+5 to 12% short of STA's worst. With the longest paths and the searched changes it reads 0.4 to 2% short, so
+their settle ratios against our columns can still read a little high.
 
 In a run outside ``sta.py``, not kept in the repository, the same Icarus testbench on the kit's timing models
 with OpenSTA's SDF of each reference raised report_power by 8% (loa) to 21% (exact), and the bench then read

@@ -1,22 +1,22 @@
 .. Written by benches/reference/results.py from benches/reference/results.csv; do not edit.
 
-The figures come from ``make study at aac58a8``. Each pair is ours, then the reference's, and each ratio is ours over the reference's.
+The figures come from ``signoff run signoff/daslice_study.toml --only spec at b4f7447``. Each pair is ours, then the reference's, and each ratio is ours over the reference's.
 
 ========= ====== ====== ====== ========== ===== ==== ======== ===== ====== ========== =====
 Kind      Corner Errors Settle Ref settle Ratio Skew Ref skew Ratio Energy Ref energy Ratio
 ========= ====== ====== ====== ========== ===== ==== ======== ===== ====== ========== =====
-exact     tt     0 / 0  1499   1221       1.23  1238 874      1.42  339.9  499.0      0.68
-exact     ss     0 / 0  2206   1914       1.15  1811 1402     1.29  273.5  397.7      0.69
-afa4_nab4 tt     0 / 0  1036   947        1.09  798  607      1.31  257.5  289.9      0.89
-afa4_nab4 ss     0 / 0  1584   1498       1.06  1204 970      1.24  209.9  231.5      0.91
-afa5_nab4 tt     0 / 0  1069   940        1.14  785  715      1.10  222.9  221.4      1.01
-afa5_nab4 ss     0 / 0  1631   1513       1.08  1200 1117     1.07  180.5  176.6      1.02
-afa6_nab4 tt     0 / 0  1758   898        1.96  1275 709      1.80  303.3  491.5      0.62
-afa6_nab4 ss     0 / 0  2716   1389       1.95  1971 1112     1.77  243.4  393.0      0.62
-ama1_nab4 tt     0 / 0  1519   1044       1.45  664  572      1.16  282.9  380.8      0.74
-ama1_nab4 ss     0 / 0  2329   1628       1.43  957  892      1.07  227.2  305.2      0.74
-loa_nab4  tt     0 / 0  1018   947        1.07  766  674      1.14  222.1  234.5      0.95
-loa_nab4  ss     0 / 0  1555   1488       1.04  1180 1050     1.12  179.7  186.8      0.96
+exact     tt     0 / 0  1551   1258       1.23  1249 1044     1.20  340.1  498.2      0.68
+exact     ss     0 / 0  2389   1978       1.21  1906 1663     1.15  273.8  397.1      0.69
+afa4_nab4 tt     0 / 0  1119   989        1.13  981  688      1.43  258.8  290.2      0.89
+afa4_nab4 ss     0 / 0  1709   1578       1.08  1506 1131     1.33  211.0  231.7      0.91
+afa5_nab4 tt     0 / 0  1158   993        1.17  913  751      1.22  226.0  223.6      1.01
+afa5_nab4 ss     0 / 0  1769   1584       1.12  1407 1205     1.17  182.9  178.3      1.03
+afa6_nab4 tt     0 / 0  1819   999        1.82  1634 709      2.31  306.8  495.7      0.62
+afa6_nab4 ss     0 / 0  2809   1577       1.78  2506 1112     2.25  246.2  396.3      0.62
+ama1_nab4 tt     0 / 0  1578   1044       1.51  1314 718      1.83  284.3  381.3      0.75
+ama1_nab4 ss     0 / 0  2415   1628       1.48  2006 1135     1.77  228.3  305.7      0.75
+loa_nab4  tt     0 / 0  1106   983        1.12  969  674      1.44  223.1  234.0      0.95
+loa_nab4  ss     0 / 0  1682   1567       1.07  1487 1083     1.37  180.5  186.5      0.97
 ========= ====== ====== ====== ========== ===== ==== ======== ===== ====== ========== =====
 
 Delays are in ps and energies in fJ per addition. Areas in um2, which do not depend on the corner:
@@ -32,19 +32,19 @@ ama1_nab4 275.3 35        270.3         977.2    1382.3  1.02       0.28
 loa_nab4  275.3 22        160.2         653.1    966.9   1.72       0.42
 ========= ===== ========= ============= ======== ======= ========== =========
 
-The dual-supply NAB4 columns (VDDL at 1.20 V at tt and 1.08 V at ss) from their own column bench, beside the same references. Their figures come from ``signoff run signoff/daslice.toml --only spec at e80a0d9`` and ``signoff run signoff/daslice_study.toml --only spec at e80a0d9``.
+The dual-supply NAB4 columns (VDDL at 1.20 V at tt and 1.08 V at ss) from their own column bench, beside the same references. Their figures come from ``signoff run signoff/daslice.toml --only spec at b4f7447`` and ``signoff run signoff/daslice_study.toml --only spec at b4f7447``.
 
 ========= ====== ====== ========== ===== ====== ========== =====
 Kind      Corner Settle Ref settle Ratio Energy Ref energy Ratio
 ========= ====== ====== ========== ===== ====== ========== =====
-afa4_nab4 tt     1933   947        2.04  412.3  289.9      1.42
-afa4_nab4 ss     2996   1498       2.00  336.0  231.5      1.45
-afa5_nab4 tt     2038   940        2.17  381.7  221.4      1.72
-afa5_nab4 ss     3167   1513       2.09  310.9  176.6      1.76
-afa6_nab4 tt     3756   898        4.18  458.1  491.5      0.93
-afa6_nab4 ss     5941   1389       4.28  373.1  393.0      0.95
-ama1_nab4 tt     3152   1044       3.02  410.5  380.8      1.08
-ama1_nab4 ss     4904   1628       3.01  331.0  305.2      1.08
-loa_nab4  tt     1895   947        2.00  360.0  234.5      1.54
-loa_nab4  ss     2944   1488       1.98  292.9  186.8      1.57
+afa4_nab4 tt     1996   989        2.02  412.3  290.2      1.42
+afa4_nab4 ss     3103   1578       1.97  336.0  231.7      1.45
+afa5_nab4 tt     2111   993        2.13  381.7  223.6      1.71
+afa5_nab4 ss     3274   1584       2.07  310.9  178.3      1.74
+afa6_nab4 tt     3800   999        3.80  458.1  495.7      0.92
+afa6_nab4 ss     6019   1577       3.82  373.1  396.3      0.94
+ama1_nab4 tt     3198   1044       3.06  410.5  381.3      1.08
+ama1_nab4 ss     4968   1628       3.05  331.0  305.7      1.08
+loa_nab4  tt     1958   983        1.99  360.0  234.0      1.54
+loa_nab4  ss     3043   1567       1.94  292.9  186.5      1.57
 ========= ====== ====== ========== ===== ====== ========== =====

@@ -1,7 +1,8 @@
-"""The column bench's vectors (daslice.golden.bench_vectors), against plain enumeration on small columns."""
+import itertools
+
 import pytest
 
-from daslice import golden
+from daslice import golden, timeline
 from daslice.golden import ModelError, Vector
 
 
@@ -113,3 +114,110 @@ def test_expected_follows_the_isolated_model_while_iso_is_high():
     # isolated: low sums 0, no carry into bit 4, so 0xF0 + 0xF0 = 0x1E0
     assert vectors.expected(ones) == 0x1E0
     assert vectors.expected(Vector(255, 255, 1, 0)) == int(golden.ripple("AFA6", 4, 255, 255, 1))
+
+
+# LONGEST PATHS WITH CIN HELD
+
+SHIPPED = [("CMA", 0)] + [(name, nab) for name in golden.KINDS.values() for nab in golden.NABS]
+
+
+def run_of(name, nab, change):
+    """(first bit, carries toggled from it) of a change by plain loops over the golden rows: a carry above the
+    first counts only while it follows its carry-in in the new state."""
+    rows, exact = golden.TABLES[name], golden.TABLES["CMA"]
+
+    def carries(vector):
+        carry, result = vector.cin, []
+        for bit in range(golden.WIDTH):
+            row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2 + carry
+            carry = (rows if bit < nab else exact)[row][0]
+            result.append(carry)
+        return result
+
+    def follows(vector, bit):
+        table = rows if bit < nab else exact
+        row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2
+        return table[row][0] != table[row + 1][0]
+
+    old, new = carries(change.before), carries(change.after)
+    first = next(bit for bit in range(golden.WIDTH) if old[bit] != new[bit])
+    length = 1
+    while first + length < golden.WIDTH and old[first + length] != new[first + length] \
+            and follows(change.after, first + length):
+        length += 1
+    return first, length, old[first], new[first]
+
+
+@pytest.mark.parametrize("name, nab", SHIPPED)
+def test_every_longest_path_toggles_every_carry_of_the_longest_chain(name, nab):
+    chain = golden.longest_chain(name, nab)
+    paths = golden.longest_paths(name, nab)
+    assert len(paths) == 16
+    for change in paths:
+        first, length, old, new = run_of(name, nab, change)
+        assert (first, length) == (chain.bit, chain.length) and first + length == golden.WIDTH, change
+        assert change.before.cin == change.after.cin == int(change.phase[8])
+        assert (old, new) == ((0, 1) if "_rise" in change.phase else (1, 0)), change
+        a, b = change.before.a ^ change.after.a, change.before.b ^ change.after.b
+        if "_both" in change.phase:
+            assert a and b, change
+        else:
+            assert bin(a | b << golden.WIDTH).count("1") == 1, change
+
+
+def test_exact_column_paths_drop_and_raise_all_eight_carries():
+    found = {change.phase: change for change in golden.longest_paths("CMA", 0)}
+    assert found["path_cin1_both_fall"] == golden.Change("path_cin1_both_fall", Vector(255, 127, 1), Vector(254, 0, 1))
+    assert found["path_cin1_fall"] == golden.Change("path_cin1_fall", Vector(255, 0, 1), Vector(254, 0, 1))
+    assert found["path_cin1_rise_high"] == golden.Change("path_cin1_rise_high", Vector(0, 254, 1), Vector(1, 254, 1))
+    for change in found.values():
+        old = golden.carries("CMA", 0, change.before.a, change.before.b, change.before.cin)
+        new = golden.carries("CMA", 0, change.after.a, change.after.b, change.after.cin)
+        assert (old != new).all(), change
+
+
+def test_a_change_that_toggles_carries_only_through_its_operands_is_no_path():
+    # A 129 to 128 with B 127 to 0 and CIN at 1 drops all eight carries, but above bit 0 each one falls because
+    # its own operands kill it, not through its carry-in; the path takes B high there instead
+    change = golden.Change("path_cin1_both_fall", Vector(129, 127, 1), Vector(128, 0, 1))
+    assert (golden.carries("CMA", 0, 129, 127, 1) != golden.carries("CMA", 0, 128, 0, 1)).all()
+    assert run_of("CMA", 0, change)[1] == 1
+    assert golden.longest_path("CMA", 0, 1, rising=False, both=True)[0].before == Vector(255, 127, 1)
+
+
+def test_highest_start_word_breaks_the_tie_the_other_way():
+    low = golden.longest_path("CMA", 0, 0, rising=True, both=False)[0]
+    high = golden.longest_path("CMA", 0, 0, rising=True, both=False, highest=True)[0]
+    assert (low.before, low.after) == (Vector(254, 1, 0), Vector(255, 1, 0))
+    assert (high.before, high.after) == (Vector(0, 255, 0), Vector(1, 255, 0))
+
+
+def test_a_slice_whose_carry_never_moves_has_no_path():
+    # every bit approximate, and its carry always 0: no change toggles a carry
+    never = {"X": tuple((0, 0) for _ in range(8))}
+    for cin, rising, both in itertools.product((0, 1), (False, True), (False, True)):
+        assert golden.longest_path("X", 3, cin, rising, both, width=3, tables=never) is None
+    assert golden.longest_paths("X", 3, width=3, tables=never) == ()
+
+
+def test_the_paths_and_the_search_come_after_the_chain_and_before_the_isolated_vectors():
+    vectors = golden.bench_vectors("AFA6", 4, dual=True)
+    timed = vectors.timed()
+    phases = [phase for phase, _ in timed]
+    # each change is its before vector and then its after vector; a before vector that the last change left
+    # standing is not applied twice
+    expected = [timed[phases.index("chain_fall")]]
+    for change in (*vectors.paths, *vectors.searched):
+        if expected[-1][1] != change.before:
+            expected.append(("path" if change.phase.startswith("path") else "search", change.before))
+        expected.append((change.phase, change.after))
+    assert timed[phases.index("chain_fall"):phases.index("isolated")] == expected
+    assert len(vectors.searched) >= timeline.SEARCH_PICKS
+
+
+def test_a_made_up_table_needs_its_searched_changes():
+    never = {"X": tuple((0, 0) for _ in range(8))}
+    with pytest.raises(ModelError, match="no column to search"):
+        golden.bench_vectors("X", 3, dual=False, tables=never)
+    vectors = golden.bench_vectors("AFA6", 4, dual=False, tables=golden.TABLES, searched=())
+    assert vectors.searched == () and len(vectors.paths) == 16

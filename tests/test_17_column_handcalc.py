@@ -35,10 +35,14 @@ def skews(corner):
 
 # HAND FIGURES AGAINST THE BENCH
 
-@TABLES
+# The hand figure is the longest-chain change's, so it stands against the bench's skew of that change. The
+# prototype table predates that figure; its worst skew, over the rows, the chain and the random additions, is
+# held to the same band as before.
+@pytest.mark.parametrize("table, key", [(handcalc.bench_results.TABLE, "chain_skew_ps"), (PROTOTYPE, "sum_skew_ps")],
+                         ids=["committed", "prototype"])
 @pytest.mark.parametrize("corner", [TT, SS])
-def test_sum_skew_of_the_exact_column(table, corner):
-    bench = handcalc.bench_results.figure(handcalc.bench_results.read_table(table)[0], "exact", corner, "sum_skew_ps")
+def test_sum_skew_of_the_exact_column(table, key, corner):
+    bench = handcalc.bench_results.figure(handcalc.bench_results.read_table(table)[0], "exact", corner, key)
     worst, other = skews(corner)
     assert handcalc.check(f"exact {corner} sum_skew_ps", bench, worst.skew_ps, handcalc.SKEW_BAND) is None
     for wrong in (bench * 2, bench / 2):
@@ -101,9 +105,11 @@ def test_chain_from_a_bad_liberty_fails(name, message):
 # ENERGY
 
 def test_random_additions_follow_the_bench_order():
-    exact = handcalc.random_sequence(golden.bench_vectors("CMA", 0, False))
+    vectors = golden.bench_vectors("CMA", 0, False)
+    exact = handcalc.random_sequence(vectors)
     dual = handcalc.random_sequence(golden.bench_vectors("AFA5", 4, True))
-    assert exact[0] == golden.Vector(255, 0, 0) and dual[0] == golden.Vector(255, 255, 1)
+    # a single-supply column comes to them from the search's last change, a dual one from the recovery
+    assert exact[0] == vectors.searched[-1].after and dual[0] == golden.Vector(255, 255, 1)
     assert len(exact) == len(dual) == golden.RANDOM_ADDS + 1
 
 

@@ -98,7 +98,7 @@ def test_table_round_trip(tmp_path):
     (lambda text: text.replace("settle_ps", "settling_ps"), "the header is not"),
     (lambda text: text.replace("2190.9", "fast"), "is not a number"),
     (lambda text: text.replace(",ss_100C_1v60,", ",ff_100C_1v60,"), "no corner"),
-    (lambda text: text.rstrip("\n") + ",1\n", "10 fields, not 9"),
+    (lambda text: text.rstrip("\n") + ",1\n", "11 fields, not 10"),
 ])
 def test_garbled_table_fails(tmp_path, edit, message):
     rows = results.collect(results.read_values(CASES / "values.csv"), ["exact"])
@@ -113,7 +113,7 @@ def test_garbled_table_fails(tmp_path, edit, message):
     ("absent.csv", "no results table"),
     ("results_no_title.csv", "does not say what wrote the table"),
     ("results_wrong_header.csv", "the header is not"),
-    ("results_short_row.csv", "results_short_row.csv:4: 8 fields, not 9"),
+    ("results_short_row.csv", "results_short_row.csv:4: 9 fields, not 10"),
     ("results_not_a_number.csv", "sum_skew_ps '1229 ps' is not a number"),
     ("results_nan.csv", "sum_skew_ps 'nan' is not a figure"),
     ("results_fractional_errors.csv", "output_errors '0.5' is not a count"),

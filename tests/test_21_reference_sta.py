@@ -108,7 +108,7 @@ def test_sum_words_of_the_golden_model_pass():
 
 @pytest.mark.parametrize("change, message", [((12, "0"), "differ from the golden model, first vector 12"),
                                              ((3, "x"), "the sum word is x"),
-                                             ((74, None), "printed 74 of 75")])
+                                             ((110, None), "printed 110 of 111")])
 def test_a_wrong_or_missing_sum_word_fails(change, message):
     vectors = sta.vectors_of(EXACT)
     with pytest.raises(StaError, match=message):
@@ -156,7 +156,7 @@ def test_random_additions_out_of_place_fail(phases, message):
 
 @pytest.mark.parametrize("name, start, end, edge, count", [
     (EXACT, "CIN", "S[7]", "rise", 1),          # chain_fall
-    (EXACT, "CIN", "S[7]", "fall", 1),          # chain_rise
+    (EXACT, "CIN", "S[7]", "fall", 2),          # chain_rise, and the step from the chain to the first path
     ("ref_rca8_afa6_nab4", "B[0]", "COUT", "fall", 0),
 ])
 def test_sole_input_edges(name, start, end, edge, count):

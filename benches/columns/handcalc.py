@@ -329,7 +329,7 @@ def main(argv=None):
                 stages = " ".join(f"{stage:.1f}" for stage in found.stages_ps)
                 print(f"exact {corner}, carries {direction}: stages {stages}, S[0] {found.first_ps:.1f}, "
                       f"S[7] {found.last_ps:.1f}, settle {found.settle_ps:.1f}, sum_skew_ps {found.skew_ps:.1f}"
-                      + beside("exact", corner, "sum_skew_ps", found.skew_ps))
+                      + beside("exact", corner, "chain_skew_ps", found.skew_ps))
         rules = rule_table.load()
         for name in args.energy:
             for corner in corners:

@@ -56,7 +56,7 @@ Slowest carry stage in an eight-stage chain, each stage loaded by the next one's
 | daslice_afa6 | 360 ps | 956 ps | 513 ps | 1368 ps |
 | daslice_ama1 | 270 ps | 687 ps | 408 ps | 1177 ps |
 
-The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`. The columns' skew rows, which the budgets were set for, are met all the same: the worst is 3619 ps in daslice_rca8_afa6_nab4 at ss against 6000 ps (see Columns).
+The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`. The columns' skew rows, which the budgets were set for, are met all the same: the worst is 5196 ps in daslice_rca8_afa6_nab4 at ss against 6000 ps (see Columns).
 
 ### Pins
 
@@ -160,21 +160,23 @@ The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rc
 
 ### Column bench
 
-`benches/columns/bench.py` runs one extracted column in one ngspice session per corner, as a command bench of signoff named after the column (exact, afa5_nab4, afa4_nab2_nominal and so on). Its vectors come from `golden.bench_vectors`: vectors that put every slice through each (A, B, carry-in) row with the carry-in the adder itself produces, the longest carry chain rising and falling, for a dual column ISO high through eight vectors and a VDDL-off phase (all zeros and all ones held, VDDL off for 100 us) followed by the recovery, and 64 random additions from a fixed seed. Every output bit is strobed against the golden model, the isolated one while ISO is high. The bench prints the figures of the locked rows (output_errors, sum_skew_ps, static_na, vddl_off_added_na, vddl_off_peak_na) and two stretch rows of our own, the worst settling delay and the energy per addition from all supplies. `doc/column_bench.rst` describes the session and holds the results of every column at both corners, which `python benches/columns/results.py` writes from the spec values of the last signoff runs into `benches/columns/results.csv` and `doc/column_bench_results.rst`.
+`benches/columns/bench.py` runs one extracted column in one ngspice session per corner, as a command bench of signoff named after the column (exact, afa5_nab4, afa4_nab2_nominal and so on). Its vectors come from `golden.bench_vectors`: vectors that put every slice through each (A, B, carry-in) row with the carry-in the adder itself produces, the longest carry chain rising and falling, the longest paths with CIN held at 1 and at 0 (one operand bit and both operands changing, in both directions), the changes of largest predicted sum skew and settle that `daslice.timeline` picks with the Liberty's delays (design review R20), for a dual column ISO high through eight vectors and a VDDL-off phase (all zeros and all ones held, VDDL off for 100 us) followed by the recovery, and 64 random additions from a fixed seed. Every output bit is strobed against the golden model, the isolated one while ISO is high. The bench prints the figures of the locked rows (output_errors, sum_skew_ps, static_na, vddl_off_added_na, vddl_off_peak_na) and three stretch rows of our own, the worst settling delay, the energy per addition from all supplies and the sum skew of the longest-chain change. `doc/column_bench.rst` describes the session and holds the results of every column at both corners, which `python benches/columns/results.py` writes from the spec values of the last signoff runs into `benches/columns/results.csv` and `doc/column_bench_results.rst`.
 
-In `signoff run signoff/daslice.toml --only spec` at e80a0d9 all thirteen locked column rows are met at both corners:
+In `signoff run signoff/daslice.toml --only spec` at b4f7447 all thirteen locked column rows are met at both corners:
 
 | Column | Skew at ss (ps) | Static (nA) | VDDL off adds (nA) | VDDL-off peak (nA) | Energy per add at tt (fJ) |
 |---|---|---|---|---|---|
-| daslice_rca8_exact | 1809 (3000) | 35.8 | - | - | 339.6 |
-| daslice_rca8_afa5_nab4 | 1872 (3000) | 34.3 | 0.81 | 0.81 | 381.7 |
-| daslice_rca8_afa6_nab4 | 3619 (6000) | 36.4 | 9.36 | 0.51 | 458.1 |
+| daslice_rca8_exact | 1906 (3000) | 35.8 | - | - | 339.8 |
+| daslice_rca8_afa5_nab4 | 2520 (3000) | 34.3 | 0.81 | 0.81 | 381.7 |
+| daslice_rca8_afa6_nab4 | 5196 (6000) | 36.4 | 9.36 | 0.51 | 458.1 |
 
-No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. Both dual columns use more energy per addition than the exact one, because each of their five level shifters costs about 50 fJ per transition while the VDDL slices save only a few fJ. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
+The vectors of design review R20 raised the worst skew at ss from 1809, 1872 and 3619 ps (at e80a0d9) and the worst settling delay from 2205, 3167 and 5941 ps to 2392, 3274 and 6019 ps. In the study they take the skew of daslice_rca8_afa5_nab1 and _afa5_nab2 at ss over the locked 3000 ps (3345 and 3065 ps), which `signoff/pending` lists.
 
-Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 5.94 ns at ss in its bench, so its step is 9 ns. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
+No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. The exact column's skew at ss now comes from A[0] rising with B at 255 and CIN at 0; the skew of its longest chain is still 1809 ps. Both dual columns use more energy per addition than the exact one, because each of their five level shifters costs about 50 fJ per transition while the VDDL slices save only a few fJ. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
 
-`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 75 to 89 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 18 s, and `tests/test_13_column_rtl.py` runs it in about 30 s.
+Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 6.02 ns at ss in its bench, so its step is 9.5 ns. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
+
+`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 109 to 133 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 18 s, and `tests/test_13_column_rtl.py` runs it in about 30 s.
 
 ### Synthesised references
 
