@@ -48,8 +48,11 @@ Vectors
   and CIN together. At tt and at ss the search picks the two changes of largest predicted sum skew and the two of
   longest predicted settle, passing over the changes that the chain and the paths apply already. A change picked
   twice is applied once, so a column gets 4 to 8 of them. On the CIN chain of the exact column the timeline gives
-  the hand calculation's skew exactly (``tests/test_25_timeline.py``), and on the exact column's bench changes at
-  ss it lies within 5% of the bench's settle and skew.
+  the hand calculation's skew exactly (``tests/test_25_timeline.py``). On the exact column's chain, path and
+  searched changes at ss the bench reads 0.90 to 1.05 times the predicted settle and skew, in a run of
+  ``bench.py --netlist`` outside signoff with the vectors of b4f7447. The search reads high on the changes it
+  picks, and the path changes with B high where the carries propagate read low, which the Liberty's arcs,
+  characterised over their side states, cannot tell apart.
 - **Isolated vectors** (dual columns). ISO high through the first eight row vectors, judged against the isolated
   model (low sums 0, no carry into bit NAB).
 - **Held vectors** (dual columns). All zeros and all ones, ISO high, for the VDDL-off phase.

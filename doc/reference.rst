@@ -198,7 +198,7 @@ settling band on afa4, afa5, ama1 and loa, whose two edges lie 7 to 11% apart. O
 apart, and on afa6 it stays inside the band. There the check of ``sta.csv`` itself catches it, because the
 worst delay must be the slower of ``sta_rise_ps`` and ``sta_fall_ps`` and carry that edge.
 
-The STA figures come from ``sta.py`` at STA_COMMIT on the flow
+The STA figures come from ``sta.py`` at f50784f on the flow
 step of ``make reference`` run at 6a1bdea. Every run's ``6_final.v``, ``.spef`` and ``.sdc`` hash to the
 values of the runs at aac58a8 (without the SPEF's date line), so the flow repeats, and the delays and paths are
 those of aac58a8. ``report_power``'s energy moved by up to 1.1 fJ, because the activity window now starts from

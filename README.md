@@ -182,18 +182,18 @@ Without Liberty, signoff's logic check waits `step_ns` after every vector. Each 
 
 `flow/reference/` synthesises the exact column and each single-supply NAB4 column into sky130_fd_sc_hd and routes it with OpenROAD-flow-scripts on sky130hd (ref_rca8_exact, ref_rca8_afa4_nab4 and so on). `make reference` runs the six flows side by side, then signoff on each routed reference and Magic's extraction of its GDS with capacitance only. `benches/reference/bench.py` runs each reference in one ngspice session with our extracted column, on the column bench's vectors, and prints both adders' errors, settling delay, sum skew, energy per addition and area, and the ratios ours over the reference's. The six comparison benches run in `signoff/daslice_study.toml`. `doc/reference.rst` describes the flow settings and the bench and gives the results.
 
-In `make study` at aac58a8 every reference and every column gave 0 output errors at tt and ss. At tt:
+In `signoff run signoff/daslice_study.toml --only spec` at b4f7447, on the column bench's vectors of design review R20, every reference and every column gave 0 output errors at tt and ss. At tt:
 
 | Kind | Reference cells | Reference core (um2) | Settle, ours / reference (ps) | Energy per add, ours / reference (fJ) |
 |---|---|---|---|---|
-| exact | 43 | 1156.1 | 1499 / 1221 | 339.9 / 499.0 |
-| afa4_nab4 | 28 | 775.7 | 1036 / 947 | 257.5 / 289.9 |
-| afa5_nab4 | 21 | 630.6 | 1069 / 940 | 222.9 / 221.4 |
-| afa6_nab4 | 44 | 1268.7 | 1758 / 898 | 303.3 / 491.5 |
-| ama1_nab4 | 35 | 977.2 | 1519 / 1044 | 282.9 / 380.8 |
-| loa_nab4 | 22 | 653.1 | 1018 / 947 | 222.1 / 234.5 |
+| exact | 43 | 1156.1 | 1551 / 1258 | 340.1 / 498.2 |
+| afa4_nab4 | 28 | 775.7 | 1119 / 989 | 258.8 / 290.2 |
+| afa5_nab4 | 21 | 630.6 | 1158 / 993 | 226.0 / 223.6 |
+| afa6_nab4 | 44 | 1268.7 | 1819 / 999 | 306.8 / 495.7 |
+| ama1_nab4 | 35 | 977.2 | 1578 / 1044 | 284.3 / 381.3 |
+| loa_nab4 | 22 | 653.1 | 1106 / 983 | 223.1 / 234.0 |
 
-Our columns (275.3 um2 each) beat their references on energy for every kind but AFA5, which is level, and on the routed core area, and lose on delay by 1.04 (LOA at ss) to 1.96 (AFA6) times. The dual-supply NAB4 columns lose on both delay and energy to the references, but for AFA6's energy. Every ratio that favours the reference is a `miss:` row in `signoff/pending`.
+Our columns (275.3 um2 each) beat their references on energy for every kind but AFA5, which is level, and on the routed core area, and lose on delay by 1.07 (LOA at ss) to 1.82 (AFA6 at tt) times. The dual-supply NAB4 columns lose on both delay and energy to the references, but for AFA6's energy. Every ratio that favours the reference is a `miss:` row in `signoff/pending`.
 
 `signoff run signoff/reference.toml -D variant=NAME` judges a reference with `--only placement,macros,grid,antenna,routing,drc,lvs,size,structure,equiv,rtl`. The function group is left out because the reference has no Verilator testbench and its function is judged bit by bit in the comparison bench. The timing group is left out because it is written for a clocked top level, with port buffers, derates, clock uncertainty and port budgets, and a reference is a combinational fragment with its target taken from tt. Power and IR drop need the function group's workload, crossings need a register, and frozen needs an earlier layout. Delay and energy are measured in the comparison bench instead, and cross-checked with OpenSTA on the flow's own parasitics.
 
@@ -254,7 +254,7 @@ Signoff plants seven faults in a copy of the project in CI, and one more in `mak
 
 All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230 and again in `make study` at aac58a8.
 
-`make study` at aac58a8 ended SIGNOFF PASS. It took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
+`make study` at aac58a8, on the vectors before design review R20, ended SIGNOFF PASS. Its spec group at b4f7447, on the R20 vectors, fails afa5_nab1_skew and afa5_nab2_skew, which `signoff/pending` lists; the whole of `make study` has not been run on them. `make study` at aac58a8 took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
 
 ## Required tools
 
