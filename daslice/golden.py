@@ -423,7 +423,7 @@ def row_vectors(name, nab, width=WIDTH, tables=None):
 
 @functools.lru_cache(maxsize=None)
 def _shipped_cover(name, nab):
-    # a dual column and its nominal twin share these, and each takes about half a second
+    # a dual column and its nominal twin share these, which take about two seconds together
     return (*row_vectors(name, nab), longest_chain(name, nab), longest_paths(name, nab))
 
 
@@ -431,7 +431,7 @@ def _shipped_cover(name, nab):
 def _shipped_search(name, nab, dual):
     from daslice import timeline    # it reads the Liberty and the column's cells, and imports this module
 
-    rows, _, chain, paths = _shipped_cover(name, nab)
+    _, _, chain, paths = _shipped_cover(name, nab)
     applied = [(Vector(*chain.low), Vector(*chain.high)), *((change.before, change.after) for change in paths)]
     try:
         return timeline.search(name, nab, dual, applied)
