@@ -35,10 +35,10 @@ Vectors
   still follows its carry. Each is applied with its carries falling and rising. A tie goes to the pin that comes
   first in ``golden.pins()`` and to the lowest start word, and then, for a second change, to the highest start
   word, which in the exact bits puts the other operand high where the carries propagate. That choice matters: on
-  the extracted exact column at ss, A[0] rising with B high in bits 1 to 7 settles in 2346 ps, and with A high
-  there in 2201 ps (one ngspice run of 23 changes on the extracted netlist outside signoff, before the paths joined the
-  bench, whose deck is not kept). Every
-  column gets 16 such changes, each of them as long as its longest chain.
+  the extracted exact column at ss with CIN at 1, A[0] rising with B high in bits 1 to 7 settles in 2346 ps, and
+  with A high there in 2201 ps (one ngspice run of 23 changes on the extracted netlist outside signoff, before the
+  paths joined the bench, whose deck is not kept). Every column gets 16 such changes, each of them as long as its
+  longest chain.
 - **Searched changes** (``daslice.timeline.search``). A timeline of each candidate change predicts the sum skew and
   the settling delay from the committed Liberty, with the slices on VDDL read from ``lib/daslice_low__*.lib``.
   Every input of the change switches at time 0 with the bench's slew. An output settles once a set of its inputs
@@ -50,8 +50,8 @@ Vectors
   twice is applied once, so a column gets 4 to 8 of them. On the CIN chain of the exact column the timeline gives
   the hand calculation's skew exactly (``tests/test_25_timeline.py``). On the exact column's chain, path and
   searched changes at ss the bench reads 0.90 to 1.05 times the predicted settle and skew, in a run of
-  ``bench.py --netlist`` outside signoff with the vectors of b4f7447. The search reads high on the changes it
-  picks, and the path changes with B high where the carries propagate read low, which the Liberty's arcs,
+  ``bench.py --netlist`` outside signoff with the vectors of b4f7447. The timeline reads high on the changes that
+  the search picks and low on the path changes with B high where the carries propagate, which the Liberty's arcs,
   characterised over their side states, cannot tell apart.
 - **Isolated vectors** (dual columns). ISO high through the first eight row vectors, judged against the isolated
   model (low sums 0, no carry into bit NAB).
