@@ -271,10 +271,23 @@ def longest_path(name, nab, cin, rising, both, highest=False, width=WIDTH, table
     direction. A tie goes to the operand pin that comes first in pins(), and then to the lowest start word, or
     with highest to the highest, which in the exact part has the other operand high where the carries propagate.
     Returns (Change, length), or None where no such change toggles a carry."""
+    return _longest_path(_operand_carries(name, nab, cin, width, tables), cin, rising, both, highest, width)
+
+
+def _operand_carries(name, nab, cin, width, tables):
+    """The carries of every operand state (A in the low bits) with CIN held at cin, whether each one follows its
+    carry-in, and room for the run lengths that _longest_path finds from them."""
     mask = (1 << width) - 1
     operands = np.arange(1 << (2 * width), dtype=np.int64)
-    carry = carries(name, nab, operands & mask, operands >> width & mask, cin, width, tables)
-    follows = propagates(name, nab, operands & mask, operands >> width & mask, width, tables)
+    return {"carry": carries(name, nab, operands & mask, operands >> width & mask, cin, width, tables),
+            "follows": propagates(name, nab, operands & mask, operands >> width & mask, width, tables),
+            "runs": {}}
+
+
+def _longest_path(found, cin, rising, both, highest, width):
+    carry, follows = found["carry"], found["follows"]
+    mask = (1 << width) - 1
+    operands = np.arange(1 << (2 * width), dtype=np.int64)
     best = None
     for pin, place, bit in pins(width)[1:]:
         other = width if place < width else 0
@@ -284,9 +297,12 @@ def longest_path(name, nab, cin, rising, both, highest=False, width=WIDTH, table
             if flips == 1 << place:
                 continue
         changed = operands ^ flips
-        # above the start each carry must follow its carry-in in the new state, so that it ripples
-        toggled = (carry[:, bit:] != carry[changed, bit:]) & (follows[changed, bit:] | (np.arange(bit, width) == bit))
-        length = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+        if flips not in found["runs"]:
+            # above the start each carry must follow its carry-in in the new state, so that it ripples
+            toggled = (carry[:, bit:] != carry[changed, bit:]) & (follows[changed, bit:]
+                                                                  | (np.arange(bit, width) == bit))
+            found["runs"][flips] = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+        length = found["runs"][flips].copy()
         length[carry[:, bit] == (1 if rising else 0)] = 0
         start = len(length) - 1 - int(np.argmax(length[::-1])) if highest else int(np.argmax(length))
         if length[start] and (best is None or length[start] > best[0]):
@@ -303,15 +319,16 @@ def longest_paths(name, nab, width=WIDTH, tables=None):
     """The bench's longest-path changes: with CIN held at 1 and then at 0, one operand bit changing and then both
     operands at once, from the lowest and then the highest start word, carries falling and then rising. A change
     found twice is kept once."""
-    found = []
+    paths = []
     for cin in (1, 0):
+        found = _operand_carries(name, nab, cin, width, tables)
         for both in (False, True):
             for highest in (False, True):
                 for rising in (False, True):
-                    path = longest_path(name, nab, cin, rising, both, highest, width, tables)
-                    if path and (path[0].before, path[0].after) not in [(old.before, old.after) for old in found]:
-                        found.append(path[0])
-    return tuple(found)
+                    path = _longest_path(found, cin, rising, both, highest, width)
+                    if path and (path[0].before, path[0].after) not in [(old.before, old.after) for old in paths]:
+                        paths.append(path[0])
+    return tuple(paths)
 
 
 def outputs(name, nab, a, b, cin):
@@ -423,7 +440,7 @@ def row_vectors(name, nab, width=WIDTH, tables=None):
 
 @functools.lru_cache(maxsize=None)
 def _shipped_cover(name, nab):
-    # a dual column and its nominal twin share these, which take about two seconds together
+    # a dual column and its nominal twin share these, which take about a second together
     return (*row_vectors(name, nab), longest_chain(name, nab), longest_paths(name, nab))
 
 

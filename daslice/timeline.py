@@ -236,7 +236,8 @@ _LOGIC = {}                        # (cell, its functions, output): what _logic 
 
 def _logic(view, output):
     """(level of output by input state, which input sets fix it) for a cell; an input state is the number with
-    bit k the level of input k, and a set is a mask over the inputs."""
+    bit k the level of input k, and a set is a mask over the inputs; also the sets that are the least to fix it in
+    some state."""
     key = view.name, tuple(sorted(view.functions.items())), view.inputs, output
     if key not in _LOGIC:
         _LOGIC[key] = _truth(view, output)
@@ -255,7 +256,12 @@ def _truth(view, output):
             fixed = state & subset
             fixes[subset, state] = len({int(level[fixed | sum(bit << k for bit, k in zip(bits, free))])
                                         for bits in itertools.product((0, 1), repeat=len(free))}) == 1
-    return level, fixes
+    # A set that fixes the level only where a smaller set within it does too can never settle the output
+    # sooner, and it comes later in the order of the masks, so predict() passes over it.
+    needed = [subset for subset in range(1 << count) if any(
+        fixes[subset, state] and not any(fixes[part, state] for part in range(subset) if part & subset == part)
+        for state in states)]
+    return level, fixes, needed
 
 
 def predict(column, before, after):
@@ -268,7 +274,7 @@ def predict(column, before, after):
     width = columns.BITS
     if np.any((before < 0) | (before >> (2 * width + 1) != 0) | (after < 0) | (after >> (2 * width + 1) != 0)):
         raise TimelineError(f"a state word lies outside 0 to {(1 << 2 * width + 1) - 1}")
-    levels, times, slews = {}, {}, {}
+    levels, times, slews, spread = {}, {}, {}, {}
     for name, place, _ in golden.pins(width):
         levels[name] = (before >> place & 1, after >> place & 1)
         times[name] = np.where(levels[name][0] != levels[name][1], 0.0, -np.inf)
@@ -285,7 +291,7 @@ def predict(column, before, after):
         state_before = sum(levels[net][0].astype(np.int64) << k for k, net in enumerate(nets))
         state_after = sum(levels[net][1].astype(np.int64) << k for k, net in enumerate(nets))
         for output in view.outputs:
-            level, fixes = _logic(view, output)
+            level, fixes, needed = _logic(view, output)
             out = instance.nets[output]
             rising = level[state_after] == 1
             arrive, leave = [], []
@@ -296,13 +302,15 @@ def predict(column, before, after):
                     continue
                 tables = liberty.timing(instance.cell, pin, output)
                 # a net carries few distinct slews, so each table is read once for each of them
-                distinct, back = np.unique(slews[net], return_inverse=True)
+                if net not in spread:
+                    spread[net] = np.unique(slews[net], return_inverse=True)
+                distinct, back = spread[net]
                 read = {name: values(tables[name], distinct, column.loads[out], column.where(instance))[back]
                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
                 arrive.append(times[net] + np.where(rising, read["cell_rise"], read["cell_fall"]))
                 leave.append(np.where(rising, read["rise_transition"], read["fall_transition"]))
             settled, slew = np.full(before.shape, np.inf), np.full(before.shape, INPUT_SLEW_NS)
-            for subset in range(1 << len(nets)):
+            for subset in needed:
                 moment, edge = np.full(before.shape, -np.inf), np.full(before.shape, INPUT_SLEW_NS)
                 for k in range(len(nets)):
                     if subset >> k & 1:
