@@ -136,14 +136,15 @@ VDD 1.60 V, VDDL 1.08 V, 100 C), rounded up to 0.5 ns.
 
 Three figures set the step. The column bench (``doc/column_bench.rst``) gives
 the worst settling delay over all its vectors on the extracted column, and
-``tests/test_19_column_results.py`` holds every step to 1.5 times it. In the
-three CI columns its slowest change is the longest chain. The two tables below
-come from ``benches/columns/settle.py`` on the schematic and the extracted
-netlist, and ``tests/test_14_column_settle.py`` holds every step to both. The
-bench reads up to 102 ps (2.1%) longer than the extracted table, except in the
-exact column, where it gives 2205 ps against 2263 ps because it reaches the
-chain's start state through earlier vectors rather than from an operating
-point.
+``tests/test_19_column_results.py`` holds every step to 1.5 times it. Since
+design review R20 its slowest change in every column is one of the longest
+paths with CIN held or a searched change, not the longest chain, and it sets
+every step. The two tables below come from ``benches/columns/settle.py`` on the
+schematic and the extracted netlist, and ``tests/test_14_column_settle.py``
+holds every step to both. On the longest chain alone the bench reads up to
+102 ps (2.1%) longer than the extracted table, except in the exact column, where
+it gives 2205 ps against 2263 ps because it reaches the chain's start state
+through earlier vectors rather than from an operating point.
 
 ``python benches/columns/settle.py`` measures that delay. The stimulus is the
 single-input change that toggles the longest run of carries, as the
@@ -161,8 +162,9 @@ ends more than 10% of VDD from its golden level.
 The script runs on each column's CDL and writes ``settle_ss.csv``, and with
 ``--extracted`` on the netlists of ``signoff extract`` and writes
 ``settle_ss_extracted.csv``, both in ``benches/columns``. The wiring slows
-every column by 1.6 to 2.0 times, so the extracted figure sets each step, and
-``tests/test_14_column_settle.py`` holds every ``step_ns`` to both tables.
+every column by 1.6 to 2.0 times, so the extracted table is the larger of the
+two, and the column bench's figure lies above both. ``tests/test_14_column_settle.py``
+holds every ``step_ns`` to both tables.
 S[7] settles last in every run. The figures below are those of the two
 committed tables.
 
@@ -187,7 +189,7 @@ direction.
      - 1379 (fall)
      - 2263 (fall)
      - 1.64
-     - 3.5
+     - 4
    * - afa4_nab1
      - 1989 (fall)
      - 3736 (rise)
@@ -202,22 +204,22 @@ direction.
      - 1684 (fall)
      - 3234 (rise)
      - 1.92
-     - 5
+     - 5.5
    * - afa4_nab4
      - 1537 (rise)
      - 2984 (rise)
      - 1.94
-     - 4.5
+     - 5
    * - afa5_nab1
      - 2100 (rise)
      - 3903 (rise)
      - 1.86
-     - 6
+     - 6.5
    * - afa5_nab2
      - 1955 (rise)
      - 3652 (rise)
      - 1.87
-     - 5.5
+     - 6
    * - afa5_nab3
      - 1810 (rise)
      - 3401 (rise)
@@ -247,7 +249,7 @@ direction.
      - 2971 (rise)
      - 5882 (rise)
      - 1.98
-     - 9
+     - 9.5
    * - ama1_nab4
      - 2509 (rise)
      - 4802 (rise)
@@ -257,17 +259,17 @@ direction.
      - 1537 (rise)
      - 2924 (rise)
      - 1.90
-     - 4.5
+     - 5
    * - afa4_nab4_nominal
      - 913 (rise)
      - 1577 (rise)
      - 1.73
-     - 2.5
+     - 3
    * - afa5_nab4_nominal
      - 943 (rise)
      - 1627 (rise)
      - 1.73
-     - 2.5
+     - 3
    * - afa6_nab4_nominal
      - 1481 (rise)
      - 2711 (rise)
@@ -277,9 +279,9 @@ direction.
      - 1306 (rise)
      - 2307 (rise)
      - 1.77
-     - 3.5
+     - 4
    * - loa_nab4_nominal
      - 902 (rise)
      - 1547 (rise)
      - 1.72
-     - 2.5
+     - 3

@@ -78,12 +78,14 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        but signoff took 1,438 core-seconds on eight cores at a26dd5b, whose
        tree adds only the locked limits of release 2 to 1665f2a (4,404 on
        eight cores), so the machine and not the tree made that difference.
-       The column logic runs at the steps of R8 (3.5, 5 and 9 ns). The same CI on eight quiet cores at 902c092 took
+       The column logic runs at the steps of R8, raised by R20 (4, 5 and 9.5 ns). The same CI on eight quiet cores at 902c092 took
        1,455 s wall. ``make study`` at aac58a8, with the six reference
        flows and the comparison benches, took 739 core-seconds for the
        references and 22,606 for ``signoff run
        signoff/daslice_study.toml`` (3,388 s wall on eight cores, its
-       planted fault included), and ended SIGNOFF PASS.
+       planted fault included), and ended SIGNOFF PASS. At ae78895, on the
+       vectors of R20, the study took 8,701 core-seconds (1,168 s wall) and
+       ended SIGNOFF OPEN on the two skew rows of R20.
    * - R2
      - high
      - The sum-output skew bound was 2000 ps. Eight stages like fa_1 on
@@ -220,8 +222,8 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        (``benches/columns/results.csv``), and ``tests/test_14_column_settle.py``
        to 1.5 times the longest chain of ``benches/columns/settle.py`` on the
        schematic and the extracted netlist. The wiring slows the columns by
-       1.6 to 2.0 times. The afa6_nab4 column settles in 5.94 ns in its bench
-       at ss, and its step is 9 ns.
+       1.6 to 2.0 times. On the vectors of R20 the afa6_nab4 column settles
+       in 6.02 ns in its bench at ss, and its step is 9.5 ns.
    * - R9
      - low
      - At ss and 100 C, pfet_01v8 leaks about 1.7 nA per um of width. Bounds

@@ -252,9 +252,9 @@ Signoff plants seven faults in a copy of the project in CI, and one more in `mak
 | iso_enable_inverted_column | the same patch, with the column CDL remade | afa6_nab4_errors (column bench) |
 | afa6_cin_pfet_missing (study) | leaves the CIN pfet out of the AFA6 carry pull-up, in the generator and CDL together | afa6_nab3_static (column bench) |
 
-All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230 and again in `make study` at aac58a8.
+All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230 and again in `make study` at aac58a8 and at ae78895.
 
-`make study` at aac58a8, on the vectors before design review R20, ended SIGNOFF PASS. Its spec group at b4f7447, on the R20 vectors, fails afa5_nab1_skew and afa5_nab2_skew, which `signoff/pending` lists; the whole of `make study` has not been run on them. `make study` at aac58a8 took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
+`make study` at ae78895, on the vectors of design review R20, ended SIGNOFF OPEN: every check passed but the spec group, whose afa5_nab1_skew and afa5_nab2_skew `signoff/pending` lists, and its spec figures equal those of the spec run at b4f7447 to every digit. It took 417 core-seconds for `make reference`, 8,701 for `signoff run signoff/daslice_study.toml` (1,168 s wall on eight cores, of which logic on the eighteen columns took 1,098 s) and 18 for `make reference-sta`. On the vectors before R20, `make study` at aac58a8 ended SIGNOFF PASS and took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
 
 ## Required tools
 
