@@ -4,7 +4,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -373,9 +372,10 @@ def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
             raise RtlError(f"{cell}: no Verilog model at {model}")
         models.append(str(model.resolve()))
 
-    # bench vectors, about half a second of numpy each, so they are worked out side by side
-    with ThreadPoolExecutor() as pool:
-        list(pool.map(bench, columns))
+    # bench vectors: each configuration's search takes one to two seconds of numpy, and in threads on many cores
+    # they cost more core-seconds than one after the other
+    for col in columns:
+        bench(col)
 
     # sources and testbench
     work = Path(work or ROOT / "build" / "rtl" / "columns")

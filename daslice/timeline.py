@@ -1,4 +1,6 @@
+import functools
 import itertools
+import threading
 from collections import defaultdict
 from pathlib import Path
 
@@ -33,6 +35,17 @@ SEARCH_PICKS = 2
 
 class TimelineError(Exception):
     pass
+
+
+# the generators that columns.rows() draws with are not made for two threads at once, should two searches run in
+# threads of one process
+_DRAWING = threading.Lock()
+
+
+@functools.lru_cache(maxsize=1)
+def _rules():
+    # one table for every search, so that each cell is drawn once (columns.drawn keeps a canvas a table)
+    return rule_table.load()
 
 
 # LIBERTY
@@ -188,7 +201,8 @@ class Column:
         low = Liberty(low_path) if col.dual else None
         self.col = col
         self.volts = {"VDD": main.voltage, "VDDL": low.voltage if low else None}
-        self.layout, _ = columns.rows(col, rules)
+        with _DRAWING:
+            self.layout, _ = columns.rows(col, rules)
         self.instances = [instance for row in self.layout for instance in row.instances if not instance.grids]
         self.views, self.libraries, self.supplies = {}, {}, {}
         try:
@@ -381,7 +395,7 @@ def search(name, nab, dual, applied=(), corners=None, rules=None, picks=SEARCH_P
     if name != "CMA" and not nab:
         raise TimelineError(f"the exact column has no {name} bits")
     before, after = candidates() if pairs is None else _words(pairs)
-    rules = rules or rule_table.load()
+    rules = rules or _rules()
     skip = _indices(before, after, {(first.word(), second.word()) for first, second in applied})
     found, keys = [], set()
     for libraries in (corners or CORNERS).values():

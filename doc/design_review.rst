@@ -69,11 +69,13 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        which ``make study`` runs. ``signoff/daslice_low.toml`` holds the five
        approximate slices and not the exact one, and runs in CI. CI prints the
        wall time and core-seconds of every step. The whole of ``.ci/run`` on
-       a clean clone at f4f04ef, under ``taskset -c 0,1``, took 1,127 s wall
-       (18.8 minutes). ``make`` took 436 core-seconds and ``make test``
-       1,662, so 2,097 in all against 6,000. Of that, characterisation took
-       412 core-seconds against its line of 900, and ``signoff run
-       signoff/daslice.toml`` took 1,446 against 4,000. At d607f16 the same
+       a clean clone at a09b32b, under ``taskset -c 0,1``, took 1,600 s wall
+       (26.7 minutes). ``make`` took 470 core-seconds and ``make test``
+       2,520, so 2,992 in all against 6,000. Of that, characterisation took
+       444 core-seconds against its line of 900, and ``signoff run
+       signoff/daslice.toml`` took 2,172 against 4,000. Before the vectors
+       of R20, at f4f04ef, the same run took 18.8 minutes and 2,097
+       core-seconds, 1,446 of them for that signoff run. At d607f16 the same
        run had taken 4,057 on two cores (4,547 at 4af52ee) and 5,337 in all,
        but signoff took 1,438 core-seconds on eight cores at a26dd5b, whose
        tree adds only the locked limits of release 2 to 1665f2a (4,404 on

@@ -124,6 +124,9 @@ def test_candidates_are_every_single_input_change_and_one_drawn_change_from_each
         assert (before[18 * start:18 * start + 18] == before[18 * start]).all()
     again = timeline.candidates(starts=3)
     assert (again[0] == before).all() and (again[1] == after).all()
+    assert len(timeline.candidates(starts=1)[0]) == 18
+    with pytest.raises(TimelineError, match="0 start states"):
+        timeline.candidates(starts=0)
 
 
 def test_a_dual_column_is_timed_through_its_level_shifters(rules):

@@ -176,7 +176,7 @@ No column has an output error. The currents are the worst over both corners (at 
 
 Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 6.02 ns at ss in its bench, so its step is 9.5 ns. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
 
-`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 109 to 133 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 18 s, and `tests/test_13_column_rtl.py` runs it in about 30 s.
+`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 109 to 133 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 100 s, of which about 80 s go to the search for the bench vectors of the 41 configurations (`daslice.timeline`), worked out one after the other, and `tests/test_13_column_rtl.py` takes about 115 s.
 
 ### Synthesised references
 
@@ -233,7 +233,7 @@ make views    # copy the rebuilt LEF, Liberty, Verilog models, column schematics
               # lef/, lib/, cells/ and doc/datasheets/
 ```
 
-`.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at f4f04ef under `taskset -c 0,1`, the whole of `.ci/run` took 18.8 minutes and 2,097 core-seconds (436 for `make` and 1,662 for `make test`), against a budget of 6,000. Of that, `signoff run signoff/daslice.toml` took 1,446 against its line of 4,000, characterisation 412 against 900, and pytest, the golden report and the sharpening study 95 against 400. The same signoff run had taken 4,057 core-seconds on two cores at d607f16 and 4,404 on eight at 1665f2a, and took 1,438 on eight cores at a26dd5b, a tree that differs from 1665f2a only in the locked limits of release 2, so the machine and not the tree made that difference. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
+`.ci/run` installs what CI needs and runs `make test`, then prints the open items. Every step prints its wall time and core-seconds. On a clean clone at a09b32b under `taskset -c 0,1`, with the column bench vectors of design review R20, the whole of `.ci/run` took 26.7 minutes and 2,992 core-seconds (470 for `make` and 2,520 for `make test`), against a budget of 6,000. Of that, `signoff run signoff/daslice.toml` took 2,172 against its line of 4,000, `signoff run signoff/daslice_low.toml` 54 against 400, characterisation 444 against 900, and pytest, the golden report and the sharpening study 224 against 400. At f4f04ef, before R20, the same run had taken 18.8 minutes and 2,097 core-seconds, with 1,446 for the signoff run and 95 for pytest, the golden report and the sharpening study. The R20 vectors lengthen every column bench and every logic step, and pytest works out the search for the 41 configurations of `tests/test_13_column_rtl.py`. The same signoff run had taken 4,057 core-seconds on two cores at d607f16 and 4,404 on eight at 1665f2a, and took 1,438 on eight cores at a26dd5b, a tree that differs from 1665f2a only in the locked limits of release 2, so the machine and not the tree made that difference. `bash benches/sizing/run.sh` reruns the sizing decks, and `bash benches/review/run.sh DECK` the review decks (`ls_fight` for the level shifter's sizing corner).
 
 The signoff configuration runs one bench of our own, `boundary` (`benches/boundary/boundary.sp`). It holds the level shifter, the isolation cell and daslice_cma beside the kit's lpflow_lsbuf_lh_isowell_tap_1, lpflow_inputiso0p_1, lpflow_isobufsrc_1 and fa_1 in one deck, and gives the locked rows ls_mismatch, iso_mismatch, ls_static, ls_swing and ls_off_peak together with stretch rows for delay, slew and energy. `make boundary_check` compares each kind of figure it gives with a second deck or a hand calculation. `doc/boundary.rst` has the results beside the kit's.
 
