@@ -181,10 +181,10 @@ Settling delay and logic steps
 
 Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
 bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. Since design review R20 the
-slowest change of every column at both corners is one of the longest paths with CIN held, and in all but two
-columns one from the highest start word (the other operand high where the carries propagate); at ss in
-ama1_nab4 it is a searched change, and in afa6_nab1 the path from the lowest start word. The longest chain is
-slowest in none. In the runs that the results table names, the CI columns moved as follows at ss:
+slowest change of every column at both corners is one of the new ones, and the longest chain is slowest in none.
+In 38 of the 40 runs it is a path from the highest start word (the other operand high where the carries
+propagate); in ama1_nab4 at ss it is a searched change, and in afa6_nab1 at tt the path from the lowest start
+word. In the runs that the results table names, the CI columns moved as follows at ss:
 
 ================= ================= ================= ================= ================= =========
 Column            Settle before     Settle now        Skew before       Skew now          Step (ns)
@@ -196,7 +196,7 @@ afa6_nab4         5940.8            6019.4            3618.7            5195.9  
 
 The figures before are those of ``signoff run signoff/daslice.toml --only spec`` at e80a0d9, on the rows, the
 chain and the random additions alone. Over all twenty columns the settling delay at ss rose by 1.3% (ama1_nab4) to
-8.6% (afa5_nab4_nominal), and nine steps of the study rose by 0.5 ns besides the two above. The sum skew rose by up to 2.1 times
+8.6% (afa5_nab4_nominal). Nine steps of the study rose by 0.5 ns, the exact column's among them. The sum skew rose by up to 2.1 times
 (ama1_nab4_nominal at ss, 956 to 2015 ps). In afa5_nab1 and afa5_nab2 it now passes the locked bound of 3000 ps
 at ss (3344.6 and 3064.8 ps), which the study lists in ``signoff/pending``. The skew of the longest-chain
 change alone is ``chain_skew_ps``, the figure that ``doc/column_handcalc.rst`` sets against the Liberty.

@@ -170,7 +170,7 @@ In `signoff run signoff/daslice.toml --only spec` at b4f7447 all thirteen locked
 | daslice_rca8_afa5_nab4 | 2520 (3000) | 34.3 | 0.81 | 0.81 | 381.7 |
 | daslice_rca8_afa6_nab4 | 5196 (6000) | 36.4 | 9.36 | 0.51 | 458.1 |
 
-The vectors of design review R20 raised the worst skew at ss from 1809, 1872 and 3619 ps (at e80a0d9) and the worst settling delay from 2205, 3167 and 5941 ps to 2392, 3274 and 6019 ps. In the study they take the skew of daslice_rca8_afa5_nab1 and _afa5_nab2 at ss over the locked 3000 ps (3345 and 3065 ps), which `signoff/pending` lists.
+The vectors of design review R20 raised the worst skew at ss from 1809, 1872 and 3619 ps to 1906, 2520 and 5196 ps, and the worst settling delay from 2205, 3167 and 5941 ps to 2392, 3274 and 6019 ps (the same run at e80a0d9 against this one). In the study they take the skew of daslice_rca8_afa5_nab1 and _afa5_nab2 at ss over the locked 3000 ps (3345 and 3065 ps), which `signoff/pending` lists.
 
 No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. The exact column's skew at ss now comes from A[0] rising with B at 255 and CIN at 0; the skew of its longest chain is still 1809 ps. Both dual columns use more energy per addition than the exact one, because each of their five level shifters costs about 50 fJ per transition while the VDDL slices save only a few fJ. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
 
