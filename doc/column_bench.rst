@@ -195,18 +195,18 @@ afa6_nab4         5940.8            6019.4            3618.7            5195.9  
 ================= ================= ================= ================= ================= =========
 
 The figures before are those of ``signoff run signoff/daslice.toml --only spec`` at e80a0d9, on the rows, the
-chain and the random additions alone. Over all twenty columns the settling delay at ss rose by 1.3% (ama1_nab4) to
-8.6% (afa5_nab4_nominal). Nine steps of the study rose by 0.5 ns, the exact column's among them. The sum skew rose by up to 2.1 times
-(ama1_nab4_nominal at ss, 956 to 2015 ps). In afa5_nab1 and afa5_nab2 it now passes the locked bound of 3000 ps
-at ss (3344.6 and 3064.8 ps), which the study lists in ``signoff/pending``. The skew of the longest-chain
+chain and the random additions alone. Over all twenty columns the settling delay at ss rose by 1.3% (ama1_nab4)
+to 8.6% (afa5_nab4_nominal). Nine steps of the study rose by 0.5 ns, the exact column's among them. The sum skew
+rose by up to 2.1 times (ama1_nab4_nominal at ss, 956 to 2015 ps). In afa5_nab1 and afa5_nab2 it now exceeds the
+locked bound of 3000 ps at ss (3344.6 and 3064.8 ps), which the study lists in ``signoff/pending``. The skew of the longest-chain
 change alone is ``chain_skew_ps``, the figure that ``doc/column_handcalc.rst`` sets against the Liberty.
 
 A change's settling delay depends on the vector before it, because the inner nodes of the mirror adders keep
 charge from it. Against ``benches/columns/settle.py`` on the extracted netlist, which starts each run from an
 operating point and steps by 1 ps, the bench's chain reads between 1 ps shorter and 102 ps (2.1%, ama1_nab4)
 longer in every column but one, about half of it from its chgtol, and for the exact column 2205 ps against
-2263 ps. Design review R20 gives the same change of the exact column 1515 to 1572 ps at tt after 48 different
-vectors. The settling tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every
+2263 ps. Design review R20 gives the draw's change of the exact column 1515 to 1572 ps at tt after 48 different
+vectors before it. The settling tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every
 step to them.
 
 Planted faults

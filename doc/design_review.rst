@@ -450,8 +450,8 @@ and no late output. It found two places where the bench's vectors missed the wor
        ``signoff run signoff/daslice.toml --only spec`` at b4f7447 the exact column settles in 2392.4 ps at ss,
        on A 0 to 1 with B 128 to 255 and CIN at 0 (``path_cin0_both_rise_high``), so its step is now 4 ns.
        ``tests/test_25_timeline.py`` holds the bench's settle at or above the case at both corners. At tt the
-       bench reads 1553.0 ps, 13 ps under the case, and that is ``miss:r20_draw_settle_tt``. In one ngspice run of the
-       extracted column at tt outside signoff at b4f7447, whose deck is not kept, the same change settled in
+       bench reads 1553.0 ps, 13 ps under the case, and that is ``miss:r20_draw_settle_tt``. In one ngspice
+       run of the extracted column at tt outside signoff at b4f7447, whose deck is not kept, the same change settled in
        1515 to 1572 ps after 48 different vectors before it (8 chosen, 40 random), so the bench's figure for a
        change depends on the vector that precedes it. The next review draws again with another seed.
 
