@@ -156,40 +156,6 @@ def value(table, slew, load, where):
         raise TimelineError(f"{where}: {error}") from None
 
 
-def values(table, slews, load, where):
-    """value() at every input slew of an array (ns), at one load (pF), by the same bilinear interpolation."""
-    slews = np.asarray(slews, dtype=float)
-    grid = np.asarray(table.values, dtype=float)
-    weights = []
-    for variable, index in table.axes:
-        index = np.asarray(index, dtype=float)
-        if variable == "input_net_transition":
-            point = slews
-        elif variable == "total_output_net_capacitance":
-            point = np.full(slews.shape, max(load, index[0]))
-        else:
-            raise TimelineError(f"{where}: a table over {variable}")
-        if len(index) == 1:
-            if np.any(point != index[0]):
-                raise TimelineError(f"{where}: {variable} lies off the single index {index[0]:g}")
-            weights.append((np.zeros(point.shape, dtype=int), np.zeros(point.shape)))
-            continue
-        if np.any(point < index[0]) or np.any(point > index[-1]):
-            outside = point[(point < index[0]) | (point > index[-1])][0]
-            raise TimelineError(f"{where}: {variable} {outside:g} lies outside the index {index[0]:g} to "
-                                f"{index[-1]:g}")
-        below = np.clip(np.searchsorted(index, point, side="right") - 1, 0, len(index) - 2)
-        weights.append((below, (point - index[below]) / (index[below + 1] - index[below])))
-    if len(weights) == 1:
-        (below, share), = weights
-        upper = np.minimum(below + 1, len(grid) - 1)
-        return grid[below] * (1 - share) + grid[upper] * share
-    (row, row_share), (col, col_share) = weights
-    row_next, col_next = np.minimum(row + 1, grid.shape[0] - 1), np.minimum(col + 1, grid.shape[1] - 1)
-    return ((grid[row, col] * (1 - col_share) + grid[row, col_next] * col_share) * (1 - row_share)
-            + (grid[row_next, col] * (1 - col_share) + grid[row_next, col_next] * col_share) * row_share)
-
-
 # A COLUMN'S INSTANCES
 
 class Column:
@@ -315,11 +281,12 @@ def predict(column, before, after):
                     leave.append(np.zeros(before.shape))
                     continue
                 tables = liberty.timing(instance.cell, pin, output)
-                # a net carries few distinct slews, so each table is read once for each of them
+                # a net carries a few tens of distinct slews at most, so each table is read once for each of them
                 if net not in spread:
                     spread[net] = np.unique(slews[net], return_inverse=True)
                 distinct, back = spread[net]
-                read = {name: values(tables[name], distinct, column.loads[out], column.where(instance))[back]
+                read = {name: np.array([value(tables[name], float(slew), column.loads[out], column.where(instance))
+                                        for slew in distinct])[back]
                         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
                 arrive.append(times[net] + np.where(rising, read["cell_rise"], read["cell_fall"]))
                 leave.append(np.where(rising, read["rise_transition"], read["fall_transition"]))

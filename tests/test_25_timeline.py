@@ -41,16 +41,13 @@ def words(*changes):
 
 # TABLES
 
-def test_values_read_every_slew_as_value_does():
+def test_a_slew_past_the_tables_index_fails():
     liberty = timeline.Liberty(timeline.CORNERS[SS][0])
     table = liberty.timing("daslice_cma", "CIN", "COUT")["cell_rise"]
     index = dict(table.axes)["input_net_transition"]
-    slews = [index[0], index[1], (index[1] + index[2]) / 2, index[-1]]
-    for load in (0.001, 0.005, 0.0):
-        found = timeline.values(table, slews, load, "case")
-        assert found == pytest.approx([timeline.value(table, slew, load, "case") for slew in slews], rel=1e-12)
+    assert timeline.value(table, index[-1], 0.005, "case") > 0
     with pytest.raises(TimelineError, match="lies outside the index"):
-        timeline.values(table, [index[-1] * 1.01], 0.005, "case")
+        timeline.value(table, index[-1] * 1.01, 0.005, "case")
 
 
 # TIMELINE AGAINST THE HAND CALCULATION OF THE CHAIN
