@@ -372,11 +372,6 @@ def run_columns(work=None, columns=None, sources=None, cells=None, rules=None):
             raise RtlError(f"{cell}: no Verilog model at {model}")
         models.append(str(model.resolve()))
 
-    # bench vectors: each configuration's search takes one to two seconds of numpy, and in threads on many cores
-    # they cost more core-seconds than one after the other
-    for col in columns:
-        bench(col)
-
     # sources and testbench
     work = Path(work or ROOT / "build" / "rtl" / "columns")
     work.mkdir(parents=True, exist_ok=True)
