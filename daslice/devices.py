@@ -170,6 +170,7 @@ class Diffusion:
     p: str | None
     cross: bool = False            # the li1 strip runs from the n band through the channel to the p band
     clear: bool = False            # room beside the gate pads for a vertical met1 wire
+    after: float | None = None     # after a break, the contact's x where the break alone would leave it nearer
 
 
 BREAK = "break"
@@ -224,12 +225,20 @@ def place(canvas, sequence, x0):
             if isinstance(previous, Diffusion):
                 raise DrawError(f"{canvas.name}: two diffusion contacts at item {index} without a break")
             neighbours.append([] if not gates or previous is BREAK else [gates[-1][1]])
+            if item.after is not None and previous is not BREAK:
+                raise DrawError(f"{canvas.name}: contact {index} gives a place but does not follow a break")
             if not gates:
                 contacts.append((x0, item))
             elif previous is BREAK:
                 # measured from the contact before the break, which sits further out when it is wide
                 gap = gate_rules.break_pitch - 2 * gate_rules.end
-                contacts.append((round(contacts[-1][0] + gap, 3), item))
+                x = round(contacts[-1][0] + gap, 3)
+                if item.after is not None:
+                    if item.after < x - 1e-9:
+                        raise DrawError(f"{canvas.name}: contact {index} at x = {item.after} is nearer than the "
+                                        f"break allows ({x})")
+                    x = item.after
+                contacts.append((x, item))
             else:
                 wide = item.cross or item.clear
                 contacts.append((round(gates[-1][0] + (gate_rules.crossing_end if wide else gate_rules.end), 3), item))
@@ -247,14 +256,23 @@ def place(canvas, sequence, x0):
     return Placed(gates, contacts, contacts[0][0] - edge, contacts[-1][0] + edge, neighbours)
 
 
-def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
+def strip(canvas, sequence, x0, rails=("VSS", "VDD"), inner=False):
     """Both bands of a CMOS strip: diffusion, gates with their channel contacts, and li1 on every contact.
 
     Returns the placement so that the cell can route between the contacts. Each diffusion contact's
     li1 strip ends short of the gate pads; a crossing strip is drawn through the channel instead.
+    inner: nfets on the upper edge of the n band and pfets on the lower edge of the p band, beside the
+    gate contacts, which shortens the poly and the li1 of a strip of narrow devices.
     """
     rules, band = canvas.rules.rules, canvas.rules.band
     placed = place(canvas, sequence, x0)
+    # the diffusion of a device of width w spans n_span(w) or p_span(w)
+    if inner:
+        n_span = lambda w: (band.n[1] - w, band.n[1])
+        p_span = lambda w: (band.p[0], band.p[0] + w)
+    else:
+        n_span = lambda w: (band.n[0], band.n[0] + w)
+        p_span = lambda w: (band.p[1] - w, band.p[1])
     segments, current = [], []
     for item in sequence:
         if item is BREAK:
@@ -275,7 +293,7 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
         for position, gate in enumerate(gates_here):
             left = xs[position] - (edge if position == 0 else 0)
             right = xs[position + 1] + (edge if position == len(gates_here) - 1 else 0)
-            canvas.box("diff", left, band.n[0], right, band.n[0] + gate.wn)
+            canvas.box("diff", left, n_span(gate.wn)[0], right, n_span(gate.wn)[1])
             if gate.wp is None:
                 continue
             # a p run that starts or ends beside an nfet alone needs its own diffusion end
@@ -283,7 +301,7 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
                 left -= edge
             if position < len(gates_here) - 1 and gates_here[position + 1].wp is None:
                 right += edge
-            canvas.box("diff", left, band.p[1] - gate.wp, right, band.p[1])
+            canvas.box("diff", left, p_span(gate.wp)[0], right, p_span(gate.wp)[1])
 
     # gates
     y_contact = canvas.rules.channel.gate_contact_y
@@ -292,8 +310,8 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
     li_pad_y = max(size + 2 * rules.li_encl_licon_end, rules.li_area / rules.li_width + 2 * canvas.rules.grid.manufacturing)
     li_pad_y = round(li_pad_y / (2 * canvas.rules.grid.manufacturing)) * 2 * canvas.rules.grid.manufacturing
     for x, gate in placed.gates:
-        top = band.p[1] + rules.poly_endcap if gate.wp is not None else y_contact + pad_y / 2
-        canvas.box("poly", x - canvas.rules.gate.length / 2, band.n[0] - rules.poly_endcap,
+        top = p_span(gate.wp)[1] + rules.poly_endcap if gate.wp is not None else y_contact + pad_y / 2
+        canvas.box("poly", x - canvas.rules.gate.length / 2, n_span(gate.wn)[0] - rules.poly_endcap,
                    x + canvas.rules.gate.length / 2, top)
         if gate.contact:
             canvas.centred("poly", x, y_contact, pad_x, pad_y)
@@ -321,8 +339,8 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
         wp = min(p_widths, default=0.0)
         spans = {}
         if contact.n:
-            cuts = cut_span(band.n[0] + rules.diff_encl_licon_end,
-                            min(band.n[0] + wn - rules.diff_encl_licon_end, n_top_li - rules.li_encl_licon_end),
+            cuts = cut_span(n_span(wn)[0] + rules.diff_encl_licon_end,
+                            min(n_span(wn)[1] - rules.diff_encl_licon_end, n_top_li - rules.li_encl_licon_end),
                             size, rules.licon_space)
             if not cuts:
                 raise DrawError(f"{canvas.name}: n contact {index} ({contact.n}) holds no licon")
@@ -332,8 +350,8 @@ def strip(canvas, sequence, x0, rails=("VSS", "VDD")):
             high = cuts[-1][1] + rules.li_encl_licon_end
             spans["n"] = [min(low, high - least_li), high, cuts]
         if contact.p:
-            cuts = cut_span(max(band.p[1] - wp + rules.diff_encl_licon_end, p_bottom_li + rules.li_encl_licon_end),
-                            band.p[1] - rules.diff_encl_licon_end, size, rules.licon_space, from_high=True)
+            cuts = cut_span(max(p_span(wp)[0] + rules.diff_encl_licon_end, p_bottom_li + rules.li_encl_licon_end),
+                            p_span(wp)[1] - rules.diff_encl_licon_end, size, rules.licon_space, from_high=True)
             if not cuts:
                 raise DrawError(f"{canvas.name}: p contact {index} ({contact.p}) holds no licon")
             high = cuts[0][1] + rules.li_encl_licon_end
@@ -370,8 +388,8 @@ def contact_mcon(canvas, placed, index, side, y, along="x"):
         limit_ok = (y + half <= placed.n_top_li + 1e-9) if side == "n" else (y - half >= placed.p_bottom_li - 1e-9)
         if not limit_ok:
             raise DrawError(f"{canvas.name}: mcon at y = {y} on contact {index} would reach the gate pads")
-        if y - half < low or y + half > high:
-            canvas.box("li1", x - rules.li_width / 2, min(low, y - half), x + rules.li_width / 2, max(high, y + half))
+    if y - half < low or y + half > high:
+        canvas.box("li1", x - rules.li_width / 2, min(low, y - half), x + rules.li_width / 2, max(high, y + half))
     return mcon(canvas, x, y, along)
 
 

@@ -31,10 +31,10 @@ class Slice:
         """An nfet with nothing above it in the p band."""
         return devices.Gate(net, self.width(nfet), None)
 
-    def strip(self, sequence, supplies=None, x0=None):
+    def strip(self, sequence, supplies=None, x0=None, inner=False):
         supplies = supplies or self.supply
         x0 = self.rules.carry.track_x if x0 is None else x0
-        self.placed = devices.strip(self.canvas, sequence, x0, rails=("VSS", supplies))
+        self.placed = devices.strip(self.canvas, sequence, x0, rails=("VSS", supplies), inner=inner)
         return self.placed
 
     def x(self, kind, index):
