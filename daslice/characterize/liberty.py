@@ -137,9 +137,14 @@ def _cell(lines, cell):
         ]
     elif cell.kind == "isolation":
         lines.append("        is_isolation_cell : true;")
+    # a level shifter's main rail is its output's, which placers need to put it in a row of that supply
+    main = {pin.related_power for pin in cell.pins if pin.direction == "output"} if cell.kind == "level_shifter" else set()
     for power in cell.powers:
         lines += [f"        pg_pin ({power}) {{", "            pg_type : primary_power;",
-                  f'            voltage_name : "{power}";', "        }"]
+                  f'            voltage_name : "{power}";']
+        if power in main:
+            lines.append("            std_cell_main_rail : true;")
+        lines.append("        }")
     for ground in cell.grounds:
         lines += [f"        pg_pin ({ground}) {{", "            pg_type : primary_ground;",
                   f'            voltage_name : "{ground}";', "        }"]

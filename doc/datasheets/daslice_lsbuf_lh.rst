@@ -4,8 +4,8 @@ daslice_lsbuf_lh
 ================
 
 Level shifter from the swing of VDDL to that of VDD. Its latch holds X while VDDL is off. Its schematic
-holds 16 transistors, and the approximate arithmetic paper gives no count for this cell. The cell is
-8.28 x 3.40 um, and signoff gives its area as 28.2 um2. It is compared with
+holds 14 transistors, and the approximate arithmetic paper gives no count for this cell. The cell is
+7.82 x 3.40 um, and signoff gives its area as 28.2 um2. It is compared with
 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 below.
 
 **Function.** X = A, as the Liberty and the Verilog model give it. The truth table is evaluated from the
@@ -19,11 +19,11 @@ function, and each pin is drawn on the edge where the LEF places it::
 ====  =========  =====  ===============================================  ======================
 Pin   Direction  Layer  Place (um)                                       Cap, tt_025C_1v80 (fF)
 ====  =========  =====  ===============================================  ======================
-A     input      met3   y = 2.38, x 0.00 to 1.66 (left edge)             3.08
-X     output     met3   y = 2.38, x 7.57 to 8.28 (right edge)            -
-VDDL  power      met1   y = 3.09, x 0.00 to 2.62 (left edge)             -
-VDD   power      met1   y = 3.09, x 4.07 to 8.28 (right edge)            -
-VSS   ground     met1   y = 0.31, x 0.00 to 8.28 (left and right edges)  -
+A     input      met3   y = 2.38, x 0.00 to 1.50 (left edge)             2.79
+X     output     met3   y = 2.38, x 7.11 to 7.82 (right edge)            -
+VDDL  power      met1   y = 3.09, x 0.00 to 2.65 (left edge)             -
+VDD   power      met1   y = 3.09, x 3.92 to 7.82 (right edge)            -
+VSS   ground     met1   y = 0.31, x 0.00 to 7.82 (left and right edges)  -
 ====  =========  =====  ===============================================  ======================
 
 **Timing.** Each arc of the Liberty at 50 ps input slew and 5 fF load, output rise / fall, with its
@@ -32,8 +32,8 @@ internal energy and ``|tr - tf| / max(tr, tf)``.
 ======  ============  =============  ===============  =============  ========
 Arc     Corner        Delay (ps)     Transition (ps)  Energy (fJ)    Mismatch
 ======  ============  =============  ===============  =============  ========
-A to X  tt_025C_1v80  438.3 / 460.6  124.6 / 67.5     46.01 / 54.44  0.048
-A to X  ss_100C_1v60  699.1 / 693.5  176.7 / 107.3    39.10 / 45.02  0.008
+A to X  tt_025C_1v80  499.2 / 517.0  126.9 / 78.5     21.33 / 27.34  0.034
+A to X  ss_100C_1v60  853.6 / 836.6  192.0 / 124.8    17.37 / 22.17  0.020
 ======  ============  =============  ===============  =============  ========
 
 **Leakage and balance.** Leakage states are given as A. An output's mismatch is taken between its
@@ -42,8 +42,8 @@ slowest rise and slowest fall over the arcs above.
 ============  ==================  =====================  ==========
 Corner        Least leakage (nW)  Greatest leakage (nW)  X mismatch
 ============  ==================  =====================  ==========
-tt_025C_1v80  0.104 (1)           0.126 (0)              0.048
-ss_100C_1v60  1.07 (1)            1.26 (0)               0.008
+tt_025C_1v80  0.0712 (0)          0.101 (1)              0.034
+ss_100C_1v60  0.756 (0)           1.06 (1)               0.020
 ============  ==================  =====================  ==========
 
 **Kit.** Signoff's boundary bench runs the extracted cell beside the kit's at tt_025C_1v80 unless a
