@@ -7,17 +7,20 @@ Boundary cells and the CMA slice beside their sky130_fd_sc_hd counterparts
 
 * LEVEL SHIFTERS, SWITCHING AT VDDL
 * A rises at 2 ns and falls at 22 ns; each state is held 20 ns for its static current
+* the 0 V source under each load carries the load's charge alone
 Vls_a ls_a 0 PWL(0 0 2n 0 2.05n {vddl} 22n {vddl} 22.05n 0)
 
 Vls_vdd ls_vdd 0 {vdd}
 Vls_vddl ls_vddl 0 {vddl}
 Xls ls_a ls_x ls_vddl ls_vdd 0 daslice_lsbuf_lh
-Cls ls_x 0 5f
+Vls_load ls_x ls_load 0
+Cls ls_load 0 5f
 
 Vkit_ls_vdd kit_ls_vdd 0 {vdd}
 Vkit_ls_vddl kit_ls_vddl 0 {vddl}
 Xkit_ls ls_a kit_ls_vddl 0 kit_ls_vdd kit_ls_vdd kit_ls_x sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1
-Ckit_ls kit_ls_x 0 5f
+Vkit_ls_load kit_ls_x kit_ls_load 0
+Ckit_ls kit_ls_load 0 5f
 
 * LEVEL SHIFTERS, SWITCHING AT 0.90 V
 * windows of 25 ns, because the kit's cell takes about 15 ns to fall here at tt
@@ -137,6 +140,22 @@ foreach cell ls kit_ls
   meas tran e_down integ power from=22n to=32n
   let energy = e_up+e_down
 
+  * energy by supply and the load's part
+  * The load takes its charge from VDD while X rises and returns it to ground while X falls, so its
+  * part is that charge times VDD. VDDL feeds the input inverters alone, so what VDD gives beyond the
+  * load is taken by the latch and the output stage.
+  let power_vdd = -i(v{$cell}_vdd)*supply
+  let power_vddl = -i(v{$cell}_vddl)*low
+  meas tran e_vdd_up integ power_vdd from=2n to=12n
+  meas tran e_vdd_down integ power_vdd from=22n to=32n
+  meas tran e_vddl_up integ power_vddl from=2n to=12n
+  meas tran e_vddl_down integ power_vddl from=22n to=32n
+  meas tran q_load integ i(v{$cell}_load) from=2n to=12n
+  let energy_vdd = e_vdd_up+e_vdd_down
+  let energy_vddl = e_vddl_up+e_vddl_down
+  let energy_load = q_load*supply
+  let energy_latch = energy_vdd-energy_load
+
   meas tran i_vdd_high avg i(v{$cell}_vdd) from=20n to=22n
   meas tran i_vddl_high avg i(v{$cell}_vddl) from=20n to=22n
   meas tran i_vdd_low avg i(v{$cell}_vdd) from=40n to=42n
@@ -153,6 +172,14 @@ foreach cell ls kit_ls
   echo "{$cell}_rise_fall_mismatch = $&mismatch"
   let value = energy*1e15
   echo "{$cell}_energy_fj = $&value"
+  let value = energy_vdd*1e15
+  echo "{$cell}_energy_vdd_fj = $&value"
+  let value = energy_vddl*1e15
+  echo "{$cell}_energy_vddl_fj = $&value"
+  let value = energy_load*1e15
+  echo "{$cell}_energy_load_fj = $&value"
+  let value = energy_latch*1e15
+  echo "{$cell}_energy_latch_fj = $&value"
   let value = static*1e9
   echo "{$cell}_static_na = $&value"
   echo "{$cell}_swing_loss_v = $&swing_loss"
