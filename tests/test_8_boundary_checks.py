@@ -11,14 +11,23 @@ crosscheck = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(crosscheck)
 
 CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
+SPLIT_ROWS = [f"{cell}_energy_{part}" for cell in ("ls", "kit_ls") for part in ("vdd", "vddl", "load", "latch")]
+SUPPLY_ROWS = {(f"{cell}_energy_{part}", corner) for cell in ("ls", "kit_ls") for part in ("vdd", "vddl")
+               for corner in CORNERS}
+TWO_INVERTERS = dict(high=("VDD",), low=("VDDL",), ground=("VSS",), inputs=("A",))
 
 
 def run(values):
     return crosscheck.main(["--values", str(values), "--references", str(CASES / "references.json")])
 
 
-def failures(values):
-    references = crosscheck.json.loads((CASES / "references.json").read_text())
+def read_references():
+    return crosscheck.json.loads((CASES / "references.json").read_text())
+
+
+def failures(values, references=None):
+    if references is None:
+        references = read_references()
     results = crosscheck.compare(crosscheck.read_values(values), references, CORNERS)
     return {(check.row, corner) for check, corner, *_, passed, _ in results if not passed}
 
@@ -34,7 +43,7 @@ def test_corners_come_from_the_limits_file():
 
 def test_good_values_pass(capsys):
     assert run(CASES / "values_good.csv") == 0
-    assert "54 passed, 0 failed" in capsys.readouterr().out
+    assert "70 passed, 0 failed" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("case", edge_cases(), ids=lambda case: case["case"])
@@ -72,6 +81,57 @@ def test_missing_row_fails(tmp_path, capsys):
     assert "no figure iso_en_fall" in capsys.readouterr().out
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+@pytest.mark.parametrize("row", SPLIT_ROWS)
+def test_split_off_by_two_fails(row, factor, corner, tmp_path):
+    values = tmp_path / "values.csv"
+    with (CASES / "values_good.csv").open(newline="") as source, values.open("w", newline="") as target:
+        writer = csv.writer(target)
+        for line in csv.reader(source):
+            if line[:2] == [row, corner]:
+                line[2] = f"{float(line[2]) * factor:g}"
+            writer.writerow(line)
+    assert failures(values) == {(row, corner)}
+
+
+def test_swapped_supplies_fail():
+    assert failures(CASES / "values_swapped_supplies.csv") == SUPPLY_ROWS
+
+
+def test_hand_supplies_swapped_fail():
+    references = read_references()
+    for figures in references.values():
+        for cell in ("ls", "kit_ls"):
+            vdd, vddl = f"hand.{cell}_energy_vdd_fj", f"hand.{cell}_energy_vddl_fj"
+            figures[vdd], figures[vddl] = figures[vddl], figures[vdd]
+    assert failures(CASES / "values_good.csv", references) == SUPPLY_ROWS
+
+
+@pytest.mark.parametrize("row", SPLIT_ROWS)
+def test_missing_split_row_fails(row, tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    lines = (CASES / "values_good.csv").read_text().splitlines()
+    values.write_text("\n".join(line for line in lines if not line.startswith(f"{row},ss_")) + "\n")
+    assert run(values) == 1
+    assert f"no figure {row}" in capsys.readouterr().out
+
+
+def test_missing_hand_figure_fails():
+    references = read_references()
+    del references["tt_025C_1v80"]["hand.ls_energy_vddl_fj"]
+    assert failures(CASES / "values_good.csv", references) == {("ls_energy_vddl", "tt_025C_1v80")}
+
+
+@pytest.mark.parametrize("text, message", [("13.26e", "is not a number"), ("", "is not a number"), ("nan", "is nan")])
+def test_garbled_split_row_fails(text, message, tmp_path, capsys):
+    values = tmp_path / "values.csv"
+    lines = (CASES / "values_good.csv").read_text().splitlines()
+    values.write_text("\n".join(line.replace(",13.2608,", f",{text},") for line in lines) + "\n")
+    assert run(values) == 1
+    assert f"ls_energy_vddl at tt_025C_1v80 {message}" in capsys.readouterr().err
+
+
 def test_missing_values_file_fails(capsys):
     assert run(CASES / "absent.csv") == 1
     assert "no values file" in capsys.readouterr().err
@@ -100,20 +160,39 @@ def test_ngspice_error_in_log_fails(tmp_path):
         crosscheck.read_figures(log)
 
 
-@pytest.mark.parametrize("net, supply", [("X", 1.8), ("an", 1.2)])
-def test_hand_energy_counts_a_node_at_its_own_supply(net, supply, tmp_path):
-    cell = dict(high=("VDD",), low=("VDDL",), ground=("VSS",), inputs=("A",))
+@pytest.mark.parametrize("net, part, other, supply", [("X", "vdd", "vddl", 1.8), ("an", "vddl", "vdd", 1.2)])
+def test_hand_energy_counts_a_node_at_its_own_supply(net, part, other, supply, tmp_path):
     netlist = CASES / "two_inverters.spice"
     loaded = tmp_path / "loaded.spice"
     loaded.write_text(netlist.read_text().replace(".ends", f"Cw1 {net} VSS 1e-15\n.ends"))
-    added = crosscheck.hand_energy(loaded, cell, 1.8, 1.2) - crosscheck.hand_energy(netlist, cell, 1.8, 1.2)
-    assert added == pytest.approx(supply ** 2)
+    before = crosscheck.hand_energy(netlist, TWO_INVERTERS, 1.8, 1.2)
+    after = crosscheck.hand_energy(loaded, TWO_INVERTERS, 1.8, 1.2)
+    assert after[part] - before[part] == pytest.approx(supply ** 2)
+    assert after[other] == pytest.approx(before[other])
 
 
 def test_hand_energy_holds_the_load():
-    cell = dict(high=("VDD",), low=("VDDL",), ground=("VSS",), inputs=("A",))
-    energy = crosscheck.hand_energy(CASES / "two_inverters.spice", cell, 1.8, 1.2)
-    assert crosscheck.LOAD_FF * 1.8 ** 2 < energy < 2 * crosscheck.LOAD_FF * 1.8 ** 2
+    energy = crosscheck.hand_energy(CASES / "two_inverters.spice", TWO_INVERTERS, 1.8, 1.2)
+    assert crosscheck.LOAD_FF * 1.8 ** 2 < energy["vdd"] < 2 * crosscheck.LOAD_FF * 1.8 ** 2
+    assert 0 < energy["vddl"] < crosscheck.LOAD_FF * 1.2 ** 2
+
+
+def test_hand_references_split_the_energy():
+    cells = {"two_energy": dict(netlist="two_inverters", **TWO_INVERTERS)}
+    figures = crosscheck.hand_references(CASES, 1.8, 1.2, cells)
+    energy = crosscheck.hand_energy(CASES / "two_inverters.spice", TWO_INVERTERS, 1.8, 1.2)
+    assert figures["hand.two_energy_vdd_fj"] == energy["vdd"]
+    assert figures["hand.two_energy_vddl_fj"] == energy["vddl"]
+    assert figures["hand.two_energy_fj"] == pytest.approx(energy["vdd"] + energy["vddl"])
+    assert figures["hand.two_energy_load_fj"] == pytest.approx(16.2)
+    assert figures["hand.two_energy_latch_fj"] == pytest.approx(energy["vdd"] - 16.2)
+
+
+def test_hand_energy_without_low_supply_fails(tmp_path):
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text((CASES / "two_inverters.spice").read_text().replace("VDDL", "VLOW"))
+    with pytest.raises(crosscheck.CheckError, match=r"no port \['VDDL'\]"):
+        crosscheck.hand_energy(renamed, TWO_INVERTERS, 1.8, 1.2)
 
 
 def test_repeated_row_that_is_not_read_passes(tmp_path, capsys):

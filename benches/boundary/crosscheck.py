@@ -105,6 +105,22 @@ CHECKS = [
     Check("ls_energy", "hand.ls_energy_fj", "ratio", 1.0, 2.0, "C V^2 of the switching nodes"),
     Check("kit_ls_energy", "hand.kit_ls_energy_fj", "ratio", 1.0, 2.0, "C V^2 of the switching nodes"),
 
+    # ENERGY BY SUPPLY
+    # X swings from rail to rail, so the load takes 5 fF x VDD^2 but for the integration error.
+    Check("ls_energy_load", "hand.ls_energy_load_fj", "ratio", 0.98, 1.02, "5 fF x VDD^2"),
+    Check("kit_ls_energy_load", "hand.kit_ls_energy_load_fj", "ratio", 0.98, 1.02, "5 fF x VDD^2"),
+    # Our series pfets keep contention small (1.05 to 1.09 at tt and ss), so half or twice the figure falls out.
+    Check("ls_energy_vdd", "hand.ls_energy_vdd_fj", "ratio", 1.0, 1.5, "C V^2 of the VDD nodes, load included"),
+    Check("ls_energy_latch", "hand.ls_energy_latch_fj", "ratio", 1.0, 1.5, "C V^2 of the VDD nodes, load left out"),
+    # The kit's pull-downs fight its latch pfets (1.8 to 2.3 at tt and ss), so the floor is raised to catch half.
+    Check("kit_ls_energy_vdd", "hand.kit_ls_energy_vdd_fj", "ratio", 1.4, 3.0,
+          "C V^2 of the VDD nodes, load included"),
+    Check("kit_ls_energy_latch", "hand.kit_ls_energy_latch_fj", "ratio", 1.4, 3.5,
+          "C V^2 of the VDD nodes, load left out"),
+    # No latch on VDDL, and the hand sum's full oxide capacitance exceeds a gate's below threshold (kit 0.997 at ss).
+    Check("ls_energy_vddl", "hand.ls_energy_vddl_fj", "ratio", 0.9, 1.5, "C V^2 of the VDDL nodes"),
+    Check("kit_ls_energy_vddl", "hand.kit_ls_energy_vddl_fj", "ratio", 0.9, 1.5, "C V^2 of the VDDL nodes"),
+
     # STATIC CURRENT, SWING AND LEAKAGE
     Check("ls_static", "op.ls_static_na", "ratio", 0.9, 1.1, "operating point"),
     Check("ls_swing", "op.ls_swing_loss_v", "ratio", 0.9, 1.1, "operating point"),
@@ -384,7 +400,10 @@ def parse_netlist(path):
 
 
 def hand_energy(path, cell, vdd, vddl):
-    """Energy in fJ of one rise and one fall of X: every inner node and X swing once to their own supply."""
+    """Energy in fJ of one rise and one fall of X from each supply, {"vdd": ..., "vddl": ...}.
+
+    Every inner node and X swing once to their own supply, which gives their C V^2. The load is in the VDD part.
+    """
     ports, devices, capacitors = parse_netlist(path)
     fixed = set(cell["high"]) | set(cell["low"]) | set(cell["ground"]) | set(cell["inputs"])
     missing = fixed - set(ports)
@@ -392,12 +411,14 @@ def hand_energy(path, cell, vdd, vddl):
         raise CheckError(f"{path}: no port {sorted(missing)}")
     nodes = {net for device in devices for net in (device["drain"], device["gate"], device["source"])} - fixed
 
-    supply = dict.fromkeys(nodes, vdd)
+    rail = dict.fromkeys(nodes, "vdd")
     for device in devices:
         if "pfet" in device["model"]:
             for side, other in (("drain", "source"), ("source", "drain")):
-                if device[side] in supply and device[other] in cell["low"]:
-                    supply[device[side]] = vddl
+                if device[side] in rail and device[other] in cell["low"]:
+                    rail[device[side]] = "vddl"
+    level = {"vdd": vdd, "vddl": vddl}
+    supply = {net: level[rail[net]] for net in nodes}
 
     capacitance = dict.fromkeys(nodes, 0.0)
     for first, second, value in capacitors:
@@ -422,7 +443,23 @@ def hand_energy(path, cell, vdd, vddl):
     if "X" not in capacitance:
         raise CheckError(f"{path}: no output X")
     capacitance["X"] += LOAD_FF
-    return sum(capacitance[net] * supply[net] ** 2 for net in capacitance)
+    energy = dict.fromkeys(level, 0.0)
+    for net, value in capacitance.items():
+        energy[rail[net]] += value * supply[net] ** 2
+    return energy
+
+
+def hand_references(netlists, vdd, vddl, cells=ENERGY_CELLS):
+    result = {}
+    for row, cell in cells.items():
+        energy = hand_energy(Path(netlists) / f"{cell['netlist']}.spice", cell, vdd, vddl)
+        load = LOAD_FF * vdd ** 2
+        result[f"hand.{row}_fj"] = energy["vdd"] + energy["vddl"]
+        result[f"hand.{row}_vdd_fj"] = energy["vdd"]
+        result[f"hand.{row}_vddl_fj"] = energy["vddl"]
+        result[f"hand.{row}_load_fj"] = load
+        result[f"hand.{row}_latch_fj"] = energy["vdd"] - load
+    return result
 
 
 # COMPARISON
@@ -477,9 +514,7 @@ def references_of(folders, names, netlists):
         read_figures(folder / "run.log")
         found.update(adder_references(read_waveforms(folder / "adder.txt"), corner["vdd"], folder / "adder.txt"))
 
-        for row, cell in ENERGY_CELLS.items():
-            found[f"hand.{row}_fj"] = hand_energy(Path(netlists) / f"{cell['netlist']}.spice", cell,
-                                                   corner["vdd"], corner["vddl"])
+        found.update(hand_references(netlists, corner["vdd"], corner["vddl"]))
         references[corner_name] = found
     return references
 
