@@ -7,7 +7,7 @@ Boundary cells and the CMA slice beside their sky130_fd_sc_hd counterparts
 
 * LEVEL SHIFTERS, SWITCHING AT VDDL
 * A rises at 2 ns and falls at 22 ns; each state is held 20 ns for its static current
-* the 0 V source under each load carries the load's charge alone
+* a 0 V source in series with each load carries its charge alone
 Vls_a ls_a 0 PWL(0 0 2n 0 2.05n {vddl} 22n {vddl} 22.05n 0)
 
 Vls_vdd ls_vdd 0 {vdd}
