@@ -65,7 +65,7 @@ def test_sizing_decks_use_the_table_widths(rules, cell, deck):
     text = (rule_table.TABLE.parent.parent / "benches" / "sizing" / deck).read_text()
     widths = {name.upper(): float(value)
               for line in text.splitlines() if line.startswith(".param w")
-              for name, value in re.findall(r"w(m[np]\d+)=([\d.]+)", line)}
+              for name, value in re.findall(r"w(m[nps]\d+)=([\d.]+)", line)}
     assert widths == rules.size[cell]
 
 
@@ -77,7 +77,7 @@ def test_gate_contact_at_both_limits_loads(tmp_path, table_text):
 def test_review_deck_fights_the_drawn_level_shifter(rules):
     import re
     text = (rule_table.TABLE.parent.parent / "benches" / "review" / "ls_fight.sp").read_text()
-    widths = dict(re.findall(r"^(XMN3|XMP5) .* w=([\d.]+)", text, re.M))
+    widths = dict(re.findall(r"^X(MN3|MS5|MP5) .* w=([\d.]+)", text, re.M))
     size = rules.size["daslice_lsbuf_lh"]
-    assert float(widths["XMN3"]) == pytest.approx(3 * size["MN3"])
-    assert float(widths["XMP5"]) == pytest.approx(size["MP5"])
+    assert sorted(widths) == ["MN3", "MP5", "MS5"]
+    assert all(float(widths[name]) == pytest.approx(size[name]) for name in widths)
