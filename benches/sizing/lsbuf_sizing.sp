@@ -2,9 +2,8 @@ daslice_lsbuf_lh rise and fall balance
 .lib corners.lib tt
 
 * SIZES
-* MN3 and MN4 are three fingers of the width given
-.param wmn1=0.55 wmn2=0.55 wmn3=0.70 wmn4=0.70 wmn5=0.42 wmn6=0.42 wmn7=0.42
-.param wmp1=1.26 wmp2=1.26 wmp5=0.42 wmp6=0.42 wmp7=0.42
+.param wmn1=0.55 wmn2=0.42 wmn3=0.42 wmn4=0.42 wmn5=0.42 wmn6=0.42 wmn7=0.42
+.param wmp1=1.10 wmp2=0.55 wms5=0.42 wms6=0.42 wmp5=0.42 wmp6=0.42 wmp7=0.42
 .param diff=0.29
 
 * CELL
@@ -18,17 +17,21 @@ XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn2}
 + ad={wmn2*diff} as={wmn2*diff} pd={2*(wmn2+diff)} ps={2*(wmn2+diff)}
 XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 l=0.15 w={wmp2}
 + ad={wmp2*diff} as={wmp2*diff} pd={2*(wmp2+diff)} ps={2*(wmp2+diff)}
-* pull-downs
-XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={3*wmn3}
-+ ad={3*wmn3*diff} as={3*wmn3*diff} pd={2*(3*wmn3+diff)} ps={2*(3*wmn3+diff)}
-XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={3*wmn4}
-+ ad={3*wmn4*diff} as={3*wmn4*diff} pd={2*(3*wmn4+diff)} ps={2*(3*wmn4+diff)}
-* latch
-XMP5 QN Q VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp5}
+* branch QN
+XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn3}
++ ad={wmn3*diff} as={wmn3*diff} pd={2*(wmn3+diff)} ps={2*(wmn3+diff)}
+XMS5 P1 AD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wms5}
++ ad={wms5*diff} as={wms5*diff} pd={2*(wms5+diff)} ps={2*(wms5+diff)}
+XMP5 QN Q P1 VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp5}
 + ad={wmp5*diff} as={wmp5*diff} pd={2*(wmp5+diff)} ps={2*(wmp5+diff)}
 XMN5 QN Q VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn5}
 + ad={wmn5*diff} as={wmn5*diff} pd={2*(wmn5+diff)} ps={2*(wmn5+diff)}
-XMP6 Q QN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp6}
+* branch Q
+XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn4}
++ ad={wmn4*diff} as={wmn4*diff} pd={2*(wmn4+diff)} ps={2*(wmn4+diff)}
+XMS6 P2 AN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wms6}
++ ad={wms6*diff} as={wms6*diff} pd={2*(wms6+diff)} ps={2*(wms6+diff)}
+XMP6 Q QN P2 VDD sky130_fd_pr__pfet_01v8 l=0.15 w={wmp6}
 + ad={wmp6*diff} as={wmp6*diff} pd={2*(wmp6+diff)} ps={2*(wmp6+diff)}
 XMN6 Q QN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w={wmn6}
 + ad={wmn6*diff} as={wmn6*diff} pd={2*(wmn6+diff)} ps={2*(wmn6+diff)}
