@@ -63,3 +63,51 @@ def test_path_without_a_fall_fails():
         figures.paths(figures.read(CASES / "x_path_short.out"), "x")
     with pytest.raises(figures.FigureError, match="no delays of x by input"):
         figures.paths(figures.read(CASES / "fall_slower.out"), "x")
+
+
+FOUR_CORNERS = ("tt", "ss", "fs_cold", "tt_090")
+
+
+def corner_logs(*corners, folder=CASES / "corners"):
+    return [folder / f"lsbuf_sizing_{corner}" / "run.out" for corner in corners]
+
+
+@pytest.mark.parametrize("order", [FOUR_CORNERS, FOUR_CORNERS[::-1]])
+def test_level_shifter_at_its_four_corners_passes(order):
+    logs = corner_logs(*order) + [CASES / "fall_slower.out"]
+    found = figures.corner_set(logs)
+    assert sorted(found) == sorted(FOUR_CORNERS)
+    assert found["fs_cold"]["x_a_0_rise"] == pytest.approx(7.25397e-10)
+    assert figures.main(logs) == 0
+
+
+@pytest.mark.parametrize("missing", FOUR_CORNERS)
+def test_level_shifter_without_a_corner_fails(missing, capsys):
+    logs = corner_logs(*(corner for corner in FOUR_CORNERS if corner != missing))
+    with pytest.raises(figures.FigureError, match=f"no log of lsbuf_sizing at {missing};"):
+        figures.corner_set(logs)
+    assert figures.main(logs) == 1
+    assert f"no log of lsbuf_sizing at {missing};" in capsys.readouterr().err
+
+
+def test_level_shifter_log_without_figures_fails():
+    bare = corner_logs("tt", "ss", "tt_090") + corner_logs("fs_cold", folder=CASES / "corners" / "bare")
+    with pytest.raises(figures.FigureError, match="printed no figure"):
+        figures.corner_set(bare)
+    short = corner_logs("tt", "ss", "fs_cold") + corner_logs("tt_090", folder=CASES / "corners" / "short")
+    with pytest.raises(figures.FigureError, match="at tt_090 printed no swing_loss"):
+        figures.corner_set(short)
+    with pytest.raises(figures.FigureError, match="no such log"):
+        figures.corner_set(corner_logs("tt", "ss", "tt_090") + corner_logs("fs_cold", folder=CASES / "absent"))
+
+
+def test_level_shifter_at_a_stray_corner_fails():
+    with pytest.raises(figures.FigureError, match="not at ff"):
+        figures.corner_set(corner_logs(*FOUR_CORNERS, "ff"))
+    with pytest.raises(figures.FigureError, match="a second log of lsbuf_sizing at ss"):
+        figures.corner_set(corner_logs(*FOUR_CORNERS, "ss"))
+
+
+def test_run_without_the_level_shifter_fails(capsys):
+    assert figures.main([CASES / "fall_slower.out"]) == 1
+    assert "no log of lsbuf_sizing at tt, ss, fs_cold, tt_090;" in capsys.readouterr().err

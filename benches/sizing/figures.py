@@ -4,6 +4,11 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
+# the level shifter is sized where the series pfets conduct most, besides tt and ss
+LEVEL_SHIFTER_DECK = "lsbuf_sizing"
+LEVEL_SHIFTER_CORNERS = ("tt", "ss", "fs_cold", "tt_090")
+LEVEL_SHIFTER_FIGURES = ("x_a_0_rise", "x_a_0_fall", "energy_a", "swing_loss")
+
 
 class FigureError(ValueError):
     pass
@@ -68,7 +73,31 @@ def carry_chain(figures, stages=8):
     return result
 
 
-def main(logs):
+def corner_set(logs, deck=LEVEL_SHIFTER_DECK, corners=LEVEL_SHIFTER_CORNERS, names=LEVEL_SHIFTER_FIGURES):
+    """The figures of each corner of one deck, from logs in folders named deck_corner. The deck must
+    have exactly one log at each of its corners and none elsewhere, and every log all the figures named."""
+    found = {}
+    for log in map(Path, logs):
+        run = log.parent.name
+        if not run.startswith(f"{deck}_"):
+            continue
+        corner = run.removeprefix(f"{deck}_")
+        if corner not in corners:
+            raise FigureError(f"{log}: {deck} runs at {', '.join(corners)}, not at {corner}")
+        if corner in found:
+            raise FigureError(f"{log}: a second log of {deck} at {corner}")
+        figures = read(log)
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise FigureError(f"{log}: {deck} at {corner} printed no {', '.join(missing)}")
+        found[corner] = figures
+    absent = [corner for corner in corners if corner not in found]
+    if absent:
+        raise FigureError(f"no log of {deck} at {', '.join(absent)}; it runs at {', '.join(corners)}")
+    return found
+
+
+def report(logs):
     for log in map(Path, logs):
         figures = read(log)
         run = log.parent.name                  # one folder a run, named deck_corner
@@ -89,6 +118,15 @@ def main(logs):
                     print(f"{run}: x from {pin} energy per rise and fall {figures[f'energy_{pin}'] * 1e15:.1f} fJ")
             pin, rise, fall, worst = worst_path(figures, "x")
             print(f"{run}: x worst path from {pin}, mismatch {worst:.3f}")
+
+
+def main(logs):
+    try:
+        report(logs)
+        corner_set(logs)
+    except FigureError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
