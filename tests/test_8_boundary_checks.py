@@ -153,6 +153,53 @@ def test_lost_latch_state_fails():
         crosscheck.op_references(figures, 1.8, "check_op")
 
 
+def off_waves(high=0.03e-9, low=0.05e-9, end=0.02e-9, high_x=1.8, low_x=0.0):
+    """Both copies after VDDL falls, each current decaying from its own start to end by 30 us."""
+    time = [1e-6 + step * 0.5e-6 for step in range(203)]
+    current = lambda start: [start + (end - start) * min(moment, 30e-6) / 30e-6 for moment in time]
+    return {"time": time, "v(off_high_x)": [high_x] * len(time), "v(off_low_x)": [low_x] * len(time),
+            "high_current": current(high), "low_current": current(low)}
+
+
+@pytest.mark.parametrize("high, low", [(0.03e-9, 0.05e-9), (0.05e-9, 0.03e-9)])
+def test_off_peak_is_the_larger_copy_in_either_order(high, low):
+    found = crosscheck.off_references(off_waves(high, low), 1.8, 0.02, "check_off")
+    # the first sample in the window, at 2.5 us
+    assert found["off.ls_off_peak_na"] == pytest.approx(0.0475)
+
+
+@pytest.mark.parametrize("end, passes", [(0.0271, True), (0.0329, True), (0.0269, False), (0.0331, False)])
+def test_off_end_against_the_operating_point(end, passes):
+    waves = off_waves(end=end * 1e-9)
+    if passes:
+        crosscheck.off_references(waves, 1.8, 0.03, "check_off")
+    else:
+        with pytest.raises(crosscheck.CheckError, match="window's end"):
+            crosscheck.off_references(waves, 1.8, 0.03, "check_off")
+
+
+@pytest.mark.parametrize("copy, level", [("high_x", 1.74), ("low_x", 0.06)])
+def test_off_copy_that_lets_go_fails(copy, level):
+    with pytest.raises(crosscheck.CheckError, match="left its rail"):
+        crosscheck.off_references(off_waves(**{copy: level}), 1.8, 0.05, "check_off")
+
+
+def test_off_without_samples_in_the_window_fails():
+    waves = off_waves()
+    short = {name: values[:2] for name, values in waves.items()}
+    with pytest.raises(crosscheck.CheckError):
+        crosscheck.off_references(short, 1.8, 0.05, "check_off")
+
+
+def test_off_waveforms_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(crosscheck.CheckError, match="no waveform file"):
+        crosscheck.read_waveforms(tmp_path / "off.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(off_high_x) v(off_low_x) high_current low_current\n1e-06 1.8 0 3e-11\n")
+    with pytest.raises(crosscheck.CheckError, match="fields under"):
+        crosscheck.read_waveforms(garbled)
+
+
 def test_ngspice_error_in_log_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("ls_rise_ps = 432.5\nError: measure  x_fall  (trig) : out of interval\n")

@@ -30,6 +30,7 @@ DECKS = {
     "check_delay": (LEVEL_SHIFTER, KIT_LEVEL_SHIFTER, ISOLATION),
     "check_op": (LEVEL_SHIFTER,),
     "check_adder": (ADDER,),
+    "check_off": (LEVEL_SHIFTER,),
 }
 
 # Thin-oxide capacitances from the kit's tt model cards (libs.ref/sky130_fd_pr/spice/*__tt.pm3.spice),
@@ -124,9 +125,10 @@ CHECKS = [
     # STATIC CURRENT, SWING AND LEAKAGE
     Check("ls_static", "op.ls_static_na", "ratio", 0.9, 1.1, "operating point"),
     Check("ls_swing", "op.ls_swing_loss_v", "ratio", 0.9, 1.1, "operating point"),
-    # The bench's window opens 1 us after VDDL falls, while the VDDL side of the cell still discharges,
-    # so its peak may stand somewhat above the DC leakage.
-    Check("ls_off_peak", "op.ls_off_leak_na", "ratio", 0.9, 1.5, "operating point with VDDL at 0 V"),
+    # The bench's window opens 1 us after VDDL falls, while AN and AD still drift back from where the fall of
+    # VDDL left them, so its peak lies above the DC leakage (twice it at tt). The second transient sees the same
+    # drift, and its current at the window's end must equal the operating point's.
+    Check("ls_off_peak", "off.ls_off_peak_na", "ratio", 0.95, 1.05, "second transient, 5 ns steps, read in Python"),
 ]
 
 
@@ -279,6 +281,27 @@ def op_references(figures, supply, where):
     swing = max(abs(supply - need(figures, "on_high_x_v", where)), abs(need(figures, "on_low_x_v", where)))
     leak = max(abs(need(figures, "off_high_vdd_na", where)), abs(need(figures, "off_low_vdd_na", where)))
     return {"op.ls_static_na": max(currents), "op.ls_swing_loss_v": swing, "op.ls_off_leak_na": leak}
+
+
+def off_references(waves, supply, leak, where, start=2.001e-6, stop=101.001e-6, held=0.05, settled=0.1):
+    """Peak VDD current of either copy over the bench's window, in nA, and the current at the window's end, which
+    must lie within the share settled of the operating point's leakage."""
+    time = waves["time"]
+    for name, level in (("v(off_high_x)", supply), ("v(off_low_x)", 0.0)):
+        values = [value for moment, value in zip(time, waves[name]) if moment >= start - 1e-6]
+        if not values or max(abs(value - level) for value in values) > held:
+            raise CheckError(f"{where}: {name} left its rail after VDDL fell")
+    peak = 0.0
+    for name in ("high_current", "low_current"):
+        window = [abs(value) for moment, value in zip(time, waves[name]) if start <= moment <= stop]
+        if not window:
+            raise CheckError(f"{where}: no samples of {name} between {start:g} and {stop:g} s")
+        peak = max(peak, max(window))
+    end = max(abs(sample(time, waves[name], stop)) for name in ("high_current", "low_current")) * 1e9
+    if leak <= 0 or abs(end / leak - 1) > settled:
+        raise CheckError(f"{where}: VDD current at the window's end is {end:.4g} nA, not the operating point's "
+                         f"{leak:.4g} nA")
+    return {"off.ls_off_peak_na": peak * 1e9}
 
 
 def read_waveforms(path):
@@ -508,6 +531,10 @@ def references_of(folders, names, netlists):
         found.update(delay_references(read_figures(log), log))
         log = folders["check_op", corner_name] / "run.log"
         found.update(op_references(read_figures(log), corner["vdd"], log))
+        folder = folders["check_off", corner_name]
+        read_figures(folder / "run.log")
+        found.update(off_references(read_waveforms(folder / "off.txt"), corner["vdd"], found["op.ls_off_leak_na"],
+                                    folder / "off.txt"))
 
         # the adder deck prints nothing of its own; its log is read for ngspice errors
         folder = folders["check_adder", corner_name]

@@ -66,14 +66,14 @@ def draw(rules=None):
     cell.gate_input(0, 2)
     cell.met3_track("A", 2, 0.0, x("g", 0) + rules.met3.width / 2)
 
-    # AN over the p band to MN2, then on met3 track 0, which no other net of a column's boundary and low
-    # rows takes over this cell, to the Q branch
+    # AN over the p band to MN2, then to the Q branch on the S track between A and X, which leaves the A and
+    # B tracks free for a column to route across the cell
     devices.contact_mcon(canvas, placed, 0, "p", track, along="y")
     cell.gate_to(1, track)
     canvas.wire("met1", (x("s", 0), track), (x("g", 1), track), width)
     for index in (1, 5):
-        cell.gate_input(index, 0)
-    canvas.wire("met3", (x("g", 1), rules.met3.tracks[0]), (x("g", 5), rules.met3.tracks[0]), rules.met3.width)
+        cell.gate_input(index, 2)
+    canvas.wire("met3", (x("g", 1), rules.met3.tracks[2]), (x("g", 5), rules.met3.tracks[2]), rules.met3.width)
 
     # AD over the p band to the QN branch
     devices.contact_mcon(canvas, placed, 2, "p", track, along="y")
