@@ -19,7 +19,7 @@ function, and each pin is drawn on the edge where the LEF places it::
 ====  =========  =====  ===============================================  ======================
 Pin   Direction  Layer  Place (um)                                       Cap, tt_025C_1v80 (fF)
 ====  =========  =====  ===============================================  ======================
-A     input      met3   y = 2.38, x 0.00 to 1.50 (left edge)             2.79
+A     input      met3   y = 2.38, x 0.00 to 1.50 (left edge)             2.99
 X     output     met3   y = 2.38, x 7.11 to 7.82 (right edge)            -
 VDDL  power      met1   y = 3.09, x 0.00 to 2.65 (left edge)             -
 VDD   power      met1   y = 3.09, x 3.92 to 7.82 (right edge)            -
@@ -32,8 +32,8 @@ internal energy and ``|tr - tf| / max(tr, tf)``.
 ======  ============  =============  ===============  =============  ========
 Arc     Corner        Delay (ps)     Transition (ps)  Energy (fJ)    Mismatch
 ======  ============  =============  ===============  =============  ========
-A to X  tt_025C_1v80  499.2 / 517.0  126.9 / 78.5     21.33 / 27.34  0.034
-A to X  ss_100C_1v60  853.6 / 836.6  192.0 / 124.8    17.37 / 22.17  0.020
+A to X  tt_025C_1v80  507.0 / 529.3  127.9 / 78.9     21.91 / 27.66  0.042
+A to X  ss_100C_1v60  867.4 / 855.4  193.3 / 125.4    17.83 / 22.44  0.014
 ======  ============  =============  ===============  =============  ========
 
 **Leakage and balance.** Leakage states are given as A. An output's mismatch is taken between its
@@ -42,8 +42,8 @@ slowest rise and slowest fall over the arcs above.
 ============  ==================  =====================  ==========
 Corner        Least leakage (nW)  Greatest leakage (nW)  X mismatch
 ============  ==================  =====================  ==========
-tt_025C_1v80  0.0712 (0)          0.101 (1)              0.034
-ss_100C_1v60  0.756 (0)           1.06 (1)               0.020
+tt_025C_1v80  0.0712 (0)          0.101 (1)              0.042
+ss_100C_1v60  0.756 (0)           1.06 (1)               0.014
 ============  ==================  =====================  ==========
 
 **Kit.** Signoff's boundary bench runs the extracted cell beside the kit's at tt_025C_1v80 unless a
