@@ -49,8 +49,9 @@ ROLES = {
     "daslice_ama1": "Approximate mirror adder AMA1 for the low bits of a column, on VDDL or VDD.",
     "daslice_loa": "Lower-part OR adder for the low bits of a column, on VDDL or VDD. "
                    "It ignores the carry and has no CIN pin.",
-    "daslice_lsbuf_lh": "Level shifter from the swing of VDDL to that of VDD. Its latch holds X "
-                        "while VDDL is off.",
+    "daslice_lsbuf_lh": "Level shifter from the swing of VDDL to that of VDD. Each latch pfet has a pfet in "
+                        "series, gated with its branch's pull-down, so the pull-downs hardly fight the latch, "
+                        "and the latch holds X while VDDL is off.",
     "daslice_iso0": "Isolation cell on VDD. X follows A while ISO is low and is held at 0 while ISO is high.",
 }
 
@@ -72,6 +73,7 @@ KIT = {
         ("A to X rise / fall (ps)", ["ls_rise", "ls_fall"], [["kit_ls_rise", "kit_ls_fall"]]),
         ("Mismatch", ["ls_mismatch"], [["kit_ls_mismatch"]]),
         ("Energy per rise and fall (fJ)", ["ls_energy"], [["kit_ls_energy"]]),
+        ("Of it from VDD / VDDL (fJ)", ["ls_energy_vdd", "ls_energy_vddl"], [["kit_ls_energy_vdd", "kit_ls_energy_vddl"]]),
         ("Static current (nA)", ["ls_static"], [["kit_ls_static"]]),
         ("X distance from its rail (V)", ["ls_swing"], [["kit_ls_swing"]]),
         ("VDD current after VDDL falls (nA)", ["ls_off_peak"], [["kit_ls_off_peak"]]),

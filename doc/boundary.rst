@@ -8,7 +8,8 @@ clamps it to 0 while ISO is high. We compare both with the kit's cells that do
 the same jobs, and the exact slice daslice_cma with sky130_fd_sc_hd__fa_1.
 
 All figures below come from the ``boundary`` bench of ``signoff run
-signoff/daslice.toml`` in ``make test`` at commit a1a01b5. Our cells and the
+signoff/daslice.toml`` in ``make signoff`` at commit f450b7f, which runs the
+second generation of the level shifter. Our cells and the
 kit's ran in one deck, each on the netlist that signoff extracts from its
 layout, with 50 ps input ramps and 5 fF on every output. Delays run from the
 input at half its swing to the output at half of VDD. The corners are tt
@@ -28,29 +29,41 @@ Level shifter
      - lpflow_lsbuf_lh_isowell_tap_1, ss
      - Bound
    * - Area
-     - 28.2 um2
+     - 26.6 um2
      -
      - 35.0 um2
      -
      -
    * - Rise / fall
-     - 428 / 451 ps
-     - 688 / 684 ps
+     - 496 / 520 ps
+     - 857 / 846 ps
      - 252 / 477 ps
      - 390 / 815 ps
      -
    * - Rise/fall mismatch
-     - 0.051
-     - 0.007
+     - 0.046
+     - 0.013
      - 0.472
      - 0.521
      - 0.15
    * - Energy per rise and fall, 5 fF load included
-     - 116.7 fJ
-     - 97.0 fJ
+     - 65.9 fJ
+     - 53.2 fJ
      - 135.8 fJ
      - 121.7 fJ
      - 60 fJ at tt (target)
+   * - of it from VDD
+     - 51.8 fJ
+     - 41.6 fJ
+     - 126.1 fJ
+     - 113.9 fJ
+     -
+   * - of it from VDDL
+     - 14.0 fJ
+     - 11.6 fJ
+     - 9.7 fJ
+     - 7.8 fJ
+     -
    * - Static current, worst supply and state
      - 0.07 nA
      - 0.80 nA
@@ -64,28 +77,38 @@ Level shifter
      - 9 nV
      - 0.05 V
    * - VDD current 1 to 100 us after VDDL falls
-     - 0.05 nA
-     - 0.26 nA
+     - 0.07 nA
+     - 0.25 nA
      - 0.02 nA
      - 0.03 nA
      - 50 nA
    * - Rise / fall with VDDL at 0.90 V
-     - 2001 / 2052 ps
-     - 1694 / 1508 ps
+     - 1845 / 1551 ps
+     - 1993 / 1552 ps
      - 2138 / 14996 ps
      - 725 / 6808 ps
      -
 
 Our level shifter meets every bound of the specification at both corners.
-Its worst delay is 5% shorter than the kit's at tt and 16% shorter at ss,
-because its two paths are balanced, while the kit's cell rises almost twice as
-fast as it falls. With VDDL at 0.90 V both cells still switch, but the kit's
-falls in 15.0 ns at tt against our 2.1 ns. Our cell misses its energy target
-of half the kit's. It takes 14% less than the kit's cell, and
-``miss:ls_energy`` holds the shortfall open. The static and VDDL-off currents
-of both cells are leakage alone. The VDDL-off current is printed only when X stayed within
-0.05 V of its rail for the whole 100 us, in the copy that held it high and in the copy that
-held it low, and both cells did so at both corners.
+The series pfet in each latch branch keeps its one-finger pull-downs from
+fighting the latch, so the cell takes 44% less energy than the first
+generation (116.7 fJ) and half the kit's, but it still misses the 60 fJ
+target (``miss:ls_energy``). Its paths stay balanced, and its worst delay is
+9% longer than the kit's at tt and 5% longer at ss. Against the first
+generation (428 / 451 ps at tt, 688 / 684 ps at ss) its worst delay is 15%
+longer at tt and 25% longer at ss (``miss:ls_delay``). With VDDL at 0.90 V both cells
+still switch, but the kit's falls in 15.0 ns at tt against our 1.6 ns.
+
+The VDD part carries the load's C V^2 (16.2 fJ at tt, which the bench
+measures as the load's charge times VDD) and 35.6 fJ for the latch and the
+output inverter. The VDDL part is what the two input inverters take. The kit's
+cell takes 109.9 fJ in its latch, most of it while its pull-downs overcome
+its latch pfets.
+
+The static and VDDL-off currents of both cells are leakage alone. The
+VDDL-off current is printed only when X stayed within 0.05 V of its rail for
+the whole 100 us, in the copy that held it high and in the copy that held it
+low, and both cells did so at both corners.
 
 Isolation cell
 ==============
@@ -189,20 +212,30 @@ Cross-checks
 ``make boundary_check`` runs after signoff in ``make test``. It compares each
 kind of figure above with a second simulation or a hand calculation on the
 same extracted netlists and fails outside a stated band. In the run above all
-54 comparisons passed.
+70 comparisons passed.
 
 - Delays and slews: a second deck that measures them with the trigger and
   target in the other order, and for the CMA waveforms read in Python. The
   ratios lie between 0.9996 and 1.0046.
 - Energy of the level shifters: C V^2 of the nodes that switch, from the
   extracted wiring and the model cards' gate and junction capacitance, with
-  the load. The bench must lie between 1 and 2 times that sum. Ours is 1.43
+  the load. The bench must lie between 1 and 2 times that sum. Ours is 1.05
   times it at tt and the kit's 1.69 times, the rest being current through a
   pull-down while it overcomes a latch pfet.
-- Static current, swing loss and the VDDL-off current: an operating point
-  with the same inputs. The ratios are 1.00, except for the VDDL-off current
-  at tt (1.32), where the VDDL side is still discharging 1 us after VDDL
-  falls.
+- The energy split: the VDD part against the C V^2 of the nodes on VDD with
+  the load, and the VDDL part against that of the nodes on VDDL, each within
+  1.0 to 1.5 for ours (1.05 and 1.07 at tt). The kit's VDD part must lie
+  between 1.4 and 3.0 (1.78 at tt), since its pull-downs fight its latch.
+  The load's part must lie within 2% of 5 fF x VDD^2. A factor of 2 or a
+  swapped supply falls outside every band.
+- Static current and swing loss: an operating point with the same inputs.
+  The ratios are 1.00.
+- VDDL-off current: a second transient at a quarter of the bench's step,
+  read in Python, within 5% of the bench (0.968 at tt, 0.985 at ss). That
+  run's current at the window's end must lie within 10% of the operating
+  point with VDDL at 0 V. The bench's window opens while AN and AD still
+  drift back from where the fall of VDDL left them, so its peak at tt is
+  twice the DC leakage.
 
 ``make picture`` draws our two cells beside the kit's three at one scale in
 ``build/pictures/boundary_cells.png``, which is not committed.

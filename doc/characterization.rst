@@ -99,7 +99,8 @@ Multi-supply attributes
    * - daslice_lsbuf_lh
      - VDDL and VDD (primary_power), VSS (primary_ground)
      - is_level_shifter, level_shifter_type LH, input and output voltage
-       ranges; A has related_power_pin VDDL and level_shifter_data_pin; X has
+       ranges; std_cell_main_rail on VDD, the supply of X; A has
+       related_power_pin VDDL and level_shifter_data_pin; X has
        related_power_pin VDD and power_down_function (!VDDL+!VDD+VSS)
    * - daslice_iso0
      - VDD (primary_power), VSS (primary_ground)
@@ -209,6 +210,15 @@ Not done
   outputs that toggle together, so one edge's energy in a given state can be
   off by more than the average.
 - The grid has four slews and four loads. The kit's Liberty has seven of each.
+- Users of the kit's level shifter report that its Liberty lacks
+  ``std_cell_main_rail``, a ``contention_condition`` and the bias pins that
+  its pg_pins name (skywater-pdk issues 58 and 183). Ours marks VDD as the main
+  rail, which OpenSTA and signoff's liberty check read without complaint. A
+  ``contention_condition`` belongs to a differential level shifter, whose two
+  data pins can disagree; ours derives both latch inputs from A inside the
+  cell, so no pin state gives contention. The cell ties its wells to VDDL and
+  VDD inside and has no bias pins in its LEF or CDL, so its pg_pins name no
+  ``related_bias_pin``.
 - The level shifter's ``input_voltage_range`` (1.08 to 1.20 V) is what the
   two corners characterise, although the boundary bench shows it switching
   with VDDL at 0.90 V. A sweep over VDDL comes with the next release.

@@ -210,6 +210,13 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        boundary bench show the cell switching with VDDL at 0.90 V at both
        signoff corners. Binding rows at the sizing corner come with the
        corner sweep and are open under ``release2:vddl_corner_sweep``.
+       The second generation puts a series pfet, gated with the pull-down,
+       above each latch pfet, and its pull-downs are one finger of 0.42 um.
+       The same deck now sets MN3 against the series stack: MN3 sinks 4.6
+       times the stack's current at fs and -40 C and 3.7 times at tt with
+       VDDL at 0.90 V. After extraction the cell switches there in 1082 / 911
+       ps and 1845 / 1551 ps. ``benches/sizing/figures.py`` fails a run that
+       leaves out any of the four corners of the level shifter's deck.
    * - R8
      - medium
      - Without Liberty, signoff waits 6 ns after each vector and samples the
@@ -308,7 +315,16 @@ places where the plan could not be followed as written.
   The boundary bench measures 116.7 fJ with the 5 fF load (100.5 fJ
   without). The hand sum of C V^2 over the nodes that switch gives 81.7 fJ, and
   the rest is current that flows while a pull-down overcomes a latch pfet.
-  Listed as ``miss:ls_energy``.
+  Listed as ``miss:ls_energy``. The second generation of the cell takes
+  65.9 fJ (51.8 fJ from VDD, 14.0 fJ from VDDL), 1.05 times the hand sum
+  of 62.7 fJ, so little current now flows through a fighting pull-down. It
+  still misses the target, and it is 16% slower than the first generation
+  at tt (``miss:ls_delay``).
+- With the series pfets in the latch, the boundary bench's VDDL-off window
+  opens while AN and AD still drift back from where the fall of VDDL left
+  them, and its peak at tt is twice the DC leakage. ``make boundary_check``
+  compares it with a second transient instead, and that run's current at the
+  window's end with the operating point.
 - The energies in the plan's table of kit figures leave out the load's C V^2.
   The boundary bench measures 135.8 fJ for the kit's level shifter at tt with
   the load and 119.6 fJ without it, which matches the table's 119 fJ.

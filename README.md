@@ -15,7 +15,7 @@ Daslice is a SKY130 library of bit-slice cells for approximate ripple-carry adde
 
 | Boundary cell | Function | Supplies | Transistors | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| daslice_lsbuf_lh | X = A, from the swing of VDDL to that of VDD | VDDL, VDD | 16 | 8.28 x 3.40 | 28.2 |
+| daslice_lsbuf_lh | X = A, from the swing of VDDL to that of VDD | VDDL, VDD | 14 | 7.82 x 3.40 | 26.6 |
 | daslice_iso0 | X = A and not ISO | VDD | 8 | 4.14 x 3.40 | 14.1 |
 
 The functions are those of Table 1 and equations 1 to 3 of the approximate arithmetic paper, and the transistor counts in brackets are the paper's. Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml`. For comparison, sky130_fd_sc_hd__fa_1 is 20.0 um2, but its row is 2.72 um high and it relies on separate tap cells, while each slice carries its own taps.
@@ -72,32 +72,53 @@ Each cell has its views side by side in `cells/CELL/`: a hand-written CDL schema
 
 ### Level shifter
 
-daslice_lsbuf_lh takes A at the swing of VDDL and gives X = A at the swing of VDD. Two inverters on VDDL make AN and AD from A. AD drives three nfet fingers (MN3) that pull QN low, and AN three (MN4) that pull Q low. Q and QN are the nodes of a latch of two cross-coupled inverters on VDD, and an inverter on QN drives X. The latch's nfets keep both nodes driven when VDDL is at 0 V and both pull-downs are off, so X holds its level through a power-down of the low domain.
+daslice_lsbuf_lh takes A at the swing of VDDL and gives X = A at the swing of VDD. Two inverters on VDDL make AN and AD from A. Q and QN are the nodes of a latch on VDD, and an inverter on QN drives X. Each branch of the latch has a one-finger pull-down and, above its cross-coupled pfet, a series pfet gated by the same VDDL signal: AD drives MN3 and MS5 on the QN side, AN drives MN4 and MS6 on the Q side. When a pull-down turns on, its series pfet sees only VDD - VDDL of gate drive (0.60 V at tt, 0.52 V at ss), so the pull-down has almost nothing to overcome, and the cross-coupled pfet of the pulled-down branch is off once the latch has switched, so no static path remains. The nfet keepers (MN5 and MN6) keep both nodes driven when VDDL is at 0 V, both pull-downs are off and both series pfets are on, so X holds its level through a power-down of the low domain.
 
-The plan had one inverter on VDDL. With it, X rises two stages after A (pull-down, output inverter) but falls four stages after it (inverter, pull-down, latch pfet, output inverter), and at the pull-down width that the sizing corner needs, no output inverter brought the mismatch under 0.4 in schematic. The second inverter puts a VDDL stage on the rising path to match the latch pfet on the falling one. A narrow nfet in the first inverter (MN1, 0.55 um) then slows only the rising path, which evens out the two after extraction. MN2 is as narrow, so the two gates keep the narrow pitch.
+This is the second generation of the cell. The first one had a plain cross-coupled latch, so each pull-down (three fingers of 0.70 um) had to overcome a fully-on latch pfet, and that fight took most of its 116.7 fJ per rise and fall.
 
-The pull-downs must overcome the latch pfets where the nfet is weakest against the pfet, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V. `bash benches/review/run.sh ls_fight` sets MN3 (2.10 um, gate at VDDL) against MP5 (0.42 um, fully on) with both drains at VDD/2, where the latch trips. MN3 sinks 188 uA against 87 uA at that corner (2.2 times), and 86 uA against 61 uA at tt with VDDL at 0.90 V (1.4 times).
+| Device | Gate | Width (um) | Between |
+|---|---|---|---|
+| MN1, MP1 | A | 0.55, 1.10 | AN and VSS, VDDL |
+| MN2, MP2 | AN | 0.42, 0.55 | AD and VSS, VDDL |
+| MN3, MS5 | AD | 0.42, 0.42 | QN and VSS, P1 and VDD |
+| MN5, MP5 | Q | 0.42, 0.42 | QN and VSS, QN and P1 |
+| MN4, MS6 | AN | 0.42, 0.42 | Q and VSS, P2 and VDD |
+| MN6, MP6 | QN | 0.42, 0.42 | Q and VSS, Q and P2 |
+| MN7, MP7 | QN | 0.42, 0.42 | X and VSS, X and VDD |
+
+Every device on VDD is at the least width. A fF on VDDL costs 0.44 of what it costs on VDD, so the speed is bought in the first inverter, whose AN rise starts the falling path. That path waits for both Q and AD to fall before the series stack can pull QN up, and it sets the cell's delay.
+
+The pull-downs must win where the series pfet conducts most against them, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V, and at tt with VDDL at 0.90 V. `bash benches/review/run.sh ls_fight` sets MN3 (gate at VDDL) against MS5 (gate at VDDL) over MP5 (fully on), with both drains at VDD/2, where the latch trips. MN3 sinks 4.6 times the stack's current at fs, -40 C and 3.7 times at tt with VDDL at 0.90 V. At tt and ss the stack is nearly off (ratios of 522 and 189).
 
 | Pin | Layer | Place |
 |---|---|---|
 | A | met3 | track at y = 2.38 um, from the left edge, where a slice's S ends |
 | X | met3 | track at y = 2.38 um, to the right edge, where the isolation cell's A begins |
-| VDDL | met1 | top rail from x = 0 to 2.615 um, over the input buffer |
-| VDD | met1 | top rail from x = 4.065 um to the right edge, over the latch |
+| VDDL | met1 | top rail from x = 0 to 2.65 um, over the input buffer |
+| VDD | met1 | top rail from x = 3.92 um to the right edge, over the latch |
 | VSS | met1 | bottom rail |
 
-Each supply has its own n well, and the two wells are 1.45 um apart over the QN pull-down (nwell.2a asks for 1.27 um). The VDDL well is tapped in the tap column at the left end, the VDD well by an ntap over the Q pull-down. The met3 tracks at y = 1.02 and 1.70 um carry no metal in this cell.
+Each supply has its own n well, 1.27 um apart (nwell.2a). The VDDL well is tapped in the tap column at the left end, the VDD well by an ntap over the latch. The devices sit on the inner edges of their bands, beside the gate contacts, which shortens the poly and the li1 of these narrow devices and leaves room for the ntap above the pfets. AN reaches the Q branch on the S track between A and X, so the met3 tracks at y = 1.02 and 1.70 um carry no metal in this cell and a column can route across it.
 
-Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bash benches/sizing/run.sh` and `--extracted`. fs_cold is fs at -40 C with VDD at 1.95 V and VDDL at 1.08 V, and tt_090 is tt with VDDL at 0.90 V.
+Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bash benches/sizing/run.sh` and `--extracted` on the netlists of `make signoff` at f450b7f. fs_cold is fs at -40 C with VDD at 1.95 V and VDDL at 1.08 V, and tt_090 is tt with VDDL at 0.90 V.
 
-| Corner (VDD / VDDL) | Rise / fall | Mismatch | Rise / fall, extracted | Mismatch, extracted |
-|---|---|---|---|---|
-| tt (1.80 / 1.20 V) | 311 / 313 ps | 0.006 | 428 / 451 ps | 0.051 |
-| ss (1.60 / 1.08 V) | 484 / 467 ps | 0.036 | 686 / 684 ps | 0.004 |
-| fs_cold (1.95 / 1.08 V) | 574 / 459 ps | 0.201 | 924 / 819 ps | 0.113 |
-| tt_090 (1.80 / 0.90 V) | 1190 / 1106 ps | 0.070 | 2001 / 2052 ps | 0.025 |
+| Corner (VDD / VDDL) | Rise / fall | Mismatch | Rise / fall, extracted | Mismatch, extracted | First release, extracted |
+|---|---|---|---|---|---|
+| tt (1.80 / 1.20 V) | 348 / 340 ps | 0.025 | 496 / 520 ps | 0.046 | 428 / 451 ps |
+| ss (1.60 / 1.08 V) | 590 / 556 ps | 0.057 | 850 / 846 ps | 0.005 | 686 / 684 ps |
+| fs_cold (1.95 / 1.08 V) | 725 / 580 ps | 0.200 | 1082 / 911 ps | 0.158 | 924 / 819 ps |
+| tt_090 (1.80 / 0.90 V) | 1211 / 938 ps | 0.225 | 1845 / 1551 ps | 0.159 | 2001 / 2052 ps |
 
-One rise and one fall of X take 83 fJ from both supplies at tt in schematic and 117 fJ after extraction, the 5 fF load included. That misses the plan's target of 60 fJ. Most of it is the current that flows while a pull-down overcomes a latch pfet, and the charge of the latch nodes, whose wiring adds about 4 fF. The miss is listed in `signoff/pending`.
+One rise and one fall of X take 48 fJ from both supplies at tt in schematic and 65.9 fJ after extraction, the 5 fF load included, against 116.7 fJ for the first release and 135.8 fJ for the kit's cell in the same bench. The boundary bench splits it as below (`make signoff` at f450b7f). The VDDL part is the input inverters', since they are the only devices on VDDL, and the latch's part is VDD's less the load's.
+
+| Part at tt | Energy |
+|---|---|
+| VDD | 51.8 fJ |
+| of it the 5 fF load | 16.2 fJ |
+| of it the latch and the output inverter | 35.6 fJ |
+| VDDL, the input inverters | 14.0 fJ |
+
+The cell misses the plan's target of 60 fJ, and it is slower than the first release by 16% (rise) and 15% (fall) at tt. We found no sizing that meets both. With every device on VDD at the least width, the charge of the latch nodes and of their wiring is most of what is left, and each width that speeds the falling path adds to it. We chose the least energy that keeps the two paths balanced. Both misses are listed in `signoff/pending`.
 
 ### Isolation cell
 
