@@ -1,6 +1,6 @@
 .. Written by benches/reference/results.py from benches/reference/results.csv; do not edit.
 
-The figures come from ``signoff run signoff/daslice_study.toml --only spec at b4f7447``. Each pair is ours, then the reference's, and each ratio is ours over the reference's.
+The figures come from ``make study at f450b7f``. Each pair is ours, then the reference's, and each ratio is ours over the reference's.
 
 ========= ====== ====== ====== ========== ===== ==== ======== ===== ====== ========== =====
 Kind      Corner Errors Settle Ref settle Ratio Skew Ref skew Ratio Energy Ref energy Ratio
@@ -32,19 +32,19 @@ ama1_nab4 275.3 35        270.3         977.2    1382.3  1.02       0.28
 loa_nab4  275.3 22        160.2         653.1    966.9   1.72       0.42
 ========= ===== ========= ============= ======== ======= ========== =========
 
-The dual-supply NAB4 columns (VDDL at 1.20 V at tt and 1.08 V at ss) from their own column bench, beside the same references. Their figures come from ``signoff run signoff/daslice.toml --only spec at b4f7447`` and ``signoff run signoff/daslice_study.toml --only spec at b4f7447``.
+The dual-supply NAB4 columns (VDDL at 1.20 V at tt and 1.08 V at ss) from their own column bench, beside the same references. Their figures come from ``make signoff at f450b7f`` and ``make study at f450b7f``.
 
 ========= ====== ====== ========== ===== ====== ========== =====
 Kind      Corner Settle Ref settle Ratio Energy Ref energy Ratio
 ========= ====== ====== ========== ===== ====== ========== =====
-afa4_nab4 tt     1996   989        2.02  412.3  290.2      1.42
-afa4_nab4 ss     3103   1578       1.97  336.0  231.7      1.45
-afa5_nab4 tt     2111   993        2.13  381.7  223.6      1.71
-afa5_nab4 ss     3274   1584       2.07  310.9  178.3      1.74
-afa6_nab4 tt     3800   999        3.80  458.1  495.7      0.92
-afa6_nab4 ss     6019   1577       3.82  373.1  396.3      0.94
-ama1_nab4 tt     3198   1044       3.06  410.5  381.3      1.08
-ama1_nab4 ss     4968   1628       3.05  331.0  305.7      1.08
-loa_nab4  tt     1958   983        1.99  360.0  234.0      1.54
-loa_nab4  ss     3043   1567       1.94  292.9  186.5      1.57
+afa4_nab4 tt     2058   989        2.08  352.1  290.2      1.21
+afa4_nab4 ss     3264   1578       2.07  284.3  231.7      1.23
+afa5_nab4 tt     2166   993        2.18  325.8  223.6      1.46
+afa5_nab4 ss     3423   1584       2.16  262.6  178.3      1.47
+afa6_nab4 tt     3865   999        3.87  393.8  495.7      0.79
+afa6_nab4 ss     6182   1577       3.92  317.8  396.3      0.80
+ama1_nab4 tt     3271   1044       3.13  360.1  381.3      0.94
+ama1_nab4 ss     5141   1628       3.16  287.9  305.7      0.94
+loa_nab4  tt     2025   983        2.06  312.3  234.0      1.33
+loa_nab4  ss     3216   1567       2.05  251.9  186.5      1.35
 ========= ====== ====== ========== ===== ====== ========== =====
