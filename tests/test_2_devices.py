@@ -153,3 +153,48 @@ def test_both_supplies_of_a_split_strip_reach_the_rail(rules):
     dbu = canvas.layout.dbu
     rail_row = db.Region(db.Box(0, round(rules.rail.supply[0] / dbu), 10**6, round(rules.rail.supply[1] / dbu)))
     assert (region(canvas, "mcon") & rail_row).count() == 2
+
+
+def test_inner_strip_puts_devices_beside_the_gate_contacts(rules):
+    canvas = Canvas("inner", rules)
+    devices.strip(canvas, [Diffusion("Y", "Y", cross=True), Gate("A", 0.42, 0.55), Diffusion("VSS", "VDD")], 1.0,
+                  inner=True)
+    dbu = canvas.layout.dbu
+    channels = sorted((piece.bbox() for piece in gates(canvas).each()), key=lambda box: box.bottom)
+    assert [(box.bottom * dbu, box.top * dbu) for box in channels] == [
+        (pytest.approx(rules.band.n[1] - 0.42), pytest.approx(rules.band.n[1])),
+        (pytest.approx(rules.band.p[0]), pytest.approx(rules.band.p[0] + 0.55))]
+    # the poly ends one endcap past the diffusions
+    poly = region(canvas, "poly").bbox()
+    assert poly.bottom * dbu == pytest.approx(rules.band.n[1] - 0.42 - rules.rules.poly_endcap)
+    assert poly.top * dbu == pytest.approx(rules.band.p[0] + 0.55 + rules.rules.poly_endcap)
+
+
+def test_contact_after_a_break_at_its_place_and_no_nearer(rules):
+    sequence = lambda at: [Diffusion("Y", "Y"), Gate("A", 0.5, 1.0), Diffusion("Y", "Y"), BREAK,
+                           Diffusion("Z", "Z", after=at), Gate("B", 0.5, 1.0), Diffusion("Z", "Z")]
+    nearest = devices.place(Canvas("break", rules), sequence(None), 1.0).contacts[2][0]
+    assert devices.place(Canvas("break", rules), sequence(nearest), 1.0).contacts[2][0] == pytest.approx(nearest)
+    assert devices.place(Canvas("break", rules), sequence(3.0), 1.0).contacts[2][0] == pytest.approx(3.0)
+    with pytest.raises(DrawError, match="nearer than the break allows"):
+        devices.place(Canvas("break", rules), sequence(round(nearest - 0.005, 3)), 1.0)
+
+
+def test_contact_place_without_a_break_fails(rules):
+    with pytest.raises(DrawError, match="does not follow a break"):
+        devices.place(Canvas("no_break", rules), [Diffusion("Y", "Y"), Gate("A", 0.5, 1.0),
+                                                   Diffusion("Y", "Y", after=2.0)], 1.0)
+
+
+def test_mcon_beyond_a_crossing_strip_grows_its_li1(rules):
+    canvas = Canvas("cross_mcon", rules)
+    placed = devices.strip(canvas, [Diffusion("Y", "Y", cross=True), Gate("A", 0.42, 0.42),
+                                    Diffusion("VSS", "VDD")], 1.0, inner=True)
+    top = placed.li[0]["p"][1]
+    devices.contact_mcon(canvas, placed, 0, "p", top + 0.3)
+    # one li1 piece from the n band up past the mcon, not an island under it
+    dbu = canvas.layout.dbu
+    column = db.Region(db.Box(round(0.99 / dbu), 0, round(1.01 / dbu), round(rules.row.height / dbu)))
+    strip, = (region(canvas, "li1") & column).merged().each()
+    assert strip.bbox().bottom * dbu < rules.band.n[1]
+    assert strip.bbox().top * dbu >= top + 0.3 + rules.rules.mcon_size / 2 - 1e-9

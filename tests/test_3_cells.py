@@ -1,9 +1,11 @@
+from types import SimpleNamespace
+
 import klayout.db as db
 import pytest
 
 from daslice import golden, wells
 from daslice.cells import GENERATORS
-from daslice.devices import Canvas
+from daslice.devices import Canvas, DrawError
 
 
 @pytest.fixture(scope="module", params=sorted(GENERATORS))
@@ -131,3 +133,14 @@ def test_tap_on_the_wrong_supply_is_reported(rules):
     devices.tap(canvas, "ntap", 0.18, 0.59, 2.93, 3.22, 3.09)
     problems = wells.untapped_wells(canvas)
     assert any("tied to VSS, not to VDD or VDDL" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("width, fails", [(1.00, False), (1.005, True)])
+def test_level_shifter_latch_pfets_stay_clear_of_the_vdd_tap(rules, width, fails):
+    size = dict(rules.size["daslice_lsbuf_lh"], MS5=width, MP5=width)
+    taller = SimpleNamespace(**{**vars(rules), "size": {**rules.size, "daslice_lsbuf_lh": size}})
+    if fails:
+        with pytest.raises(DrawError, match="within difftap.3 of the VDD tap"):
+            GENERATORS["daslice_lsbuf_lh"](taller)
+    else:
+        GENERATORS["daslice_lsbuf_lh"](taller)
