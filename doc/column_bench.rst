@@ -131,7 +131,9 @@ found -394 nA from VDD where the default solver finds 1.7 nA. Neither is used.
 Results
 =======
 
-Every column meets every locked row at both corners, with no output error and no late output.
+The table comes from ``make signoff`` and ``make study`` at f450b7f, on the second-generation level shifter. No
+column has an output error or a late output at either corner. Every locked row is met except the sum skew of
+afa5_nab1 and afa5_nab2 at ss (see Settling delay and logic steps below).
 
 .. include:: column_bench_results.rst
 
@@ -142,31 +144,43 @@ per addition from every supply, with 5 fF on every output.
 Energy of the three column types
 ================================
 
-The figures here come from the runs that the results table names. VDDL does not pay off in any column. At tt and
-NAB 4 every dual-supply column uses more energy per addition than
-the exact column, and 1.45 to 1.69 times its nominal twin, which has the same approximate slices on VDD. The
-vectors of R20 moved the single-supply columns' energy by up to 1.4%, because their random additions now start
-from the search's last vector, while the dual columns start from the recovery as before:
+The figures here come from ``make signoff`` and ``make study`` at f450b7f. The first release found that VDDL does
+not pay off: at tt and NAB 4 every dual-supply column used more energy per addition than the exact column (360.0 to
+458.1 fJ against 339.8 fJ) and 1.45 to 1.69 times its nominal twin, which has the same approximate slices on VDD
+(runs at b4f7447). The second-generation level shifter changes the first half of that finding but not the second:
 
-========= ================ ================= ================= =====================
-Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact
-========= ================ ================= ================= =====================
-AFA4      412.3            258.4             1.60              +72.5 fJ (+21%)
-AFA5      381.7            225.6             1.69              +41.9 fJ (+12%)
-AFA6      458.1            306.5             1.49              +118.2 fJ (+35%)
-AMA1      410.5            283.8             1.45              +70.7 fJ (+21%)
-LOA       360.0            222.7             1.62              +20.2 fJ (+6%)
-========= ================ ================= ================= =====================
+- afa5_nab4 and loa_nab4 now take less than the exact column, by 14.1 and 27.5 fJ (4% and 8%).
+- afa4_nab4, ama1_nab4 and afa6_nab4 still take more, by 12.3, 20.2 and 53.9 fJ.
+- Every dual column still takes 1.27 (AMA1) to 1.44 (AFA5) times its nominal twin, 76 to 100 fJ more.
 
-The exact column takes 339.8 fJ. The nominal columns take 10% (AFA6) to 34% (AFA5 and LOA) less than it, so the saving
-comes from the approximate slices themselves and not from the reduced supply. The dual columns' cost does not fall
-with NAB. At NAB 1 they already take 401.1 (AFA5) to 417.5 fJ (AFA6), because even one low bit puts two level
-shifters in the column (S[0] and the carry into bit 1), and each transition of a level shifter costs about 50 fJ
-while an approximate slice on 1.20 V saves a few fJ. At ss the order is the same.
+========= ================ ================= ================= ===================== ====================
+Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact    Dual, b4f7447 (fJ)
+========= ================ ================= ================= ===================== ====================
+AFA4      352.1            258.4             1.36              +12.3 fJ (+4%)        412.3
+AFA5      325.8            225.6             1.44              -14.1 fJ (-4%)        381.7
+AFA6      393.8            306.5             1.28              +53.9 fJ (+16%)       458.1
+AMA1      360.1            283.8             1.27              +20.2 fJ (+6%)        410.5
+LOA       312.3            222.7             1.40              -27.5 fJ (-8%)        360.0
+========= ================ ================= ================= ===================== ====================
 
-This is the finding of design review case R5, now measured after extraction. The review expected +20 fJ at NAB 1
-and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. Our base is the exact column's 339.8 fJ, and the dual
-columns cost +61 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4.
+The single-supply columns hold no level shifter, and their figures in these runs equal those of b4f7447 to every
+digit. The exact column takes 339.8 fJ. The nominal columns take 10% (AFA6) to 34% (AFA5 and LOA) less than it, so
+the saving still comes from the approximate slices and not from the reduced supply. The nominal twins of the two
+dual columns that now beat the exact one lie 114.3 (AFA5) and 117.2 fJ (LOA) under it.
+
+One rise and one fall of the level shifter cost about 66 fJ with the 5 fF load, against about 117 fJ in the first
+generation. The new cell, with the 0.46 um it takes off the width of every dual column, took 48 (LOA) to 64 fJ
+(AFA6) off each NAB 4 column, which holds five level shifters, and 19 to 22 fJ off each NAB 1 column, which holds
+two (S[0] and the carry into bit 1). It is not enough for VDDL to pay off, because the approximate slices save only
+a few fJ on 1.20 V. At NAB 1 the dual columns take 381.7 (AFA5) to 396.0 fJ (AFA6), 42 to 56 fJ above the exact
+column. From NAB 1 to NAB 4 their cost now falls in the AFA4 columns (393.7 to 352.1 fJ) and the AFA5 columns (381.7
+to 325.8 fJ), while the AFA6 columns stay between 393.8 and 404.7 fJ. At ss the order is the same: afa5_nab4 (262.6
+fJ) and loa_nab4 (251.9 fJ) lie under the exact column's 273.4 fJ, the other three above it, and every dual column
+above its nominal twin.
+
+Design review case R5 expected +20 fJ at NAB 1 and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. On the exact
+column's 339.8 fJ the first release measured +61 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4 after extraction,
+and the second generation measures +42 to +56 fJ at NAB 1 and -27.5 to +53.9 fJ at NAB 4.
 
 Hand calculations
 =================
@@ -180,34 +194,45 @@ Settling delay and logic steps
 ==============================
 
 Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
-bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. Since design review R20 the
-slowest change of every column at both corners is one of the new ones, and the longest chain is slowest in none.
-In 38 of the 40 runs it is a path from the highest start word (the other operand high where the carries
-propagate); in ama1_nab4 at ss it is a searched change, and in afa6_nab1 at tt the path from the lowest start
-word. In the runs that the results table names, the CI columns moved as follows at ss:
+bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. The boundary carry passes one
+level shifter, and the second generation is about 68 ps slower at tt and 165 ps slower at ss than the first. In
+``make signoff`` and ``make study`` at f450b7f every dual column therefore settles later than in the runs at
+b4f7447, by 150 to 174 ps at ss (2.7% in afa6_nab4 to 5.7% in loa_nab4) and by 56 to 73 ps at tt. The dual
+columns' sum skew at ss rose by 17 ps (afa6_nab3) to 179 ps (loa_nab4). The exact and the nominal columns are
+unchanged. The CI columns at ss:
 
 ================= ================= ================= ================= ================= =========
-Column            Settle before     Settle now        Skew before       Skew now          Step (ns)
+Column            Settle, b4f7447   Settle, f450b7f   Skew, b4f7447     Skew, f450b7f     Step (ns)
 ================= ================= ================= ================= ================= =========
-exact             2204.8            2392.4            1809.2            1905.6            3.5 to 4
-afa5_nab4         3167.5            3273.7            1872.0            2520.2            5
-afa6_nab4         5940.8            6019.4            3618.7            5195.9            9 to 9.5
+exact             2392.4            2392.4            1905.6            1905.6            4
+afa5_nab4         3273.7            3423.5            2520.2            2663.4            5 to 5.5
+afa6_nab4         6019.4            6182.3            5195.9            5367.0            9.5
 ================= ================= ================= ================= ================= =========
 
-The figures before are those of ``signoff run signoff/daslice.toml --only spec`` at e80a0d9, on the rows, the
-chain and the random additions alone. Over all twenty columns the settling delay at ss rose by 1.3% (ama1_nab4)
-to 8.6% (afa5_nab4_nominal). Nine steps of the study rose by 0.5 ns, the exact column's among them. The sum skew
-rose by up to 2.1 times (ama1_nab4_nominal at ss, 956 to 2015 ps). In afa5_nab1 and afa5_nab2 it now exceeds the
-locked bound of 3000 ps at ss (3344.6 and 3064.8 ps), which the study lists in ``signoff/pending``. The skew of the longest-chain
-change alone is ``chain_skew_ps``, the figure that ``doc/column_handcalc.rst`` sets against the Liberty.
+Commit f450b7f raised eleven steps by 0.5 ns ahead of these runs, afa5_nab4's in the CI configuration and ten in
+the study, and every step holds 1.5 times the new worst settling delay at ss. The slowest column, afa6_nab4, settles
+in 6182 ps at ss against its step of 9.5 ns.
 
-A change's settling delay depends on the vector before it, because the inner nodes of the mirror adders keep
-charge from it. Against ``benches/columns/settle.py`` on the extracted netlist, which starts each run from an
-operating point and steps by 1 ps, the bench's chain reads between 1 ps shorter and 102 ps (2.1%, ama1_nab4)
-longer in every column but one, about half of it from its chgtol, and for the exact column 2205 ps against
-2263 ps. Design review R20 gives the draw's change of the exact column 1515 to 1572 ps at tt after 48 different
-vectors before it. The settling tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every
-step to them.
+The longer skew takes afa5_nab1 and afa5_nab2 further over the locked 3000 ps at ss, to 3491.0 and 3212.1 ps (3344.6
+and 3064.8 ps at b4f7447). Both come from a change that the search picked (search_skew). ``make study`` at f450b7f
+therefore ended SIGNOFF OPEN on those two rows, which ``signoff/pending`` lists. The nearest of the other skew rows
+is afa4_nab1 at ss, 2860.2 ps against 3000 ps. The skew of the longest-chain change alone is ``chain_skew_ps``, the
+figure that ``doc/column_handcalc.rst`` sets against the Liberty.
+
+Since design review R20 the slowest change of every column at both corners is one of the new ones, and the longest
+chain is slowest in none. In 39 of the 40 runs at f450b7f it is a path from the highest start word (the other
+operand high where the carries propagate), and in afa6_nab1 at tt the path from the lowest start word. At b4f7447
+ama1_nab4 at ss was slowest on a searched change. The vectors of R20 had raised the settling delay at ss by 1.3%
+(ama1_nab4) to 8.6% (afa5_nab4_nominal) over all twenty columns (runs at e80a0d9 against b4f7447).
+
+A change's settling delay depends on the vector before it, because the inner nodes of the mirror adders keep charge
+from it. ``benches/columns/settle.py`` starts each run from an operating point and steps by 1 ps. Its extracted
+table was written at fe254c2, on the first-generation level shifter, and has not been run again. Against it, the
+bench's longest chain at ss in the runs at f450b7f reads between 0.1 ps shorter and 26 ps (1.1%, ama1_nab4_nominal)
+longer in the five nominal columns, and 2205 ps against 2263 ps in the exact column. In the dual columns it reads
+158 to 275 ps (3.9% to 6.3%) longer, which is about the second generation's added delay at ss. Design review R20
+gives the draw's change of the exact column 1515 to 1572 ps at tt after 48 different vectors before it. The settling
+tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
 
 Planted faults
 ==============
@@ -217,17 +242,19 @@ afa6_nab4 bench to fail afa6_nab4_errors. The build runs ``make schematics``, so
 patched slice and LVS of the patched column still matches.
 
 - afa6_swap_ab_column uses the AFA6 swap of A and B (generator and CDL). In the CI run at 902c092 the bench found
-  50 wrong bits at each corner.
+  50 wrong bits at each corner, and on the longer vectors of R20 it found 137 in ``make signoff`` at f450b7f.
 - iso_enable_inverted_column uses the inverted isolation enable. With ISO low every low sum and the carry into
-  bit 4 stay at 0, and the same run found 307 wrong bits at each corner.
+  bit 4 stay at 0. The run at 902c092 found 307 wrong bits at each corner, and the one at f450b7f 538.
 
 ``signoff/daslice_study.toml`` holds one more, afa6_cin_pfet_missing, which leaves the CIN pfet out of the AFA6
 carry pull-up (design review case R10) and must fail afa6_nab3_static. The faulty column draws 113 uA at tt and
-44.8 uA at ss in the row A = 1, B = 0, CIN = 1, against 5.4 and 35.5 nA intact. With our widths the B pfet wins
-against the pull-down, so the logic is wrong in that row too.
+44.8 uA at ss in the row A = 1, B = 0, CIN = 1, against 5.4 and 35.5 nA intact. ``make study`` at f450b7f gives the
+same currents, against 5.3 and 35.0 nA intact. With our widths the B pfet wins against the pull-down, so the logic
+is wrong in that row too.
 
-All three were caught, the first two in ``signoff run signoff/daslice.toml --only faults`` at 6843821 and the
-third in ``signoff run signoff/daslice_study.toml --only faults`` at 68b7230.
+All three were caught, the first two in ``signoff run signoff/daslice.toml --only faults`` at 6843821 and the third
+in ``signoff run signoff/daslice_study.toml --only faults`` at 68b7230, and all three again in ``make signoff`` and
+``make study`` at f450b7f.
 
 A command bench's run is voided by signoff when the command prints a line that starts with "error". The bench
 lists each wrong bit as "differs:", so that a column with wrong outputs still gives its figures and fails its rows.

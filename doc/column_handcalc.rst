@@ -13,9 +13,13 @@ The Liberty is the one in ``lib/``: ``daslice__tt_025C_1v80.lib`` and
 and ``daslice_low__tt_025C_1v20.lib`` and ``daslice_low__ss_100C_1v08.lib``
 for the approximate slices on VDDL.
 
-The bench figures below are those of the results table
-``benches/columns/results.csv``, from ``signoff run signoff/daslice.toml --only
-spec`` at b4f7447, and every ratio is the bench figure over the hand figure.
+The hand figures below are those that ``build/venv/bin/python
+benches/columns/handcalc.py`` printed at b979002, whose Liberty holds the
+second-generation level shifter of f450b7f. The bench figures are those of the
+results table ``benches/columns/results.csv``, from ``make signoff`` at
+f450b7f, and every ratio is the bench figure over the hand figure. The exact
+column holds no level shifter, so its figures equal those of the runs at
+b4f7447.
 
 Sum skew of the exact column
 ============================
@@ -146,11 +150,11 @@ energy is given apart.
      - 339.8
      - 1.531
    * - afa5_nab4
-     - 226.9
-     - 70.6
-     - 297.6
-     - 381.7
-     - 1.283
+     - 172.9
+     - 70.4
+     - 243.4
+     - 325.8
+     - 1.338
 
 Leakage is under 0.1 fJ per addition in both columns. The dual column's hand
 figure splits as below.
@@ -163,20 +167,32 @@ figure splits as below.
      - Hand (fJ)
    * - daslice_cma, daslice_iso0 and every load on VDD
      - VDD
-     - 172.6
+     - 172.5
    * - daslice_afa5 and the level shifters' inputs
      - VDDL
-     - 19.0
+     - 18.8
    * - daslice_lsbuf_lh, internal
      - VDD and VDDL
-     - 106.0
+     - 52.0
 
-The five level shifters take over a third of the column's energy, about 50 fJ
-per transition, and the dual column's hand figure is 75 fJ above the exact
-column's. The bench also prints its VDD and VDDL parts, but the results table
-holds only their sum, so only the total is compared. The logic count puts the
-VDDL energy between 19.0 fJ (the slices alone) and 125.0 fJ (with all of the
-level shifters' own energy).
+The five level shifters switch 136 times over the 64 additions. The script
+does not print that count, and we took it from the same golden levels with its
+own column model. Each transition therefore takes about 24.5 fJ before its
+load, half the first generation's 50 fJ. They now take about a fifth of the column's hand figure,
+where they took over a third.
+
+The dual column's hand figure is 21.4 fJ above the exact column's (75 fJ on the
+first generation), while the bench puts afa5_nab4 14.1 fJ under the exact
+column. The difference is glitching. In the inertial count below the two
+columns are level (293.4 and 296.8 fJ), and in the transport count the exact
+column is 115.4 fJ higher, because its carries ripple through all eight bits
+while the AFA5 slices take no carry in.
+
+The logic count puts the VDDL energy between 18.8 fJ (the slices alone) and
+70.9 fJ (with all of the level shifters' own energy). The bench prints its VDD
+and VDDL parts, but the results table holds only their sum, so only the total
+is compared. Its log of ``make signoff`` at f450b7f gives 34.7 fJ from VDDL and
+291.0 fJ from VDD for afa5_nab4 at tt, inside those bounds.
 
 Where the gap comes from
 ------------------------
@@ -208,14 +224,14 @@ gate lies between the two.
      - 590.8
      - 339.8
    * - afa5_nab4
-     - 297.6
-     - 351.0
-     - 546.4
-     - 381.7
+     - 243.4
+     - 296.8
+     - 475.4
+     - 325.8
 
 The bench lies between the inertial and the transport count in both columns,
 so the glitches account for the gap. The inertial count leaves 14% of the
-exact column's bench figure and 8% of the dual column's. Other parts of that
+exact column's bench figure and 9% of the dual column's. Other parts of that
 remainder, not computed:
 
 - the wiring between the cells in the column (carry track, S tracks, boundary
@@ -262,7 +278,15 @@ Not done
   dual columns' skew and the worst skew of any column are not checked against a
   hand figure.
 - The energy is held at tt only. At ss the exact column's logic count is
-  179.0 fJ against the bench's 273.4 fJ (1.527), and afa5_nab4's is 243.1 fJ
-  against 310.9 fJ (1.279). The calculation runs for any
-  column at either corner.
-- The level shifter's energy is not split between VDDL and VDD.
+  179.0 fJ against the bench's 273.4 fJ (1.527), and afa5_nab4's is 196.4 fJ
+  against 262.6 fJ (1.337). The calculation runs for any column at either
+  corner.
+- The hand calculation does not split the level shifter's own energy between
+  VDDL and VDD. The Liberty holds one internal power and one leakage figure
+  for both supplies, and ``handcalc.py`` gives that part as VDD and VDDL
+  together. The boundary bench now measures the split for one rise and one
+  fall with 5 fF (51.8 fJ from VDD and 14.0 fJ from VDDL at tt in ``make
+  signoff`` at f450b7f, ``boundary.ls_energy_vdd_fj`` and
+  ``ls_energy_vddl_fj``), but the hand calculation does not use it. The
+  column's VDDL energy is therefore only bounded, and no test holds the
+  bench's VDDL part to a hand figure.

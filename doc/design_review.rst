@@ -147,7 +147,8 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        of its own strap's supply only and that every n-well reaches a strap of
        its own supply through its tap. Signoff drc and lvs pass on all twenty
        columns, and COLUMN_static, which would show a wrong supply as
-       current, is met in all twenty (39.9 nA at most).
+       current, is met in all twenty (38.8 nA at most in ``make signoff`` and
+       ``make study`` at f450b7f).
    * - R5
      - medium
      - The plan claimed that the energy of the low bits falls to 0.44. A slice
@@ -175,6 +176,16 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        against 60 fJ (``miss:ls_energy``). The kit's cell takes 135.8 fJ in
        the same bench. The case where VDDL is expected to pay off is
        open under ``release2:multiplier_8x6``.
+       The second-generation level shifter takes 65.9 fJ per rise and fall
+       at tt with the load (51.8 fJ from VDD, 14.0 fJ from VDDL), still over
+       the target. In ``make signoff`` and ``make study`` at f450b7f the dual
+       NAB 4 columns take 312.3 (LOA) to 393.8 fJ (AFA6) at tt. The afa5_nab4
+       (325.8 fJ) and loa_nab4 columns now take less than the exact column's
+       339.8 fJ, and afa4_nab4 (352.1 fJ), ama1_nab4 (360.1 fJ) and afa6_nab4
+       still take more. Every dual column still takes 1.27 to 1.44 times its
+       nominal twin, whose figures are unchanged, so VDDL still does not pay
+       off. The hand sum of afa5_nab4 is now 243.4 fJ (``handcalc.py`` at
+       b979002), and the bench reads 1.338 times it, inside the band.
    * - R6
      - medium
      - The isolation cell is NOR(ISO, not A). It has no complement of ISO that
@@ -231,8 +242,9 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        (``benches/columns/results.csv``), and ``tests/test_14_column_settle.py``
        to 1.5 times the longest chain of ``benches/columns/settle.py`` on the
        schematic and the extracted netlist. The wiring slows the columns by
-       1.6 to 2.0 times. On the vectors of R20 the afa6_nab4 column settles
-       in 6.02 ns in its bench at ss, and its step is 9.5 ns.
+       1.6 to 2.0 times. On the vectors of R20 and the second-generation
+       level shifter the afa6_nab4 column settles in 6.18 ns in its bench at
+       ss (``make signoff`` at f450b7f), and its step is 9.5 ns.
    * - R9
      - low
      - At ss and 100 C, pfet_01v8 leaks about 1.7 nA per um of width. Bounds

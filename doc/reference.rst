@@ -124,15 +124,17 @@ Results
 
 .. include:: reference_results.rst
 
-Every reference gives 0 output errors at tt and ss, and so does every column in the same session. Our
-columns' settling delay, skew and energy in the comparison session lie within 0.6% of their own column bench
-(runs at b4f7447), which ``tests/test_22_reference_results.py`` holds to 2%.
+In ``make study`` at f450b7f every reference gives 0 output errors at tt and ss, and so does every column in the
+same session. Our columns' settling delay, skew and energy in the comparison session lie within 0.6% of their own
+column bench in the same run, which ``tests/test_22_reference_results.py`` holds to 2%. None of the compared
+columns holds a level shifter, and every figure of the comparison equals that of the study run at b4f7447.
 
 Finding
 =======
 
-Our single-supply columns beat their references on energy per addition and on the routed area, and lose on
-delay.
+The figures are those of ``make study`` at f450b7f, and for the dual-supply columns those of their own column
+bench in ``make signoff`` and ``make study`` at the same commit. Our single-supply columns beat their references
+on energy per addition and on the routed area, and lose on delay.
 
 - **Energy.** Our column takes less energy than its reference for five of the six kinds, at both corners:
   exact 0.68 (340 against 498 fJ at tt), AFA6 0.62, AMA1 0.75, AFA4 0.89 to 0.91 and LOA 0.95 to 0.97. AFA5 is
@@ -149,11 +151,18 @@ delay.
   rose by up to 13.5% (AFA6 at ss; AMA1's not at all), to 0.98 to 1.01 of OpenSTA's worst at tt. The references were synthesised to 1.5 ns at tt and restructure the carry logic freely, while
   our columns ripple through every slice.
 
-The dual-supply NAB4 columns, which put the low bits on VDDL, do not pay off against synthesis either. They
-settle in 1.9 to 3.8 times the reference's delay and take more energy for every kind but AFA6: AFA4 1.42 to
-1.45 times the reference's, AFA5 1.71 to 1.74, AMA1 1.08 and LOA 1.54 to 1.57. AFA6 takes 0.92 to 0.94 of its
-reference's energy. Its reference is the largest of the approximate ones, 44 placed cells against 21 to 35.
-Every ratio that favours the reference is listed as a ``miss:`` row in ``signoff/pending``.
+The dual-supply NAB4 columns put the low bits on VDDL behind the second-generation level shifter. They settle in
+2.05 (LOA) to 3.92 (AFA6) times their reference's delay. On energy they now split by kind:
+
+- AFA6 takes 0.79 to 0.80 of its reference's energy (0.92 to 0.94 on the first-generation level shifter at
+  b4f7447). Its reference is the largest of the approximate ones, 44 placed cells against 21 to 35.
+- AMA1 takes 0.94 at both corners, where it took 1.08.
+- AFA4 takes 1.21 to 1.23 times its reference's energy, LOA 1.33 to 1.35 and AFA5 1.46 to 1.47 (1.42 to 1.45,
+  1.54 to 1.57 and 1.71 to 1.74 before).
+
+VDDL still does not pay off against synthesis, because each dual column takes more energy than our single-supply
+column of its kind, whose ratio to the same reference is 0.62 (AFA6) to 1.03 (AFA5). Every ratio that favours the
+reference is listed as a ``miss:`` row in ``signoff/pending``.
 
 OpenSTA cross-check
 ===================
@@ -198,12 +207,12 @@ settling band on afa4, afa5, ama1 and loa, whose two edges lie 7 to 11% apart. O
 apart, and on afa6 it stays inside the band. There the check of ``sta.csv`` itself catches it, because the
 worst delay must be the slower of ``sta_rise_ps`` and ``sta_fall_ps`` and carry that edge.
 
-The STA figures come from ``sta.py`` at f50784f on the flow
-step of ``make reference`` run at 6a1bdea. Every run's ``6_final.v``, ``.spef`` and ``.sdc`` hash to the
-values of the runs at aac58a8 (without the SPEF's date line), so the flow repeats, and the delays and paths are
-those of aac58a8. ``report_power``'s energy moved by up to 1.1 fJ, because the activity window now starts from
-the search's last vector. The bench figures are those of ``signoff run signoff/daslice_study.toml --only spec``
-at b4f7447.
+The STA figures come from ``sta.py`` reading the flow runs at 822306e, after ``make reference`` in ``make study`` at
+f450b7f. Every run's ``6_final.v``, ``.spef`` and ``.sdc`` hash to the values of the runs at aac58a8 (without the
+SPEF's date line), so the flow repeats, and the delays and paths are those of aac58a8. Every figure equals that
+of ``sta.py`` at f50784f on the flow step of ``make reference`` run at 6a1bdea, where ``report_power``'s energy had
+moved by up to 1.1 fJ against aac58a8, because the activity window starts from the search's last vector. The
+bench figures are those of ``make study`` at f450b7f.
 
 ================== ====== ====== ===== ========== ========== =============== =========== ======= =======
 Reference          Start  End    Edge  STA (ps)   Drive (ps) Bench (ps)      Ratio       Power   Bench
