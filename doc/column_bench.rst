@@ -210,8 +210,9 @@ afa6_nab4         6019.4            6182.3            5195.9            5367.0  
 ================= ================= ================= ================= ================= =========
 
 Commit f450b7f raised eleven steps by 0.5 ns ahead of these runs, afa5_nab4's in the CI configuration and ten in
-the study, and every step holds 1.5 times the new worst settling delay at ss. The slowest column, afa6_nab4, settles
-in 6182 ps at ss against its step of 9.5 ns.
+the study. Three of the study's (afa4_nab4, afa5_nab1 and afa5_nab2) went back afterwards to the least multiple of
+0.5 ns over 1.5 times their new settling delays, so eight steps stay raised, and every step holds 1.5 times the new
+worst settling delay at ss. The slowest column, afa6_nab4, settles in 6182 ps at ss against its step of 9.5 ns.
 
 The longer skew takes afa5_nab1 and afa5_nab2 further over the locked 3000 ps at ss, to 3491.0 and 3212.1 ps (3344.6
 and 3064.8 ps at b4f7447). Both come from a change that the search picked (search_skew). ``make study`` at f450b7f
@@ -227,12 +228,10 @@ ama1_nab4 at ss was slowest on a searched change. The vectors of R20 had raised 
 
 A change's settling delay depends on the vector before it, because the inner nodes of the mirror adders keep charge
 from it. ``benches/columns/settle.py`` starts each run from an operating point and steps by 1 ps. Its extracted
-table was written at fe254c2, on the first-generation level shifter, and has not been run again. Against it, the
-bench's longest chain at ss in the runs at f450b7f reads between 0.1 ps shorter and 26 ps (1.1%, ama1_nab4_nominal)
-longer in the five nominal columns, and 2205 ps against 2263 ps in the exact column. In the dual columns it reads
-158 to 275 ps (3.9% to 6.3%) longer, which is about the second generation's added delay at ss. Design review R20
-gives the draw's change of the exact column 1515 to 1572 ps at tt after 48 different vectors before it. The settling
-tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
+table was written again on the netlists of ``signoff extract`` at f450b7f (commit 357939c), and the bench's worst
+settling delay at ss lies 2.3% (afa6_nab4) to 8.8% (loa_nab4_nominal) above its longest chain in every column.
+Design review R20 gives the draw's change of the exact column 1515 to 1572 ps at tt after 48 different vectors
+before it. The settling tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
 
 Planted faults
 ==============

@@ -141,10 +141,9 @@ design review R20 its slowest change in every column is one of the longest
 paths with CIN held or a searched change, not the longest chain, and it sets
 every step. The two tables below come from ``benches/columns/settle.py`` on the
 schematic and the extracted netlist, and ``tests/test_14_column_settle.py``
-holds every step to both. On the longest chain alone the bench reads up to
-102 ps (2.1%) longer than the extracted table, except in the exact column, where
-it gives 2205 ps against 2263 ps because it reaches the chain's start state
-through earlier vectors rather than from an operating point.
+holds every step to both. The bench's worst settling delay at ss lies 2.3%
+(afa6_nab4) to 8.8% (loa_nab4_nominal) above the extracted table in every
+column, in the runs of ``make signoff`` and ``make study`` at f450b7f.
 
 ``python benches/columns/settle.py`` measures that delay. The stimulus is the
 single-input change that toggles the longest run of carries, as the
@@ -191,74 +190,74 @@ direction.
      - 1.64
      - 4
    * - afa4_nab1
-     - 1989 (fall)
-     - 3736 (rise)
-     - 1.88
-     - 6
+     - 2033 (fall)
+     - 3890 (rise)
+     - 1.91
+     - 6.5
    * - afa4_nab2
-     - 1836 (fall)
-     - 3485 (rise)
-     - 1.90
-     - 5.5
+     - 1880 (fall)
+     - 3640 (rise)
+     - 1.94
+     - 6
    * - afa4_nab3
-     - 1684 (fall)
-     - 3234 (rise)
-     - 1.92
+     - 1727 (fall)
+     - 3389 (rise)
+     - 1.96
      - 5.5
    * - afa4_nab4
-     - 1537 (rise)
-     - 2984 (rise)
-     - 1.94
+     - 1575 (fall)
+     - 3138 (rise)
+     - 1.99
      - 5
    * - afa5_nab1
-     - 2100 (rise)
-     - 3903 (rise)
-     - 1.86
+     - 2122 (rise)
+     - 4049 (rise)
+     - 1.91
      - 6.5
    * - afa5_nab2
-     - 1955 (rise)
-     - 3652 (rise)
-     - 1.87
+     - 1977 (rise)
+     - 3798 (rise)
+     - 1.92
      - 6
    * - afa5_nab3
-     - 1810 (rise)
-     - 3401 (rise)
-     - 1.88
-     - 5.5
-   * - afa5_nab4
-     - 1664 (rise)
-     - 3149 (rise)
-     - 1.89
-     - 5
-   * - afa6_nab1
-     - 2049 (fall)
-     - 3697 (fall)
-     - 1.80
+     - 1831 (rise)
+     - 3547 (rise)
+     - 1.94
      - 6
-   * - afa6_nab2
-     - 2294 (rise)
-     - 4401 (rise)
-     - 1.92
-     - 7
-   * - afa6_nab3
-     - 2632 (rise)
-     - 5142 (rise)
+   * - afa5_nab4
+     - 1686 (rise)
+     - 3296 (rise)
      - 1.95
-     - 8
+     - 5.5
+   * - afa6_nab1
+     - 2095 (fall)
+     - 3868 (fall)
+     - 1.85
+     - 6.5
+   * - afa6_nab2
+     - 2333 (rise)
+     - 4565 (rise)
+     - 1.96
+     - 7.5
+   * - afa6_nab3
+     - 2671 (rise)
+     - 5306 (rise)
+     - 1.99
+     - 8.5
    * - afa6_nab4
-     - 2971 (rise)
-     - 5882 (rise)
-     - 1.98
+     - 3010 (rise)
+     - 6046 (rise)
+     - 2.01
      - 9.5
    * - ama1_nab4
-     - 2509 (rise)
-     - 4802 (rise)
-     - 1.91
-     - 7.5
+     - 2553 (rise)
+     - 4973 (rise)
+     - 1.95
+     - 8
    * - loa_nab4
-     - 1537 (rise)
-     - 2924 (rise)
-     - 1.90
+     - 1570 (rise)
+     - 3081 (rise)
+     - 1.96
      - 5
    * - afa4_nab4_nominal
      - 913 (rise)
