@@ -159,7 +159,9 @@ POWER = 'related_pin : "{}";\n                rise_power ("energy_grid") {{\n   
 @pytest.mark.parametrize("which, cell, old, new, message", [
     (0, "daslice_cma", POWER.format("CIN"), POWER.format("B"), "daslice_cma has no internal power of COUT from CIN"),
     (0, "daslice_cma", POWER.format("CIN"), POWER.format("CIN") + "x", "is not a list of numbers"),
-    (0, "daslice_lsbuf_lh", "capacitance : 0.00298584;", "", "daslice_lsbuf_lh pin A has no capacitance"),
+    # renamed rather than cut, so that the case does not hang on the characterised value
+    (0, "daslice_lsbuf_lh", "\n            capacitance : ", "\n            pin_capacitance : ",
+     "daslice_lsbuf_lh pin A has no capacitance"),
     (1, "daslice_afa5", POWER.format("A"), POWER.format("B"), "daslice_afa5 has no internal power of COUT from A"),
     (1, "daslice_afa5", 'when : "!A&B";', 'when : "!A";', "daslice_afa5 leakage when '!A' does not name exactly"),
 ])

@@ -19,7 +19,7 @@ from daslice.characterize import deck as kit  # noqa: E402
 from daslice.characterize.measure import MeasureError, read_data  # noqa: E402
 from settle import SettleError, last_crossing, node, ports_of  # noqa: E402
 
-PERIOD_NS = 10.0                   # each timed vector; the slowest extracted column settles in 6.0 ns at ss
+PERIOD_NS = 10.0                   # each timed vector; the slowest extracted column settles in 6.2 ns at ss
 RAMP_NS = golden.RAMP_NS           # 0 to 100% of the swing, every input
 LOAD_FF = golden.LOAD_FF           # on every output
 STROBE_NS = 0.05                   # a vector is strobed this long before the next event

@@ -47,7 +47,7 @@ def draw(rules=None):
         gate("QN", "MN7", "MP7"),               # g6
         Diffusion("X", "X", cross=True),        # c9
     ], supplies=("VDDL", "VDD"), x0=x0, inner=True)
-    tallest = max(gate.wp for _, gate in cell.placed.gates[2:])
+    tallest = max(gate.wp for _, gate in cell.placed.gates[2:])     # past the two input gates
     if rules.band.p[0] + tallest + r.difftap_space > rules.tap.ntap_y[0] + 1e-9:
         raise devices.DrawError(f"daslice_lsbuf_lh: a latch pfet of {tallest} um reaches within difftap.3 of the VDD tap")
     # the VDD tap over the uncontacted diffusion between MS5 and MP5
