@@ -178,16 +178,21 @@ def test_off_end_against_the_operating_point(end, passes):
             crosscheck.off_references(waves, 1.8, 0.03, "check_off")
 
 
-@pytest.mark.parametrize("copy, level", [("high_x", 1.74), ("low_x", 0.06)])
-def test_off_copy_that_lets_go_fails(copy, level):
-    with pytest.raises(crosscheck.CheckError, match="left its rail"):
-        crosscheck.off_references(off_waves(**{copy: level}), 1.8, 0.05, "check_off")
+@pytest.mark.parametrize("copy, level, holds", [("high_x", 1.755, True), ("high_x", 1.745, False),
+                                                ("low_x", 0.045, True), ("low_x", 0.055, False)])
+def test_off_copy_that_lets_go_fails(copy, level, holds):
+    waves = off_waves(**{copy: level})
+    if holds:
+        crosscheck.off_references(waves, 1.8, 0.02, "check_off")
+    else:
+        with pytest.raises(crosscheck.CheckError, match="left its rail"):
+            crosscheck.off_references(waves, 1.8, 0.02, "check_off")
 
 
 def test_off_without_samples_in_the_window_fails():
     waves = off_waves()
     short = {name: values[:2] for name, values in waves.items()}
-    with pytest.raises(crosscheck.CheckError):
+    with pytest.raises(crosscheck.CheckError, match="no samples of high_current"):
         crosscheck.off_references(short, 1.8, 0.05, "check_off")
 
 
