@@ -331,6 +331,54 @@ def longest_paths(name, nab, width=WIDTH, tables=None):
     return tuple(paths)
 
 
+def top_paths(name, nab, width=WIDTH, tables=None):
+    """The bench's changes that toggle a top operand bit together with the start of the longest carry run that
+    stops below the top bit, so that the top sum follows its own operand at once and the sum where the run ends
+    comes last.
+
+    A run counts as in longest_path, and the carry into the top bit must not move. Its start pin is CIN or an
+    operand bit below the top; the pins whose runs reach highest are kept, and of those the ones at the lowest
+    bit. For each such pin, with A and then B of the top bit: the change from the lowest start word with the
+    first carry rising and the top bit low, its reverse, and the same two from the lowest start word with the
+    top bit high."""
+    top = width - 1
+    mask = (1 << width) - 1
+    words = np.arange(1 << (2 * width + 1), dtype=np.int64)
+    carry = carries(name, nab, words & mask, words >> width & mask, words >> 2 * width, width, tables)
+    follows = propagates(name, nab, words & mask, words >> width & mask, width, tables)
+    found = {}
+    for pin, place, bit in pins(width):
+        if bit == top:
+            continue
+        for top_pin, top_place, _ in pins(width)[-2:]:
+            changed = words ^ (1 << place) ^ (1 << top_place)
+            toggled = (carry[:, bit:top] != carry[changed, bit:top]) & (follows[changed, bit:top]
+                                                                        | (np.arange(bit, top) == bit))
+            length = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+            length[(carry[:, bit] == 1) | (carry[:, top - 1] != carry[changed, top - 1])] = 0
+            if length.max():
+                starts = []
+                for high in (0, 1):
+                    # the lowest word of the longest runs with the top bit at this level
+                    masked = np.where((words >> top_place & 1) == high, length, -1)
+                    start = int(np.argmax(masked))
+                    starts.append((int(words[start]), int(changed[start])))
+                found[pin, top_pin] = bit, bit + int(length.max()), starts
+    if not found:
+        return ()
+    reach = max(end for _, end, _ in found.values())
+    lowest = min(bit for bit, end, _ in found.values() if end == reach)
+    changes = []
+    for (pin, top_pin), (bit, end, starts) in found.items():
+        if (bit, end) != (lowest, reach):
+            continue
+        label = f"path_top_{pin}_{top_pin}".lower().replace("[", "").replace("]", "")
+        for (low, high), suffix in zip(starts, ("", "_high")):
+            changes.append(Change(f"{label}_rise{suffix}", Vector.of(low, width), Vector.of(high, width)))
+            changes.append(Change(f"{label}_fall{suffix}", Vector.of(high, width), Vector.of(low, width)))
+    return tuple(changes)
+
+
 def outputs(name, nab, a, b, cin):
     """Levels of S[0] to S[7] and COUT from the golden model, by port name."""
     result = int(ripple(name, nab, a, b, cin))
@@ -342,8 +390,9 @@ def outputs(name, nab, a, b, cin):
 # COLUMN BENCH VECTORS
 # The column bench applies, in this order: the row vectors, which put every slice through each (A, B, carry-in)
 # row it can reach with the carry-in that the adder itself produces there; the longest-chain change with its
-# carries rising and then falling; the longest paths with CIN held; the changes of largest predicted sum skew and
-# settle that daslice.timeline picks with the Liberty's delays; for a dual-supply column, ISO high through the
+# carries rising and then falling; the longest paths with CIN held; the top paths, where a top operand bit toggles
+# with the start of the longest run that stops below it; the changes of largest predicted sum skew and settle that
+# daslice.timeline picks with the Liberty's delays; for a dual-supply column, ISO high through the
 # isolated vectors and the two held vectors of the VDDL-off phase, then ISO low again; and last the random
 # additions for energy. The row vectors are also the held vectors of the static-current readings, with ISO low.
 
@@ -379,6 +428,7 @@ class BenchVectors:
     unreachable: tuple                     # (bit, row) that no input reaches, row = 4 A + 2 B + carry-in
     chain: Chain
     paths: tuple                           # Change: the longest paths with CIN held (longest_paths)
+    tops: tuple                            # Change: runs that stop below a top bit toggled with them (top_paths)
     searched: tuple                        # Change: the search's picks of largest predicted skew and settle
     isolated: tuple                        # ISO high; empty for a single-supply column
     held: tuple                            # ISO high, all zeros and all ones, for the VDDL-off phase
@@ -390,7 +440,7 @@ class BenchVectors:
         low, high = (Vector(*state) for state in self.chain.rising())
         sequence = [("rows", vector) for vector in self.rows]
         sequence += [("chain", low), ("chain_rise", high), ("chain_fall", low)]
-        for change in (*self.paths, *self.searched):
+        for change in (*self.paths, *self.tops, *self.searched):
             # a change that starts where the last one ended needs no vector of its own to start from
             if sequence[-1][1] != change.before:
                 sequence.append(("path" if change.phase.startswith("path") else "search", change.before))
@@ -441,15 +491,16 @@ def row_vectors(name, nab, width=WIDTH, tables=None):
 @functools.lru_cache(maxsize=None)
 def _shipped_cover(name, nab):
     # a dual column and its nominal twin share these, which take about a second together
-    return (*row_vectors(name, nab), longest_chain(name, nab), longest_paths(name, nab))
+    return (*row_vectors(name, nab), longest_chain(name, nab), longest_paths(name, nab), top_paths(name, nab))
 
 
 @functools.lru_cache(maxsize=None)
 def _shipped_search(name, nab, dual):
     from daslice import timeline    # it reads the Liberty and the column's cells, and imports this module
 
-    _, _, chain, paths = _shipped_cover(name, nab)
-    applied = [(Vector(*chain.low), Vector(*chain.high)), *((change.before, change.after) for change in paths)]
+    _, _, chain, paths, tops = _shipped_cover(name, nab)
+    applied = [(Vector(*chain.low), Vector(*chain.high)),
+               *((change.before, change.after) for change in (*paths, *tops))]
     try:
         return timeline.search(name, nab, dual, applied)
     except timeline.TimelineError as error:
@@ -463,11 +514,12 @@ def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None, searched=None):
     if dual and nab == 0:
         raise ModelError("a column without approximate bits has no second supply")
     if tables is None:
-        rows, unreachable, chain, paths = _shipped_cover(name, nab)
+        rows, unreachable, chain, paths, tops = _shipped_cover(name, nab)
     else:
         rows, unreachable = row_vectors(name, nab, tables=tables)
         chain = longest_chain(name, nab, tables=tables)
         paths = longest_paths(name, nab, tables=tables)
+        tops = top_paths(name, nab, tables=tables)
     if searched is None:
         if tables is not None:
             raise ModelError("a made-up table has no column to search; give the searched changes")
@@ -482,8 +534,8 @@ def bench_vectors(name, nab, dual, seed=BENCH_SEED, tables=None, searched=None):
         recovery = (Vector(0, 0, 0), Vector(mask, mask, 1))
     draw = np.random.default_rng(seed).integers(0, 1 << WIDTH, size=(RANDOM_ADDS, 2))
     random = tuple(Vector(int(a), int(b), 0) for a, b in draw)
-    return BenchVectors(name, nab, dual, rows, unreachable, chain, paths, tuple(searched), isolated, held, recovery,
-                        random)
+    return BenchVectors(name, nab, dual, rows, unreachable, chain, paths, tops, tuple(searched), isolated, held,
+                        recovery, random)
 
 
 def operands():

@@ -93,7 +93,7 @@ def test_the_bench_sequence_of_a_dual_column():
 def test_a_single_supply_column_has_no_isolated_or_held_vectors():
     vectors = golden.bench_vectors("AFA6", 4, dual=False)
     assert vectors.isolated == vectors.held == vectors.recovery == ()
-    changes = {change.phase for change in (*vectors.paths, *vectors.searched)}
+    changes = {change.phase for change in (*vectors.paths, *vectors.tops, *vectors.searched)}
     assert {phase for phase, _ in vectors.timed()} == {"rows", "chain", "chain_rise", "chain_fall", "path", "search",
                                                        "random"} | changes
     with pytest.raises(ModelError, match="no second supply"):
@@ -207,7 +207,8 @@ def test_the_paths_and_the_search_come_after_the_chain_and_before_the_isolated_v
     # each change is its before vector and then its after vector; a before vector that the last change left
     # standing is not applied twice
     expected = [timed[phases.index("chain_fall")]]
-    for change in (*vectors.paths, *vectors.searched):
+    assert vectors.tops == golden.top_paths("AFA6", 4) and len(vectors.tops) == 24
+    for change in (*vectors.paths, *vectors.tops, *vectors.searched):
         if expected[-1][1] != change.before:
             expected.append(("path" if change.phase.startswith("path") else "search", change.before))
         expected.append((change.phase, change.after))
@@ -221,3 +222,134 @@ def test_a_made_up_table_needs_its_searched_changes():
         golden.bench_vectors("X", 3, dual=False, tables=never)
     vectors = golden.bench_vectors("AFA6", 4, dual=False, tables=golden.TABLES, searched=())
     assert vectors.searched == () and len(vectors.paths) == 16
+
+
+# TOP PATHS
+
+def top_run(name, nab, change, width=golden.WIDTH, tables=None):
+    """(start bit, bits the run reaches, whether the carry into the top bit stays) of a change by plain loops,
+    counted as run_of counts: the first carry that moves, and each carry above it that moves while it follows
+    its carry-in in the new state."""
+    rows, exact = (tables or golden.TABLES)[name], golden.TABLES["CMA"]
+
+    def carries(vector):
+        carry, result = vector.cin, []
+        for bit in range(width):
+            row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2 + carry
+            carry = (rows if bit < nab else exact)[row][0]
+            result.append(carry)
+        return result
+
+    def follows(vector, bit):
+        table = rows if bit < nab else exact
+        row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2
+        return table[row][0] != table[row + 1][0]
+
+    old, new = carries(change.before), carries(change.after)
+    moved = [bit for bit in range(width - 1) if old[bit] != new[bit]]
+    if not moved:
+        return None
+    first, end = moved[0], moved[0] + 1
+    while end < width - 1 and old[end] != new[end] and follows(change.after, end):
+        end += 1
+    return first, end, old[width - 2] == new[width - 2], old[first]
+
+
+def plain_top_paths(name, nab, width, tables=None):
+    """top_paths by plain loops over every start word, pin and top pin."""
+    top = width - 1
+    found = {}
+    for pin, place, bit in golden.pins(width):
+        if bit == top:
+            continue
+        for top_pin, top_place, _ in golden.pins(width)[-2:]:
+            for word in range(1 << (2 * width + 1)):
+                change = golden.Change("", Vector.of(word, width), Vector.of(word ^ 1 << place ^ 1 << top_place, width))
+                run = top_run(name, nab, change, width, tables)
+                if run is None or run[0] != bit or not run[2] or run[3] != 0:
+                    continue
+                high = word >> top_place & 1
+                key = (pin, top_pin)
+                best = found.setdefault(key, {})
+                if high not in best or run[1] > best[high][0]:
+                    best[high] = (run[1], word, word ^ 1 << place ^ 1 << top_place)
+    if not found:
+        return ()
+    reach = max(max(end for end, _, _ in best.values()) for best in found.values())
+    lowest = min(golden.pins(width)[[p for p, _, _ in golden.pins(width)].index(pin)][2]
+                 for (pin, _), best in found.items() if max(end for end, _, _ in best.values()) == reach)
+    result = []
+    for (pin, top_pin), best in found.items():
+        bit = golden.pins(width)[[p for p, _, _ in golden.pins(width)].index(pin)][2]
+        length = max(end for end, _, _ in best.values())
+        if (bit, length) != (lowest, reach):
+            continue
+        for high in (0, 1):
+            if high in best and best[high][0] == length:
+                result.append((pin, top_pin, high, best[high][1], best[high][2]))
+    return result
+
+
+@pytest.mark.parametrize("name", ["CMA", *golden.KINDS.values()])
+def test_top_paths_agree_with_plain_loops_at_four_bits(name):
+    for nab in range(0 if name == "CMA" else 1, 5 if name != "CMA" else 1):
+        changes = golden.top_paths(name, nab, width=4)
+        plain = plain_top_paths(name, nab, 4)
+        expected = []
+        for pin, top_pin, high, low_word, high_word in plain:
+            label = f"path_top_{pin}_{top_pin}".lower().replace("[", "").replace("]", "")
+            suffix = "_high" if high else ""
+            expected.append(golden.Change(f"{label}_rise{suffix}", Vector.of(low_word, 4), Vector.of(high_word, 4)))
+            expected.append(golden.Change(f"{label}_fall{suffix}", Vector.of(high_word, 4), Vector.of(low_word, 4)))
+        assert sorted(changes, key=lambda change: change.phase) == sorted(expected, key=lambda change: change.phase), (
+            name, nab)
+
+
+@pytest.mark.parametrize("name, nab", SHIPPED)
+def test_every_top_path_ends_below_the_top_bit_with_the_top_sum_moving(name, nab):
+    changes = golden.top_paths(name, nab)
+    assert changes and len(changes) % 4 == 0
+    reach = {top_run(name, nab, change)[:2] for change in changes}
+    assert len(reach) == 1
+    for rise, fall in zip(changes[::2], changes[1::2]):
+        assert (rise.before, rise.after) == (fall.after, fall.before)
+        assert rise.phase.endswith(("_rise", "_rise_high")) and fall.phase == rise.phase.replace("_rise", "_fall")
+    for change in changes:
+        first, end, stays, old = top_run(name, nab, change)
+        assert stays and end <= golden.WIDTH - 1, change
+        assert old == (0 if "_rise" in change.phase else 1), change
+        flipped = change.before.word() ^ change.after.word()
+        top = 1 << golden.WIDTH - 1 | 1 << 2 * golden.WIDTH - 1
+        assert bin(flipped).count("1") == 2 and bin(flipped & top).count("1") == 1, change
+        before = golden.ripple(name, nab, change.before.a, change.before.b, change.before.cin)
+        after = golden.ripple(name, nab, change.after.a, change.after.b, change.after.cin)
+        assert (int(before) ^ int(after)) >> golden.WIDTH - 1 & 1, change
+        high = change.before if "_rise" in change.phase else change.after
+        assert bool(high.word() & top) == change.phase.endswith("_high"), change
+
+
+def test_the_reported_afa4_change_is_a_top_path():
+    # A 0x3F with CIN low, B from 0x80 to 0x01: bit 0 generates, the carry runs to bit 6, which kills it, while
+    # B[7] falls
+    found = {change.phase: change for change in golden.top_paths("AFA4", 1)}
+    assert found["path_top_b0_b7_rise_high"] == golden.Change("path_top_b0_b7_rise_high", Vector(0x3F, 0x80, 0),
+                                                              Vector(0x3F, 0x01, 0))
+    assert sorted({phase.split("_")[2] for phase in found}) == ["a0", "b0"] and len(found) == 16
+
+
+def test_the_exact_column_starts_its_top_paths_at_cin_and_bit_zero():
+    found = {change.phase: change for change in golden.top_paths("CMA", 0)}
+    assert len(found) == 24
+    assert found["path_top_cin_a7_rise"] == golden.Change("path_top_cin_a7_rise", Vector(63, 0, 0), Vector(191, 0, 1))
+    assert found["path_top_cin_a7_fall_high"] == golden.Change("path_top_cin_a7_fall_high", Vector(63, 0, 1),
+                                                               Vector(191, 0, 0))
+
+
+def test_top_paths_start_at_the_lowest_bit_of_the_highest_reach():
+    # AFA4 carries A B alone, so with two approximate bits no run from bit 0 passes bit 1; the runs start at bit 1
+    assert {change.phase.split("_")[2] for change in golden.top_paths("AFA4", 2)} == {"a1", "b1"}
+
+
+def test_a_slice_whose_carry_never_moves_has_no_top_path():
+    never = {"X": tuple((0, 0) for _ in range(8))}
+    assert golden.top_paths("X", 3, width=3, tables=never) == ()
