@@ -2,8 +2,8 @@ daslice_lsbuf_lh rise and fall balance
 .lib corners.lib tt
 
 * SIZES
-.param wmn1=0.55 wmn2=0.42 wmn3=0.42 wmn4=0.42 wmn5=0.42 wmn6=0.42 wmn7=0.42
-.param wmp1=1.10 wmp2=0.55 wms5=0.42 wms6=0.42 wmp5=0.42 wmp6=0.42 wmp7=0.42
+.param wmn1=0.70 wmn2=0.42 wmn3=0.65 wmn4=0.65 wmn5=0.42 wmn6=0.42 wmn7=0.42
+.param wmp1=1.40 wmp2=0.70 wms5=0.55 wms6=0.42 wmp5=0.55 wmp6=0.42 wmp7=0.42
 .param diff=0.29
 
 * CELL

@@ -15,7 +15,7 @@ module daslice_lsbuf_lh (
 
     specify
         // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
-        (A => X) = (0.507, 0.529);
+        (A => X) = (0.437, 0.457);
     endspecify
 endmodule
 

@@ -24,23 +24,23 @@ Xiso_c2 c2_shifted ISO c2_isolated VDD VSS daslice_iso0
 
 * ROW 4, BIT 3
 Xbit3 A[3] B[3] c2_isolated c3 S[3] VDD VSS daslice_cma
-Xfill4 VDD VSS daslice_decap_20
+Xfill4 VDD VSS daslice_decap_22
 
 * ROW 5, BIT 4
 Xbit4 A[4] B[4] c3 c4 S[4] VDD VSS daslice_cma
-Xfill5 VDD VSS daslice_decap_20
+Xfill5 VDD VSS daslice_decap_22
 
 * ROW 6, BIT 5
 Xbit5 A[5] B[5] c4 c5 S[5] VDD VSS daslice_cma
-Xfill6 VDD VSS daslice_decap_20
+Xfill6 VDD VSS daslice_decap_22
 
 * ROW 7, BIT 6
 Xbit6 A[6] B[6] c5 c6 S[6] VDD VSS daslice_cma
-Xfill7 VDD VSS daslice_decap_20
+Xfill7 VDD VSS daslice_decap_22
 
 * ROW 8, BIT 7
 Xbit7 A[7] B[7] c6 COUT S[7] VDD VSS daslice_cma
-Xfill8 VDD VSS daslice_decap_20
+Xfill8 VDD VSS daslice_decap_22
 .ENDS daslice_rca8_afa4_nab3
 
 * Approximate full adder AFA4: S = (A xor B) + CIN, COUT = A B
@@ -50,12 +50,12 @@ Xfill8 VDD VSS daslice_decap_20
 * NAND2
 XMN1 COUTB A n1 VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-XMP1 COUTB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
-XMP2 COUTB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.80 l=0.15
+XMP1 COUTB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.56 l=0.15
+XMP2 COUTB B VDD VDD sky130_fd_pr__pfet_01v8 w=1.56 l=0.15
 
 * CARRY INVERTER
-XMN3 COUT COUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP3 COUT COUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN3 COUT COUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP3 COUT COUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * SUM GATE
 XMN4 SUMB CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -132,8 +132,8 @@ XMN11 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN12 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 .ENDS daslice_decap_16
 
-* Decoupling, 20 width steps
-.SUBCKT daslice_decap_20 VDD VSS
+* Decoupling, 22 width steps
+.SUBCKT daslice_decap_22 VDD VSS
 *.PININFO VDD:B VSS:B
 XMN1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN2 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
@@ -151,7 +151,9 @@ XMN13 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN14 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN15 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN16 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-.ENDS daslice_decap_20
+XMN17 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMN18 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+.ENDS daslice_decap_22
 
 * Isolation cell: X = A and not ISO
 .SUBCKT daslice_iso0 A ISO X VDD VSS
@@ -175,19 +177,19 @@ XMP4 X AN p1 VDD sky130_fd_pr__pfet_01v8 w=0.94 l=0.15
 *.PININFO A:I X:O VDDL:B VDD:B VSS:B
 
 * INPUT BUFFER ON VDDL
-XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.40 l=0.15
 XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.70 l=0.15
 
 * LATCH ON VDD
 * Each branch's pull-up is a series pfet, gated with the branch's pull-down by a VDDL-swing signal,
 * under the cross-coupled pfet. The nfet keepers hold the latch with VDDL at 0 V.
-XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMS5 P1 AD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP5 QN Q P1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMS5 P1 AD VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMP5 QN Q P1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMN5 QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMS6 P2 AN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP6 Q QN P2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN6 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -19,27 +19,27 @@ Xiso_c1 c1_shifted ISO c1_isolated VDD VSS daslice_iso0
 
 * ROW 3, BIT 2
 Xbit2 A[2] B[2] c1_isolated c2 S[2] VDD VSS daslice_cma
-Xfill3 VDD VSS daslice_decap_22
+Xfill3 VDD VSS daslice_decap_24
 
 * ROW 4, BIT 3
 Xbit3 A[3] B[3] c2 c3 S[3] VDD VSS daslice_cma
-Xfill4 VDD VSS daslice_decap_22
+Xfill4 VDD VSS daslice_decap_24
 
 * ROW 5, BIT 4
 Xbit4 A[4] B[4] c3 c4 S[4] VDD VSS daslice_cma
-Xfill5 VDD VSS daslice_decap_22
+Xfill5 VDD VSS daslice_decap_24
 
 * ROW 6, BIT 5
 Xbit5 A[5] B[5] c4 c5 S[5] VDD VSS daslice_cma
-Xfill6 VDD VSS daslice_decap_22
+Xfill6 VDD VSS daslice_decap_24
 
 * ROW 7, BIT 6
 Xbit6 A[6] B[6] c5 c6 S[6] VDD VSS daslice_cma
-Xfill7 VDD VSS daslice_decap_22
+Xfill7 VDD VSS daslice_decap_24
 
 * ROW 8, BIT 7
 Xbit7 A[7] B[7] c6 COUT S[7] VDD VSS daslice_cma
-Xfill8 VDD VSS daslice_decap_22
+Xfill8 VDD VSS daslice_decap_24
 .ENDS daslice_rca8_afa6_nab2
 
 * Approximate full adder AFA6: COUT = A (B + CIN), S = (A xor B) + CIN
@@ -133,8 +133,8 @@ XMN13 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN14 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 .ENDS daslice_decap_18
 
-* Decoupling, 22 width steps
-.SUBCKT daslice_decap_22 VDD VSS
+* Decoupling, 24 width steps
+.SUBCKT daslice_decap_24 VDD VSS
 *.PININFO VDD:B VSS:B
 XMN1 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN2 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
@@ -154,7 +154,9 @@ XMN15 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN16 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN17 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN18 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-.ENDS daslice_decap_22
+XMN19 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMN20 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+.ENDS daslice_decap_24
 
 * Isolation cell: X = A and not ISO
 .SUBCKT daslice_iso0 A ISO X VDD VSS
@@ -178,19 +180,19 @@ XMP4 X AN p1 VDD sky130_fd_pr__pfet_01v8 w=0.94 l=0.15
 *.PININFO A:I X:O VDDL:B VDD:B VSS:B
 
 * INPUT BUFFER ON VDDL
-XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
-XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.10 l=0.15
+XMN1 AN A VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
+XMP1 AN A VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.40 l=0.15
 XMN2 AD AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMP2 AD AN VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.70 l=0.15
 
 * LATCH ON VDD
 * Each branch's pull-up is a series pfet, gated with the branch's pull-down by a VDDL-swing signal,
 * under the cross-coupled pfet. The nfet keepers hold the latch with VDDL at 0 V.
-XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMS5 P1 AD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XMP5 QN Q P1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMN3 QN AD VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMS5 P1 AD VDD VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
+XMP5 QN Q P1 VDD sky130_fd_pr__pfet_01v8 w=0.55 l=0.15
 XMN5 QN Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4 Q AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 XMS6 P2 AN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP6 Q QN P2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMN6 Q QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
