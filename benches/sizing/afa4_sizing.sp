@@ -4,8 +4,8 @@ daslice_afa4 rise and fall balance
 * SIZES
 * The carry is balanced on the extracted netlist, whose wiring on COUTB slows the nand's pull-up
 * at VDDL. Without it this deck shows COUT erring toward slow rises at tt and ss.
-.param wmn1=0.70 wmn2=0.70 wmn3=0.65 wmn4=0.42 wmn5=0.42 wmn6=0.42 wmn7=0.42 wmn8=0.42
-.param wmp1=1.56 wmp2=1.56 wmp3=0.84 wmp4=1.56 wmp5=1.56 wmp6=1.56 wmp7=0.42 wmp8=0.84
+.param wmn1=0.70 wmn2=0.70 wmn3=0.42 wmn4=0.42 wmn5=0.42 wmn6=0.42 wmn7=0.42 wmn8=0.42
+.param wmp1=0.72 wmp2=0.80 wmp3=0.42 wmp4=1.56 wmp5=1.56 wmp6=1.56 wmp7=0.42 wmp8=0.84
 .param diff=0.29
 
 .csparam supply={supply}

@@ -18,10 +18,10 @@ module daslice_afa4 (
 
     specify
         // Written from lib/daslice__tt_025C_1v80.lib by python -m daslice.characterize.specify. Do not edit by hand.
-        (A => COUT) = (0.133, 0.093);
-        (B => COUT) = (0.137, 0.099);
-        (A => S) = (0.198, 0.253);
-        (B => S) = (0.192, 0.257);
+        (A => COUT) = (0.164, 0.136);
+        (B => COUT) = (0.169, 0.141);
+        (A => S) = (0.233, 0.240);
+        (B => S) = (0.223, 0.245);
         (CIN => S) = (0.149, 0.212);
     endspecify
 endmodule

@@ -51,12 +51,12 @@ Xfill8 VDD VSS daslice_decap_22
 * NAND2
 XMN1 COUTB A n1 VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
 XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.70 l=0.15
-XMP1 COUTB A VDD VDD sky130_fd_pr__pfet_01v8 w=1.56 l=0.15
-XMP2 COUTB B VDD VDD sky130_fd_pr__pfet_01v8 w=1.56 l=0.15
+XMP1 COUTB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.72 l=0.15
+XMP2 COUTB B VDD VDD sky130_fd_pr__pfet_01v8 w=0.80 l=0.15
 
 * CARRY INVERTER
-XMN3 COUT COUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP3 COUT COUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XMN3 COUT COUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP3 COUT COUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 
 * SUM GATE
 XMN4 SUMB CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

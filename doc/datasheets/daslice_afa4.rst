@@ -20,8 +20,8 @@ truth table is evaluated from the function, and each pin is drawn on the edge wh
 ====  =========  =====  ===============================================  ======================
 Pin   Direction  Layer  Place (um)                                       Cap, tt_025C_1v80 (fF)
 ====  =========  =====  ===============================================  ======================
-A     input      met3   y = 1.02, x 0.00 to 4.50 (left edge)             6.12
-B     input      met3   y = 1.70, x 0.00 to 4.02 (left edge)             6.49
+A     input      met3   y = 1.02, x 0.00 to 4.50 (left edge)             5.31
+B     input      met3   y = 1.70, x 0.00 to 4.02 (left edge)             5.77
 CIN   input      met2   x = 1.15, y 0.00 to 0.54 (bottom edge)           3.71
 COUT  output     met2   x = 1.15, y 2.39 to 3.40 (top edge)              -
 S     output     met3   y = 2.38, x 6.54 to 7.36 (right edge)            -
@@ -36,26 +36,26 @@ and B at the swing of VDD.
 =========  ============  =============  ===============  =============  ========
 Arc        Corner        Delay (ps)     Transition (ps)  Energy (fJ)    Mismatch
 =========  ============  =============  ===============  =============  ========
-A to COUT  tt_025C_1v80  132.7 / 92.6   70.4 / 34.3      9.34 / 23.84   0.302
-A to COUT  ss_100C_1v60  196.6 / 126.0  96.9 / 51.6      8.17 / 19.14   0.359
-A to COUT  tt_025C_1v20  207.2 / 223.4  160.6 / 75.3     3.32 / 11.77   0.073
-A to COUT  ss_100C_1v08  292.3 / 324.2  212.0 / 128.6    3.15 / 9.72    0.098
-B to COUT  tt_025C_1v80  137.1 / 98.6   70.4 / 34.9      8.76 / 26.08   0.281
-B to COUT  ss_100C_1v60  205.9 / 133.6  96.5 / 52.4      7.72 / 20.92   0.351
-B to COUT  tt_025C_1v20  209.9 / 249.9  160.7 / 78.0     3.02 / 13.35   0.160
-B to COUT  ss_100C_1v08  299.6 / 357.8  212.0 / 132.1    2.88 / 10.94   0.163
-A to S     tt_025C_1v80  197.8 / 253.4  72.3 / 65.9      11.84 / 17.39  0.219
-A to S     ss_100C_1v60  303.0 / 402.7  102.4 / 106.0    9.81 / 14.16   0.248
-A to S     tt_025C_1v20  451.3 / 570.2  163.0 / 145.5    5.01 / 8.12    0.208
-A to S     ss_100C_1v08  742.5 / 945.3  228.6 / 282.5    4.35 / 6.73    0.215
-B to S     tt_025C_1v80  192.2 / 257.5  72.5 / 65.6      13.76 / 18.07  0.254
-B to S     ss_100C_1v60  298.8 / 410.7  102.8 / 105.8    11.33 / 14.70  0.272
-B to S     tt_025C_1v20  465.0 / 578.7  163.1 / 145.5    5.80 / 8.31    0.197
-B to S     ss_100C_1v08  739.8 / 963.1  227.8 / 282.5    4.98 / 6.92    0.232
-CIN to S   tt_025C_1v80  148.8 / 212.1  72.4 / 65.6      13.01 / 22.25  0.298
-CIN to S   ss_100C_1v60  229.5 / 309.6  103.1 / 105.5    11.12 / 18.00  0.259
-CIN to S   tt_025C_1v20  312.4 / 588.6  168.4 / 145.4    5.63 / 9.14    0.469
-CIN to S   ss_100C_1v08  564.8 / 903.5  252.6 / 282.9    5.03 / 7.61    0.375
+A to COUT  tt_025C_1v80  164.5 / 135.5  125.1 / 54.0     7.91 / 20.11   0.176
+A to COUT  ss_100C_1v60  243.4 / 198.0  176.0 / 86.7     6.79 / 16.16   0.186
+A to COUT  tt_025C_1v20  313.5 / 340.0  304.6 / 118.5    2.71 / 9.95    0.078
+A to COUT  ss_100C_1v08  457.5 / 542.3  436.7 / 235.6    2.52 / 8.25    0.156
+B to COUT  tt_025C_1v80  169.0 / 140.9  125.1 / 53.9     7.19 / 22.46   0.166
+B to COUT  ss_100C_1v60  253.2 / 203.3  176.1 / 86.5     6.26 / 18.04   0.197
+B to COUT  tt_025C_1v20  316.3 / 371.2  304.7 / 120.8    2.35 / 11.62   0.148
+B to COUT  ss_100C_1v08  465.1 / 578.8  436.2 / 238.7    2.20 / 9.53    0.196
+A to S     tt_025C_1v80  232.9 / 240.3  72.7 / 65.6      11.96 / 15.61  0.031
+A to S     ss_100C_1v60  357.2 / 379.4  103.3 / 105.9    9.90 / 12.69   0.059
+A to S     tt_025C_1v20  551.2 / 557.0  164.1 / 145.7    5.12 / 7.23    0.010
+A to S     ss_100C_1v08  898.9 / 921.5  230.1 / 283.0    4.43 / 5.98    0.025
+B to S     tt_025C_1v80  222.6 / 244.9  72.4 / 65.5      13.70 / 16.40  0.091
+B to S     ss_100C_1v60  333.2 / 388.2  103.0 / 105.3    11.28 / 13.30  0.142
+B to S     tt_025C_1v20  562.3 / 566.7  163.7 / 145.6    5.83 / 7.47    0.008
+B to S     ss_100C_1v08  883.4 / 941.0  228.9 / 282.9    5.00 / 6.21    0.061
+CIN to S   tt_025C_1v80  148.6 / 212.0  72.3 / 65.6      12.96 / 22.28  0.299
+CIN to S   ss_100C_1v60  229.2 / 309.6  103.2 / 105.5    11.09 / 18.02  0.260
+CIN to S   tt_025C_1v20  312.0 / 588.6  168.8 / 145.4    5.62 / 9.15    0.470
+CIN to S   ss_100C_1v08  564.1 / 903.4  252.8 / 283.1    5.02 / 7.61    0.376
 =========  ============  =============  ===============  =============  ========
 
 **Leakage and balance.** Leakage states are given as A B CIN. An output's mismatch is taken between its
@@ -65,10 +65,10 @@ the extracted cell (runs at f450b7f).
 ============  ==================  =====================  =============  ==========  =============  ==========
 Corner        Least leakage (nW)  Greatest leakage (nW)  COUT mismatch  S mismatch  COUT, signoff  S, signoff
 ============  ==================  =====================  =============  ==========  =============  ==========
-tt_025C_1v80  0.387 (011)         1.56 (110)             0.281          0.232       0.177          0.089
-ss_100C_1v60  2.45 (011)          8.1 (110)              0.351          0.262       -              -
-tt_025C_1v20  0.0393 (111)        0.128 (000)            0.160          0.210       0.141          0.016
-ss_100C_1v08  0.538 (111)         1.46 (000)             0.163          0.229       -              -
+tt_025C_1v80  0.0299 (011)        0.999 (110)            0.166          0.049       0.177          0.089
+ss_100C_1v60  0.412 (011)         6.1 (110)              0.197          0.080       -              -
+tt_025C_1v20  0.00968 (011)       0.0718 (000)           0.148          0.045       0.141          0.016
+ss_100C_1v08  0.163 (011)         0.828 (000)            0.196          0.045       -              -
 ============  ==================  =====================  =============  ==========  =============  ==========
 
 **Layout.** ``make datasheets`` renders build/datasheets/daslice_afa4.png from

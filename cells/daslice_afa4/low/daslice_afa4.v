@@ -18,10 +18,10 @@ module daslice_afa4 (
 
     specify
         // Written from lib/daslice_low__tt_025C_1v20.lib by python -m daslice.characterize.specify. Do not edit by hand.
-        (A => COUT) = (0.207, 0.223);
-        (B => COUT) = (0.210, 0.250);
-        (A => S) = (0.451, 0.570);
-        (B => S) = (0.465, 0.579);
+        (A => COUT) = (0.313, 0.340);
+        (B => COUT) = (0.316, 0.371);
+        (A => S) = (0.551, 0.557);
+        (B => S) = (0.562, 0.567);
         (CIN => S) = (0.312, 0.589);
     endspecify
 endmodule
