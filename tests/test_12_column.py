@@ -110,7 +110,7 @@ def test_rows_are_filled_to_the_column_width(drawn, rules):
 
 def test_dual_column_width_is_the_low_row(rules):
     layout, width = column.rows(column.parse("daslice_rca8_afa6_nab1"), rules)
-    assert width == pytest.approx(8.28 + 7.82 + 4.14)
+    assert width == pytest.approx(8.28 + 8.74 + 4.14)
     layout, width = column.rows(column.parse("daslice_rca8_afa6_nab1_nominal"), rules)
     assert width == pytest.approx(10.12)
 
