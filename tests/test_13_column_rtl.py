@@ -39,7 +39,7 @@ def test_swapped_sum_bits_are_caught(tmp_path, rules):
     assert rtlcheck.check_columns(tmp_path, [EXACT], sources, rules=rules) == [
         "daslice_rca8_exact: 32,768 of 65,536 results differ from the golden model, "
         "first at A = 0x00, B = 0x04: 0x020 against 0x004",
-        "daslice_rca8_exact, bench vectors: 37 of 111 vectors differ from the golden model, first vector 3 "
+        "daslice_rca8_exact, bench vectors: 37 of 147 vectors differ from the golden model, first vector 3 "
         "(rows, A = 0xd2, B = 0x57, CIN = 0, ISO low): S[5] = 0 against 1, S[2] = 1 against 0"]
 
 
@@ -50,7 +50,7 @@ def test_isolation_that_ignores_iso_is_caught_with_iso_high(tmp_path, rules):
     assert rtlcheck.check_columns(tmp_path, [DUAL], sources, rules=rules) == [
         f"daslice_rca8_afa4_nab2, ISO high: {differ:,} of 65,536 results differ from the golden model, "
         "first at A = 0x00, B = 0x01: 0x001 against 0x000",
-        "daslice_rca8_afa4_nab2, bench vectors: 8 of 125 vectors differ from the golden model, first vector 50 "
+        "daslice_rca8_afa4_nab2, bench vectors: 8 of 149 vectors differ from the golden model, first vector 74 "
         "(isolated, A = 0xff, B = 0x00, CIN = 0, ISO high): S[1] = 1 against 0, S[0] = 1 against 0"]
 
 
@@ -63,7 +63,7 @@ def test_wrong_carry_into_the_first_exact_bit_is_caught(tmp_path, rules):
     assert problems[0].startswith("daslice_rca8_afa6_nab3_nominal: ")
     assert problems[0].endswith(" results differ from the golden model, first at A = 0x02, B = 0x02: "
                                 "0x00c against 0x004")
-    assert problems[1] == ("daslice_rca8_afa6_nab3_nominal, bench vectors: 26 of 114 vectors differ from the "
+    assert problems[1] == ("daslice_rca8_afa6_nab3_nominal, bench vectors: 26 of 150 vectors differ from the "
                            "golden model, first vector 3 (rows, A = 0xd4, B = 0x57, CIN = 0, ISO low): "
                            "S[3] = 0 against 1")
 
@@ -73,7 +73,7 @@ def test_undriven_output_is_caught(tmp_path, rules):
     assert rtlcheck.check_columns(tmp_path, [EXACT], sources, rules=rules) == [
         "daslice_rca8_exact: 65,536 of 65,536 results hold an X or Z bit, "
         "first at A = 0x00, B = 0x00: 0x0Z0 against 0x000",
-        "daslice_rca8_exact, bench vectors: 111 of 111 vectors differ from the golden model, first vector 0 "
+        "daslice_rca8_exact, bench vectors: 147 of 147 vectors differ from the golden model, first vector 0 "
         "(rows, A = 0x00, B = 0x00, CIN = 0, ISO low): S[7] = z against 0"]
 
 
@@ -101,7 +101,7 @@ def test_swapped_afa6_inputs_are_caught_by_the_bench_vectors(tmp_path, rules):
     model.write_text(text.replace("assign COUT = A & (B | CIN);", "assign COUT = B & (A | CIN);"))
     col = column.column("afa6", 1)
     assert rtlcheck.check_columns(tmp_path / "work", [col], cells=cells, rules=rules) == [
-        "daslice_rca8_afa6_nab1, bench vectors: 12 of 124 vectors differ from the golden model, first vector 4 "
+        "daslice_rca8_afa6_nab1, bench vectors: 16 of 160 vectors differ from the golden model, first vector 4 "
         "(rows, A = 0x29, B = 0xaa, CIN = 1, ISO low): S[2] = 0 against 1, S[1] = 1 against 0"]
 
 

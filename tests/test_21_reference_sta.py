@@ -108,7 +108,7 @@ def test_sum_words_of_the_golden_model_pass():
 
 @pytest.mark.parametrize("change, message", [((12, "0"), "differ from the golden model, first vector 12"),
                                              ((3, "x"), "the sum word is x"),
-                                             ((110, None), "printed 110 of 111")])
+                                             ((146, None), "printed 146 of 147")])
 def test_a_wrong_or_missing_sum_word_fails(change, message):
     vectors = sta.vectors_of(EXACT)
     with pytest.raises(StaError, match=message):
