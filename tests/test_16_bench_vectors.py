@@ -121,23 +121,29 @@ def test_expected_follows_the_isolated_model_while_iso_is_high():
 SHIPPED = [("CMA", 0)] + [(name, nab) for name in golden.KINDS.values() for nab in golden.NABS]
 
 
+def plain_carries(name, nab, vector, width=golden.WIDTH, tables=None):
+    """Carry out of every bit by plain loops over the golden rows, from bit 0."""
+    rows, exact = (tables or golden.TABLES)[name], golden.TABLES["CMA"]
+    carry, result = vector.cin, []
+    for bit in range(width):
+        row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2 + carry
+        carry = (rows if bit < nab else exact)[row][0]
+        result.append(carry)
+    return result
+
+
+def plain_follows(name, nab, vector, bit, tables=None):
+    """Whether the bit's carry out follows its carry-in at the vector's operands."""
+    table = (tables or golden.TABLES)[name] if bit < nab else golden.TABLES["CMA"]
+    row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2
+    return table[row][0] != table[row + 1][0]
+
+
 def run_of(name, nab, change):
     """(first bit, carries toggled from it) of a change by plain loops over the golden rows: a carry above the
     first counts only while it follows its carry-in in the new state."""
-    rows, exact = golden.TABLES[name], golden.TABLES["CMA"]
-
-    def carries(vector):
-        carry, result = vector.cin, []
-        for bit in range(golden.WIDTH):
-            row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2 + carry
-            carry = (rows if bit < nab else exact)[row][0]
-            result.append(carry)
-        return result
-
-    def follows(vector, bit):
-        table = rows if bit < nab else exact
-        row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2
-        return table[row][0] != table[row + 1][0]
+    carries = lambda vector: plain_carries(name, nab, vector)
+    follows = lambda vector, bit: plain_follows(name, nab, vector, bit)
 
     old, new = carries(change.before), carries(change.after)
     first = next(bit for bit in range(golden.WIDTH) if old[bit] != new[bit])
@@ -230,20 +236,8 @@ def top_run(name, nab, change, width=golden.WIDTH, tables=None):
     """(start bit, bits the run reaches, whether the carry into the top bit stays) of a change by plain loops,
     counted as run_of counts: the first carry that moves, and each carry above it that moves while it follows
     its carry-in in the new state."""
-    rows, exact = (tables or golden.TABLES)[name], golden.TABLES["CMA"]
-
-    def carries(vector):
-        carry, result = vector.cin, []
-        for bit in range(width):
-            row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2 + carry
-            carry = (rows if bit < nab else exact)[row][0]
-            result.append(carry)
-        return result
-
-    def follows(vector, bit):
-        table = rows if bit < nab else exact
-        row = (vector.a >> bit & 1) * 4 + (vector.b >> bit & 1) * 2
-        return table[row][0] != table[row + 1][0]
+    carries = lambda vector: plain_carries(name, nab, vector, width, tables)
+    follows = lambda vector, bit: plain_follows(name, nab, vector, bit, tables)
 
     old, new = carries(change.before), carries(change.after)
     moved = [bit for bit in range(width - 1) if old[bit] != new[bit]]
