@@ -8,7 +8,7 @@ clamps it to 0 while ISO is high. We compare both with the kit's cells that do
 the same jobs, and the exact slice daslice_cma with sky130_fd_sc_hd__fa_1.
 
 All figures below come from the ``boundary`` bench of ``signoff run
-signoff/daslice.toml`` in ``make signoff`` at commit f450b7f, which runs the
+signoff/daslice.toml`` in ``make signoff`` at commit 3d8ec59, which runs the
 second generation of the level shifter. Our cells and the
 kit's ran in one deck, each on the netlist that signoff extracts from its
 layout, with 50 ps input ramps and 5 fF on every output. Delays run from the
@@ -29,38 +29,38 @@ Level shifter
      - lpflow_lsbuf_lh_isowell_tap_1, ss
      - Bound
    * - Area
-     - 26.6 um2
+     - 29.7 um2
      -
      - 35.0 um2
      -
      -
    * - Rise / fall
-     - 496 / 520 ps
-     - 857 / 846 ps
+     - 426 / 448 ps
+     - 677 / 694 ps
      - 252 / 477 ps
      - 390 / 815 ps
      -
    * - Rise/fall mismatch
-     - 0.046
-     - 0.013
+     - 0.048
+     - 0.025
      - 0.472
      - 0.521
      - 0.15
    * - Energy per rise and fall, 5 fF load included
-     - 65.9 fJ
-     - 53.2 fJ
+     - 71.9 fJ
+     - 58.4 fJ
      - 135.8 fJ
      - 121.7 fJ
      - 60 fJ at tt (target)
    * - of it from VDD
-     - 51.8 fJ
-     - 41.6 fJ
+     - 55.3 fJ
+     - 44.7 fJ
      - 126.1 fJ
      - 113.9 fJ
      -
    * - of it from VDDL
-     - 14.0 fJ
-     - 11.6 fJ
+     - 16.6 fJ
+     - 13.7 fJ
      - 9.7 fJ
      - 7.8 fJ
      -
@@ -78,29 +78,29 @@ Level shifter
      - 0.05 V
    * - VDD current 1 to 100 us after VDDL falls
      - 0.07 nA
-     - 0.25 nA
+     - 0.59 nA
      - 0.02 nA
      - 0.03 nA
      - 50 nA
    * - Rise / fall with VDDL at 0.90 V
-     - 1845 / 1551 ps
-     - 1993 / 1552 ps
+     - 1522 / 1252 ps
+     - 1445 / 1144 ps
      - 2138 / 14996 ps
      - 725 / 6808 ps
      -
 
 Our level shifter meets every bound of the specification at both corners.
 The series pfet in each latch branch keeps its one-finger pull-downs from
-fighting the latch, so the cell takes 44% less energy than the first
-generation (116.7 fJ) and half the kit's, but it still misses the 60 fJ
-target (``miss:ls_energy``). Its paths stay balanced, and its worst delay is
-9% longer than the kit's at tt and 5% longer at ss. Against the first
-generation (428 / 451 ps at tt, 688 / 684 ps at ss) its worst delay is 15%
-longer at tt and 25% longer at ss (``miss:ls_delay``). With VDDL at 0.90 V both cells
-still switch, but the kit's falls in 15.0 ns at tt against our 1.6 ns.
+fighting the latch, so the cell takes 38% less energy than the first
+generation (116.7 fJ) and about half the kit's, but it still misses the 60 fJ
+target (``miss:ls_energy``). It is sized for the boundary carry of the dual
+columns: its paths stay balanced, its worst delay is 6% shorter than the
+kit's at tt and 15% shorter at ss, and at tt it is no slower than the first
+generation (428 / 451 ps at tt, 688 / 684 ps at ss), as the plan asks. With VDDL at 0.90 V both cells
+still switch, but the kit's falls in 15.0 ns at tt against our 1.3 ns.
 
 The VDD part carries the load's C V^2 (16.2 fJ at tt, which the bench
-measures as the load's charge times VDD) and 35.6 fJ for the latch and the
+measures as the load's charge times VDD) and 39.1 fJ for the latch and the
 output inverter. The VDDL part is what the two input inverters take. The kit's
 cell takes 109.9 fJ in its latch, most of it while its pull-downs overcome
 its latch pfets.

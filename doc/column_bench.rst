@@ -39,6 +39,13 @@ Vectors
   with A high there in 2201 ps (one ngspice run of 23 changes on the extracted netlist outside signoff, before the
   paths joined the bench, whose deck is not kept). Every column gets 16 such changes, each of them as long as its
   longest chain.
+- **Top paths** (``golden.top_paths``). A change that toggles A[7] or B[7] together with the start of the longest
+  carry run that stops below bit 7, so that S[7] follows its own operand at once while the sum where the run ends
+  comes last. The carry into bit 7 must not move, and the run counts as in the longest paths. The start pins are
+  those of the lowest bit whose runs reach highest: CIN, A[0] and B[0] in the exact, AFA6 and AMA1 columns, and
+  A and B of the top approximate bit in the others, whose carry ignores its carry-in. For each start pin and top
+  pin the bench applies the change from the lowest start word with the first carry rising and the top bit low,
+  its reverse, and the same two with the top bit high, so a column gets 16 or 24 of them.
 - **Searched changes** (``daslice.timeline.search``). A timeline of each candidate change predicts the sum skew and
   the settling delay from the committed Liberty, with the slices on VDDL read from ``lib/daslice_low__*.lib``.
   Every input of the change switches at time 0 with the bench's slew. An output settles once a set of its inputs
@@ -131,9 +138,9 @@ found -394 nA from VDD where the default solver finds 1.7 nA. Neither is used.
 Results
 =======
 
-The table comes from ``make signoff`` and ``make study`` at f450b7f, on the second-generation level shifter. No
-column has an output error or a late output at either corner. Every locked row is met except the sum skew of
-afa5_nab1 and afa5_nab2 at ss (see Settling delay and logic steps below).
+The table comes from ``make signoff`` and ``make study`` at 3d8ec59. No column has an output error or a late
+output at either corner. Every locked row is met except the sum skew of afa4_nab1, afa5_nab1 and afa5_nab2 at ss
+(see Settling delay and logic steps below).
 
 .. include:: column_bench_results.rst
 
@@ -144,43 +151,36 @@ per addition from every supply, with 5 fF on every output.
 Energy of the three column types
 ================================
 
-The figures here come from ``make signoff`` and ``make study`` at f450b7f. The first release found that VDDL does
-not pay off: at tt and NAB 4 every dual-supply column used more energy per addition than the exact column (360.0 to
-458.1 fJ against 339.8 fJ) and 1.45 to 1.69 times its nominal twin, which has the same approximate slices on VDD
-(runs at b4f7447). The second-generation level shifter changes the first half of that finding but not the second:
+The figures here come from ``make signoff`` and ``make study`` at 3d8ec59. At tt and NAB 4:
 
-- afa5_nab4 and loa_nab4 now take less than the exact column, by 14.1 and 27.5 fJ (4% and 8%).
-- afa4_nab4, ama1_nab4 and afa6_nab4 still take more, by 12.3, 20.2 and 53.9 fJ.
-- Every dual column still takes 1.27 (AMA1) to 1.44 (AFA5) times its nominal twin, 76 to 100 fJ more.
+- afa5_nab4 and loa_nab4 take less than the exact column's 339.8 fJ, by 6.1 and 20.4 fJ (2% and 6%).
+- afa4_nab4, ama1_nab4 and afa6_nab4 take more, by 20.9, 27.9 and 63.2 fJ.
+- Every dual column takes 1.30 (AMA1) to 1.48 (AFA5) times its nominal twin, which has the same approximate
+  slices on VDD, 91 to 108 fJ more. VDDL does not pay off at 8 bits.
 
-========= ================ ================= ================= ===================== ====================
-Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact    Dual, b4f7447 (fJ)
-========= ================ ================= ================= ===================== ====================
-AFA4      352.1            258.4             1.36              +12.3 fJ (+4%)        412.3
-AFA5      325.8            225.6             1.44              -14.1 fJ (-4%)        381.7
-AFA6      393.8            306.5             1.28              +53.9 fJ (+16%)       458.1
-AMA1      360.1            283.8             1.27              +20.2 fJ (+6%)        410.5
-LOA       312.3            222.7             1.40              -27.5 fJ (-8%)        360.0
-========= ================ ================= ================= ===================== ====================
+========= ================ ================= ================= =====================
+Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact
+========= ================ ================= ================= =====================
+AFA4      360.7            258.4             1.40              +20.9 fJ (+6%)
+AFA5      333.7            225.6             1.48              -6.1 fJ (-2%)
+AFA6      403.0            306.5             1.31              +63.2 fJ (+19%)
+AMA1      367.7            283.8             1.30              +27.9 fJ (+8%)
+LOA       319.4            222.7             1.43              -20.4 fJ (-6%)
+========= ================ ================= ================= =====================
 
-The single-supply columns hold no level shifter, and their figures in these runs equal those of b4f7447 to every
-digit. The exact column takes 339.8 fJ. The nominal columns take 10% (AFA6) to 34% (AFA5 and LOA) less than it, so
-the saving still comes from the approximate slices and not from the reduced supply. The nominal twins of the two
-dual columns that now beat the exact one lie 114.3 (AFA5) and 117.2 fJ (LOA) under it.
+The nominal columns take 10% (AFA6) to 34% (AFA5 and LOA) less than the exact column, so the saving comes from
+the approximate slices and not from the reduced supply.
 
-One rise and one fall of the level shifter cost about 66 fJ with the 5 fF load, against about 117 fJ in the first
-generation. The new cell, with the 0.46 um it takes off the width of every dual column, took 48 (LOA) to 64 fJ
-(AFA6) off each NAB 4 column, which holds five level shifters, and 19 to 22 fJ off each NAB 1 column, which holds
-two (S[0] and the carry into bit 1). It is not enough for VDDL to pay off, because the approximate slices save only
-a few fJ on 1.20 V. At NAB 1 the dual columns take 381.7 (AFA5) to 396.0 fJ (AFA6), 42 to 56 fJ above the exact
-column. From NAB 1 to NAB 4 their cost now falls in the AFA4 columns (393.7 to 352.1 fJ) and the AFA5 columns (381.7
-to 325.8 fJ), while the AFA6 columns stay between 393.8 and 404.7 fJ. At ss the order is the same: afa5_nab4 (262.6
-fJ) and loa_nab4 (251.9 fJ) lie under the exact column's 273.4 fJ, the other three above it, and every dual column
-above its nominal twin.
+One rise and one fall of the level shifter cost about 72 fJ with the 5 fF load, against about 117 fJ in the first
+generation. A NAB 4 column holds five level shifters and a NAB 1 column two (S[0] and the carry into bit 1), and
+the approximate slices save only a few fJ on 1.20 V. At NAB 1 the dual columns take 385.3 (AFA5) to 399.8 fJ
+(AFA6), 45 to 60 fJ above the exact column. From NAB 1 to NAB 4 their cost falls in the AFA4 columns (397.7 to
+360.7 fJ) and the AFA5 columns (385.3 to 333.7 fJ), while the AFA6 columns stay between 399.8 and 412.2 fJ. At ss
+the order is the same: afa5_nab4 (269.4 fJ) and loa_nab4 (258.0 fJ) lie under the exact column's 273.4 fJ, the
+other three above it, and every dual column above its nominal twin.
 
 Design review case R5 expected +20 fJ at NAB 1 and +50 to +250 fJ at NAB 4 on a base of 80 to 96 fJ. On the exact
-column's 339.8 fJ the first release measured +61 to +78 fJ at NAB 1 and +20 to +118 fJ at NAB 4 after extraction,
-and the second generation measures +42 to +56 fJ at NAB 1 and -27.5 to +53.9 fJ at NAB 4.
+column's 339.8 fJ the columns measure +45 to +60 fJ at NAB 1 and -20.4 to +63.2 fJ at NAB 4.
 
 Hand calculations
 =================
@@ -194,42 +194,39 @@ Settling delay and logic steps
 ==============================
 
 Each column's ``step_ns`` in the signoff configurations is at least 1.5 times the worst settling delay that its
-bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. The boundary carry passes one
-level shifter, and the second generation is about 68 ps slower at tt and 165 ps slower at ss than the first. In
-``make signoff`` and ``make study`` at f450b7f every dual column therefore settles later than in the runs at
-b4f7447, by 150 to 174 ps at ss (2.7% in afa6_nab4 to 5.7% in loa_nab4) and by 56 to 73 ps at tt. The dual
-columns' sum skew at ss rose by 17 ps (afa6_nab3) to 179 ps (loa_nab4). The exact and the nominal columns are
-unchanged. The CI columns at ss:
+bench measures at ss, and ``tests/test_19_column_results.py`` holds the two together. The CI columns at ss in
+``make signoff`` at 3d8ec59:
 
-================= ================= ================= ================= ================= =========
-Column            Settle, b4f7447   Settle, f450b7f   Skew, b4f7447     Skew, f450b7f     Step (ns)
-================= ================= ================= ================= ================= =========
-exact             2392.4            2392.4            1905.6            1905.6            4
-afa5_nab4         3273.7            3423.5            2520.2            2663.4            5 to 5.5
-afa6_nab4         6019.4            6182.3            5195.9            5367.0            9.5
-================= ================= ================= ================= ================= =========
+================= ================= ================= =========
+Column            Settle (ps)       Skew (ps)         Step (ns)
+================= ================= ================= =========
+exact             2392.4            1905.6            4
+afa5_nab4         3263.8            2485.0            5.5
+afa6_nab4         6018.0            5262.5            9.5
+================= ================= ================= =========
 
-Commit f450b7f raised eleven steps by 0.5 ns ahead of these runs, afa5_nab4's in the CI configuration and ten in
-the study. Three of the study's (afa4_nab4, afa5_nab1 and afa5_nab2) went back afterwards to the least multiple of
-0.5 ns over 1.5 times their new settling delays, so eight steps stay raised, and every step holds 1.5 times the new
-worst settling delay at ss. The slowest column, afa6_nab4, settles in 6182 ps at ss against its step of 9.5 ns.
+Every step holds 1.5 times the worst settling delay at ss; some are 0.5 ns above the least multiple of 0.5 ns that
+does. The slowest column, afa6_nab4, settles in 6018 ps at ss against its step of 9.5 ns.
 
-The longer skew takes afa5_nab1 and afa5_nab2 further over the locked 3000 ps at ss, to 3491.0 and 3212.1 ps (3344.6
-and 3064.8 ps at b4f7447). Both come from a change that the search picked (search_skew). ``make study`` at f450b7f
-therefore ended SIGNOFF OPEN on those two rows, which ``signoff/pending`` lists. The nearest of the other skew rows
-is afa4_nab1 at ss, 2860.2 ps against 3000 ps. The skew of the longest-chain change alone is ``chain_skew_ps``, the
-figure that ``doc/column_handcalc.rst`` sets against the Liberty.
+Three study columns exceed the locked 3000 ps of sum skew at ss in ``make study`` at 3d8ec59, and
+``signoff/pending`` lists them:
 
-Since design review R20 the slowest change of every column at both corners is one of the new ones, and the longest
-chain is slowest in none. In 39 of the 40 runs at f450b7f it is a path from the highest start word (the other
-operand high where the carries propagate), and in afa6_nab1 at tt the path from the lowest start word. At b4f7447
-ama1_nab4 at ss was slowest on a searched change. The vectors of R20 had raised the settling delay at ss by 1.3%
-(ama1_nab4) to 8.6% (afa5_nab4_nominal) over all twenty columns (runs at e80a0d9 against b4f7447).
+- afa4_nab1, 3087.6 ps, on the top path A = 0x3F with B from 0x80 to 0x01. The carry that bit 0's generate starts
+  crosses daslice_lsbuf_lh, daslice_iso0 and five CMA carry stages to S[6], while S[7] follows B[7] at once. A
+  stronger AFA4 carry output brings it under 3000 ps but puts the slice's mismatch over 0.25 on VDD or on VDDL.
+- afa5_nab1 and afa5_nab2, 3332.1 and 3052.1 ps, on changes that the search picked (search_skew).
+
+The nearest of the met skew rows is afa4_nab2 at ss, 2834.9 ps against 3000 ps. The skew of the longest-chain change
+alone is ``chain_skew_ps``, the figure that ``doc/column_handcalc.rst`` sets against the Liberty.
+
+The slowest change of a column is never the longest chain or a top path. In 38 of the 40 column-bench runs of
+``make signoff`` and ``make study`` at 3d8ec59 it is a longest path from the highest start word (the other operand
+high where the carries propagate), in one a path from the lowest start word and in one a searched change.
 
 A change's settling delay depends on the vector before it, because the inner nodes of the mirror adders keep charge
 from it. ``benches/columns/settle.py`` starts each run from an operating point and steps by 1 ps. Its extracted
-table was written again on the netlists of ``signoff extract`` at f450b7f (commit 357939c), and the bench's worst
-settling delay at ss lies 2.3% (afa6_nab4) to 8.8% (loa_nab4_nominal) above its longest chain in every column.
+table was written again on the netlists of ``signoff extract`` at 3d8ec59, and the bench's worst settling delay at
+ss lies 2.2% (afa6_nab4) to 8.8% (loa_nab4_nominal) above its longest chain in every column.
 Design review R20 gives the draw's change of the exact column 1515 to 1572 ps at tt after 48 different vectors
 before it. The settling tables of ``settle.py`` stay, and ``tests/test_14_column_settle.py`` still holds every step to them.
 
@@ -241,19 +238,19 @@ afa6_nab4 bench to fail afa6_nab4_errors. The build runs ``make schematics``, so
 patched slice and LVS of the patched column still matches.
 
 - afa6_swap_ab_column uses the AFA6 swap of A and B (generator and CDL). In the CI run at 902c092 the bench found
-  50 wrong bits at each corner, and on the longer vectors of R20 it found 137 in ``make signoff`` at f450b7f.
+  50 wrong bits at each corner, and on the vectors with the top paths it finds 165 in ``signoff run
+  signoff/daslice.toml`` at e81715d.
 - iso_enable_inverted_column uses the inverted isolation enable. With ISO low every low sum and the carry into
-  bit 4 stay at 0. The run at 902c092 found 307 wrong bits at each corner, and the one at f450b7f 538.
+  bit 4 stay at 0. The run at 902c092 found 307 wrong bits at each corner, and the one at e81715d 687.
 
 ``signoff/daslice_study.toml`` holds one more, afa6_cin_pfet_missing, which leaves the CIN pfet out of the AFA6
 carry pull-up (design review case R10) and must fail afa6_nab3_static. The faulty column draws 113 uA at tt and
-44.8 uA at ss in the row A = 1, B = 0, CIN = 1, against 5.4 and 35.5 nA intact. ``make study`` at f450b7f gives the
-same currents, against 5.3 and 35.0 nA intact. With our widths the B pfet wins against the pull-down, so the logic
+44.8 uA at ss in the row A = 1, B = 0, CIN = 1, against 5.5 and 36.6 nA intact in ``make study`` at 3d8ec59. With our widths the B pfet wins against the pull-down, so the logic
 is wrong in that row too.
 
 All three were caught, the first two in ``signoff run signoff/daslice.toml --only faults`` at 6843821 and the third
-in ``signoff run signoff/daslice_study.toml --only faults`` at 68b7230, and all three again in ``make signoff`` and
-``make study`` at f450b7f.
+in ``signoff run signoff/daslice_study.toml --only faults`` at 68b7230, and all three again in ``signoff run
+signoff/daslice.toml`` at e81715d and ``make study`` at 3d8ec59.
 
 A command bench's run is voided by signoff when the command prints a line that starts with "error". The bench
 lists each wrong bit as "differs:", so that a column with wrong outputs still gives its figures and fails its rows.

@@ -14,12 +14,9 @@ and ``daslice_low__tt_025C_1v20.lib`` and ``daslice_low__ss_100C_1v08.lib``
 for the approximate slices on VDDL.
 
 The hand figures below are those that ``build/venv/bin/python
-benches/columns/handcalc.py`` printed at b979002, whose Liberty holds the
-second-generation level shifter of f450b7f. The bench figures are those of the
-results table ``benches/columns/results.csv``, from ``make signoff`` at
-f450b7f, and every ratio is the bench figure over the hand figure. The exact
-column holds no level shifter, so its figures equal those of the runs at
-b4f7447.
+benches/columns/handcalc.py`` printed at 3d8ec59. The bench figures are those
+of the results table ``benches/columns/results.csv``, from ``make signoff`` at
+3d8ec59, and every ratio is the bench figure over the hand figure.
 
 Sum skew of the exact column
 ============================
@@ -150,11 +147,11 @@ energy is given apart.
      - 339.8
      - 1.531
    * - afa5_nab4
-     - 172.9
-     - 70.4
-     - 243.4
-     - 325.8
-     - 1.338
+     - 179.2
+     - 71.2
+     - 250.5
+     - 333.7
+     - 1.332
 
 Leakage is under 0.1 fJ per addition in both columns. The dual column's hand
 figure splits as below.
@@ -167,32 +164,32 @@ figure splits as below.
      - Hand (fJ)
    * - daslice_cma, daslice_iso0 and every load on VDD
      - VDD
-     - 172.5
+     - 172.6
    * - daslice_afa5 and the level shifters' inputs
      - VDDL
-     - 18.8
+     - 19.6
    * - daslice_lsbuf_lh, internal
      - VDD and VDDL
-     - 52.0
+     - 58.2
 
 The five level shifters switch 136 times over the 64 additions. The script
 does not print that count, and we took it from the same golden levels with its
-own column model. Each transition therefore takes about 24.5 fJ before its
-load, half the first generation's 50 fJ. They now take about a fifth of the column's hand figure,
-where they took over a third.
+own column model. Each transition therefore takes about 27.4 fJ before its
+load, a little over half the first generation's 50 fJ, and the level shifters
+take under a quarter of the column's hand figure.
 
-The dual column's hand figure is 21.4 fJ above the exact column's (75 fJ on the
-first generation), while the bench puts afa5_nab4 14.1 fJ under the exact
-column. The difference is glitching. In the inertial count below the two
-columns are level (293.4 and 296.8 fJ), and in the transport count the exact
-column is 115.4 fJ higher, because its carries ripple through all eight bits
-while the AFA5 slices take no carry in.
+The dual column's hand figure is 28.5 fJ above the exact column's, while the
+bench puts afa5_nab4 6.1 fJ under the exact column. The difference is
+glitching. In the inertial count below the two columns lie 10.5 fJ apart
+(293.4 and 303.9 fJ), and in the transport count the exact column is 118.4 fJ
+higher, because its carries ripple through all eight bits while the AFA5
+slices take no carry in.
 
-The logic count puts the VDDL energy between 18.8 fJ (the slices alone) and
-70.9 fJ (with all of the level shifters' own energy). The bench prints its VDD
+The logic count puts the VDDL energy between 19.6 fJ (the slices alone) and
+77.9 fJ (with all of the level shifters' own energy). The bench prints its VDD
 and VDDL parts, but the results table holds only their sum, so only the total
-is compared. Its log of ``make signoff`` at f450b7f gives 34.7 fJ from VDDL and
-291.0 fJ from VDD for afa5_nab4 at tt, inside those bounds.
+is compared. Its log of ``make signoff`` at 3d8ec59 gives 38.2 fJ from VDDL and
+295.5 fJ from VDD for afa5_nab4 at tt, inside those bounds.
 
 Where the gap comes from
 ------------------------
@@ -224,10 +221,10 @@ gate lies between the two.
      - 590.8
      - 339.8
    * - afa5_nab4
-     - 243.4
-     - 296.8
-     - 475.4
-     - 325.8
+     - 250.5
+     - 303.9
+     - 472.4
+     - 333.7
 
 The bench lies between the inertial and the transport count in both columns,
 so the glitches account for the gap. The inertial count leaves 14% of the
@@ -278,15 +275,15 @@ Not done
   dual columns' skew and the worst skew of any column are not checked against a
   hand figure.
 - The energy is held at tt only. At ss the exact column's logic count is
-  179.0 fJ against the bench's 273.4 fJ (1.527), and afa5_nab4's is 196.4 fJ
-  against 262.6 fJ (1.337). The calculation runs for any column at either
+  179.0 fJ against the bench's 273.4 fJ (1.527), and afa5_nab4's is 202.5 fJ
+  against 269.4 fJ (1.330). The calculation runs for any column at either
   corner.
 - The hand calculation does not split the level shifter's own energy between
   VDDL and VDD. The Liberty holds one internal power and one leakage figure
   for both supplies, and ``handcalc.py`` gives that part as VDD and VDDL
   together. The boundary bench now measures the split for one rise and one
-  fall with 5 fF (51.8 fJ from VDD and 14.0 fJ from VDDL at tt in ``make
-  signoff`` at f450b7f, ``boundary.ls_energy_vdd_fj`` and
+  fall with 5 fF (55.3 fJ from VDD and 16.6 fJ from VDDL at tt in ``make
+  signoff`` at 3d8ec59, ``boundary.ls_energy_vdd_fj`` and
   ``ls_energy_vddl_fj``), but the hand calculation does not use it. The
   column's VDDL energy is therefore only bounded, and no test holds the
   bench's VDDL part to a hand figure.

@@ -141,9 +141,9 @@ design review R20 its slowest change in every column is one of the longest
 paths with CIN held or a searched change, not the longest chain, and it sets
 every step. The two tables below come from ``benches/columns/settle.py`` on the
 schematic and the extracted netlist, and ``tests/test_14_column_settle.py``
-holds every step to both. The bench's worst settling delay at ss lies 2.3%
+holds every step to both. The bench's worst settling delay at ss lies 2.2%
 (afa6_nab4) to 8.8% (loa_nab4_nominal) above the extracted table in every
-column, in the runs of ``make signoff`` and ``make study`` at f450b7f.
+column, in the runs of ``make signoff`` and ``make study`` at 3d8ec59.
 
 ``python benches/columns/settle.py`` measures that delay. The stimulus is the
 single-input change that toggles the longest run of carries, as the
@@ -190,74 +190,74 @@ direction.
      - 1.64
      - 4
    * - afa4_nab1
-     - 2033 (fall)
-     - 3890 (rise)
-     - 1.91
+     - 1995 (fall)
+     - 3739 (rise)
+     - 1.87
      - 6.5
    * - afa4_nab2
-     - 1880 (fall)
-     - 3640 (rise)
-     - 1.94
+     - 1842 (fall)
+     - 3488 (rise)
+     - 1.89
      - 6
    * - afa4_nab3
-     - 1727 (fall)
-     - 3389 (rise)
-     - 1.96
+     - 1690 (fall)
+     - 3237 (rise)
+     - 1.92
      - 5.5
    * - afa4_nab4
-     - 1575 (fall)
-     - 3138 (rise)
-     - 1.99
+     - 1537 (fall)
+     - 2987 (rise)
+     - 1.94
      - 5
    * - afa5_nab1
-     - 2122 (rise)
-     - 4049 (rise)
-     - 1.91
+     - 2079 (rise)
+     - 3886 (rise)
+     - 1.87
      - 6.5
    * - afa5_nab2
-     - 1977 (rise)
-     - 3798 (rise)
-     - 1.92
+     - 1933 (rise)
+     - 3635 (rise)
+     - 1.88
      - 6
    * - afa5_nab3
-     - 1831 (rise)
-     - 3547 (rise)
-     - 1.94
+     - 1788 (rise)
+     - 3383 (rise)
+     - 1.89
      - 6
    * - afa5_nab4
-     - 1686 (rise)
-     - 3296 (rise)
-     - 1.95
+     - 1643 (rise)
+     - 3132 (rise)
+     - 1.91
      - 5.5
    * - afa6_nab1
-     - 2095 (fall)
-     - 3868 (fall)
-     - 1.85
+     - 2050 (fall)
+     - 3725 (fall)
+     - 1.82
      - 6.5
    * - afa6_nab2
-     - 2333 (rise)
-     - 4565 (rise)
-     - 1.96
+     - 2286 (rise)
+     - 4406 (rise)
+     - 1.93
      - 7.5
    * - afa6_nab3
-     - 2671 (rise)
-     - 5306 (rise)
-     - 1.99
+     - 2625 (rise)
+     - 5147 (rise)
+     - 1.96
      - 8.5
    * - afa6_nab4
-     - 3010 (rise)
-     - 6046 (rise)
-     - 2.01
+     - 2964 (rise)
+     - 5887 (rise)
+     - 1.99
      - 9.5
    * - ama1_nab4
-     - 2553 (rise)
-     - 4973 (rise)
-     - 1.95
+     - 2498 (rise)
+     - 4808 (rise)
+     - 1.92
      - 8
    * - loa_nab4
-     - 1570 (rise)
-     - 3081 (rise)
-     - 1.96
+     - 1534 (rise)
+     - 2931 (rise)
+     - 1.91
      - 5
    * - afa4_nab4_nominal
      - 913 (rise)

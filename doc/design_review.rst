@@ -147,8 +147,8 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        of its own strap's supply only and that every n-well reaches a strap of
        its own supply through its tap. Signoff drc and lvs pass on all twenty
        columns, and COLUMN_static, which would show a wrong supply as
-       current, is met in all twenty (38.8 nA at most in ``make signoff`` and
-       ``make study`` at f450b7f).
+       current, is met in all twenty (39.5 nA at most in ``make signoff`` and
+       ``make study`` at 3d8ec59).
    * - R5
      - medium
      - The plan claimed that the energy of the low bits falls to 0.44. A slice
@@ -176,16 +176,15 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        against 60 fJ (``miss:ls_energy``). The kit's cell takes 135.8 fJ in
        the same bench. The case where VDDL is expected to pay off is
        open under ``release2:multiplier_8x6``.
-       The second-generation level shifter takes 65.9 fJ per rise and fall
-       at tt with the load (51.8 fJ from VDD, 14.0 fJ from VDDL), still over
-       the target. In ``make signoff`` and ``make study`` at f450b7f the dual
-       NAB 4 columns take 312.3 (LOA) to 393.8 fJ (AFA6) at tt. The afa5_nab4
-       (325.8 fJ) and loa_nab4 columns now take less than the exact column's
-       339.8 fJ, and afa4_nab4 (352.1 fJ), ama1_nab4 (360.1 fJ) and afa6_nab4
-       still take more. Every dual column still takes 1.27 to 1.44 times its
-       nominal twin, whose figures are unchanged, so VDDL still does not pay
-       off. The hand sum of afa5_nab4 is now 243.4 fJ (``handcalc.py`` at
-       b979002), and the bench reads 1.338 times it, inside the band.
+       The second-generation level shifter takes 71.9 fJ per rise and fall
+       at tt with the load (55.3 fJ from VDD, 16.6 fJ from VDDL), over the
+       target. In ``make signoff`` and ``make study`` at 3d8ec59 the dual
+       NAB 4 columns take 319.4 (LOA) to 403.0 fJ (AFA6) at tt. The afa5_nab4
+       (333.7 fJ) and loa_nab4 columns take less than the exact column's
+       339.8 fJ, and afa4_nab4 (360.7 fJ), ama1_nab4 (367.7 fJ) and afa6_nab4
+       take more. Every dual column takes 1.30 to 1.48 times its nominal
+       twin, so VDDL does not pay off. The hand sum of afa5_nab4 is 250.5 fJ (``handcalc.py`` at
+       3d8ec59), and the bench reads 1.332 times it, inside the band.
    * - R6
      - medium
      - The isolation cell is NOR(ISO, not A). It has no complement of ISO that
@@ -222,11 +221,11 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        signoff corners. Binding rows at the sizing corner come with the
        corner sweep and are open under ``release2:vddl_corner_sweep``.
        The second generation puts a series pfet, gated with the pull-down,
-       above each latch pfet, and its pull-downs are one finger of 0.42 um.
-       The same deck now sets MN3 against the series stack: MN3 sinks 4.6
-       times the stack's current at fs and -40 C and 3.7 times at tt with
-       VDDL at 0.90 V. After extraction the cell switches there in 1082 / 911
-       ps and 1845 / 1551 ps. ``benches/sizing/figures.py`` fails a run that
+       above each latch pfet, and its pull-downs are one finger of 0.65 um.
+       The same deck now sets MN3 against the series stack: MN3 sinks 8.1
+       times the stack's current at fs and -40 C and 4.0 times at tt with
+       VDDL at 0.90 V. After extraction the cell switches there in 768 / 673
+       ps and 1522 / 1252 ps. ``benches/sizing/figures.py`` fails a run that
        leaves out any of the four corners of the level shifter's deck.
    * - R8
      - medium
@@ -242,9 +241,8 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        (``benches/columns/results.csv``), and ``tests/test_14_column_settle.py``
        to 1.5 times the longest chain of ``benches/columns/settle.py`` on the
        schematic and the extracted netlist. The wiring slows the columns by
-       1.6 to 2.0 times. On the vectors of R20 and the second-generation
-       level shifter the afa6_nab4 column settles in 6.18 ns in its bench at
-       ss (``make signoff`` at f450b7f), and its step is 9.5 ns.
+       1.6 to 2.0 times. The afa6_nab4 column settles in 6.02 ns in its bench
+       at ss (``make signoff`` at 3d8ec59), and its step is 9.5 ns.
    * - R9
      - low
      - At ss and 100 C, pfet_01v8 leaks about 1.7 nA per um of width. Bounds
@@ -328,10 +326,10 @@ places where the plan could not be followed as written.
   without). The hand sum of C V^2 over the nodes that switch gives 81.7 fJ, and
   the rest is current that flows while a pull-down overcomes a latch pfet.
   Listed as ``miss:ls_energy``. The second generation of the cell takes
-  65.9 fJ (51.8 fJ from VDD, 14.0 fJ from VDDL), 1.05 times the hand sum
-  of 62.7 fJ, so little current now flows through a fighting pull-down. It
-  still misses the target, and it is 16% slower than the first generation
-  at tt (``miss:ls_delay``).
+  71.9 fJ (55.3 fJ from VDD, 16.6 fJ from VDDL), 1.06 times the hand sum
+  of 68.0 fJ, so little current now flows through a fighting pull-down. It
+  still misses the target, and at tt it is no slower than the first
+  generation.
 - With the series pfets in the latch, the boundary bench's VDDL-off window
   opens while AN and AD still drift back from where the fall of VDDL left
   them, and its peak at tt is twice the DC leakage. ``make boundary_check``

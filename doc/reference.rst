@@ -124,15 +124,15 @@ Results
 
 .. include:: reference_results.rst
 
-In ``make study`` at f450b7f every reference gives 0 output errors at tt and ss, and so does every column in the
+In ``make study`` at 3d8ec59 every reference gives 0 output errors at tt and ss, and so does every column in the
 same session. Our columns' settling delay, skew and energy in the comparison session lie within 0.6% of their own
 column bench in the same run, which ``tests/test_22_reference_results.py`` holds to 2%. None of the compared
-columns holds a level shifter, and every figure of the comparison equals that of the study run at b4f7447.
+columns holds a level shifter.
 
 Finding
 =======
 
-The figures are those of ``make study`` at f450b7f, and for the dual-supply columns those of their own column
+The figures are those of ``make study`` at 3d8ec59, and for the dual-supply columns those of their own column
 bench in ``make signoff`` and ``make study`` at the same commit. Our single-supply columns beat their references
 on energy per addition and on the routed area, and lose on delay.
 
@@ -152,13 +152,12 @@ on energy per addition and on the routed area, and lose on delay.
   our columns ripple through every slice.
 
 The dual-supply NAB4 columns put the low bits on VDDL behind the second-generation level shifter. They settle in
-2.05 (LOA) to 3.92 (AFA6) times their reference's delay. On energy they now split by kind:
+1.95 (LOA) to 3.82 (AFA6) times their reference's delay. On energy they split by kind:
 
-- AFA6 takes 0.79 to 0.80 of its reference's energy (0.92 to 0.94 on the first-generation level shifter at
-  b4f7447). Its reference is the largest of the approximate ones, 44 placed cells against 21 to 35.
-- AMA1 takes 0.94 at both corners, where it took 1.08.
-- AFA4 takes 1.21 to 1.23 times its reference's energy, LOA 1.33 to 1.35 and AFA5 1.46 to 1.47 (1.42 to 1.45,
-  1.54 to 1.57 and 1.71 to 1.74 before).
+- AFA6 takes 0.81 to 0.82 of its reference's energy. Its reference is the largest of the approximate ones, 44
+  placed cells against 21 to 35.
+- AMA1 takes 0.96 at both corners.
+- AFA4 takes 1.24 to 1.26 times its reference's energy, LOA 1.36 to 1.38 and AFA5 1.49 to 1.51.
 
 VDDL still does not pay off against synthesis, because each dual column takes more energy than our single-supply
 column of its kind, whose ratio to the same reference is 0.62 (AFA6) to 1.03 (AFA5). Every ratio that favours the
@@ -212,7 +211,7 @@ f450b7f. Every run's ``6_final.v``, ``.spef`` and ``.sdc`` hash to the values of
 SPEF's date line), so the flow repeats, and the delays and paths are those of aac58a8. Every figure equals that
 of ``sta.py`` at f50784f on the flow step of ``make reference`` run at 6a1bdea, where ``report_power``'s energy had
 moved by up to 1.1 fJ against aac58a8, because the activity window starts from the search's last vector. The
-bench figures are those of ``make study`` at f450b7f.
+bench figures are those of ``make study`` at 3d8ec59, and ``sta.py`` read the same figures again after it.
 
 ================== ====== ====== ===== ========== ========== =============== =========== ======= =======
 Reference          Start  End    Edge  STA (ps)   Drive (ps) Bench (ps)      Ratio       Power   Bench

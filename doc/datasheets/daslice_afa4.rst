@@ -60,7 +60,7 @@ CIN to S   ss_100C_1v08  564.1 / 903.4  252.8 / 283.1    5.02 / 7.61    0.376
 
 **Leakage and balance.** Leakage states are given as A B CIN. An output's mismatch is taken between its
 slowest rise and slowest fall over the arcs above. Signoff's slices bench measures it the same way on
-the extracted cell (runs at f450b7f).
+the extracted cell (runs at e81715d).
 
 ============  ==================  =====================  =============  ==========  =============  ==========
 Corner        Least leakage (nW)  Greatest leakage (nW)  COUT mismatch  S mismatch  COUT, signoff  S, signoff

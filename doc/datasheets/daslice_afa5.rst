@@ -56,7 +56,7 @@ B to S     ss_100C_1v08  1186.2 / 1061.8  446.2 / 237.1    4.81 / 2.33   0.105
 
 **Leakage and balance.** Leakage states are given as A B. An output's mismatch is taken between its
 slowest rise and slowest fall over the arcs above. Signoff's slices bench measures it the same way on
-the extracted cell (runs at f450b7f).
+the extracted cell (runs at e81715d).
 
 ============  ==================  =====================  =============  ==========  =============  ==========
 Corner        Least leakage (nW)  Greatest leakage (nW)  COUT mismatch  S mismatch  COUT, signoff  S, signoff

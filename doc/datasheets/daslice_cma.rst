@@ -52,7 +52,7 @@ CIN to S     ss_100C_1v60  471.6 / 475.2  126.3 / 103.2    12.34 / 16.13  0.008
 
 **Leakage and balance.** Leakage states are given as A B CIN. An output's mismatch is taken between its
 slowest rise and slowest fall over the arcs above. Signoff's slices bench measures it the same way on
-the extracted cell (runs at f450b7f).
+the extracted cell (runs at e81715d).
 
 ============  ==================  =====================  =============  ==========  =============  ==========
 Corner        Least leakage (nW)  Greatest leakage (nW)  COUT mismatch  S mismatch  COUT, signoff  S, signoff
@@ -62,7 +62,7 @@ ss_100C_1v60  3.1 (111)           7.56 (101)             0.044          0.008   
 ============  ==================  =====================  =============  ==========  =============  ==========
 
 **Kit.** Signoff's boundary bench runs the extracted cell beside the kit's at tt_025C_1v80 unless a
-figure names its corner (runs at f450b7f). The kit cells are those of sky130_fd_sc_hd.
+figure names its corner (runs at e81715d). The kit cells are those of sky130_fd_sc_hd.
 
 ============================  =============  =============
 Figure                        daslice_cma    fa_1

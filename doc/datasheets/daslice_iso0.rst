@@ -51,7 +51,7 @@ ss_100C_1v60  0.226 (01)          5.07 (00)              0.029
 ============  ==================  =====================  ==========
 
 **Kit.** Signoff's boundary bench runs the extracted cell beside the kit's at tt_025C_1v80 unless a
-figure names its corner (runs at f450b7f). The kit cells are those of sky130_fd_sc_hd.
+figure names its corner (runs at e81715d). The kit cells are those of sky130_fd_sc_hd.
 
 =================================  =============  ===================  ==================
 Figure                             daslice_iso0   lpflow_inputiso0p_1  lpflow_isobufsrc_1

@@ -6,7 +6,7 @@ daslice_lsbuf_lh
 Level shifter from the swing of VDDL to that of VDD. Each latch pfet has a pfet in series, gated with
 its branch's pull-down, so the pull-downs hardly fight the latch, and the latch holds X while VDDL is
 off. Its schematic holds 14 transistors, and the approximate arithmetic paper gives no count for this
-cell. The cell is 8.74 x 3.40 um, and signoff gives its area as 26.6 um2. It is compared with
+cell. The cell is 8.74 x 3.40 um, and signoff gives its area as 29.7 um2. It is compared with
 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 below.
 
 **Function.** X = A, as the Liberty and the Verilog model give it. The truth table is evaluated from the
@@ -48,18 +48,18 @@ ss_100C_1v60  0.987 (0)           1.79 (1)               0.021
 ============  ==================  =====================  ==========
 
 **Kit.** Signoff's boundary bench runs the extracted cell beside the kit's at tt_025C_1v80 unless a
-figure names its corner (runs at f450b7f). The kit cells are those of sky130_fd_sc_hd.
+figure names its corner (runs at e81715d). The kit cells are those of sky130_fd_sc_hd.
 
 =================================  ======================  =============================
 Figure                             daslice_lsbuf_lh        lpflow_lsbuf_lh_isowell_tap_1
 =================================  ======================  =============================
-A to X rise / fall (ps)            496.2 / 520.0           251.8 / 477.1
-Mismatch                           0.046                   0.472
-Energy per rise and fall (fJ)      65.9                    135.8
-Of it from VDD / VDDL (fJ)         51.8 / 14.0             126.1 / 9.7
-Static current (nA)                0.802 (ss_100C_1v60)    0.0161
+A to X rise / fall (ps)            426.0 / 447.7           251.8 / 477.1
+Mismatch                           0.048                   0.472
+Energy per rise and fall (fJ)      71.9                    135.8
+Of it from VDD / VDDL (fJ)         55.3 / 16.6             126.1 / 9.7
+Static current (nA)                0.796 (ss_100C_1v60)    0.0161
 X distance from its rail (V)       4.8e-07 (ss_100C_1v60)  4.6e-09
-VDD current after VDDL falls (nA)  0.253 (ss_100C_1v60)    0.018
+VDD current after VDDL falls (nA)  0.595 (ss_100C_1v60)    0.018
 =================================  ======================  =============================
 
 **Layout.** ``make datasheets`` renders build/datasheets/daslice_lsbuf_lh.png from

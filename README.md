@@ -15,7 +15,7 @@ Daslice is a SKY130 library of bit-slice cells for approximate ripple-carry adde
 
 | Boundary cell | Function | Supplies | Transistors | Size (um) | Area (um2) |
 |---|---|---|---|---|---|
-| daslice_lsbuf_lh | X = A, from the swing of VDDL to that of VDD | VDDL, VDD | 14 | 7.82 x 3.40 | 26.6 |
+| daslice_lsbuf_lh | X = A, from the swing of VDDL to that of VDD | VDDL, VDD | 14 | 8.74 x 3.40 | 29.7 |
 | daslice_iso0 | X = A and not ISO | VDD | 8 | 4.14 x 3.40 | 14.1 |
 
 The functions are those of Table 1 and equations 1 to 3 of the approximate arithmetic paper, and the transistor counts in brackets are the paper's. Areas are signoff's `CELL.area_um2` figures from `signoff run signoff/daslice.toml`. For comparison, sky130_fd_sc_hd__fa_1 is 20.0 um2, but its row is 2.72 um high and it relies on separate tap cells, while each slice carries its own taps.
@@ -56,7 +56,7 @@ Slowest carry stage in an eight-stage chain, each stage loaded by the next one's
 | daslice_afa6 | 360 ps | 956 ps | 513 ps | 1368 ps |
 | daslice_ama1 | 270 ps | 687 ps | 408 ps | 1177 ps |
 
-The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`. The skew rows of the CI columns, which the budgets were set for, are met all the same, the nearest being 5367 ps in daslice_rca8_afa6_nab4 at ss against 6000 ps in `make signoff` at f450b7f. In the study, daslice_rca8_afa5_nab1 and _afa5_nab2 exceed their 3000 ps at ss (see Columns).
+The AFA6 carry misses its stage budget on both supplies. A faster carry inverter puts COUT's mismatch over 0.25, because B reaches the series pfets of the carry gate late in its ramp on VDDL. The slowest S delay is over the sum-stage budget for daslice_cma, daslice_afa6 and daslice_ama1 (and daslice_afa5, 404 ps), although it is taken over every input change and not only from the carry. Both misses are listed in `signoff/pending`. The skew rows of the CI columns, which the budgets were set for, are met all the same, the nearest being 5262 ps in daslice_rca8_afa6_nab4 at ss against 6000 ps in `make signoff` at 3d8ec59. In the study, daslice_rca8_afa4_nab1, _afa5_nab1 and _afa5_nab2 exceed their 3000 ps at ss (see Columns).
 
 ### Pins
 
@@ -78,17 +78,17 @@ This is the second generation of the cell. The first one had a plain cross-coupl
 
 | Device | Gate | Width (um) | Between |
 |---|---|---|---|
-| MN1, MP1 | A | 0.55, 1.10 | AN and VSS, VDDL |
-| MN2, MP2 | AN | 0.42, 0.55 | AD and VSS, VDDL |
-| MN3, MS5 | AD | 0.42, 0.42 | QN and VSS, P1 and VDD |
-| MN5, MP5 | Q | 0.42, 0.42 | QN and VSS, QN and P1 |
-| MN4, MS6 | AN | 0.42, 0.42 | Q and VSS, P2 and VDD |
+| MN1, MP1 | A | 0.70, 1.40 | AN and VSS, VDDL |
+| MN2, MP2 | AN | 0.42, 0.70 | AD and VSS, VDDL |
+| MN3, MS5 | AD | 0.65, 0.55 | QN and VSS, P1 and VDD |
+| MN5, MP5 | Q | 0.42, 0.55 | QN and VSS, QN and P1 |
+| MN4, MS6 | AN | 0.65, 0.42 | Q and VSS, P2 and VDD |
 | MN6, MP6 | QN | 0.42, 0.42 | Q and VSS, Q and P2 |
 | MN7, MP7 | QN | 0.42, 0.42 | X and VSS, X and VDD |
 
-Every device on VDD is at the least width. A fF on VDDL costs 0.44 of what it costs on VDD, so the speed is bought in the first inverter, whose AN rise starts the falling path. That path waits for both Q and AD to fall before the series stack can pull QN up, and it sets the cell's delay.
+The boundary carry of every dual column crosses this cell, and the slice that drives A gives a slow edge on VDDL, so the cell is sized for its delay at ss within a tenth of the energy of the least widths. A fF on VDDL costs 0.44 of what it costs on VDD, so the input inverters are the widest devices: AN rises through MP1 to start the falling path, and AD through MP2 to turn on MN3 in the rising one. The pull-downs are 0.65 um, and QN's series and cross-coupled pfets 0.55 um, since the falling path waits for Q to fall before that stack can pull QN up. The rest of the latch and the output inverter are at the least width. The pull-downs' width steps against their neighbours lengthen the strip by two width steps.
 
-The pull-downs must win where the series pfet conducts most against them, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V, and at tt with VDDL at 0.90 V. `bash benches/review/run.sh ls_fight` sets MN3 (gate at VDDL) against MS5 (gate at VDDL) over MP5 (fully on), with both drains at VDD/2, where the latch trips. MN3 sinks 4.6 times the stack's current at fs, -40 C and 3.7 times at tt with VDDL at 0.90 V. At tt and ss the stack is nearly off (ratios of 522 and 189).
+The pull-downs must win where the series pfet conducts most against them, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V, and at tt with VDDL at 0.90 V. `bash benches/review/run.sh ls_fight` sets MN3 (gate at VDDL) against MS5 (gate at VDDL) over MP5 (fully on), with both drains at VDD/2, where the latch trips. MN3 sinks 8.1 times the stack's current at fs, -40 C and 4.0 times at tt with VDDL at 0.90 V. At tt and ss the stack is nearly off (ratios of 449 and 182).
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -100,25 +100,25 @@ The pull-downs must win where the series pfet conducts most against them, at fs 
 
 Each supply has its own n well, 1.27 um apart (nwell.2a). The VDDL well is tapped in the tap column at the left end, the VDD well by an ntap over the latch. The devices sit on the inner edges of their bands, beside the gate contacts, which shortens the poly and the li1 of these narrow devices and leaves room for the ntap above the pfets. AN reaches the Q branch on the S track between A and X, so the met3 tracks at y = 1.02 and 1.70 um carry no metal in this cell and a column can route across it.
 
-Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bash benches/sizing/run.sh` and `--extracted` on the netlists of `make signoff` at f450b7f. fs_cold is fs at -40 C with VDD at 1.95 V and VDDL at 1.08 V, and tt_090 is tt with VDDL at 0.90 V.
+Delays from A at VDDL/2 to X at VDD/2 with a 50 ps ramp and 5 fF on X, from `bash benches/sizing/run.sh` and `--extracted` on the netlists of `make signoff` at 3d8ec59. fs_cold is fs at -40 C with VDD at 1.95 V and VDDL at 1.08 V, and tt_090 is tt with VDDL at 0.90 V.
 
 | Corner (VDD / VDDL) | Rise / fall | Mismatch | Rise / fall, extracted | Mismatch, extracted | First release, extracted |
 |---|---|---|---|---|---|
-| tt (1.80 / 1.20 V) | 348 / 340 ps | 0.025 | 496 / 520 ps | 0.046 | 428 / 451 ps |
-| ss (1.60 / 1.08 V) | 590 / 556 ps | 0.057 | 850 / 846 ps | 0.005 | 686 / 684 ps |
-| fs_cold (1.95 / 1.08 V) | 725 / 580 ps | 0.200 | 1082 / 911 ps | 0.158 | 924 / 819 ps |
-| tt_090 (1.80 / 0.90 V) | 1211 / 938 ps | 0.225 | 1845 / 1551 ps | 0.159 | 2001 / 2052 ps |
+| tt (1.80 / 1.20 V) | 315 / 305 ps | 0.032 | 426 / 448 ps | 0.048 | 428 / 451 ps |
+| ss (1.60 / 1.08 V) | 494 / 472 ps | 0.044 | 677 / 690 ps | 0.019 | 686 / 684 ps |
+| fs_cold (1.95 / 1.08 V) | 543 / 445 ps | 0.180 | 768 / 673 ps | 0.124 | 924 / 819 ps |
+| tt_090 (1.80 / 0.90 V) | 1058 / 790 ps | 0.253 | 1522 / 1252 ps | 0.177 | 2001 / 2052 ps |
 
-One rise and one fall of X take 48 fJ from both supplies at tt in schematic and 65.9 fJ after extraction, the 5 fF load included, against 116.7 fJ for the first release and 135.8 fJ for the kit's cell in the same bench. The boundary bench splits it as below (`make signoff` at f450b7f). The VDDL part is the input inverters', since they are the only devices on VDDL, and the latch's part is VDD's less the load's.
+One rise and one fall of X take 52.9 fJ from both supplies at tt in schematic and 71.9 fJ after extraction, the 5 fF load included, against 116.7 fJ for the first release and 135.8 fJ for the kit's cell in the same bench. The boundary bench splits it as below (`make signoff` at 3d8ec59). The VDDL part is the input inverters', since they are the only devices on VDDL, and the latch's part is VDD's less the load's.
 
 | Part at tt | Energy |
 |---|---|
-| VDD | 51.8 fJ |
+| VDD | 55.3 fJ |
 | of it the 5 fF load | 16.2 fJ |
-| of it the latch and the output inverter | 35.6 fJ |
-| VDDL, the input inverters | 14.0 fJ |
+| of it the latch and the output inverter | 39.1 fJ |
+| VDDL, the input inverters | 16.6 fJ |
 
-The cell misses the plan's target of 60 fJ, and it is slower than the first release by 16% (rise) and 15% (fall) at tt. We found no sizing that meets both. With every device on VDD at the least width, the charge of the latch nodes and of their wiring is most of what is left, and each width that speeds the falling path adds to it. We chose the least energy that keeps the two paths balanced. Both misses are listed in `signoff/pending`.
+The cell is no slower than the first release at tt, as the plan asks, but it misses the plan's target of 60 fJ, which `signoff/pending` lists. The charge of the latch nodes and of their wiring is most of its energy, and each width that speeds the cell adds to it.
 
 ### Isolation cell
 
@@ -170,40 +170,40 @@ A column is an 8-bit ripple-carry adder drawn as a stack of rows at the slice pi
 | Column | Rows | Size (um) | Area (um2) |
 |---|---|---|---|
 | daslice_rca8_exact, and every `_nominal` column | 8 | 10.12 x 27.20 | 275.3 |
-| daslice_rca8_afa4_nab1 to _nab4 | 9 | 19.32 x 30.60 | 591.2 |
-| daslice_rca8_afa5_nab1 to _nab4 | 9 | 16.10 x 30.60 | 492.7 |
-| daslice_rca8_afa6_nab1 to _nab4, daslice_rca8_ama1_nab4 | 9 | 20.24 x 30.60 | 619.3 |
-| daslice_rca8_loa_nab4 | 9 | 17.48 x 30.60 | 534.9 |
+| daslice_rca8_afa4_nab1 to _nab4 | 9 | 20.24 x 30.60 | 619.3 |
+| daslice_rca8_afa5_nab1 to _nab4 | 9 | 17.02 x 30.60 | 520.8 |
+| daslice_rca8_afa6_nab1 to _nab4, daslice_rca8_ama1_nab4 | 9 | 21.16 x 30.60 | 647.5 |
+| daslice_rca8_loa_nab4 | 9 | 18.40 x 30.60 | 563.0 |
 
-Areas are signoff's `CELL.area_um2` figures from `make signoff` and `make study` at f450b7f. The second-generation level shifter is 0.46 um narrower than the first, and so is every dual-supply column. Eight sky130_fd_sc_hd__fa_1 cover 160 um2 of core area without their taps, so the exact column is 1.72 times that. Its slices are 3.40 um tall against the kit's 2.72 um rows and carry their own taps. A dual-supply column is as wide as its low row (slice, level shifter and isolation cell), whatever its NAB, and its high rows fill the rest of that width with decoupling capacitance.
+Areas are signoff's `CELL.area_um2` figures from `make signoff` and `make study` at 3d8ec59. The level shifter is 8.74 um wide, 0.46 um wider than the first generation, and so is every dual-supply column. Eight sky130_fd_sc_hd__fa_1 cover 160 um2 of core area without their taps, so the exact column is 1.72 times that. Its slices are 3.40 um tall against the kit's 2.72 um rows and carry their own taps. A dual-supply column is as wide as its low row (slice, level shifter and isolation cell), whatever its NAB, and its high rows fill the rest of that width with decoupling capacitance.
 
 The CI configuration `signoff/daslice.toml` holds daslice_rca8_exact, daslice_rca8_afa5_nab4 and daslice_rca8_afa6_nab4. `signoff/daslice_study.toml` holds the other seventeen and runs with `make study`. Both sign off the columns' DRC, LVS, extraction, LEF, originality and logic at tt and ss, and run the column bench on each. The study configuration also holds daslice_rca8_exact, for its comparison with the synthesised reference, and signs it off a second time there.
 
 ### Column bench
 
-`benches/columns/bench.py` runs one extracted column in one ngspice session per corner, as a command bench of signoff named after the column (exact, afa5_nab4, afa4_nab2_nominal and so on). Its vectors come from `golden.bench_vectors`: vectors that put every slice through each (A, B, carry-in) row with the carry-in the adder itself produces, the longest carry chain rising and falling, the longest paths with CIN held at 1 and at 0 (one operand bit and both operands changing, in both directions), the changes of largest predicted sum skew and settle that `daslice.timeline` picks with the Liberty's delays (design review R20), for a dual column ISO high through eight vectors and a VDDL-off phase (all zeros and all ones held, VDDL off for 100 us) followed by the recovery, and 64 random additions from a fixed seed. Every output bit is strobed against the golden model, the isolated one while ISO is high. The bench prints the figures of the locked rows (output_errors, sum_skew_ps, static_na, vddl_off_added_na, vddl_off_peak_na) and three stretch rows of our own, the worst settling delay, the energy per addition from all supplies and the sum skew of the longest-chain change. `doc/column_bench.rst` describes the session and holds the results of every column at both corners, which `python benches/columns/results.py` writes from the spec values of the last signoff runs into `benches/columns/results.csv` and `doc/column_bench_results.rst`.
+`benches/columns/bench.py` runs one extracted column in one ngspice session per corner, as a command bench of signoff named after the column (exact, afa5_nab4, afa4_nab2_nominal and so on). Its vectors come from `golden.bench_vectors`: vectors that put every slice through each (A, B, carry-in) row with the carry-in the adder itself produces, the longest carry chain rising and falling, the longest paths with CIN held at 1 and at 0 (one operand bit and both operands changing, in both directions), the top paths, where A[7] or B[7] toggles with the start of the longest carry run that stops below bit 7, in both directions and from both levels of the top bit, the changes of largest predicted sum skew and settle that `daslice.timeline` picks with the Liberty's delays (design review R20), for a dual column ISO high through eight vectors and a VDDL-off phase (all zeros and all ones held, VDDL off for 100 us) followed by the recovery, and 64 random additions from a fixed seed. Every output bit is strobed against the golden model, the isolated one while ISO is high. The bench prints the figures of the locked rows (output_errors, sum_skew_ps, static_na, vddl_off_added_na, vddl_off_peak_na) and three stretch rows of our own, the worst settling delay, the energy per addition from all supplies and the sum skew of the longest-chain change. `doc/column_bench.rst` describes the session and holds the results of every column at both corners, which `python benches/columns/results.py` writes from the spec values of the last signoff runs into `benches/columns/results.csv` and `doc/column_bench_results.rst`.
 
-In `make signoff` at f450b7f, on the second-generation level shifter, all thirteen locked column rows are met at both corners:
+In `make signoff` at 3d8ec59 all thirteen locked column rows are met at both corners:
 
 | Column | Skew at ss (ps) | Static (nA) | VDDL off adds (nA) | VDDL-off peak (nA) | Energy per add at tt (fJ) |
 |---|---|---|---|---|---|
 | daslice_rca8_exact | 1906 (3000) | 35.8 | - | - | 339.8 |
-| daslice_rca8_afa5_nab4 | 2663 (3000) | 32.4 | 0.81 | 0.81 | 325.8 |
-| daslice_rca8_afa6_nab4 | 5367 (6000) | 34.0 | 9.35 | 0.51 | 393.8 |
+| daslice_rca8_afa5_nab4 | 2485 (3000) | 33.7 | 0.81 | 0.81 | 333.7 |
+| daslice_rca8_afa6_nab4 | 5262 (6000) | 35.2 | 11.66 | 0.53 | 403.0 |
 
-The level shifter is about 68 ps slower at tt and 165 ps slower at ss than the first generation, and the boundary carry passes one. Against the run at b4f7447 it raised the dual columns' worst skew at ss from 2520 and 5196 ps to 2663 and 5367 ps, and their worst settling delay from 3274 and 6019 ps to 3423 and 6182 ps. The exact column is unchanged. In `make study` at f450b7f the skew of daslice_rca8_afa5_nab1 and _afa5_nab2 at ss rose from 3345 and 3065 ps to 3491 and 3212 ps, over the locked 3000 ps, so the study ends SIGNOFF OPEN on those two rows, which `signoff/pending` lists.
+The worst settling delays at ss are 2392 ps for the exact column and 3264 and 6018 ps for the two dual ones. In `make study` at 3d8ec59 the skews of daslice_rca8_afa4_nab1, _afa5_nab1 and _afa5_nab2 at ss are 3088, 3332 and 3052 ps, over the locked 3000 ps. The first comes from a top path, A at 0x3F with B from 0x80 to 0x01, whose carry from the AFA4 slice in bit 0 crosses the level shifter and five CMA stages to S[6] while S[7] follows B[7] at once, and the other two from changes that the search picked. `signoff/pending` lists all three. The nearest met skew row of the study is daslice_rca8_afa4_nab2's, 2835 ps against 3000.
 
-No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. The exact column's skew at ss comes from A[0] rising with B at 255 and CIN at 0, and the skew of its longest chain is 1809 ps. With the first-generation level shifter every dual column used more energy per addition than the exact one, and we concluded that VDDL does not pay off. The second generation takes about 66 fJ per rise and fall against about 117 fJ. At tt and NAB 4 in `make signoff` and `make study` at f450b7f, daslice_rca8_afa5_nab4 (325.8 fJ) and daslice_rca8_loa_nab4 (312.3 fJ) now take less than the exact column's 339.8 fJ, while the AFA4, AMA1 and AFA6 columns still take 352.1, 360.1 and 393.8 fJ. Every dual column still takes 1.27 to 1.44 times its nominal twin, which keeps the same approximate slices on VDD, so the saving comes from the approximate slices and VDDL still does not pay off. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
+No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. The exact column's skew at ss comes from A[0] rising with B at 255 and CIN at 0, and the skew of its longest chain is 1809 ps. With the first-generation level shifter every dual column used more energy per addition than the exact one, and we concluded that VDDL does not pay off. The second generation takes about 72 fJ per rise and fall against about 117 fJ. At tt and NAB 4 in `make signoff` and `make study` at 3d8ec59, daslice_rca8_afa5_nab4 (333.7 fJ) and daslice_rca8_loa_nab4 (319.4 fJ) take less than the exact column's 339.8 fJ, while the AFA4, AMA1 and AFA6 columns take 360.7, 367.7 and 403.0 fJ. Every dual column takes 1.30 to 1.48 times its nominal twin, which keeps the same approximate slices on VDD, so the saving comes from the approximate slices and VDDL still does not pay off. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
 
-Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 6.18 ns at ss in its bench at f450b7f, so its step is 9.5 ns. That commit raised the steps of eleven dual columns by 0.5 ns for the slower level shifter. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
+Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 6.02 ns at ss in its bench at 3d8ec59, and its step is 9.5 ns. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
 
-`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 109 to 133 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 100 s, of which about 80 s go to the search for the bench vectors of the 41 configurations (`daslice.timeline`), worked out one after the other, and `tests/test_13_column_rtl.py` takes about 115 s.
+`python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 133 to 168 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 100 s, of which about 80 s go to the search for the bench vectors of the 41 configurations (`daslice.timeline`), worked out one after the other, and `tests/test_13_column_rtl.py` takes about 115 s.
 
 ### Synthesised references
 
 `flow/reference/` synthesises the exact column and each single-supply NAB4 column into sky130_fd_sc_hd and routes it with OpenROAD-flow-scripts on sky130hd (ref_rca8_exact, ref_rca8_afa4_nab4 and so on). `make reference` runs the six flows side by side, then signoff on each routed reference and Magic's extraction of its GDS with capacitance only. `benches/reference/bench.py` runs each reference in one ngspice session with our extracted column, on the column bench's vectors, and prints both adders' errors, settling delay, sum skew, energy per addition and area, and the ratios ours over the reference's. The six comparison benches run in `signoff/daslice_study.toml`. `doc/reference.rst` describes the flow settings and the bench and gives the results.
 
-In `make study` at f450b7f, on the column bench's vectors of design review R20, every reference and every column gave 0 output errors at tt and ss. The compared columns hold no level shifter, and their figures equal those of the study run at b4f7447. At tt:
+In `make study` at 3d8ec59, on the column bench's vectors with the top paths, every reference and every column gave 0 output errors at tt and ss. The compared columns hold no level shifter. At tt:
 
 | Kind | Reference cells | Reference core (um2) | Settle, ours / reference (ps) | Energy per add, ours / reference (fJ) |
 |---|---|---|---|---|
@@ -214,7 +214,7 @@ In `make study` at f450b7f, on the column bench's vectors of design review R20, 
 | ama1_nab4 | 35 | 977.2 | 1578 / 1044 | 284.3 / 381.3 |
 | loa_nab4 | 22 | 653.1 | 1106 / 983 | 223.1 / 234.0 |
 
-Our columns (275.3 um2 each) beat their references on energy for every kind but AFA5, which is level, and on the routed core area, and lose on delay by 1.07 (LOA at ss) to 1.82 (AFA6 at tt) times. The dual-supply NAB4 columns settle in 2.05 to 3.92 times their references' delay. On the second-generation level shifter the AFA6 and AMA1 columns take less energy than their references (0.79 to 0.80 and 0.94), and the AFA4, LOA and AFA5 columns take 1.21 to 1.47 times as much. Every ratio that favours the reference is a `miss:` row in `signoff/pending`.
+Our columns (275.3 um2 each) beat their references on energy for every kind but AFA5, which is level, and on the routed core area, and lose on delay by 1.07 (LOA at ss) to 1.82 (AFA6 at tt) times. The dual-supply NAB4 columns settle in 1.95 to 3.82 times their references' delay. The dual AFA6 and AMA1 columns take less energy than their references (0.81 to 0.82 and 0.96), and the AFA4, LOA and AFA5 columns take 1.24 to 1.51 times as much. Every ratio that favours the reference is a `miss:` row in `signoff/pending`.
 
 `signoff run signoff/reference.toml -D variant=NAME` judges a reference with `--only placement,macros,grid,antenna,routing,drc,lvs,size,structure,equiv,rtl`. The function group is left out because the reference has no Verilator testbench and its function is judged bit by bit in the comparison bench. The timing group is left out because it is written for a clocked top level, with port buffers, derates, clock uncertainty and port budgets, and a reference is a combinational fragment with its target taken from tt. Power and IR drop need the function group's workload, crossings need a register, and frozen needs an earlier layout. Delay and energy are measured in the comparison bench instead, and cross-checked with OpenSTA on the flow's own parasitics.
 
@@ -273,9 +273,9 @@ Signoff plants seven faults in a copy of the project in CI, and one more in `mak
 | iso_enable_inverted_column | the same patch, with the column CDL remade | afa6_nab4_errors (column bench) |
 | afa6_cin_pfet_missing (study) | leaves the CIN pfet out of the AFA6 carry pull-up, in the generator and CDL together | afa6_nab3_static (column bench) |
 
-All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230 and again in `make study` at aac58a8 and at ae78895. All eight were caught again in `make signoff` and `make study` at f450b7f.
+All eight were caught: the first seven in `signoff run signoff/daslice.toml --only faults` at 6843821 and in the CI runs at 902c092 and 4af52ee, and the last in `signoff run signoff/daslice_study.toml --only faults` at 68b7230 and again in `make study` at aac58a8 and at ae78895. All eight were caught again in `make signoff` and `make study` at f450b7f, and on the resized level shifter in `signoff run signoff/daslice.toml` at e81715d and `make study` at 3d8ec59.
 
-`make study` at ae78895, on the vectors of design review R20, ended SIGNOFF OPEN: every check passed but the spec group, whose afa5_nab1_skew and afa5_nab2_skew `signoff/pending` lists, and its spec figures equal those of the spec run at b4f7447 to every digit. It took 417 core-seconds for `make reference`, 8,701 for `signoff run signoff/daslice_study.toml` (1,168 s wall on eight cores, of which logic on the eighteen columns took 1,098 s) and 18 for `make reference-sta`. `make study` at f450b7f, with the second-generation level shifter, ended SIGNOFF OPEN on the same two rows, and `make signoff` at f450b7f ended SIGNOFF PASS. On the vectors before R20, `make study` at aac58a8 ended SIGNOFF PASS and took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
+`make study` at ae78895, on the vectors of design review R20, ended SIGNOFF OPEN: every check passed but the spec group, whose afa5_nab1_skew and afa5_nab2_skew `signoff/pending` lists, and its spec figures equal those of the spec run at b4f7447 to every digit. It took 417 core-seconds for `make reference`, 8,701 for `signoff run signoff/daslice_study.toml` (1,168 s wall on eight cores, of which logic on the eighteen columns took 1,098 s) and 18 for `make reference-sta`. `make study` at 3d8ec59, with the top paths in every column bench, took 367 core-seconds for `make reference` (at a1374dc; the references do not change with our cells), 7,859 for `signoff run signoff/daslice_study.toml` (1,401 s wall on eight cores, shared with `make signoff`) and 19 for `make reference-sta`. Its spec group failed on afa4_nab1_skew, afa5_nab1_skew and afa5_nab2_skew, and every other check passed; `signoff/pending` lists all three rows, the first since that run, so it was not run again to read SIGNOFF OPEN. On the vectors before R20, `make study` at aac58a8 ended SIGNOFF PASS and took 739 core-seconds for `make reference` (128 s wall on eight cores) and 22,606 for `signoff run signoff/daslice_study.toml` (3,388 s wall), of which logic on the eighteen columns took 3,189 s wall.
 
 ## Required tools
 
