@@ -347,3 +347,8 @@ def test_top_paths_start_at_the_lowest_bit_of_the_highest_reach():
 def test_a_slice_whose_carry_never_moves_has_no_top_path():
     never = {"X": tuple((0, 0) for _ in range(8))}
     assert golden.top_paths("X", 3, width=3, tables=never) == ()
+
+
+def test_top_paths_of_a_nab_outside_the_adder_fail():
+    with pytest.raises(ModelError, match="NAB 9 is outside 0 to 8"):
+        golden.top_paths("AFA4", 9)
