@@ -357,13 +357,12 @@ def top_paths(name, nab, width=WIDTH, tables=None):
             length = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
             length[(carry[:, bit] == 1) | (carry[:, top - 1] != carry[changed, top - 1])] = 0
             if length.max():
-                starts = []
-                for high in (0, 1):
-                    # the lowest word of the longest runs with the top bit at this level
-                    masked = np.where((words >> top_place & 1) == high, length, -1)
-                    start = int(np.argmax(masked))
-                    starts.append((int(words[start]), int(changed[start])))
-                found[pin, top_pin] = bit, bit + int(length.max()), starts
+                # the top bit moves no carry below it, so the lowest start word, whose top bit is low, with that
+                # bit set is the lowest of the longest runs with the top bit high
+                start = int(np.argmax(length))
+                low, high = int(words[start]), int(changed[start])
+                found[pin, top_pin] = bit, bit + int(length.max()), [(low, high), (low | 1 << top_place,
+                                                                                  high ^ 1 << top_place)]
     if not found:
         return ()
     reach = max(end for _, end, _ in found.values())

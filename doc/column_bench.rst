@@ -156,7 +156,7 @@ The figures here come from ``make signoff`` and ``make study`` at 3d8ec59. At tt
 - afa5_nab4 and loa_nab4 take less than the exact column's 339.8 fJ, by 6.1 and 20.4 fJ (2% and 6%).
 - afa4_nab4, ama1_nab4 and afa6_nab4 take more, by 20.9, 27.9 and 63.2 fJ.
 - Every dual column takes 1.30 (AMA1) to 1.48 (AFA5) times its nominal twin, which has the same approximate
-  slices on VDD, 91 to 108 fJ more. VDDL does not pay off at 8 bits.
+  slices on VDD, 84 to 108 fJ more. VDDL does not pay off at 8 bits.
 
 ========= ================ ================= ================= =====================
 Kind      Dual (fJ)        Nominal (fJ)      Dual / nominal    Dual against exact

@@ -263,18 +263,15 @@ def plain_top_paths(name, nab, width, tables=None):
                 if run is None or run[0] != bit or not run[2] or run[3] != 0:
                     continue
                 high = word >> top_place & 1
-                key = (pin, top_pin)
-                best = found.setdefault(key, {})
+                best = found.setdefault((pin, top_pin, bit), {})
                 if high not in best or run[1] > best[high][0]:
                     best[high] = (run[1], word, word ^ 1 << place ^ 1 << top_place)
     if not found:
         return ()
     reach = max(max(end for end, _, _ in best.values()) for best in found.values())
-    lowest = min(golden.pins(width)[[p for p, _, _ in golden.pins(width)].index(pin)][2]
-                 for (pin, _), best in found.items() if max(end for end, _, _ in best.values()) == reach)
+    lowest = min(bit for (_, _, bit), best in found.items() if max(end for end, _, _ in best.values()) == reach)
     result = []
-    for (pin, top_pin), best in found.items():
-        bit = golden.pins(width)[[p for p, _, _ in golden.pins(width)].index(pin)][2]
+    for (pin, top_pin, bit), best in found.items():
         length = max(end for end, _, _ in best.values())
         if (bit, length) != (lowest, reach):
             continue
