@@ -97,7 +97,9 @@ target (``miss:ls_energy``). It is sized for the boundary carry of the dual
 columns: its paths stay balanced, its worst delay is 6% shorter than the
 kit's at tt and 15% shorter at ss, and at tt it is no slower than the first
 generation (428 / 451 ps at tt, 688 / 684 ps at ss), as the plan asks. With VDDL at 0.90 V both cells
-still switch, but the kit's falls in 15.0 ns at tt against our 1.3 ns.
+still switch with nominal devices, the kit's falling in 15.0 ns at tt against
+our 1.3 ns, but under device mismatch ours can fail to switch there, so VDDL
+must stay within 1.08 to 1.20 V.
 
 The VDD part carries the load's C V^2 (16.2 fJ at tt, which the bench
 measures as the load's charge times VDD) and 39.1 fJ for the latch and the

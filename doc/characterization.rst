@@ -220,5 +220,11 @@ Not done
   VDD inside and has no bias pins in its LEF or CDL, so its pg_pins name no
   ``related_bias_pin``.
 - The level shifter's ``input_voltage_range`` (1.08 to 1.20 V) is what the
-  two corners characterise, although the boundary bench shows it switching
-  with VDDL at 0.90 V. A sweep over VDDL comes with the next release.
+  two corners characterise, and VDDL must stay within it. The boundary bench
+  runs the cell with VDDL at 0.90 V with nominal devices only; under device
+  mismatch it can fail to switch there. A sweep over VDDL comes with the next
+  release.
+- The corners are at 25 C and 100 C, and no cell is characterised colder.
+  The slices on VDDL are slower at -40 C than at 100 C, so ss at 100 C is not
+  the slowest case of the low domain, and a design that runs below 25 C needs
+  its own characterisation.

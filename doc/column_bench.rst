@@ -206,7 +206,9 @@ afa6_nab4         6018.0            5262.5            9.5
 ================= ================= ================= =========
 
 Every step holds 1.5 times the worst settling delay at ss; some are 0.5 ns above the least multiple of 0.5 ns that
-does. The slowest column, afa6_nab4, settles in 6018 ps at ss against its step of 9.5 ns.
+does. The slowest column, afa6_nab4, settles in 6018 ps at ss against its step of 9.5 ns. The bench runs at 25 C and
+100 C only. The slices on VDDL are slower at -40 C than at 100 C, so these figures do not bound a dual column's
+settling below 25 C.
 
 Three study columns exceed the locked 3000 ps of sum skew at ss in ``make study`` at 3d8ec59, and
 ``signoff/pending`` lists them:

@@ -134,6 +134,11 @@ after every input vector and judges the outputs at 90% of it. Every column sets
 ``step_ns`` to at least 1.5 times its worst settling delay at ss (process ss,
 VDD 1.60 V, VDDL 1.08 V, 100 C), rounded up to 0.5 ns.
 
+The settling figures cover 25 to 100 C. The slices on VDDL are slower at
+-40 C than at 100 C, so ss at 100 C is not the slowest case of a dual column,
+and a design that runs below 25 C needs its own characterisation before it
+strobes a column.
+
 Three figures set the step. The column bench (``doc/column_bench.rst``) gives
 the worst settling delay over all its vectors on the extracted column, and
 ``tests/test_19_column_results.py`` holds every step to 1.5 times it. Since

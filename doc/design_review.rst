@@ -209,7 +209,9 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        within 4 ns is 0.6 um at that corner. It must be 0.8 um at ss and
        -40 C, 1.0 um at fs and -40 C, and 1.4 um at tt with VDDL at 0.90 V.
      - The pull-downs are sized at fs and -40 C with VDD at its highest and
-       VDDL at its lowest, with margin for VDDL at 0.90 V at tt.
+       VDDL at its lowest. With nominal devices they still switch the cell
+       with VDDL at 0.90 V at tt, but under device mismatch it can fail to
+       switch there, so VDDL must stay within 1.08 to 1.20 V.
      - ``benches/review/run.sh ls_fight`` sets the drawn pull-down (2.10 um,
        gate at VDDL) against the latch pfet (0.42 um, fully on), both drains
        at VDD/2. The pull-down sinks 2.2 times the pfet's current at fs and
@@ -218,7 +220,8 @@ bench (``benches/columns/bench.py``, described in ``doc/column_bench.rst``).
        924 / 819 ps and 2001 / 2052 ps. The stretch rows
        ls_vddl090_switched, ls_vddl090_rise and ls_vddl090_fall of the
        boundary bench show the cell switching with VDDL at 0.90 V at both
-       signoff corners. Binding rows at the sizing corner come with the
+       signoff corners with nominal devices; no row runs it under device
+       mismatch. Binding rows at the sizing corner come with the
        corner sweep and are open under ``release2:vddl_corner_sweep``.
        The second generation puts a series pfet, gated with the pull-down,
        above each latch pfet, and its pull-downs are one finger of 0.65 um.

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from .deck import LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS
 
-# the level shifter is characterised at each corner's VDDL and run from 0.90 V in the boundary bench
+# the level shifter is characterised at each corner's VDDL; under device mismatch it can fail to switch at 0.90 V
 LEVEL_SHIFTER_INPUT_RANGE = (1.08, 1.20)
 LEVEL_SHIFTER_OUTPUT_RANGE = (1.60, 1.80)
 

@@ -88,7 +88,7 @@ This is the second generation of the cell. The first one had a plain cross-coupl
 
 The boundary carry of every dual column crosses this cell, and the slice that drives A gives a slow edge on VDDL, so the cell is sized for its delay at ss within a tenth of the energy of the least widths. A fF on VDDL costs 0.44 of what it costs on VDD, so the input inverters are the widest devices: AN rises through MP1 to start the falling path, and AD through MP2 to turn on MN3 in the rising one. The pull-downs are 0.65 um, and QN's series and cross-coupled pfets 0.55 um, since the falling path waits for Q to fall before that stack can pull QN up. The rest of the latch and the output inverter are at the least width. The pull-downs' width steps against their neighbours lengthen the strip by two width steps.
 
-The pull-downs must win where the series pfet conducts most against them, at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V, and at tt with VDDL at 0.90 V. `bash benches/review/run.sh ls_fight` sets MN3 (gate at VDDL) against MS5 (gate at VDDL) over MP5 (fully on), with both drains at VDD/2, where the latch trips. MN3 sinks 8.1 times the stack's current at fs, -40 C and 4.0 times at tt with VDDL at 0.90 V. At tt and ss the stack is nearly off (ratios of 449 and 182).
+The pull-downs must win where the series pfet conducts most against them: at fs and -40 C with VDD at 1.95 V and VDDL at 1.08 V, where they are sized, and for margin at tt with VDDL at 0.90 V. `bash benches/review/run.sh ls_fight` sets MN3 (gate at VDDL) against MS5 (gate at VDDL) over MP5 (fully on), with both drains at VDD/2, where the latch trips. MN3 sinks 8.1 times the stack's current at fs, -40 C and 4.0 times at tt with VDDL at 0.90 V. At tt and ss the stack is nearly off (ratios of 449 and 182). These ratios and the delays below are for nominal devices. Under device mismatch the cell can fail to switch with VDDL at 0.90 V, so that margin is not a supported supply: VDDL must stay within 1.08 to 1.20 V.
 
 | Pin | Layer | Place |
 |---|---|---|
@@ -153,6 +153,8 @@ The ISO path rises through two pfets and falls through one nfet, and the two cor
 | `daslice__tt_025C_1v80`, `daslice__ss_100C_1v60` | all eight | slew 0.01, 0.05, 0.2, 0.8 ns; load 1, 5, 12, 30 fF |
 | `daslice_low__tt_025C_1v20`, `daslice_low__ss_100C_1v08` | the five approximate slices | the same |
 
+The figures and the Liberty cover 25 to 100 C, with VDDL from 1.08 to 1.20 V. The slices on VDDL are slower at -40 C than at 100 C, so ss at 100 C is not the slowest case of the low domain, and a design that runs below 25 C needs its own characterisation.
+
 ### Datasheets
 
 `make datasheets` writes a one-page datasheet of each of the eight cells to `build/datasheets/CELL.rst`, and `make views` copies the pages to `doc/datasheets/`. A page is made from the committed views alone: the Liberty of every corner that holds the cell, its LEF, CDL and Verilog model, and the table of signoff's figures in `doc/datasheets/signoff_figures.csv`. It gives the function and a truth table evaluated from it, a text symbol with each pin on the edge where the LEF places it, our transistor count from the CDL beside the paper's, size and area, the pins, and the delay, transition and internal energy of every arc at 50 ps and 5 fF in each corner. It also gives the leakage range over input states, the rise/fall mismatch of each arc and output, and for daslice_cma, daslice_lsbuf_lh and daslice_iso0 the kit cells that the boundary bench runs beside them. A page may hold at most 80 lines of at most 110 characters, which fits one printed page. The layout picture `build/datasheets/CELL.png` is rendered with the pages and is not committed.
@@ -195,7 +197,7 @@ The worst settling delays at ss are 2392 ps for the exact column and 3264 and 60
 
 No column has an output error. The currents are the worst over both corners (at ss), against 500, 20 and 500 nA. The exact column's skew at ss comes from A[0] rising with B at 255 and CIN at 0, and the skew of its longest chain is 1809 ps. With the first-generation level shifter every dual column used more energy per addition than the exact one, and we concluded that VDDL does not pay off. The second generation takes about 72 fJ per rise and fall against about 117 fJ. At tt and NAB 4 in `make signoff` and `make study` at 3d8ec59, daslice_rca8_afa5_nab4 (333.7 fJ) and daslice_rca8_loa_nab4 (319.4 fJ) take less than the exact column's 339.8 fJ, while the AFA4, AMA1 and AFA6 columns take 360.7, 367.7 and 403.0 fJ. Every dual column takes 1.30 to 1.48 times its nominal twin, which keeps the same approximate slices on VDD, so the saving comes from the approximate slices and VDDL still does not pay off. `doc/column_bench.rst` gives the nominal columns beside them, and `doc/column_handcalc.rst` checks the exact column's skew against its Liberty stage delays and two columns' energy against a Liberty sum over the golden model's transitions.
 
-Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 6.02 ns at ss in its bench at 3d8ec59, and its step is 9.5 ns. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
+Without Liberty, signoff's logic check waits `step_ns` after every vector. Each column sets it to at least 1.5 times the worst settling delay that its column bench measures at ss (`benches/columns/results.csv`), and to 1.5 times the longest-chain delays of `python benches/columns/settle.py` on the schematic and on the extracted netlist. The slowest column, daslice_rca8_afa6_nab4, settles in 6.02 ns at ss in its bench at 3d8ec59, and its step is 9.5 ns. Every settling figure is at 25 C or 100 C. The low rows settle more slowly at -40 C than at 100 C, so a design that runs colder must not strobe a column by these figures. `tests/test_19_column_results.py` and `tests/test_14_column_settle.py` hold every column's `step_ns` to the three tables.
 
 `python -m daslice.rtlcheck --columns` runs the Verilog of 41 column configurations (the exact column, and every kind at NAB 1 to 4 both dual and nominal) in one Icarus testbench with the cell models of `cells/`. It applies all 65,536 operand pairs with CIN = 0 and ISO low, and again with ISO high for the dual columns, and compares every {COUT, S} with `golden.ripple`. The same testbench then drives each configuration through its own column bench vectors (`golden.bench_vectors`, 133 to 168 a column, in the order of `timed()`) with CIN and ISO as the bench sets them, and compares every output bit with `expected()`. The held vectors are applied with ISO high and judged by the isolated model, because the RTL has no VDDL to switch off. The exhaustive passes hold CIN at 0, and only the bench vectors set it to 1. An AFA6 model with A and B exchanged in its carry is therefore caught at NAB 1 by the bench vectors alone. An X or Z counts as a difference, and a missing tool or model, a simulator error or an output file that is short or garbled stops the check. The command takes about 100 s, of which about 80 s go to the search for the bench vectors of the 41 configurations (`daslice.timeline`), worked out one after the other, and `tests/test_13_column_rtl.py` takes about 115 s.
 
