@@ -284,6 +284,14 @@ def _operand_carries(name, nab, cin, width, tables):
             "runs": {}}
 
 
+def _runs(carry, follows, changed, bit, end):
+    """For every start state, how many carries from bit up to below end toggle in a row when the state becomes
+    changed: above the first each carry must follow its carry-in in the new state, so that it ripples."""
+    toggled = (carry[:, bit:end] != carry[changed, bit:end]) & (follows[changed, bit:end]
+                                                                | (np.arange(bit, end) == bit))
+    return np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+
+
 def _longest_path(found, cin, rising, both, highest, width):
     carry, follows = found["carry"], found["follows"]
     mask = (1 << width) - 1
@@ -298,10 +306,7 @@ def _longest_path(found, cin, rising, both, highest, width):
                 continue
         changed = operands ^ flips
         if flips not in found["runs"]:
-            # above the start each carry must follow its carry-in in the new state, so that it ripples
-            toggled = (carry[:, bit:] != carry[changed, bit:]) & (follows[changed, bit:]
-                                                                  | (np.arange(bit, width) == bit))
-            found["runs"][flips] = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+            found["runs"][flips] = _runs(carry, follows, changed, bit, width)
         length = found["runs"][flips].copy()
         length[carry[:, bit] == (1 if rising else 0)] = 0
         start = len(length) - 1 - int(np.argmax(length[::-1])) if highest else int(np.argmax(length))
@@ -352,9 +357,7 @@ def top_paths(name, nab, width=WIDTH, tables=None):
             continue
         for top_pin, top_place, _ in pins(width)[-2:]:
             changed = words ^ (1 << place) ^ (1 << top_place)
-            toggled = (carry[:, bit:top] != carry[changed, bit:top]) & (follows[changed, bit:top]
-                                                                        | (np.arange(bit, top) == bit))
-            length = np.logical_and.accumulate(toggled, axis=1).sum(axis=1)
+            length = _runs(carry, follows, changed, bit, top)
             length[(carry[:, bit] == 1) | (carry[:, top - 1] != carry[changed, top - 1])] = 0
             if length.max():
                 # the top bit moves no carry below it, so the lowest start word, whose top bit is low, with that
